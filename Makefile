@@ -1,0 +1,35 @@
+# CLODRA make targets
+PYTHON ?= python3
+CONFIG := signoff/clodra.toml
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: lock behavioural test rtl sizing signoff bench clean
+
+# main job: closed loop at the typical corner on transistors
+lock:
+	PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) lock --corner $(CORNER)
+
+# same loop with every block behavioural
+behavioural:
+	CLODRA_BEHAVIOURAL=all PLOT_DIR=$(CURDIR)/build/plots signoff sim $(CONFIG) lock --corner $(CORNER)
+
+# one bench at one corner: make bench BENCH=vco CORNER=ss
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+rtl:
+	$(MAKE) -C rtl sim synth
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
