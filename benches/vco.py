@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Oscillator bench: tuning curves of every band, band plan figures, gain, power and buffer duty."""
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+BANDS = list(range(16))
+VC_FRACTIONS = (0.28, 0.47, 0.67)
+OPERATING_MHZ = [400 + 50 * k for k in range(9)]
+SPARE_MHZ = 10.0
+COUNT_MHZ = 6.25
+TARGET_MHZ = 800.0
+STOP_NS = 50.0
+SETTLE_NS = 4.0
+STEP_PS = 20.0
+PROCESSES = 2
+CYCLES = 20
+
+
+# DECKS
+
+def circuit(vdd):
+    """Oscillator, its bias and its loads; vc and the band bits are set per run by alter."""
+    return f"""
+Vdd_osc vdd_osc 0 {vdd}
+Vdd_buf vdd_buf 0 {vdd}
+Vdd_aux vdd 0 {vdd}
+
+* real bias, its other outputs in their blocks' input diodes
+xbias vdd ib_cp ib_ota ib_ramp ib vdd 0 bias
+XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMramp ib_ramp ib_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* controls through 1 kOhm, en with 100 ps edges
+Vvc vc_src 0 0
+Rvc vc_src vc 1k
+Ven en_src 0 pulse(0 {vdd} 0.5n 100p 100p 1 2)
+Ren en_src en 1k
+Vb3 b3_src 0 0
+Vb2 b2_src 0 0
+Vb1 b1_src 0 0
+Vb0 b0_src 0 0
+Rb3 b3_src band3 1k
+Rb2 b2_src band2 1k
+Rb1 b1_src band1 1k
+Rb0 b0_src band0 1k
+
+xctrl vc en ib vring vdd_osc 0 vco_ctrl
+xring vring en band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0 0 ring
+xbuf p3 n3 clk clkb vdd_buf 0 ring_buf
+
+* divider first stage and output buffer input, 10 fF each until those cells exist
+Cwire_div clk 0 10f
+Cwire_outbuf clk 0 10f
+Cwire_clkb clkb 0 5f
+"""
+
+
+def deck(runs, vdd, folder, tag):
+    """One ngspice deck that loops over its runs with alter."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = [f"* oscillator tuning runs {tag}", f".include {header}", f".include {netlist}", circuit(vdd),
+             ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
+    for name, band, vc in runs:
+        bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
+        for k, bit in zip((3, 2, 1, 0), bits):
+            lines.append(f"alter Vb{k} dc = {vdd * bit:.4f}")
+        lines.append(f"alter Vvc dc = {vc:.5f}")
+        lines.append(f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p")
+        lines.append(f"wrdata {folder / (name + '.dat')} v(clk) i(Vdd_osc) i(Vdd_buf)")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    path = folder / f"vco_{tag}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def simulate(path):
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
+                                cwd=path.parent)
+    text = log.read_text()
+    if result.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
+        bad = [line for line in text.splitlines() if "error" in line.lower()]
+        raise SystemExit(f"vco: {path.name} failed: {bad[:3]}")
+
+
+def run_all(runs, vdd, folder, tag):
+    """Split the runs over at most two ngspice processes."""
+    groups = [runs[k::PROCESSES] for k in range(PROCESSES)]
+    paths = [deck(group, vdd, folder, f"{tag}{k}") for k, group in enumerate(groups) if group]
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        list(pool.map(simulate, paths))
+
+
+# MEASURES
+
+def analyse(path, vdd):
+    """Frequency, duty and supply powers over the last cycles of one run."""
+    wave = {name.lower(): vector for name, vector in measure.read_wrdata(path).items()}
+    t, clk = wave["time"], wave["v(clk)"]
+    rises = measure.crossings(t, clk, vdd / 2, "rise")
+    falls = measure.crossings(t, clk, vdd / 2, "fall")
+    if len(rises) < 2:
+        raise SystemExit(f"vco: {path.stem} did not oscillate")
+    rises = rises[rises > rises[0] + SETTLE_NS * 1e-9]
+    if len(rises) < 5:
+        raise SystemExit(f"vco: {path.stem} did not oscillate ({len(rises)} edges in the window)")
+    rises = rises[-(CYCLES + 1):]
+    start, stop = rises[0], rises[-1]
+    period = (stop - start) / (len(rises) - 1)
+    highs = []
+    for rise in rises[:-1]:
+        after = falls[falls > rise]
+        highs.append(after[0] - rise)
+    window = (t >= start) & (t <= stop)
+
+    def power(vector):
+        return -vdd * np.trapezoid(wave[vector][window], t[window]) / (stop - start) * 1e3
+
+    return {"mhz": 1e-6 / period, "duty_pct": 100 * np.mean(highs) / period,
+            "osc_mw": power("i(vdd_osc)"), "buf_mw": power("i(vdd_buf)")}
+
+
+def vc_for(frequencies, vcs, target):
+    """Piecewise-linear inverse of one tuning curve, with its local slope."""
+    for k in range(len(vcs) - 1):
+        low, high = frequencies[k], frequencies[k + 1]
+        if low <= target <= high:
+            slope = (high - low) / (vcs[k + 1] - vcs[k])
+            return vcs[k] + (target - low) / slope, slope
+    return None, None
+
+
+def pair_margin(bottom, top):
+    """Worst spare over the adjacent operating points, each in its best band."""
+    worst = np.inf
+    for low, high in zip(OPERATING_MHZ[:-1], OPERATING_MHZ[1:]):
+        spares = [min(low - bottom[b], top[b] - high) for b in BANDS]
+        worst = min(worst, max(spares))
+    return worst
+
+
+def chosen_band(top, target):
+    """Lowest band that reaches the target plus the spare and one count at the top of the range."""
+    reaching = [b for b in BANDS if top[b] >= target + SPARE_MHZ + COUNT_MHZ]
+    return max(reaching) if reaching else None
+
+
+# OUTPUT
+
+def write_csv(path, vcs, curves):
+    rows = ["band," + ",".join(f"f_mhz_vc{v:.3f}" for v in vcs)]
+    for band in BANDS:
+        rows.append(f"{band}," + ",".join(f"{f:.2f}" for f in curves[band]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_plot(path, vcs, curves, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=72)
+    for band in BANDS:
+        axes.plot(vcs, curves[band], marker=".", linewidth=0.8, label=str(band))
+    axes.axhspan(400, 800, color="0.9", zorder=0)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"Ring tuning per band, schematic, {corner}", fontsize=9)
+    axes.legend(fontsize=5, ncol=2, title="band", title_fontsize=6, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="folder for the tuning plot")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vcs = [round(fraction * vdd, 5) for fraction in VC_FRACTIONS]
+
+    # TUNING CURVES
+    runs = [(f"b{band:02d}_v{k}", band, vc) for band in BANDS for k, vc in enumerate(vcs)]
+    run_all(runs, vdd, folder, "tune")
+    results = {name: analyse(folder / f"{name}.dat", vdd) for name, _, _ in runs}
+    curves = {band: [results[f"b{band:02d}_v{k}"]["mhz"] for k in range(len(vcs))] for band in BANDS}
+    for band in BANDS:
+        if np.any(np.diff(curves[band]) <= 0):
+            raise SystemExit(f"vco: band {band} does not rise with vc: {curves[band]}")
+    bottom = {b: curves[b][0] for b in BANDS}
+    top = {b: curves[b][-1] for b in BANDS}
+
+    # BAND PLAN
+    spans = {b: top[b] / bottom[b] for b in BANDS}
+    steps = [max(curves[b][k] / curves[b + 1][k] for k in range(len(vcs))) for b in BANDS[:-1]]
+    figures = {
+        "fmin_mhz": min(bottom.values()),
+        "fmax_mhz": max(top.values()),
+        "pair_margin_mhz": pair_margin(bottom, top),
+        "span_min": min(spans.values()),
+        "bank_ratio": max(top.values()) / min(bottom.values()),
+        "step_max": max(steps),
+    }
+    for b in BANDS:
+        figures[f"span_b{b:02d}"] = spans[b]
+
+    # 800 MHZ POINT
+    band = chosen_band(top, TARGET_MHZ)
+    if band is None:
+        raise SystemExit("vco: no band reaches 800 MHz with its spare")
+    vc, slope = vc_for(curves[band], vcs, TARGET_MHZ)
+    if vc is None:
+        raise SystemExit(f"vco: band {band} does not hold 800 MHz inside the tuning range")
+    # one secant step on the chosen band so that power and duty are taken at 800 MHz
+    for attempt in range(2):
+        name = f"b{band:02d}_f800_{attempt}"
+        run_all([(name, band, vc)], vdd, folder, f"p800_{attempt}_")
+        point = analyse(folder / f"{name}.dat", vdd)
+        vc += (TARGET_MHZ - point["mhz"]) / slope
+    figures.update({
+        "band_800": band,
+        "vc_800_v": vc,
+        "vc_800_frac": vc / vdd,
+        "kvco_mhz_per_v": slope,
+        "f800_check_mhz": point["mhz"],
+        "power_mw": point["osc_mw"],
+        "buf_power_mw": point["buf_mw"],
+        "duty_pct": point["duty_pct"],
+    })
+
+    write_csv(folder / "tuning.csv", vcs, curves)
+    plot_folder = arguments.plot or os.environ.get("PLOT_DIR")
+    if plot_folder:
+        Path(plot_folder).mkdir(parents=True, exist_ok=True)
+        write_plot(Path(plot_folder) / f"tuning_{corner or 'run'}.png", vcs, curves, corner)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()
