@@ -265,7 +265,7 @@ def plot(data, ref_edges, offsets, t_close, folder, behavioural):
     bottom.plot(1e6 * ref_edges[:len(offsets)], 1e12 * offsets, ".-", ms=2, lw=0.6)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
-    source = "behavioural" if behavioural else "schematic"
+    source = f"schematic, behavioural {' '.join(behavioural)}" if behavioural else "schematic"
     top.set_title(f"Lock transient, 800 MHz, {os.environ.get('SIGNOFF_CORNER', '')} ({source})", fontsize=9)
     fig.tight_layout()
     fig.savefig(folder / f"lock_{os.environ.get('SIGNOFF_CORNER', 'tt')}.png", dpi=90)

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.measure import crossings, read_wrdata  # noqa: E402
+
+# Test clocks: 1.2 x the top ring frequency of each corner (band 0 at 0.67 vdd: 1050, 944, 1179 MHz
+# in the oscillator bench, schematic)
+TEST_CLOCK_MHZ = {"tt": 1260.0, "ss": 1135.0, "ff": 1415.0}
+POWER_CLOCK_MHZ = 800.0
+STEPS_PER_CYCLE = 50
+SETTLE_NS = 20.0
+N_CHANGE_DELAY_NS = 0.5  # n moves this long after the fb edge, as the logic would
+EDGE_PS = 40
+
+SEQUENCE = [14, 18, 15, 16, 17, 14, 16, 7, 8, 9, 7, 8, 15, 16, 15, 16, 8, 7, 16, 7,
+            18, 7, 16, 16, 15, 15, 16, 8, 8, 7, 7, 17, 15, 18, 8, 16, 9, 15, 7, 16]
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECK
+
+def deck(fclk_mhz, schedule, stop_ns, data_file):
+    """schedule: list of (time_ns, modulus); the first entry is at time 0."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period_ns = 1e3 / fclk_mhz
+    high_ns = period_ns / 2 - EDGE_PS * 1e-3
+    lines = [
+        "* divider bench",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+        ".subckt bench_inv a y vdd vss wn=0.42 wp=0.84",
+        "XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}",
+        "XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}",
+        ".ends bench_inv",
+        "",
+        "* supplies, the divider on its own",
+        "Vdiv vdd 0 {vdd}",
+        "Vbench vb 0 {vdd}",
+        "",
+        "* clock through 1 kOhm and two inverters, as the ring buffer drives it",
+        f"Vclk ck0 0 PULSE(0 {{vdd}} 0.1n {EDGE_PS}p {EDGE_PS}p {high_ns:.6f}n {period_ns:.6f}n)",
+        "Rclk ck0 ck1 1k",
+        "Xck1 ck1 ck2 vb 0 bench_inv wn=1 wp=2",
+        "Xck2 ck2 clk vb 0 bench_inv wn=2 wp=4",
+        "",
+        "* modulus bits, each from a source through an inverter",
+    ]
+    for bit in range(5):
+        levels = [0.0 if (modulus >> bit) & 1 else vdd for _, modulus in schedule]
+        points = [f"0 {levels[0]}"]
+        for k in range(1, len(schedule)):
+            t_ns = schedule[k][0]
+            points.append(f"{t_ns:.4f}n {levels[k - 1]}")
+            points.append(f"{t_ns + EDGE_PS * 1e-3:.4f}n {levels[k]}")
+        lines.append(f"Vnb{bit} nb{bit} 0 PWL({' '.join(points)})")
+        lines.append(f"Xn{bit} nb{bit} n{bit} vb 0 bench_inv")
+    lines += [
+        "",
+        "Xdut clk n4 n3 n2 n1 n0 fb tap vdd 0 div",
+        "",
+        "* loads: a PFD input on fb, an inverter on tap",
+        "Cfb fb 0 5f",
+        "Xfbl fb fbl vb 0 bench_inv",
+        "Xtapl tap tapl vb 0 bench_inv",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran {period_ns / STEPS_PER_CYCLE:.6f}n {stop_ns:.4f}n 0 {period_ns / STEPS_PER_CYCLE:.6f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_file} v(clk) v(fb) v(tap) i(Vdiv)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, fclk_mhz, schedule, stop_ns):
+    work = Path(os.environ["SIGNOFF_DIR"])
+    data_file = work / f"{name}.data"
+    deck_file = work / f"{name}.sp"
+    if data_file.exists():
+        data_file.unlink()
+    deck_file.write_text(deck(fclk_mhz, schedule, stop_ns, data_file))
+    run = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {run.returncode}")
+    try:
+        return read_wrdata(data_file)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def edges(wave, name, vdd):
+    return crossings(wave["time"], wave[name], vdd / 2, "rise")
+
+
+# MODULUS RUN
+
+def first_fb_edge(fclk_mhz, vdd):
+    """fb edges are exactly N clk cycles apart once settled, so one edge fixes the schedule."""
+    wave = simulate("settle", fclk_mhz, [(0.0, 16)], SETTLE_NS + 30 * 1e3 / fclk_mhz)
+    fb = edges(wave, "v(fb)", vdd)
+    fb = fb[fb > SETTLE_NS * 1e-9]
+    if len(fb) < 1:
+        raise BenchError("settle: no fb edge after the settling time")
+    return fb[0] * 1e9
+
+
+def run_moduli(name, fclk_mhz, moduli):
+    """Periods after the first settled fb edge are moduli[0], moduli[1], ...
+
+    n for a period is set N_CHANGE_DELAY_NS after the fb edge that starts the period before it,
+    and is taken up at the fb edge that starts its own period.
+    """
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period_ns = 1e3 / fclk_mhz
+    start_ns = first_fb_edge(fclk_mhz, vdd)
+    plan = [16] + list(moduli)
+    fb_ns = [start_ns]
+    for modulus in plan:
+        fb_ns.append(fb_ns[-1] + modulus * period_ns)
+    schedule = [(0.0, 16)]
+    for k in range(1, len(plan)):
+        schedule.append((fb_ns[k - 1] + N_CHANGE_DELAY_NS, plan[k]))
+    stop_ns = fb_ns[-1] + 2 * period_ns
+    wave = simulate(name, fclk_mhz, schedule, stop_ns)
+
+    fb = edges(wave, "v(fb)", vdd) * 1e9
+    fb = fb[fb > start_ns - period_ns / 2]
+    counts = []
+    for k in range(len(plan)):
+        if k + 1 < len(fb):
+            cycles = (fb[k + 1] - fb[k]) / period_ns
+            whole = round(cycles)
+            counts.append(whole if abs(cycles - whole) < 0.25 else -1)
+        else:
+            counts.append(0)
+    return wave, fb, counts[1:], fb_ns
+
+
+def count_bench(fclk_mhz):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    per_modulus = 6
+    moduli = [n for n in range(7, 19) for _ in range(per_modulus)]
+    wave, fb, counts, fb_ns = run_moduli("count", fclk_mhz, moduli)
+    errors = sum(1 for want, got in zip(moduli, counts) if want != got)
+    for n in range(7, 19):
+        got = sorted(set(c for want, c in zip(moduli, counts) if want == n))
+        print(f"# N = {n}: counts {got}")
+
+    # tap over the settled N = 16 periods
+    first = moduli.index(16)
+    t0, t1 = fb_ns[first + 2], fb_ns[first + per_modulus + 1]
+    tap = edges(wave, "v(tap)", vdd) * 1e9
+    tap = tap[(tap > t0) & (tap < t1)]
+    if len(tap) < 8:
+        raise BenchError("count: too few tap edges at N = 16")
+    tap_ratio = (tap[-1] - tap[0]) / (len(tap) - 1) / (1e3 / fclk_mhz)
+
+    # supply power at 800 MHz, N = 16, over whole fb periods
+    power_wave, power_fb, power_counts, _ = run_moduli("power", POWER_CLOCK_MHZ, [16] * 6)
+    if any(c != 16 for c in power_counts):
+        raise BenchError(f"power: divider miscounts at {POWER_CLOCK_MHZ} MHz: {power_counts}")
+    t = power_wave["time"] * 1e9
+    a, b = power_fb[1], power_fb[-1]
+    inside = (t >= a) & (t <= b)
+    current = -power_wave["i(Vdiv)"][inside]
+    charge = float(sum((current[1:] + current[:-1]) / 2 * (t[inside][1:] - t[inside][:-1]))) * 1e-9
+    power_mw = vdd * charge / ((b - a) * 1e-9) * 1e3
+
+    print(f"div_clock_mhz = {fclk_mhz:.1f}")
+    print(f"div_count_errors = {errors}")
+    print(f"div_tap_ratio = {tap_ratio:.4f}")
+    print(f"div_power_mw = {power_mw:.4f}")
+
+
+def sequence_bench(fclk_mhz):
+    moduli = SEQUENCE
+    _, _, counts, _ = run_moduli("seq", fclk_mhz, moduli)
+    errors = 0
+    for k, (want, got) in enumerate(zip(moduli, counts)):
+        if want != got:
+            errors += 1
+            print(f"# period {k}: N = {want}, counted {got}")
+    print(f"div_clock_mhz = {fclk_mhz:.1f}")
+    print(f"div_seq_errors = {errors}")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "count"
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    fclk_mhz = float(os.environ.get("DIV_CLOCK_MHZ", TEST_CLOCK_MHZ.get(corner, 1200.0)))
+    try:
+        if mode == "count":
+            count_bench(fclk_mhz)
+        elif mode == "seq":
+            sequence_bench(fclk_mhz)
+        else:
+            raise BenchError(f"unknown mode {mode}")
+    except (BenchError, KeyError) as error:
+        print(f"div bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
