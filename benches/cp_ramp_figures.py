@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import read_wrdata
 
 CODES = 128
-CURVES = ["up_lo", "up_mid", "up_hi", "dn_lo", "dn_mid", "dn_hi"]
+LEVELS = ["lo", "mid", "hi"]
+CURVES = [f"{side}_{level}" for side in ["up", "dn"] for level in LEVELS]
 
 
 def code_figures(current):
@@ -16,6 +17,8 @@ def code_figures(current):
     current = np.asarray(current, float)
     if current.shape != (CODES,):
         raise ValueError(f"expected {CODES} codes, got {current.shape}")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("NaN or infinite current")
     lsb = (current[-1] - current[0]) / (CODES - 1)
     if lsb <= 0:
         raise ValueError("full-scale current is not above the zero-code current")
@@ -24,9 +27,19 @@ def code_figures(current):
     return lsb, float(np.max(np.abs(dnl))), int(np.sum(steps < 0))
 
 
+def updown_pct(data):
+    """Worst difference of up and down current at full code over their mean, in percent."""
+    up = np.array([data[f"up_{level}"][-1] for level in LEVELS])
+    down = np.array([data[f"dn_{level}"][-1] for level in LEVELS])
+    if not np.all(np.isfinite(up + down) & (up + down > 0)):
+        raise ValueError("full-code currents must be finite and positive")
+    return float(np.max(100 * np.abs(up - down) / (0.5 * (up + down))))
+
+
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    data = read_wrdata(run_dir / "cp_ramp_codes.txt")
+    # The first curve is written as the file's scale, so it need not increase.
+    data = read_wrdata(run_dir / "cp_ramp_codes.txt", increasing=False)
     missing = [name for name in CURVES if name not in data]
     if missing:
         print(f"cp_ramp: missing curves {missing}", file=sys.stderr)
@@ -41,12 +54,7 @@ def main():
         falls += fall
     print(f"cp_ramp_dnl_lsb = {worst_dnl:.4f}")
     print(f"cp_ramp_nonmono = {falls}")
-
-    worst = 0.0
-    for level in ["lo", "mid", "hi"]:
-        up, down = data[f"up_{level}"][-1], data[f"dn_{level}"][-1]
-        worst = max(worst, 100 * abs(up - down) / (0.5 * (up + down)))
-    print(f"cp_ramp_updown_pct = {worst:.3f}")
+    print(f"cp_ramp_updown_pct = {updown_pct(data):.3f}")
     return 0
 
 

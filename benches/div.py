@@ -4,8 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.measure import crossings, read_wrdata  # noqa: E402
+from model.measure import average_power, crossings, read_wrdata  # noqa: E402
 
 # Test clocks: 1.2 x the top ring frequency of each corner (band 0 at 0.67 vdd: 1050, 944, 1179 MHz
 # in the oscillator bench, schematic)
@@ -105,6 +107,36 @@ def edges(wave, name, vdd):
     return crossings(wave["time"], wave[name], vdd / 2, "rise")
 
 
+# MEASURES
+
+def cycle_counts(fb_ns, start_ns, period_ns, periods):
+    """clk cycles in each of the given number of fb periods from the edge at start_ns.
+
+    A period that is not within a quarter cycle of a whole count is -1, and one without its closing
+    edge is 0.
+    """
+    fb_ns = np.asarray(fb_ns, float)
+    fb_ns = fb_ns[fb_ns > start_ns - period_ns / 2]
+    counts = []
+    for k in range(periods):
+        if k + 1 < len(fb_ns):
+            cycles = (fb_ns[k + 1] - fb_ns[k]) / period_ns
+            whole = round(cycles)
+            counts.append(whole if abs(cycles - whole) < 0.25 else -1)
+        else:
+            counts.append(0)
+    return counts
+
+
+def tap_ratio(tap_ns, t0, t1, period_ns):
+    """Mean tap period in clk cycles over the tap edges between t0 and t1."""
+    tap_ns = np.asarray(tap_ns, float)
+    tap_ns = tap_ns[(tap_ns > t0) & (tap_ns < t1)]
+    if len(tap_ns) < 8:
+        raise BenchError(f"too few tap edges ({len(tap_ns)}) between {t0:.1f} and {t1:.1f} ns")
+    return (tap_ns[-1] - tap_ns[0]) / (len(tap_ns) - 1) / period_ns
+
+
 # MODULUS RUN
 
 def first_fb_edge(fclk_mhz, vdd):
@@ -137,15 +169,8 @@ def run_moduli(name, fclk_mhz, moduli):
     wave = simulate(name, fclk_mhz, schedule, stop_ns)
 
     fb = edges(wave, "v(fb)", vdd) * 1e9
+    counts = cycle_counts(fb, start_ns, period_ns, len(plan))
     fb = fb[fb > start_ns - period_ns / 2]
-    counts = []
-    for k in range(len(plan)):
-        if k + 1 < len(fb):
-            cycles = (fb[k + 1] - fb[k]) / period_ns
-            whole = round(cycles)
-            counts.append(whole if abs(cycles - whole) < 0.25 else -1)
-        else:
-            counts.append(0)
     return wave, fb, counts[1:], fb_ns
 
 
@@ -162,26 +187,18 @@ def count_bench(fclk_mhz):
     # tap over the settled N = 16 periods
     first = moduli.index(16)
     t0, t1 = fb_ns[first + 2], fb_ns[first + per_modulus + 1]
-    tap = edges(wave, "v(tap)", vdd) * 1e9
-    tap = tap[(tap > t0) & (tap < t1)]
-    if len(tap) < 8:
-        raise BenchError("count: too few tap edges at N = 16")
-    tap_ratio = (tap[-1] - tap[0]) / (len(tap) - 1) / (1e3 / fclk_mhz)
+    ratio = tap_ratio(edges(wave, "v(tap)", vdd) * 1e9, t0, t1, 1e3 / fclk_mhz)
 
     # supply power at 800 MHz, N = 16, over whole fb periods
     power_wave, power_fb, power_counts, _ = run_moduli("power", POWER_CLOCK_MHZ, [16] * 6)
     if any(c != 16 for c in power_counts):
         raise BenchError(f"power: divider miscounts at {POWER_CLOCK_MHZ} MHz: {power_counts}")
-    t = power_wave["time"] * 1e9
-    a, b = power_fb[1], power_fb[-1]
-    inside = (t >= a) & (t <= b)
-    current = -power_wave["i(Vdiv)"][inside]
-    charge = float(sum((current[1:] + current[:-1]) / 2 * (t[inside][1:] - t[inside][:-1]))) * 1e-9
-    power_mw = vdd * charge / ((b - a) * 1e-9) * 1e3
+    power_mw = 1e3 * average_power(power_wave["time"], power_wave["i(Vdiv)"], vdd,
+                                   power_fb[1] * 1e-9, power_fb[-1] * 1e-9)
 
     print(f"div_clock_mhz = {fclk_mhz:.1f}")
     print(f"div_count_errors = {errors}")
-    print(f"div_tap_ratio = {tap_ratio:.4f}")
+    print(f"div_tap_ratio = {ratio:.4f}")
     print(f"div_power_mw = {power_mw:.4f}")
 
 

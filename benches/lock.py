@@ -98,6 +98,7 @@ xring vring en band3 band2 band1 band0 rp3 rp2 rp1 rp0 rn3 rn2 rn1 rn0 0 ring
 xrbuf rp3 rn3 clk clkb vdd 0 ring_buf
 * divider and output buffer inputs, wire estimate included
 Cload_clk clk 0 20f
+.save v(clk)
 .control
 set num_threads=1
 set wr_singlescale
@@ -167,12 +168,13 @@ XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lock_inv
 
+.save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-tran 10p {t_stop} 0 20p
+tran 10p {t_stop} 0 25p
 wrdata {name}.txt v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
 .endc
 .end
@@ -184,9 +186,31 @@ def edges_of(data, node, vdd, after=0.0):
     return edges[edges > after]
 
 
+def loop_figures(data, vdd, t_close):
+    """Phase figures of the closed-loop run, with power and output frequency over its last ten cycles."""
+    ref_edges = edges_of(data, "v(ref)", vdd, t_close)
+    fb_edges = edges_of(data, "v(fb)", vdd, t_close - 5e-9)
+    if len(ref_edges) < 11:
+        raise SystemExit(f"lock: {len(ref_edges)} reference edges after the loop closed, 11 needed")
+    offsets = measure.phase_offsets(ref_edges, fb_edges)
+    last = offsets[-10:]
+    t_last = ref_edges[-11]
+    out_edges = edges_of(data, "v(clk_out)", vdd, t_last)
+    if len(out_edges) < 2:
+        raise SystemExit("lock: no output clock in the last ten reference cycles")
+    figures = {
+        "start_phase_ps": offsets[0] * 1e12,
+        "drift_ps": measure.spread(offsets, last=10) * 1e12,
+        "phase_error_ps": abs(np.mean(last)) * 1e12,
+        "power_mw": measure.average_power(data["time"], data["i(vdd)"], vdd, t_last, ref_edges[-1]) * 1e3,
+        "f_out_mhz": 1e-6 * (len(out_edges) - 1) / (out_edges[-1] - out_edges[0]),
+    }
+    return figures, ref_edges, offsets
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 100)),
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 90)),
                         help="reference cycles after the loop is closed")
     parser.add_argument("--behavioural", default=os.environ.get("CLODRA_BEHAVIOURAL", ""),
                         help="blocks run as behavioural stand-ins, comma separated, or 'all'")
@@ -230,19 +254,13 @@ def main():
     deck = loop_deck(header, cells, vdd, band, vc0, ref_delay, t_close, t_stop, "loop")
     cpu_loop = run_ngspice(deck, workdir, "loop")
     data = measure.read_wrdata(workdir / "loop.txt")
-    ref_edges = edges_of(data, "v(ref)", vdd, t_close)
-    fb_edges = edges_of(data, "v(fb)", vdd, t_close - 5e-9)
-    offsets = measure.phase_offsets(ref_edges, fb_edges)
-    last = offsets[-10:]
-    t_last = ref_edges[-11]
-    out_edges = edges_of(data, "v(clk_out)", vdd, t_last)
-    power = measure.average_power(data["time"], data["i(vdd)"], vdd, t_last, ref_edges[-1])
+    figures, ref_edges, offsets = loop_figures(data, vdd, t_close)
 
-    print(f"start_phase_ps = {offsets[0] * 1e12:.1f}")
-    print(f"drift_ps = {measure.spread(offsets, last=10) * 1e12:.2f}")
-    print(f"phase_error_ps = {abs(np.mean(last)) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"f_out_mhz = {1e-6 * (len(out_edges) - 1) / (out_edges[-1] - out_edges[0]):.3f}")
+    print(f"start_phase_ps = {figures['start_phase_ps']:.1f}")
+    print(f"drift_ps = {figures['drift_ps']:.2f}")
+    print(f"phase_error_ps = {figures['phase_error_ps']:.2f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"f_out_mhz = {figures['f_out_mhz']:.3f}")
     print(f"cpu_s = {cpu_tune + cpu_pre + cpu_loop:.0f}")
     np.savetxt(workdir / "offsets.csv", np.column_stack([ref_edges[:len(offsets)], offsets]),
                delimiter=",", header="ref_edge_s,offset_s")

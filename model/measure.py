@@ -5,8 +5,12 @@ import numpy as np
 
 # WAVEFORM FILES
 
-def read_wrdata(path):
-    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, increasing=True):
+    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Use increasing=False for a table whose first column is a measured vector, which ngspice writes as the
+    scale when the vectors have no time axis.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -22,7 +26,7 @@ def read_wrdata(path):
         raise ValueError(f"{path}: non-numeric value") from None
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if increasing and np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: {names[0]} not increasing")
     return {name: data[:, k] for k, name in enumerate(names)}
 
@@ -100,14 +104,17 @@ def spread(values, last=None):
 # POWER
 
 def average_power(t, i_supply, vdd, t0, t1):
-    """Mean of vdd * |i| over [t0, t1], trapezoidal."""
-    t, i = np.asarray(t, float), np.abs(np.asarray(i_supply, float))
+    """vdd times the magnitude of the mean supply current over [t0, t1], trapezoidal.
+
+    The current is averaged with its sign, because a supply current that briefly reverses returns charge.
+    """
+    t, i = np.asarray(t, float), np.asarray(i_supply, float)
     if not t[0] <= t0 < t1 <= t[-1]:
         raise ValueError(f"window {t0:g} to {t1:g} s lies outside the waveform")
     inside = (t > t0) & (t < t1)
     times = np.concatenate(([t0], t[inside], [t1]))
     current = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
-    return vdd * np.trapezoid(current, times) / (t1 - t0)
+    return vdd * abs(np.trapezoid(current, times)) / (t1 - t0)
 
 
 # PHASE NOISE

@@ -1,0 +1,403 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import cp_ramp_figures  # noqa: E402
+import div  # noqa: E402
+import lock  # noqa: E402
+import outbuf_runts  # noqa: E402
+import vco  # noqa: E402
+from model.measure import average_power, read_wrdata  # noqa: E402
+
+VDD = 1.8
+
+
+def trapezoids(t, rises, width, edge, low=0.0, high=VDD):
+    """Pulses whose 50% rise is at each of rises and whose 50% width is width."""
+    corners, levels = [t[0]], [low]
+    for rise in rises:
+        corners += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        levels += [low, high, high, low]
+    corners.append(t[-1])
+    levels.append(low)
+    return np.interp(t, corners, levels)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
+    return path
+
+
+# SHARED MEASURES
+
+def test_average_power_keeps_the_sign_of_a_reversing_current():
+    t = np.linspace(0, 100e-9, 10001)
+    i = -1e-3 + 1.5e-3 * np.sin(2 * np.pi * 100e6 * t)  # flows back into the supply part of each cycle
+    assert average_power(t, i, 1.8, 20e-9, 70e-9) == pytest.approx(1.8e-3, rel=1e-4)
+    assert average_power(t, -i, 1.8, 20e-9, 70e-9) == pytest.approx(1.8e-3, rel=1e-4)
+
+
+def test_read_wrdata_table_with_a_falling_scale(tmp_path):
+    path = write_wrdata(tmp_path / "table.txt", {"a": [3.0, 1.0, 2.0], "b": [4.0, 5.0, 6.0]})
+    assert list(read_wrdata(path, increasing=False)["a"]) == [3.0, 1.0, 2.0]
+    with pytest.raises(ValueError, match="a not increasing"):
+        read_wrdata(path)
+
+
+# OUTPUT BUFFER RUNTS
+
+PERIOD = outbuf_runts.PERIOD
+T_RUNT = np.arange(0, 20e-9, 2e-12)
+CLOCK = 1e-9 + PERIOD * np.arange(15)
+
+
+def clock_with(skip=()):
+    rises = [r for k, r in enumerate(CLOCK) if k not in skip]
+    return trapezoids(T_RUNT, rises, PERIOD / 2, 50e-12)
+
+
+def test_clean_clock_has_no_runt():
+    assert outbuf_runts.runt_count(T_RUNT, clock_with(), VDD) == 0
+
+
+@pytest.mark.parametrize("peak, width, expected", [
+    (0.95, 0.45, 0),  # full swing, wide enough
+    (0.95, 0.35, 1),  # full swing, too narrow
+    (0.6, 0.2, 1),  # misses 90% and narrow, counted once
+    (0.3, 0.2, 1),  # stays under half the swing
+])
+def test_runt_high_pulse(peak, width, expected):
+    out = trapezoids(T_RUNT, CLOCK[:4], PERIOD / 2, 50e-12)
+    out = np.maximum(out, trapezoids(T_RUNT, [12e-9], width * PERIOD, 50e-12, high=peak * VDD))
+    assert outbuf_runts.runt_count(T_RUNT, out, VDD) == expected
+
+
+@pytest.mark.parametrize("dip, width, expected", [
+    (0.05, 0.45, 0),
+    (0.05, 0.35, 1),
+    (0.4, 0.2, 1),
+    (0.7, 0.2, 1),
+])
+def test_runt_low_pulse(dip, width, expected):
+    high = VDD - trapezoids(T_RUNT, [5e-9], width * PERIOD, 50e-12, high=(1 - dip) * VDD)
+    assert outbuf_runts.runt_count(T_RUNT, high, VDD) == expected
+
+
+def test_runts_are_counted_one_by_one():
+    out = trapezoids(T_RUNT, CLOCK[:4], PERIOD / 2, 50e-12)
+    for rise in [8e-9, 11e-9, 14e-9]:
+        out = np.maximum(out, trapezoids(T_RUNT, [rise], 0.2 * PERIOD, 50e-12, high=0.6 * VDD))
+    assert outbuf_runts.runt_count(T_RUNT, out, VDD) == 3
+
+
+def test_stop_count():
+    out = clock_with(skip={3, 4, 9, 10, 11})
+    assert outbuf_runts.stop_count(T_RUNT, out, VDD, after=0) == 2
+    assert outbuf_runts.stop_count(T_RUNT, out, VDD, after=10e-9) == 1
+    assert outbuf_runts.stop_count(T_RUNT, clock_with(), VDD, after=0) == 0
+
+
+def gated_output(stuck_window=None):
+    """23 windows with en low for three periods, output gated by en."""
+    t = np.arange(0, 205e-9, 5e-12)
+    start = outbuf_runts.GLITCH_START
+    en_falls = start + 6 * PERIOD * np.arange(23)
+    en = VDD - trapezoids(t, en_falls, 3 * PERIOD, 20e-12)
+    rises = 0.2e-9 + PERIOD * np.arange(int(t[-1] / PERIOD) - 1)
+    window = np.searchsorted(en_falls, rises) - 1
+    gated = (window >= 0) & (rises - en_falls[np.maximum(window, 0)] < 3 * PERIOD)
+    if stuck_window is not None:
+        gated &= window != stuck_window
+    out = trapezoids(t, rises[~gated], PERIOD / 2, 50e-12)
+    return {"time": t, "v(out)": out, "v(en)": en}
+
+
+def test_outbuf_main(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_wrdata(tmp_path / "outbuf_wave.txt", gated_output())
+    assert outbuf_runts.main() == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["outbuf_stops = 23", "outbuf_runts = 0"]
+
+    write_wrdata(tmp_path / "outbuf_wave.txt", gated_output(stuck_window=7))
+    assert outbuf_runts.main() == 1
+
+
+def test_outbuf_main_bad_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(ValueError, match="no such file"):
+        outbuf_runts.main()
+    wave = gated_output()
+    del wave["v(en)"]
+    write_wrdata(tmp_path / "outbuf_wave.txt", wave)
+    with pytest.raises(KeyError):
+        outbuf_runts.main()
+
+
+# RAMP PUMP CODE SWEEP
+
+LSB = 50e-9
+CODES = np.arange(128)
+
+
+def ramp(steps=None, offset=3e-9):
+    steps = np.full(127, LSB) if steps is None else steps
+    return offset + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+@pytest.mark.parametrize("big, small", [(0.7, -0.35), (-0.7, 0.35)])
+def test_code_figures_dnl_both_signs(big, small):
+    steps = np.full(127, LSB)
+    steps[10] += big * LSB
+    steps[[20, 21]] += small * LSB
+    lsb, dnl, falls = cp_ramp_figures.code_figures(ramp(steps))
+    assert lsb == pytest.approx(LSB, rel=1e-9, abs=0)
+    assert dnl == pytest.approx(0.7, rel=1e-9)
+    assert falls == 0
+
+
+def test_code_figures_falling_steps():
+    steps = np.full(127, LSB)
+    steps[[30, 90]] = -0.5 * LSB
+    lsb, dnl, falls = cp_ramp_figures.code_figures(ramp(steps))
+    assert lsb == pytest.approx((125 * LSB - LSB) / 127, rel=1e-9, abs=0)
+    assert dnl == pytest.approx(0.5 * LSB / lsb + 1, rel=1e-9)
+    assert falls == 2
+
+
+@pytest.mark.parametrize("current", [
+    ramp()[:127],  # a code missing
+    np.where(CODES == 64, np.nan, ramp()),
+    ramp()[::-1],  # full scale below zero code
+])
+def test_code_figures_rejects_bad_curves(current):
+    with pytest.raises(ValueError):
+        cp_ramp_figures.code_figures(current)
+
+
+def full_codes(up, down):
+    data = {}
+    for level, u, d in zip(cp_ramp_figures.LEVELS, up, down):
+        data[f"up_{level}"] = ramp() * u / ramp()[-1]
+        data[f"dn_{level}"] = ramp() * d / ramp()[-1]
+    return data
+
+
+@pytest.mark.parametrize("up, down", [
+    ([50e-9, 50e-9, 50e-9], [49e-9, 50e-9, 51e-9]),
+    ([49e-9, 50e-9, 51e-9], [50e-9, 50e-9, 50e-9]),
+    ([51e-9, 50e-9, 49e-9], [50e-9, 50e-9, 50e-9]),
+])
+def test_updown_pct_worst_level(up, down):
+    assert cp_ramp_figures.updown_pct(full_codes(up, down)) == pytest.approx(100 / 49.5, rel=1e-9)
+
+
+def test_updown_pct_rejects_garbled_current():
+    with pytest.raises(ValueError):
+        cp_ramp_figures.updown_pct(full_codes([50e-9, np.nan, 50e-9], [50e-9] * 3))
+    with pytest.raises(KeyError):
+        cp_ramp_figures.updown_pct({"up_lo": ramp()})
+
+
+def write_codes(path, data):
+    # the deck's file repeats its first curve as the scale column
+    columns = {"scale": data["up_lo"], **data}
+    np.savetxt(path, np.column_stack(list(columns.values())),
+               header=" ".join(["up_lo"] + list(data)), comments="")
+
+
+@pytest.mark.parametrize("bad_curve", ["up_lo", "dn_hi"])
+def test_cp_ramp_main(tmp_path, monkeypatch, capsys, bad_curve):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    data = full_codes([LSB * 127] * 3, [LSB * 127] * 3)
+    steps = np.full(127, LSB)
+    steps[40], steps[41] = -0.25 * LSB, 2.25 * LSB
+    data[bad_curve] = ramp(steps)
+    write_codes(tmp_path / "cp_ramp_codes.txt", data)
+    assert cp_ramp_figures.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["cp_ramp_dnl_lsb"]) == pytest.approx(1.25, abs=1e-4)
+    assert figures["cp_ramp_nonmono"] == "1"
+
+
+def test_cp_ramp_main_bad_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="no such file"):
+        cp_ramp_figures.main()
+    data = full_codes([LSB * 127] * 3, [LSB * 127] * 3)
+    del data["dn_mid"]
+    write_codes(tmp_path / "cp_ramp_codes.txt", data)
+    assert cp_ramp_figures.main() == 1
+    (tmp_path / "cp_ramp_codes.txt").write_text("up_lo up_lo\n1e-9 1e-9\n2e-9\n")
+    with pytest.raises(ValueError, match="ragged"):
+        cp_ramp_figures.main()
+
+
+# OSCILLATOR
+
+def oscillator_run(path, mhz=800.0, duty=0.4, clock=True, buffer=True):
+    period = 1e-6 / mhz
+    t = np.arange(0, 50e-9, 5e-12)
+    rises = 0.3e-9 + period * np.arange(int(49e-9 / period))
+    columns = {"time": t, "v(clk)": trapezoids(t, rises, duty * period, 30e-12) if clock else 0 * t,
+               "i(Vdd_osc)": -1e-3 + 1.5e-3 * np.sin(2 * np.pi * mhz * 1e6 * t)}
+    if buffer:
+        columns["i(Vdd_buf)"] = np.full_like(t, -0.2e-3)
+    return write_wrdata(path, columns)
+
+
+@pytest.mark.parametrize("mhz, duty", [(800.0, 0.4), (400.0, 0.6)])
+def test_analyse_known_clock(tmp_path, mhz, duty):
+    point = vco.analyse(oscillator_run(tmp_path / "run.dat", mhz, duty), VDD)
+    assert point["mhz"] == pytest.approx(mhz, rel=1e-6)
+    assert point["duty_pct"] == pytest.approx(100 * duty, abs=0.01)
+    assert point["osc_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert point["buf_mw"] == pytest.approx(0.36, rel=1e-6)
+
+
+def test_analyse_bad_runs(tmp_path):
+    with pytest.raises(SystemExit, match="did not oscillate"):
+        vco.analyse(oscillator_run(tmp_path / "flat.dat", clock=False), VDD)
+    with pytest.raises(KeyError):
+        vco.analyse(oscillator_run(tmp_path / "nobuf.dat", buffer=False), VDD)
+    with pytest.raises(ValueError, match="no such file"):
+        vco.analyse(tmp_path / "missing.dat", VDD)
+
+
+def test_vc_for():
+    frequencies, vcs = [400.0, 600.0, 700.0], [0.5, 0.8, 1.2]
+    assert vco.vc_for(frequencies, vcs, 500.0) == pytest.approx((0.65, 2000 / 3), rel=1e-12)
+    assert vco.vc_for(frequencies, vcs, 650.0) == pytest.approx((1.0, 250.0), rel=1e-12)
+    assert vco.vc_for(frequencies, vcs, 750.0) == (None, None)
+    assert vco.vc_for(frequencies, vcs, 350.0) == (None, None)
+    assert vco.vc_for(frequencies[::-1], vcs, 500.0) == (None, None)
+
+
+def test_chosen_band():
+    top = {b: 1100.0 - 60 * b for b in vco.BANDS}  # band 4 tops at 860, band 5 at 800
+    assert vco.chosen_band(top, 800.0) == 4
+    assert vco.chosen_band(top, 843.75) == 4  # exactly the spare and one count
+    assert vco.chosen_band(top, 843.76) == 3
+    assert vco.chosen_band(top, 1100.0) is None
+
+
+CURVES_A = {0: [600.0, 800.0, 1000.0], 1: [450.0, 600.0, 760.0], 2: [350.0, 450.0, 560.0]}
+CURVES_B = {0: [800.0, 1000.0, 1250.0], 1: [500.0, 650.0, 800.0], 2: [450.0, 600.0, 750.0]}
+
+
+@pytest.mark.parametrize("curves, expected", [
+    (CURVES_A, {"fmin_mhz": 350, "fmax_mhz": 1000, "pair_margin_mhz": 50, "span_min": 1.6,
+                "bank_ratio": 1000 / 350, "step_max": 760 / 560}),
+    (CURVES_B, {"fmin_mhz": 450, "fmax_mhz": 1250, "span_min": 1.5625, "bank_ratio": 1250 / 450,
+                "step_max": 1.6}),
+])
+def test_band_plan(curves, expected):
+    figures = vco.band_plan(curves, VDD)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-12), name
+    assert figures["span_b01"] == pytest.approx(curves[1][2] / curves[1][0], rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({1: [450.0, 440.0, 760.0]}, "does not rise"),
+    ({2: [350.0, 620.0, 700.0]}, "not slower"),
+    ({1: [450.0, 600.0]}, "at least two control points"),
+])
+def test_band_plan_rejects_bad_curves(change, message):
+    with pytest.raises((SystemExit, ValueError), match=message):
+        vco.band_plan({**CURVES_A, **change}, VDD)
+
+
+# DIVIDER
+
+def test_cycle_counts():
+    period = 0.8
+    moduli = [16, 7, 18, 9]
+    fb = 100.0 + period * np.concatenate(([0], np.cumsum(moduli)))
+    fb = np.concatenate(([100.0 - 16 * period], fb))  # edge before the start is dropped
+    assert div.cycle_counts(fb, 100.0, period, 4) == moduli
+    assert div.cycle_counts(fb + 0.1 * period * np.sin(np.arange(len(fb))), 100.0, period, 4) == moduli
+    assert div.cycle_counts(fb, 100.0, period, 5) == moduli + [0]
+
+
+def test_cycle_counts_off_grid_and_missing():
+    period = 1.0
+    assert div.cycle_counts([10.0, 26.0, 33.5, 51.5], 10.0, period, 3) == [16, -1, 18]
+    assert div.cycle_counts([], 10.0, period, 2) == [0, 0]
+
+
+def test_tap_ratio():
+    period = 0.8
+    tap = 50.0 + 4 * period * np.arange(20)
+    outside = np.array([10.0, 20.0, 200.0])
+    assert div.tap_ratio(np.concatenate((outside, tap)), 40.0, 120.0, period) == pytest.approx(4.0, rel=1e-12)
+    assert div.tap_ratio(tap[::2], 40.0, 120.0, period) == pytest.approx(8.0, rel=1e-12)
+    with pytest.raises(div.BenchError):
+        div.tap_ratio(tap, 40.0, 70.0, period)
+
+
+# CLOSED LOOP
+
+def test_choose_band_takes_the_lowest_top_that_reaches():
+    tops = {0: 1050.0, 1: 939.0, 2: 846.6, 3: 816.25, 4: 771.9}
+    assert lock.choose_band(tops) == 3
+    reordered = {4 - band: top for band, top in tops.items()}
+    assert lock.choose_band(reordered) == 1
+    assert lock.choose_band({0: 1050.0, 1: 816.24}) == 0
+    with pytest.raises(SystemExit):
+        lock.choose_band({0: 816.24, 1: 700.0})
+
+
+def test_control_for_target():
+    volts = np.array([lock.VC_LO, lock.VC_MID, lock.VC_HI]) * VDD
+    freqs = 300 + 400 * volts + 50 * volts ** 2
+    expected = (-400 + np.sqrt(400 ** 2 + 4 * 50 * 500)) / 100
+    assert lock.control_for_target(list(freqs), VDD) == pytest.approx(expected, rel=1e-9)
+    falling = 1300 - 400 * volts
+    assert lock.control_for_target(list(falling), VDD) == pytest.approx(1.25, rel=1e-9)
+    with pytest.raises(SystemExit):
+        lock.control_for_target([500.0, 550.0, 600.0], VDD)
+
+
+T_CLOSE = 150e-9
+LAST_OFFSETS = np.array([3, -1, 3, -1, 3, -1, 3, -1, 2, 0]) * 1e-12  # mean 1 ps, spread 4 ps
+
+
+def loop_run(first_offset, cycles=20, out_mhz=800.0):
+    ref = 5e-9 + 20e-9 * np.arange(8 + cycles)  # the first cycles edges after T_CLOSE
+    t = np.arange(0, ref[-1] + 15e-9, 10e-12)
+    settling = first_offset * 0.5 ** np.arange(max(cycles - 10, 0))
+    offsets = np.concatenate((np.zeros(8), np.concatenate((settling, LAST_OFFSETS))[-cycles:]))
+    out = 0.1e-9 + 1e-6 / out_mhz * np.arange(int(t[-1] * out_mhz * 1e6) - 1)
+    return {"time": t, "v(ref)": trapezoids(t, ref, 10e-9, 100e-12),
+            "v(fb)": trapezoids(t, ref + offsets, 10e-9, 100e-12),
+            "v(clk_out)": trapezoids(t, out, 0.5e-6 / out_mhz, 50e-12),
+            "i(vdd)": -1.2e-3 + 2e-3 * np.sin(2 * np.pi * 800e6 * t)}
+
+
+@pytest.mark.parametrize("first_offset", [1.5e-9, -0.8e-9])
+def test_loop_figures(first_offset):
+    figures, ref_edges, offsets = lock.loop_figures(loop_run(first_offset), VDD, T_CLOSE)
+    assert len(ref_edges) == len(offsets) == 20
+    assert figures["start_phase_ps"] == pytest.approx(first_offset * 1e12, abs=1e-3)
+    assert figures["drift_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["phase_error_ps"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(2.16, rel=1e-3)
+    assert figures["f_out_mhz"] == pytest.approx(800.0, rel=1e-9)
+
+
+def test_loop_figures_bad_runs():
+    with pytest.raises(SystemExit, match="11 needed"):
+        lock.loop_figures(loop_run(1.5e-9, cycles=9), VDD, T_CLOSE)
+    data = loop_run(1.5e-9)
+    data["v(clk_out)"] = np.zeros_like(data["time"])
+    with pytest.raises(SystemExit, match="no output clock"):
+        lock.loop_figures(data, VDD, T_CLOSE)
+    del data["v(fb)"]
+    with pytest.raises(KeyError):
+        lock.loop_figures(data, VDD, T_CLOSE)
