@@ -67,12 +67,14 @@ Cwire_clkb clkb 0 5f
 """
 
 
-def deck(runs, vdd, folder, tag):
-    """One ngspice deck that loops over its runs with alter."""
+def deck(runs, vdd, folder, tag, temp=None):
+    """One ngspice deck that loops over its runs with alter; temp (C) overrides the corner's."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = [f"* oscillator tuning runs {tag}", f".include {header}", f".include {netlist}", circuit(vdd),
              ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
     for name, band, vc in runs:
         bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
         for k, bit in zip((3, 2, 1, 0), bits):
@@ -98,10 +100,10 @@ def simulate(path):
         raise SystemExit(f"vco: {path.name} failed: {bad[:3]}")
 
 
-def run_all(runs, vdd, folder, tag):
+def run_all(runs, vdd, folder, tag, temp=None):
     """Split the runs over at most two ngspice processes."""
     groups = [runs[k::PROCESSES] for k in range(PROCESSES)]
-    paths = [deck(group, vdd, folder, f"{tag}{k}") for k, group in enumerate(groups) if group]
+    paths = [deck(group, vdd, folder, f"{tag}{k}", temp) for k, group in enumerate(groups) if group]
     with ThreadPoolExecutor(PROCESSES) as pool:
         list(pool.map(simulate, paths))
 
@@ -126,10 +128,9 @@ def analyse(path, vdd):
     for rise in rises[:-1]:
         after = falls[falls > rise]
         highs.append(after[0] - rise)
-    window = (t >= start) & (t <= stop)
 
     def power(vector):
-        return -vdd * np.trapezoid(wave[vector][window], t[window]) / (stop - start) * 1e3
+        return 1e3 * measure.average_power(t, wave[vector], vdd, start, stop)
 
     return {"mhz": 1e-6 / period, "duty_pct": 100 * np.mean(highs) / period,
             "osc_mw": power("i(vdd_osc)"), "buf_mw": power("i(vdd_buf)")}
@@ -145,13 +146,31 @@ def vc_for(frequencies, vcs, target):
     return None, None
 
 
-def pair_margin(bottom, top):
-    """Worst spare over the adjacent operating points, each in its best band."""
-    worst = np.inf
-    for low, high in zip(OPERATING_MHZ[:-1], OPERATING_MHZ[1:]):
-        spares = [min(low - bottom[b], top[b] - high) for b in BANDS]
-        worst = min(worst, max(spares))
-    return worst
+def band_plan(curves, vdd):
+    """Band plan figures from each band's frequencies (MHz) at VC_FRACTIONS of vdd."""
+    bands = sorted(curves)
+    for band in bands:
+        if np.any(np.diff(curves[band]) <= 0):
+            raise SystemExit(f"vco: band {band} does not rise with vc: {curves[band]}")
+    pairs = list(zip(OPERATING_MHZ[:-1], OPERATING_MHZ[1:]))
+    metrics = measure.band_metrics(curves, VC_FRACTIONS, pairs, vdd)
+
+    # The band search assumes that every band is slower than the one below it.
+    ratios = [np.asarray(curves[a], float) / np.asarray(curves[b], float) for a, b in zip(bands, bands[1:])]
+    for band, ratio in zip(bands[1:], ratios):
+        if np.any(ratio <= 1):
+            raise SystemExit(f"vco: band {band} is not slower than the band below it: {ratio}")
+    figures = {
+        "fmin_mhz": metrics["fmin_mhz"],
+        "fmax_mhz": metrics["fmax_mhz"],
+        "pair_margin_mhz": metrics["pair_margin_mhz"],
+        "span_min": min(metrics["span"].values()),
+        "bank_ratio": metrics["bank_ratio"],
+        "step_max": max(ratio.max() for ratio in ratios),
+    }
+    for b in bands:
+        figures[f"span_b{b:02d}"] = metrics["span"][b]
+    return figures
 
 
 def chosen_band(top, target):
@@ -201,28 +220,12 @@ def main():
     run_all(runs, vdd, folder, "tune")
     results = {name: analyse(folder / f"{name}.dat", vdd) for name, _, _ in runs}
     curves = {band: [results[f"b{band:02d}_v{k}"]["mhz"] for k in range(len(vcs))] for band in BANDS}
-    for band in BANDS:
-        if np.any(np.diff(curves[band]) <= 0):
-            raise SystemExit(f"vco: band {band} does not rise with vc: {curves[band]}")
-    bottom = {b: curves[b][0] for b in BANDS}
-    top = {b: curves[b][-1] for b in BANDS}
 
     # BAND PLAN
-    spans = {b: top[b] / bottom[b] for b in BANDS}
-    steps = [max(curves[b][k] / curves[b + 1][k] for k in range(len(vcs))) for b in BANDS[:-1]]
-    figures = {
-        "fmin_mhz": min(bottom.values()),
-        "fmax_mhz": max(top.values()),
-        "pair_margin_mhz": pair_margin(bottom, top),
-        "span_min": min(spans.values()),
-        "bank_ratio": max(top.values()) / min(bottom.values()),
-        "step_max": max(steps),
-    }
-    for b in BANDS:
-        figures[f"span_b{b:02d}"] = spans[b]
+    figures = band_plan(curves, vdd)
 
     # 800 MHZ POINT
-    band = chosen_band(top, TARGET_MHZ)
+    band = chosen_band({b: curves[b][-1] for b in BANDS}, TARGET_MHZ)
     if band is None:
         raise SystemExit("vco: no band reaches 800 MHz with its spare")
     vc, slope = vc_for(curves[band], vcs, TARGET_MHZ)

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Oscillator drift bench: band chosen at one temperature, vc needed to hold the target at the other."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vco  # noqa: E402
+
+COLD_C = -40
+HOT_C = 125
+TARGETS_MHZ = (800.0, 400.0)
+SEARCH_FRACTION = 0.67
+HOLD_FRACTIONS = (0.28, 0.47, 0.67)
+PUMP_LOW, PUMP_HIGH = 0.28, 0.67
+
+# Points beyond the pump range, run only when the target falls outside it, so that the figure
+# says how far the loop has to go rather than only that it leaves the range.
+BEYOND_HIGH = (0.8, 0.9, 1.0)
+BEYOND_LOW = (0.2, 0.12)
+
+# The bias takes 11 to 22 ns to start at -40 C, which leaves a 200 MHz point fewer than five
+# cycles in 40 ns, so the hold runs are longer than the band search.
+SEARCH_NS = 40.0
+HOLD_NS = 60.0
+REFINE_RUNS = 3
+CLOSE_MHZ = 1.0
+
+CASES = [("cold", "hot"), ("hot", "cold")]
+TEMPERATURES = {"cold": COLD_C, "hot": HOT_C}
+
+
+class Runner:
+    """Frequencies per (temperature, band, vc fraction), each simulated once."""
+
+    def __init__(self, folder, vdd):
+        self.folder = folder
+        self.vdd = vdd
+        self.mhz = {}
+        self.simulated_c = {}
+        self.batch = 0
+
+    def run(self, label, points, stop_ns=HOLD_NS, quiet=False):
+        wanted = sorted({p for p in points if (label,) + p not in self.mhz})
+        if not wanted:
+            return
+        temp = TEMPERATURES[label]
+        tag = f"drift{self.batch}_{label}_"
+        self.batch += 1
+        runs = [(f"d_{label}_b{band:02d}_f{round(fraction * 10000):05d}", band, round(fraction * self.vdd, 5))
+                for band, fraction in wanted]
+        vco.STOP_NS = stop_ns
+        vco.run_all(runs, self.vdd, self.folder, tag, temp)
+        self.check_temperature(label, tag)
+        for (band, fraction), (name, _, _) in zip(wanted, runs):
+            try:
+                self.mhz[(label, band, fraction)] = vco.analyse(self.folder / f"{name}.dat", self.vdd)["mhz"]
+            except SystemExit as stop:
+                if not quiet:
+                    raise
+                print(f"note: {stop} (band {band}, vc {fraction:.3f} vdd, {temp} C), point left out")
+                self.mhz[(label, band, fraction)] = None
+
+    def check_temperature(self, label, tag):
+        """Temperature as ngspice reports it for every analysis of the batch."""
+        seen = set()
+        for log in sorted(self.folder.glob(f"vco_{tag}*.log")):
+            seen |= {float(t) for t in re.findall(r"Doing analysis at TEMP = ([-0-9.eE+]+)", log.read_text())}
+        if seen != {float(TEMPERATURES[label])}:
+            raise SystemExit(f"vco_drift: {label} runs were simulated at {sorted(seen)} C, "
+                             f"not {TEMPERATURES[label]} C")
+        self.simulated_c[label] = seen.pop()
+
+    def curve(self, label, band):
+        points = sorted((f, self.mhz[(label, band, f)]) for (t, b, f) in self.mhz
+                        if t == label and b == band and self.mhz[(t, b, f)] is not None)
+        return [p[0] for p in points], [p[1] for p in points]
+
+
+def hold_fraction(runner, label, band, target):
+    """vc fraction that gives the target in this band; None when out of reach."""
+    runner.run(label, [(band, f) for f in HOLD_FRACTIONS])
+    fractions, frequencies = runner.curve(label, band)
+    if target > frequencies[-1]:
+        runner.run(label, [(band, f) for f in BEYOND_HIGH], quiet=True)
+    elif target < frequencies[0]:
+        runner.run(label, [(band, f) for f in BEYOND_LOW], quiet=True)
+
+    # The curve bends hard above 0.67 vdd, where vco_ctrl runs out of headroom, so every solved
+    # point is simulated and joins the curve before the next solve.
+    check = None
+    for attempt in range(REFINE_RUNS + 1):
+        fractions, frequencies = runner.curve(label, band)
+        fraction, _ = vco.vc_for(frequencies, fractions, target)
+        if fraction is None:
+            return None, None
+        fraction = round(fraction, 4)
+        if attempt == REFINE_RUNS or check is not None and abs(check - target) < CLOSE_MHZ:
+            return fraction, check
+        runner.run(label, [(band, fraction)])
+        check = runner.mhz[(label, band, fraction)]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    runner = Runner(folder, vdd)
+
+    # BAND SEARCH AT BOTH TEMPERATURES
+    bands = {}
+    for label in TEMPERATURES:
+        runner.run(label, [(band, SEARCH_FRACTION) for band in vco.BANDS], SEARCH_NS)
+        top = {band: runner.mhz[(label, band, SEARCH_FRACTION)] for band in vco.BANDS}
+        for target in TARGETS_MHZ:
+            bands[(target, label)] = vco.chosen_band(top, target)
+
+    # HOLD AT THE OTHER TEMPERATURE
+    figures = {"temp_cold_c": runner.simulated_c["cold"], "temp_hot_c": runner.simulated_c["hot"]}
+    fractions = []
+    for target in TARGETS_MHZ:
+        for search, hold in CASES:
+            case = f"{target:.0f}_{search}_{hold}"
+            band = bands[(target, search)]
+            figures[f"band_{target:.0f}_{search}"] = band if band is not None else -1
+            if band is None:
+                print(f"note: no band reaches {target:.0f} MHz with its spare at {TEMPERATURES[search]} C, "
+                      f"case {case} counted as failing")
+                fractions.append(1.0)
+                figures[f"vc_frac_{case}"] = 1.0
+                continue
+            fraction, check = hold_fraction(runner, hold, band, target)
+            if fraction is None:
+                sweep, frequencies = runner.curve(hold, band)
+                low_side = target < frequencies[0]
+                fraction = 0.0 if low_side else 1.0
+                print(f"note: band {band} no longer reaches {target:.0f} MHz at {TEMPERATURES[hold]} C "
+                      f"({frequencies[0]:.1f} to {frequencies[-1]:.1f} MHz over vc {sweep[0]:.2f} to "
+                      f"{sweep[-1]:.2f} vdd), case {case} printed as {fraction:.1f}")
+            else:
+                figures[f"f_check_{case}_mhz"] = check
+                if not PUMP_LOW <= fraction <= PUMP_HIGH:
+                    print(f"note: case {case} needs vc {fraction:.3f} vdd in band {band}, "
+                          f"outside the matched pump range {PUMP_LOW} to {PUMP_HIGH} vdd")
+            figures[f"vc_frac_{case}"] = fraction
+            fractions.append(fraction)
+
+    figures["drift_vc_max_frac"] = max(fractions)
+    figures["drift_vc_min_frac"] = min(fractions)
+
+    # TABLE
+    rows = ["temp_c,band,vc_frac,f_mhz"]
+    for (label, band, fraction), mhz in sorted(runner.mhz.items()):
+        value = f"{mhz:.2f}" if mhz is not None else "none"
+        rows.append(f"{TEMPERATURES[label]},{band},{fraction:.4f},{value}")
+    (folder / "drift.csv").write_text("\n".join(rows) + "\n")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()
