@@ -104,6 +104,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+option klu
 {chr(10).join(body)}
 .endc
 .end
@@ -174,6 +175,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+option klu
 tran 10p {t_stop} 0 25p
 wrdata {name}.txt v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
 .endc

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Charge pump testbench: up and down currents of both pumps over the output range, both bandwidth modes.
+
+Each switch state is its own pump instance; vc and vint of every instance sit on one swept source,
+each through its own ammeter, with the loop filter's MIM capacitors on the nodes.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.measure import read_wrdata  # noqa: E402
+
+LOW, HIGH = 0.28, 0.67   # output range over vdd
+POINTS = 40
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECK
+
+def instance(tag, up, dn, bw_lo, supply="vdd"):
+    """up, dn, bw_lo: logic levels, each driven from a source through a kit inverter."""
+    lines = [f"* {tag}"]
+    for name, level, invert in (("up", up, True), ("upb", up, False), ("dn", dn, True),
+                                ("dnb", dn, False), ("bw", bw_lo, True)):
+        source = "0" if level == invert else "vb"
+        lines.append(f"X{name}_{tag} {source} {name}_{tag} vb 0 bench_inv wn=1 wp=2")
+    lines += [
+        f"Iib_{tag} {supply} ib_{tag} 10u",
+        f"Xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} bw_{tag} vc_{tag} vint_{tag} ib_{tag} {supply} 0 cp",
+        f"Vmc_{tag} out vc_{tag} 0",
+        f"Vmi_{tag} out vint_{tag} 0",
+        f"XC2_{tag} vc_{tag} 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+        f"XC1_{tag} vint_{tag} 0 sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6",
+    ]
+    return lines
+
+
+def deck(data_file, vdd, cases):
+    lines = [
+        "* charge pump bench",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+        ".subckt bench_inv a y vdd vss wn=0.42 wp=0.84",
+        "XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}",
+        "XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}",
+        ".ends bench_inv",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vpow vpow 0 {vdd}",
+        "Vbench vb 0 {vdd}",
+        f"Vout out 0 {0.5 * vdd:.4f}",
+        "",
+    ]
+    vectors = ["i(Vpow)"]
+    for tag, up, dn, bw_lo, supply in cases:
+        lines += instance(tag, up, dn, bw_lo, supply)
+        vectors += [f"i(Vmc_{tag})", f"i(Vmi_{tag})"]
+    step = (HIGH - LOW) * vdd / POINTS
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"dc Vout {LOW * vdd:.5f} {HIGH * vdd + step / 2:.5f} {step:.5f}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_file} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(vdd, cases):
+    work = Path(os.environ["SIGNOFF_DIR"])
+    data_file = work / "cp.data"
+    deck_file = work / "cp_bench.sp"
+    if data_file.exists():
+        data_file.unlink()
+    deck_file.write_text(deck(data_file, vdd, cases))
+    run = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=work, capture_output=True, text=True)
+    (work / "cp_bench.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"ngspice exited with {run.returncode}")
+    try:
+        return read_wrdata(data_file)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cases = [("upf", 1, 0, 0, "vdd"), ("dnf", 0, 1, 0, "vdd"),
+             ("upl", 1, 0, 1, "vdd"), ("dnl", 0, 1, 1, "vdd"), ("idle", 0, 0, 0, "vpow")]
+    wave = simulate(vdd, cases)
+    vout = wave[list(wave)[0]]
+    if len(vout) < POINTS or vout[0] > LOW * vdd + 1e-3 or vout[-1] < HIGH * vdd - 1e-3:
+        raise BenchError("sweep does not span the output range")
+
+    # an ammeter reads minus the current that the pump drives into its pin
+    worst = 0.0
+    mid = {}
+    for mode in ("f", "l"):
+        up_i = -wave[f"i(Vmi_up{mode})"]
+        dn_i = wave[f"i(Vmi_dn{mode})"]
+        up_p = -wave[f"i(Vmc_up{mode})"]
+        dn_p = wave[f"i(Vmc_dn{mode})"]
+        if min(up_i.min(), dn_i.min(), up_p.min(), dn_p.min()) <= 0:
+            raise BenchError(f"pump current of the wrong sign in mode {mode}")
+        mismatch = 200 * (up_i - dn_i) / (up_i + dn_i)
+        worst = max(worst, np.max(np.abs(mismatch)))
+        k = int(np.argmin(np.abs(vout - 0.5 * vdd)))
+        mid[mode] = ((up_i[k] + dn_i[k]) / 2 * 1e6, (up_p[k] + dn_p[k]) / 2 * 1e6)
+        print(f"# mode {mode}: I mismatch {mismatch.min():+.2f} to {mismatch.max():+.2f} %, "
+              f"P mismatch {np.max(np.abs(200 * (up_p - dn_p) / (up_p + dn_p))):.2f} %")
+
+    k = int(np.argmin(np.abs(vout - 0.5 * vdd)))
+    power_mw = -wave["i(Vpow)"][k] * vdd * 1e3
+    ii, ip = mid["f"]
+    ii_lo, ip_lo = mid["l"]
+    print(f"cp_mismatch_pct = {worst:.3f}")
+    print(f"cp_ip_ua = {ip:.2f}")
+    print(f"cp_ii_ua = {ii:.2f}")
+    print(f"cp_ratio = {ip / ii:.3f}")
+    print(f"cp_ip_lo_ua = {ip_lo:.3f}")
+    print(f"cp_ii_lo_ua = {ii_lo:.3f}")
+    print(f"cp_ratio_lo = {ip_lo / ii_lo:.3f}")
+    print(f"cp_scale_lo = {ii / ii_lo:.3f}")
+    print(f"cp_power_mw = {power_mw:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"cp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
