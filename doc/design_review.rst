@@ -26,7 +26,7 @@ First review
      - Stage 0 is held apart while en is low, the keepers are sized so that the latched state is
        unstable, and a zero count restarts the ring once.
      - Bench ring_start (from 0 V with the real bias, and from a latched .nodeset) at every
-       corner. The restart is logic, not built yet (clodra:logic).
+       corner. The restart is logic, not built yet (logic).
    * - R2
      - blocking
      - Bias spread, temperature and extraction shrink the band bank until band_low or band_high
@@ -67,7 +67,7 @@ First review
      - serious
      - Ramps before the trim converges overshoot with the output on.
      - Calibration ramps with the output off, eor checked before enabling it.
-     - Not built yet (clodra:logic, clodra:model).
+     - Not built yet (logic, model).
    * - R9
      - serious
      - Transistor loop runs take 30 to 60 minutes a corner at 150 points a cycle.
@@ -82,7 +82,7 @@ First review
      - minor
      - Ramp mode lowers the crossover to 0.5 to 0.8 MHz with 37 to 47 degrees.
      - Kept, and the margin is printed per corner by the model.
-     - Not built yet (clodra:model).
+     - Not built yet (model).
 
 Second review
 -------------
@@ -101,36 +101,45 @@ Second review
      - A band chosen at -40 °C with 2% spare can fall about 12% as the die heats, so holding
        800 MHz needs vc near 1.35 V, beyond the range where the pumps match.
      - Budget temperature drift into the band choice, and choose the band that centres the pair.
-     - See the status below.
+     - Bench vco_drift (search at one end of the temperature range, hold at the other) with rows
+       vco_drift_high and vco_drift_low. The case held in a changed form: this ring runs faster hot,
+       so the failing direction is a hot search held cold (0.695·vdd at tt for 800 MHz), and at ss
+       no band reaches 800 MHz at -40 °C. Still open and listed; the centring search is logic, not
+       built yet.
    * - S2
      - serious
      - When N crosses 15/16 or 7/8 a bypassed 2/3 cell that keeps toggling returns in a state
        that depends on history, so the first period at the new N can miscount.
      - Each bypassed cell is held in its start-of-period state.
-     - See the status below.
+     - Fixed. Bench divseq changes N every period across 7/8 and 15/16 and checks each period's
+       count (row div_seq_errors, 0 at every corner). A copy without the hold gave 11 wrong
+       periods, the first an N = 16 period of 8 cycles.
    * - S3
      - serious
      - The lock window sees only lagging feedback, so a ring held fast at its lower vc limit
        reads as clean for most cycles and lock is declared on an unlocked clock.
      - lwin is also set when a copy of dn delayed by the window is high at the ref edge.
-     - See the status below.
+     - Fixed in the PFD. Bench pfd checks lwin and pol at leads and lags of 100 ps, 3 ns and 8 ns
+       (rows pfd_lwin_errors and pfd_pol_errors, 0 at every corner). The lock detector that reads
+       lwin is logic, not built yet.
    * - S4
      - serious
      - After a band change the output is still disabled at 4 us, because 64 clean cycles are
        needed before it is enabled, while the row reads the oscillator's frequency.
      - 24 clean cycles after a band change, and the row is measured at clk_out with a disabled
        output counted as a failure.
-     - Not built yet (clodra:spec:band_change, clodra:logic).
+     - Not built yet (clodra:spec:band_change, logic).
    * - S5
      - serious
      - The ramp pump's trim code is right only for the ramp length it was trimmed at.
      - The applied code is scaled by 25 over the length, the stored entry stays referred to 25
        cycles, and lengths that need a code above 127 are refused.
-     - Not built yet (clodra:logic).
+     - Not built yet (logic).
    * - S6
      - serious
      - A correct 400 to 450 MHz ramp leaves fb up to 2.15 ns late, so a 2 ns lock window clears
        lock and stops the tile clock.
      - The lock window is 4 to 6 ns at every corner.
-     - PFD bench row pfd_window at every corner. The ramp case in the logic's bench is not
-       built yet (clodra:logic).
+     - PFD bench rows pfd_window_min and pfd_window_max at every corner. Met at tt only, because
+       the window is an RC product that follows the kit's resistor and capacitor corners (listed).
+       The ramp case in the logic's bench is not built yet (logic).
