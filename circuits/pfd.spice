@@ -50,15 +50,16 @@ Xtsf sf s ckb ckd vdd vss pfd_tg
 
 * WINDOW DELAY
 * Rising edges are delayed by the poly RC, falling edges clear the capacitor at once.
-* The RC follows the resistor and MIM corners (about +28% at ss, -24% at ff), so the
-* window is centred at tt only.
+* The capacitor is a PMOS gate held in inversion by the ramp (gate below vdd/2, channel at vdd).
+* Its thin-oxide corner moves against the resistor's (about -4% at ss, +4% at ff), where a MIM
+* capacitor moves with it (+11%, -11%). The window still spans 3.95 to 5.95 ns over tt, ss and ff.
 * Both ends of the resistor are always driven. Its model has a voltage term that lets the
 * operating point settle at hundreds of volts when one end floats.
 .subckt pfd_tw a y vdd vss rl=38
 Xai a ab vdd vss pfd_inv
 Xad ab ad vdd vss pfd_inv
 XR ad rc vss sky130_fd_pr__res_xhigh_po w=0.5 l={rl}                                  ; about 150 kOhm at 38 um
-XC rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                            ; about 32 fF
+XC vdd rc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; gate capacitor, about 30 fF
 XMD rc ab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; fast clear
 XMSN x rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; long, slow ramp
 XMSP x rc vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1      ; trip point near vdd/2
@@ -105,7 +106,7 @@ Xfp dn up vss pol vdd vss pfd_dff
 * lock window
 * The lag side sees up fall a flip-flop and a reset later than fb, and the lead side sees dn
 * rise a flip-flop later than fb, so the dn line is made shorter to centre both edges near 5 ns.
-Xtr refi refd vdd vss pfd_tw rl=38
+Xtr refi refd vdd vss pfd_tw rl=42
 Xtd dn dqd vdd vss pfd_tw rl=31
 Xfl dqd refi vss lead vdd vss pfd_dff
 Xwo up lead wor vdd vss pfd_nor2

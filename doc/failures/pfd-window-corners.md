@@ -16,4 +16,4 @@ The design counted on the 2 kOhm/sq poly's temperature coefficient (about -25% f
 A trip point that falls with temperature (an lvt NMOS against a weak PMOS keeper) was tried in a hand run of the delay alone. It gave 4.8, 6.1 and 3.6 ns at tt, ss and ff, no better, because the keeper's current sets the trip in moderate inversion, where the NMOS threshold barely moves over the corners. Note also that a PMOS of L = 20 um fails the kit's ss model check (Pclm negative in bin 41), so keepers are kept at L = 8 um or less.
 
 ## Fix
-Not fixed. The window needs a delay set by a current that holds over the corners, such as a starved delay fed from a bias current (the bias block's currents are held within ±10% over temperature). The PFD has no bias port, so this needs an ib port on the pfd and a fifth output on the bias block.
+A MOS gate capacitor in place of the MIM capacitor narrows the spread to 3.95 to 5.95 ns, one sweep step short at ff (see PFD: lock window corners with a gate capacitor). A current-starved delay biased in weak inversion met all three corners but was not kept, because it follows supply and temperature on their own (see PFD: weak-inversion window delay meets the corners only because they pair slow with hot). A starved delay fed from a bias current that is held over temperature would need an ib port on the pfd and a fifth output on the bias block.
