@@ -140,6 +140,7 @@ Second review
      - A correct 400 to 450 MHz ramp leaves fb up to 2.15 ns late, so a 2 ns lock window clears
        lock and stops the tile clock.
      - The lock window is 4 to 6 ns at every corner.
-     - PFD bench rows pfd_window_min and pfd_window_max at every corner. Met at tt only, because
-       the window is an RC product that follows the kit's resistor and capacitor corners (listed).
+     - PFD bench rows pfd_window_min and pfd_window_max at every corner. The window is 3.95 to
+       5.95 ns, one 0.1 ns sweep step short of 4 ns at ff, because it is an RC product and the
+       gate capacitor that now moves against the poly resistor leaves a 1.51:1 spread (listed).
        The ramp case in the logic's bench is not built yet (logic).
