@@ -4,7 +4,7 @@ CONFIG := signoff/clodra.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: lock behavioural test rtl sizing signoff bench clean
+.PHONY: lock behavioural test rtl sizing signoff results bench clean
 
 # main job: closed loop at the typical corner on transistors
 lock:
@@ -30,6 +30,10 @@ sizing:
 
 signoff:
 	signoff run $(CONFIG)
+
+# README results table from the last signoff run
+results:
+	$(PYTHON) doc/results.py
 
 clean:
 	rm -rf build
