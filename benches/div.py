@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import average_power, crossings, read_wrdata  # noqa: E402
 
-# Test clocks: 1.2 x the top ring frequency of each corner (band 0 at 0.67 vdd: 1050, 944, 1179 MHz
-# in the oscillator bench, schematic)
-TEST_CLOCK_MHZ = {"tt": 1260.0, "ss": 1135.0, "ff": 1415.0}
+# Test clocks: 1.2 x the top ring frequency of each corner (band 0 at 0.67 vdd: 1050, 898, 1250 MHz
+# in the oscillator bench with the real bias, schematic)
+TEST_CLOCK_MHZ = {"tt": 1260.0, "ss": 1080.0, "ff": 1500.0}
 POWER_CLOCK_MHZ = 800.0
 STEPS_PER_CYCLE = 50
 SETTLE_NS = 20.0
