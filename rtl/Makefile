@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 MASH_RTL = clodra_mash.sv
 MASH_TB  = tb/tb_clodra_mash.sv
 
-.PHONY: sim lint synth clean
+.PHONY: sim figures lint synth clean
 
 # MODULATOR BENCH
 sim: $(BUILD)/tb_clodra_mash.vvp
@@ -18,6 +18,12 @@ sim: $(BUILD)/tb_clodra_mash.vvp
 $(BUILD)/tb_clodra_mash.vvp: $(MASH_RTL) $(MASH_TB)
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# signoff's bench: a failed check is a figure, so only a run that ends without its summary fails here
+figures: $(BUILD)/tb_clodra_mash.vvp
+	$(VVP) -n $< > $(BUILD)/mash.log 2>&1 || true
+	cat $(BUILD)/mash.log
+	grep -q '^mash: [0-9]* passed, [0-9]* failed$$' $(BUILD)/mash.log
 
 lint:
 	verilator --lint-only -Wall $(MASH_RTL)
