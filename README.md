@@ -33,6 +33,13 @@ Rows come from the specification's locked limits. The block benches add rows of 
 the run's `build/signoff/clodra/spec/table.md` lists with every corner. Figures marked schematic come from
 ngspice on the hand-written netlists with estimated wire loads. Nothing is extracted yet.
 
+## Plots
+
+| Plot | Run that made it | Source |
+|---|---|---|
+| doc/plots/lock_tt.png | lock bench at tt, every block on transistors (the last row of the table in doc/first_loop.md) | schematic |
+| doc/plots/tuning_tt.png | oscillator bench at tt, before the bench took the bias block in place of an ideal 10 µA source | schematic |
+
 ## Getting started
 
 Two commands on a fresh machine of this kind, from the repository root:
