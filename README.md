@@ -38,7 +38,7 @@ ngspice on the hand-written netlists with estimated wire loads. Nothing is extra
 | Plot | Run that made it | Source |
 |---|---|---|
 | doc/plots/lock_tt.png | lock bench at tt, every block on transistors (the last row of the table in doc/first_loop.md) | schematic |
-| doc/plots/tuning_tt.png | oscillator bench at tt with the bias block (`make bench BENCH=vco` with PLOT_DIR set), on the commit that added this table | schematic |
+| doc/plots/tuning_tt.png | oscillator bench at tt with the bias block (`make bench BENCH=vco` with PLOT_DIR set), on the same circuits as the results run | schematic |
 
 ## Getting started
 
