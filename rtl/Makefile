@@ -12,8 +12,11 @@ MASH_TB  = tb/tb_clodra_mash.sv
 .PHONY: sim figures lint synth clean
 
 # MODULATOR BENCH
+# The bench always finishes with its summary; a failed check or an unknown output fails the target.
 sim: $(BUILD)/tb_clodra_mash.vvp
-	$(VVP) -n $<
+	$(VVP) -n $< | tee $(BUILD)/mash.log
+	grep -q '^failures = 0$$' $(BUILD)/mash.log
+	grep -q '^reset_unknowns = 0$$' $(BUILD)/mash.log
 
 $(BUILD)/tb_clodra_mash.vvp: $(MASH_RTL) $(MASH_TB)
 	mkdir -p $(BUILD)
