@@ -27,20 +27,24 @@ def limit_text(row):
 
 
 def table(report, values, limits):
-    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    status = {item["name"]: "pending" if "pending" in item else item["status"]
+              for item in report["checks"]["spec"]["items"]}
     lines = ["| Row | Limit | tt | ss | ff | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in limits["spec"]:
         name = row["name"]
         cells = []
         for corner in CORNERS:
             found = values[name].get(corner)
+            if not found:
+                cells.append("")
+                continue
             worst = min(found) if "min" in row and "max" not in row else max(found)
-            cells.append(f"{worst:.4g}" if found else "")
+            cells.append(f"{worst:.4g}")
         sources = {SOURCE.get(s, s) for s in values[name].get("netlist", [])}
         if row.get("stretch"):
             state = "stretch"
         else:
-            state = {"pass": "met", "fail": "not met", "pending": "pending"}.get(status.get(name), status.get(name, "not run"))
+            state = {"pass": "met", "fail": "not met", "pending": "pending, listed"}.get(status.get(name), status.get(name, "not run"))
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {', '.join(sorted(sources)) or 'none'} | {state} |")
     return "\n".join(lines)
 
@@ -53,7 +57,8 @@ def main():
     values = defaultdict(lambda: defaultdict(list))
     with open(run / "spec" / "values.csv") as handle:
         for record in csv.DictReader(handle):
-            values[record["row"]][record["where"]].append(float(record["value"]))
+            # mismatch samples are reported as "tt sample 7"
+            values[record["row"]][record["where"].split()[0]].append(float(record["value"]))
             values[record["row"]]["netlist"].append(record["netlist"])
     limits = tomllib.loads((ROOT / "signoff" / "clodra.limits.toml").read_text())
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project, capture_output=True,
