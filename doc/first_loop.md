@@ -39,8 +39,8 @@ deck's first 210 ns, so the lock bench now uses KLU.
 
 ## Run time
 
-The transistor run is the longest bench by far. In a clean-clone CI run it took 23, 20 and 35 CPU minutes
-at tt, ss and ff with KLU, and the whole `signoff run` took 38 minutes of wall time on 8 cores, because it
-runs the corners side by side. The ff run passes 30 minutes, so the split runs of the specification (a
+The transistor run is the longest bench by far. In two clean-clone CI runs it took 23 to 29, 20 to 26 and
+35 to 45 CPU minutes at tt, ss and ff with KLU, and the whole `signoff run` took 38 to 50 minutes of wall
+time on 8 cores, because it runs the corners side by side. The ff run passes 30 minutes, so the split runs of the specification (a
 behavioural settling run fitted to the block benches, and ten reference cycles on transistors started in
 lock) are the next step for the corners.
