@@ -12,21 +12,20 @@ MASH_TB  = tb/tb_clodra_mash.sv
 .PHONY: sim figures lint synth clean
 
 # MODULATOR BENCH
-# The bench always finishes with its summary; a failed check or an unknown output fails the target.
-sim: $(BUILD)/tb_clodra_mash.vvp
-	$(VVP) -n $< | tee $(BUILD)/mash.log
+# The bench always finishes with its summary; a failed check or an unknown output fails sim.
+sim: figures
 	grep -q '^failures = 0$$' $(BUILD)/mash.log
 	grep -q '^reset_unknowns = 0$$' $(BUILD)/mash.log
+
+# signoff's bench: a failed check is a figure, so only a run that ends without its summary fails here
+figures: $(BUILD)/tb_clodra_mash.vvp
+	$(VVP) -n $< > $(BUILD)/mash.log 2>&1
+	cat $(BUILD)/mash.log
+	grep -q '^mash: [0-9]* passed, [0-9]* failed$$' $(BUILD)/mash.log
 
 $(BUILD)/tb_clodra_mash.vvp: $(MASH_RTL) $(MASH_TB)
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
-
-# signoff's bench: a failed check is a figure, so only a run that ends without its summary fails here
-figures: $(BUILD)/tb_clodra_mash.vvp
-	$(VVP) -n $< > $(BUILD)/mash.log 2>&1 || true
-	cat $(BUILD)/mash.log
-	grep -q '^mash: [0-9]* passed, [0-9]* failed$$' $(BUILD)/mash.log
 
 lint:
 	verilator --lint-only -Wall $(MASH_RTL)
