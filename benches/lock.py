@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop lock run of CLODRA at 800 MHz, one corner, on the transistor blocks."""
+"""Closed-loop lock runs of CLODRA at 800 MHz, one corner."""
 
 import argparse
 import os
@@ -24,6 +24,19 @@ F_TARGET = N_DIV * F_REF
 COUNT_MHZ = 6.25
 SPARE_MHZ = 10.0
 VC_LO, VC_MID, VC_HI = 0.28, 0.47, 0.67
+
+# RUN PLAN
+# A run on transistors from a 1.5 ns error to lock takes 45 to 65 CPU minutes under load, so two runs
+# serve in its place: a settling run with the oscillator and divider behavioural, fitted at this corner,
+# and ten reference cycles on transistors alone, started at the settled lock point.
+T_CLOSE = 70e-9          # bias and ring settle within 50 ns at every corner
+PROBE_STOP = 130e-9
+REF_DELAY = 1e-9         # first reference source edge
+START_ERROR = 1.5e-9     # fb lag at the first reference edge of the settling run
+SETTLE_CYCLES = 80
+HOLD_CYCLES = 10
+HOLD_STEP = 300e-12      # fb lag beyond the static offset at the start of the hold run
+FB_EDGE_GAIN = 100       # tanh gain of the behavioural fb edge, about 70 ps 10-90%
 
 
 # NETLIST
@@ -130,44 +143,68 @@ def choose_band(tops):
     return min(reaching, key=lambda band: tops[band])
 
 
+def tuning_fit(freqs, vdd):
+    """Quadratic through the band's three measured points, MHz against volts, highest power first."""
+    volts = np.array([VC_LO, VC_MID, VC_HI]) * vdd
+    return np.polyfit(volts, np.array(freqs, float), 2)
+
+
 def control_for_target(freqs, vdd):
     """Control voltage for the target, by a quadratic through the three measured points."""
     volts = np.array([VC_LO, VC_MID, VC_HI]) * vdd
-    fit = np.polyfit(volts, np.array(freqs) - F_TARGET / 1e6, 2)
+    fit = tuning_fit(freqs, vdd) - np.array([0, 0, F_TARGET / 1e6])
     roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and volts[0] - 0.2 <= r.real <= volts[-1] + 0.2]
     if not roots:
         raise SystemExit("lock: the chosen band cannot reach the target")
     return min(roots, key=lambda r: abs(r - volts[1]))
 
 
-# CLOSED LOOP
+# DECKS
 
-def loop_deck(header, cells, vdd, band, vc0, ref_delay, t_close, t_stop, name):
-    return f"""CLODRA lock bench: closed loop at {F_TARGET / 1e6:.0f} MHz
+def reference_source(vdd, delay):
+    return f"Vref refsrc 0 pulse(0 {vdd} {delay} 100p 100p {0.5 / F_REF - 100e-12} {1 / F_REF})"
+
+
+def buffer_pair(source, node, name):
+    """A clock through 1 kOhm and two kit inverters, as a real driver would deliver it."""
+    return (f"R{name} {source} {name}in 1k\n"
+            f"x{name}1 {name}in {name}b vdd 0 lock_inv\n"
+            f"x{name}2 {name}b {node} vdd 0 lock_inv")
+
+
+LOCK_INV = """.subckt lock_inv a y vdd vss
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends lock_inv"""
+
+
+def pfd_enable(vdd, t_close):
+    if t_close is None:
+        return "Vpfd pfd_en 0 0"
+    return f"Vpfd pfd_en 0 pwl(0 0 {t_close} 0 {t_close + 200e-12} {vdd})"
+
+
+def transistor_deck(header, cells, vdd, band, start, t_close, control):
+    """Every block as in the analog top; start gives vint and vbuf, t_close None keeps the loop open."""
+    vint, vbuf = start
+    return f"""CLODRA lock bench: every block at 800 MHz
 .include {header}
 .include {TOP}
 {cells}
 Vdd vdd 0 {vdd}
-* reference through a source impedance and a kit inverter pair
-Vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5 / F_REF - 100e-12} {1 / F_REF})
-Rref refsrc refin 1k
-xri1 refin refb vdd 0 lock_inv
-xri2 refb ref vdd 0 lock_inv
+{reference_source(vdd, REF_DELAY)}
+{buffer_pair("refsrc", "ref", "ref")}
 Vbias bias_en 0 {vdd}
 Vring ring_en 0 pwl(0 0 5n 0 6n {vdd})
 Vout out_en 0 pwl(0 0 5n 0 6n {vdd})
-Vpfd pfd_en 0 pwl(0 0 {t_close} 0 {t_close + 200e-12} {vdd})
+{pfd_enable(vdd, t_close)}
 {code_sources(band, vdd)}
 xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code6 code5 code4 code3 code2 code1 code0
 + band3 band2 band1 band0 n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd 0 clodra_analog
 * tile clock load
 Cload clk_out 0 0.5p
-.ic v(xpll.vint)={vc0} v(xpll.vbuf)={vc0} v(xpll.vc)={vc0}
-
-.subckt lock_inv a y vdd vss
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends lock_inv
+.ic v(xpll.vint)={vint} v(xpll.vbuf)={vbuf} v(xpll.vc)={vbuf}
+{LOCK_INV}
 
 .save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
 .control
@@ -176,44 +213,179 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 option klu
-tran 10p {t_stop} 0 25p
-wrdata {name}.txt v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
+{control}
 .endc
 .end
 """
 
+
+def settle_deck(header, cells, vdd, band, vc0, curve_mhz, t_stop):
+    """Bias, PFD, pumps, filter and OTA on transistors; oscillator and divider behavioural.
+
+    The behavioural oscillator follows curve_mhz (MHz against vc, highest power first) and integrates
+    its phase lead over the target in fb cycles. It is held at the target until the loop closes, so the
+    first fb edge lies START_ERROR after its reference edge without a pre-run.
+    """
+    c2, c1, c0 = curve_mhz
+    phase0 = -((REF_DELAY + START_ERROR) * F_REF % 1.0)
+    return f"""CLODRA lock bench: settling run at 800 MHz
+.include {header}
+{cells}
+Vdd vdd 0 {vdd}
+{reference_source(vdd, REF_DELAY)}
+{buffer_pair("refsrc", "ref", "ref")}
+Vbias bias_en 0 {vdd}
+{pfd_enable(vdd, T_CLOSE)}
+{code_sources(band, vdd)}
+xbias bias_en ib_cp ib_ota ib_ramp ib_vco vdd 0 bias
+xpfd ref fb pfd_en up upb dn dnb pol lwin vdd 0 pfd
+xcp up upb dn dnb bw_lo vc vint ib_cp vdd 0 cp
+xcpr rup rdn code6 code5 code4 code3 code2 code1 code0 vint ib_ramp vdd 0 cp_ramp
+xfilt vint vbuf vc pre_lo pre_mid pre_hi vdd 0 filter
+xota vint vbuf ib_ota vdd 0 ota
+
+* OSCILLATOR AND DIVIDER
+Vgate gate 0 pwl(0 0 {T_CLOSE} 0 {T_CLOSE + 100e-12} 1)
+Bphase 0 phase i = v(gate) * ({c2:.9g} * v(vc) * v(vc) + {c1:.9g} * v(vc) + {c0 - F_TARGET / 1e6:.9g}) * {1e6 / N_DIV:g}
+Cphase phase 0 1
+Rphase phase 0 1e12
+Bfb fbsrc 0 v = {vdd / 2} * (1 + tanh({FB_EDGE_GAIN} * sin(6.283185307 * (time * {F_REF:g} + v(phase) + {phase0:.9f}))))
+{buffer_pair("fbsrc", "fb", "fb")}
+.ic v(vint)={vc0} v(vbuf)={vc0} v(vc)={vc0}
+{LOCK_INV}
+
+.save v(ref) v(fb) v(vc) v(vint) v(vbuf)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+option klu
+* Only the PFD's edges are fast here, and a tight truncation tolerance resolves them to about a
+* picosecond with steps of up to 100 ps, at half the CPU time of a fixed 25 ps step.
+option trtol=1
+tran 10p {t_stop} 0 100p
+wrdata settle.txt v(ref) v(fb) v(vc) v(vint) v(vbuf)
+.endc
+.end
+"""
+
+
+def hold_control(vdd, lag, t_stop):
+    """Stop before closing, place the reference so that fb lags it by lag, and go on.
+
+    The next fb edges are extrapolated at the reference period, since the ring was preset to lock.
+    """
+    period = 1 / F_REF
+    t_stop_probe = T_CLOSE - 1e-9
+    source_edge = REF_DELAY + period * np.floor((t_stop_probe - 2e-9 - REF_DELAY) / period)
+    return f"""stop when time > {t_stop_probe}
+tran 10p {t_stop} 0 25p
+meas tran fb_last when v(fb)={vdd / 2} rise=last
+meas tran ref_last when v(ref)={vdd / 2} rise=last
+let ref_lag = ref_last - {source_edge}
+let fb_next = fb_last
+while fb_next - {lag} < {T_CLOSE + 0.5e-9}
+  let fb_next = fb_next + {period}
+end
+let delay = fb_next - {lag} - ref_lag
+echo hold_placement $&fb_last $&ref_lag $&fb_next $&delay
+alter @vref[pulse] = [ 0 {vdd} $&delay 100p 100p {0.5 * period - 100e-12} {period} ]
+delete all
+resume
+wrdata hold.txt v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
+
+
+# FIGURES
 
 def edges_of(data, node, vdd, after=0.0):
     edges = measure.crossings(data["time"], data[node], vdd / 2, "rise")
     return edges[edges > after]
 
 
+def probe_frequency(data, vdd, t_from):
+    """Open-loop frequency (MHz) of clk_out from t_from to the end of the run."""
+    edges = edges_of(data, "v(clk_out)", vdd, t_from)
+    if len(edges) < 20:
+        raise SystemExit(f"lock: {len(edges)} output edges in the open-loop probe, 20 needed")
+    return 1e-6 * (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def loop_figures(data, vdd, t_close):
-    """Phase figures of the closed-loop run, with power and output frequency over its last ten cycles."""
+    """Phase figures of a closed-loop run over its last ten reference cycles."""
     ref_edges = edges_of(data, "v(ref)", vdd, t_close)
     fb_edges = edges_of(data, "v(fb)", vdd, t_close - 5e-9)
     if len(ref_edges) < 11:
         raise SystemExit(f"lock: {len(ref_edges)} reference edges after the loop closed, 11 needed")
     offsets = measure.phase_offsets(ref_edges, fb_edges)
+    if len(offsets) != len(ref_edges):
+        raise SystemExit("lock: a reference edge has no feedback edge within half a period")
     last = offsets[-10:]
-    t_last = ref_edges[-11]
-    out_edges = edges_of(data, "v(clk_out)", vdd, t_last)
-    if len(out_edges) < 2:
-        raise SystemExit("lock: no output clock in the last ten reference cycles")
     figures = {
         "start_phase_ps": offsets[0] * 1e12,
         "drift_ps": measure.spread(offsets, last=10) * 1e12,
+        "offset_ps": np.mean(last) * 1e12,
         "phase_error_ps": abs(np.mean(last)) * 1e12,
-        "power_mw": measure.average_power(data["time"], data["i(vdd)"], vdd, t_last, ref_edges[-1]) * 1e3,
-        "f_out_mhz": 1e-6 * (len(out_edges) - 1) / (out_edges[-1] - out_edges[0]),
     }
     return figures, ref_edges, offsets
 
 
+def count_errors(clk_edges, fb_edges, modulus):
+    """Feedback periods whose count of output clock edges differs from the modulus."""
+    clk_edges, fb_edges = np.asarray(clk_edges, float), np.asarray(fb_edges, float)
+    if len(fb_edges) < 2:
+        raise ValueError("need at least two feedback edges")
+    counts = np.diff(np.searchsorted(clk_edges, fb_edges))
+    return int(np.count_nonzero(counts != modulus)), counts
+
+
+def residual(offsets, static, cycles=4):
+    """Part of the starting offset, beyond the static offset, left after a number of cycles."""
+    offsets = np.asarray(offsets, float)
+    if len(offsets) <= cycles:
+        raise ValueError(f"need more than {cycles} offsets, got {len(offsets)}")
+    first = offsets[0] - static
+    if abs(first) < 1e-12:
+        raise ValueError("the run starts at its static offset, so no correction can be seen")
+    return abs((offsets[cycles] - static) / first)
+
+
+def hold_figures(data, vdd, static):
+    """Count, correction and power of the transistor run started at the lock point."""
+    figures, ref_edges, offsets = loop_figures(data, vdd, T_CLOSE)
+    t_last = ref_edges[-11]
+    fb_edges = edges_of(data, "v(fb)", vdd, ref_edges[0] - 0.5 / F_REF)
+    out_edges = edges_of(data, "v(clk_out)", vdd, ref_edges[0] - 0.5 / F_REF)
+    if len(out_edges) < 2:
+        raise SystemExit("lock: no output clock in the hold run")
+    errors, counts = count_errors(out_edges, fb_edges, N_DIV)
+    window = out_edges[out_edges > t_last]
+    return {
+        "hold_start_ps": (offsets[0] - static) * 1e12,
+        "hold_residual": residual(offsets, static),
+        "hold_count_errors": errors,
+        "hold_counts": counts,
+        "hold_drift_ps": figures["drift_ps"],
+        "power_mw": measure.average_power(data["time"], data["i(vdd)"], vdd, t_last, ref_edges[-1]) * 1e3,
+        "f_out_mhz": 1e-6 * (len(window) - 1) / (window[-1] - window[0]),
+    }, ref_edges, offsets
+
+
+def parse_placement(log):
+    """The hold run's reference placement line: last fb edge, buffer delay, next fb edge, source delay."""
+    lines = [line.split() for line in log.splitlines() if line.startswith("hold_placement")]
+    if len(lines) != 1 or len(lines[0]) != 5:
+        raise SystemExit("lock: the hold run printed no single placement line")
+    try:
+        return [float(word) for word in lines[0][1:]]
+    except ValueError:
+        raise SystemExit(f"lock: garbled placement line: {' '.join(lines[0])}") from None
+
+
+# RUNS
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", 90)),
-                        help="reference cycles after the loop is closed")
     parser.add_argument("--behavioural", default=os.environ.get("CLODRA_BEHAVIOURAL", ""),
                         help="blocks run as behavioural stand-ins, comma separated, or 'all'")
     parser.add_argument("--plot", default=os.environ.get("PLOT_DIR", ""))
@@ -226,69 +398,92 @@ def main():
     cells = netlist_text(os.environ.get("SIGNOFF_NETLIST"), behavioural)
     if behavioural:
         print(f"note: behavioural blocks: {', '.join(behavioural)}")
+    cpu = {}
 
     # tuning and preset
     tops, cpu_top = tuning(header, cells, vdd, workdir, [(band, VC_HI) for band in range(16)], "top")
     band = choose_band(dict(enumerate(tops)))
     lower, cpu_low = tuning(header, cells, vdd, workdir, [(band, VC_LO), (band, VC_MID)], "curve")
-    vc0 = control_for_target(lower + [tops[band]], vdd)
-    cpu_tune = cpu_top + cpu_low
+    freqs = lower + [tops[band]]
+    vc0 = control_for_target(freqs, vdd)
+    cpu["tune"] = cpu_top + cpu_low
     print(f"band = {band}")
     print(f"vc_preset_v = {vc0:.4f}")
 
-    # open-loop pre-run finds the feedback phase, so the reference can start a set error ahead of it
-    t_close = 150e-9
-    start_error = 1.5e-9
-    pre = loop_deck(header, cells, vdd, band, vc0, 1e-9, t_close, t_close + 60e-9, "pre")
-    cpu_pre = run_ngspice(pre, workdir, "pre")
-    data = measure.read_wrdata(workdir / "pre.txt")
-    fb_edges = edges_of(data, "v(fb)", vdd, t_close + 1e-9)
-    if len(fb_edges) < 1:
-        raise SystemExit("lock: no feedback edge after the loop would close")
-    ref_buffer = edges_of(data, "v(ref)", vdd, 2e-9)[0] - 1e-9
-    first_ref = fb_edges[0] - start_error
-    ref_delay = first_ref - ref_buffer
-    while ref_delay - 1 / F_REF > 0:
-        ref_delay -= 1 / F_REF
+    # open-loop probe on transistors, which sets the behavioural curve's offset
+    control = f"tran 10p {PROBE_STOP} 0 25p\nwrdata probe.txt v(clk_out)"
+    deck = transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control)
+    cpu["probe"] = run_ngspice(deck, workdir, "probe")
+    f_probe = probe_frequency(measure.read_wrdata(workdir / "probe.txt"), vdd, T_CLOSE)
+    curve = tuning_fit(freqs, vdd)
+    curve[2] += f_probe - np.polyval(curve, vc0)
+    print(f"probe_mhz = {f_probe:.3f}")
 
-    # closed loop
-    t_stop = t_close + args.cycles / F_REF
-    deck = loop_deck(header, cells, vdd, band, vc0, ref_delay, t_close, t_stop, "loop")
-    cpu_loop = run_ngspice(deck, workdir, "loop")
-    data = measure.read_wrdata(workdir / "loop.txt")
-    figures, ref_edges, offsets = loop_figures(data, vdd, t_close)
+    # settling run
+    t_stop = T_CLOSE + (SETTLE_CYCLES + 0.25) / F_REF
+    cpu["settle"] = run_ngspice(settle_deck(header, cells, vdd, band, vc0, curve, t_stop), workdir, "settle")
+    settle = measure.read_wrdata(workdir / "settle.txt")
+    figures, settle_ref, settle_offsets = loop_figures(settle, vdd, T_CLOSE)
+    vint = float(np.interp(settle_ref[-1], settle["time"], settle["v(vint)"]))
+    vbuf = float(np.interp(settle_ref[-1], settle["time"], settle["v(vbuf)"]))
+    static = figures["offset_ps"] * 1e-12
 
+    # ten cycles on transistors from the settled point, fb lagging by HOLD_STEP more
+    lag = static + HOLD_STEP
+    t_stop = T_CLOSE + 0.5e-9 + (HOLD_CYCLES + 1) / F_REF + 3e-9
+    deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), T_CLOSE, hold_control(vdd, lag, t_stop))
+    cpu["hold"] = run_ngspice(deck, workdir, "hold")
+    parse_placement((workdir / "hold.log").read_text())
+    hold_data = measure.read_wrdata(workdir / "hold.txt")
+    hold, hold_ref, hold_offsets = hold_figures(hold_data, vdd, static)
+
+    print("# settling run: bias, pfd, cp, cp_ramp, filter and ota on transistors; oscillator and divider "
+          "behavioural, fitted to this corner's tuning and probe")
     print(f"start_phase_ps = {figures['start_phase_ps']:.1f}")
     print(f"drift_ps = {figures['drift_ps']:.2f}")
     print(f"phase_error_ps = {figures['phase_error_ps']:.2f}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
-    print(f"f_out_mhz = {figures['f_out_mhz']:.3f}")
-    print(f"cpu_s = {cpu_tune + cpu_pre + cpu_loop:.0f}")
-    np.savetxt(workdir / "offsets.csv", np.column_stack([ref_edges[:len(offsets)], offsets]),
+    print(f"settle_vint_v = {vint:.4f}")
+    print("# hold run: every block on transistors, ten reference cycles from the settled point")
+    print(f"hold_start_ps = {hold['hold_start_ps']:.1f}")
+    print(f"hold_residual = {hold['hold_residual']:.3f}")
+    print(f"hold_count_errors = {hold['hold_count_errors']}")
+    print(f"# output edges per fb period: {' '.join(str(c) for c in hold['hold_counts'])}")
+    print(f"hold_drift_ps = {hold['hold_drift_ps']:.2f}")
+    print(f"power_mw = {hold['power_mw']:.3f}")
+    print(f"f_out_mhz = {hold['f_out_mhz']:.3f}")
+    for run, seconds in cpu.items():
+        print(f"cpu_{run}_s = {seconds:.0f}")
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
+    np.savetxt(workdir / "offsets.csv", np.column_stack([settle_ref, settle_offsets]),
                delimiter=",", header="ref_edge_s,offset_s")
 
     if args.plot:
-        plot(data, ref_edges, offsets, t_close, Path(args.plot), behavioural)
+        plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, Path(args.plot), behavioural)
 
 
-def plot(data, ref_edges, offsets, t_close, folder, behavioural):
+def plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, behavioural):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     folder.mkdir(parents=True, exist_ok=True)
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    keep = data["time"] > t_close - 20e-9
-    top.plot(1e6 * data["time"][keep], data["v(xpll.vc)"][keep], lw=0.6, label="vc")
-    top.plot(1e6 * data["time"][keep], data["v(xpll.vint)"][keep], lw=0.8, label="vint")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6))
+    keep = settle["time"] > T_CLOSE - 20e-9
+    top.plot(1e6 * settle["time"][keep], settle["v(vc)"][keep], lw=0.6, label="vc")
+    top.plot(1e6 * settle["time"][keep], settle["v(vint)"][keep], lw=0.8, label="vint")
     top.set_ylabel("V")
     top.legend(loc="best", fontsize=8)
-    bottom.plot(1e6 * ref_edges[:len(offsets)], 1e12 * offsets, ".-", ms=2, lw=0.6)
+    top.set_title(f"Settling run, 800 MHz, {corner} (schematic; oscillator and divider behavioural)", fontsize=9)
+    middle.plot(1e6 * settle_ref, 1e12 * settle_offsets, ".-", ms=2, lw=0.6)
+    middle.set_ylabel("fb - ref (ps)")
+    middle.set_xlabel("time (us)")
+    bottom.plot(1e9 * (hold_ref - hold_ref[0]), 1e12 * hold_offsets, ".-", ms=3, lw=0.6)
     bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (us)")
-    source = f"schematic, behavioural {' '.join(behavioural)}" if behavioural else "schematic"
-    top.set_title(f"Lock transient, 800 MHz, {os.environ.get('SIGNOFF_CORNER', '')} ({source})", fontsize=9)
+    bottom.set_xlabel("time from the first closed reference edge (ns)")
+    source = f"behavioural {' '.join(behavioural)}" if behavioural else "every block on transistors"
+    bottom.set_title(f"Hold run, {corner} ({source})", fontsize=9)
     fig.tight_layout()
-    fig.savefig(folder / f"lock_{os.environ.get('SIGNOFF_CORNER', 'tt')}.png", dpi=90)
+    fig.savefig(folder / f"lock_{corner}.png", dpi=90)
 
 
 if __name__ == "__main__":

@@ -71,8 +71,11 @@ First review
    * - R9
      - serious
      - Transistor loop runs take 30 to 60 minutes a corner at 150 points a cycle.
-     - Start close to lock, run about 2 us, time each run.
-     - The lock bench prints cpu_s and CI logs it with the wall time of the signoff run.
+     - Start close to lock and time each run. The full run still took 45 to 65 CPU minutes, so the
+       specification's split runs replace it: a settling run with the oscillator and divider behavioural,
+       and ten reference cycles with every block on transistors.
+     - The lock bench prints the CPU time of each of its runs, and CI logs them with the wall and CPU
+       time of the signoff run.
    * - R10
      - serious
      - Margin and bandwidth spread were understated, so the ring noise budget is too loose.

@@ -368,14 +368,17 @@ T_CLOSE = 150e-9
 LAST_OFFSETS = np.array([3, -1, 3, -1, 3, -1, 3, -1, 2, 0]) * 1e-12  # mean 1 ps, spread 4 ps
 
 
-def loop_run(first_offset, cycles=20, out_mhz=800.0):
-    ref = 5e-9 + 20e-9 * np.arange(8 + cycles)  # the first cycles edges after T_CLOSE
+def loop_run(first_offset, cycles=20, out_mhz=800.0, t_close=T_CLOSE, clk_skips=()):
+    ref = t_close - 145e-9 + 20e-9 * np.arange(8 + cycles)  # the last cycles edges after t_close
     t = np.arange(0, ref[-1] + 15e-9, 10e-12)
     settling = first_offset * 0.5 ** np.arange(max(cycles - 10, 0))
     offsets = np.concatenate((np.zeros(8), np.concatenate((settling, LAST_OFFSETS))[-cycles:]))
-    out = 0.1e-9 + 1e-6 / out_mhz * np.arange(int(t[-1] * out_mhz * 1e6) - 1)
+    fb = ref + offsets
+    # sixteen output edges in every fb period, less the skipped ones
+    out = [edge + 0.3e-9 + k * (after - edge) / 16 for edge, after in zip(fb, fb[1:]) for k in range(16)]
+    out = np.delete(np.array(out), list(clk_skips))
     return {"time": t, "v(ref)": trapezoids(t, ref, 10e-9, 100e-12),
-            "v(fb)": trapezoids(t, ref + offsets, 10e-9, 100e-12),
+            "v(fb)": trapezoids(t, fb, 10e-9, 100e-12),
             "v(clk_out)": trapezoids(t, out, 0.5e-6 / out_mhz, 50e-12),
             "i(vdd)": -1.2e-3 + 2e-3 * np.sin(2 * np.pi * 800e6 * t)}
 
@@ -386,18 +389,87 @@ def test_loop_figures(first_offset):
     assert len(ref_edges) == len(offsets) == 20
     assert figures["start_phase_ps"] == pytest.approx(first_offset * 1e12, abs=1e-3)
     assert figures["drift_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["offset_ps"] == pytest.approx(1.0, abs=1e-3)
     assert figures["phase_error_ps"] == pytest.approx(1.0, abs=1e-3)
-    assert figures["power_mw"] == pytest.approx(2.16, rel=1e-3)
-    assert figures["f_out_mhz"] == pytest.approx(800.0, rel=1e-9)
 
 
 def test_loop_figures_bad_runs():
     with pytest.raises(SystemExit, match="11 needed"):
         lock.loop_figures(loop_run(1.5e-9, cycles=9), VDD, T_CLOSE)
     data = loop_run(1.5e-9)
-    data["v(clk_out)"] = np.zeros_like(data["time"])
-    with pytest.raises(SystemExit, match="no output clock"):
+    data["v(fb)"][data["time"] > 300e-9] = 0.0
+    with pytest.raises(SystemExit, match="no feedback edge"):
         lock.loop_figures(data, VDD, T_CLOSE)
     del data["v(fb)"]
     with pytest.raises(KeyError):
         lock.loop_figures(data, VDD, T_CLOSE)
+
+
+def test_count_errors():
+    fb = 20e-9 * np.arange(5)
+    clk = np.concatenate([edge + 1e-9 * np.arange(16) for edge in fb[:-1]])
+    assert lock.count_errors(clk, fb, 16)[0] == 0
+    short = np.delete(clk, [20])
+    errors, counts = lock.count_errors(short, fb, 16)
+    assert errors == 1 and list(counts) == [16, 15, 16, 16]
+    long = np.sort(np.append(clk, [61.5e-9, 70.5e-9]))
+    errors, counts = lock.count_errors(long, fb, 16)
+    assert errors == 1 and list(counts) == [16, 16, 16, 18]
+    assert lock.count_errors(clk, fb, 15)[0] == 4
+    with pytest.raises(ValueError):
+        lock.count_errors(clk, fb[:1], 16)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_residual(sign):
+    static = 20e-12
+    offsets = static + sign * np.array([300, 150, 60, 10, -60, -30]) * 1e-12
+    assert lock.residual(offsets, static) == pytest.approx(0.2, rel=1e-9)
+    assert lock.residual(offsets, static, cycles=1) == pytest.approx(0.5, rel=1e-9)
+    growing = static + sign * np.array([300, 400, 500, 600, 700]) * 1e-12
+    assert lock.residual(growing, static) == pytest.approx(700 / 300, rel=1e-9)
+    with pytest.raises(ValueError):
+        lock.residual(offsets[:4], static)
+    with pytest.raises(ValueError):
+        lock.residual(np.full(6, static), static)
+
+
+def test_hold_figures():
+    data = loop_run(300e-12, cycles=16, t_close=lock.T_CLOSE)
+    figures, ref_edges, offsets = lock.hold_figures(data, VDD, 1e-12)
+    assert len(ref_edges) == 16
+    assert figures["hold_start_ps"] == pytest.approx(299.0, abs=1e-3)
+    assert figures["hold_residual"] == pytest.approx((18.75 - 1) / 299, rel=1e-6)
+    assert figures["hold_count_errors"] == 0
+    assert figures["hold_drift_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(2.16, rel=1e-3)
+    assert figures["f_out_mhz"] == pytest.approx(800.0, rel=1e-3)
+    skipped = loop_run(300e-12, cycles=16, t_close=lock.T_CLOSE, clk_skips=[200])
+    assert lock.hold_figures(skipped, VDD, 1e-12)[0]["hold_count_errors"] == 1
+    data["v(clk_out)"] = np.zeros_like(data["time"])
+    with pytest.raises(SystemExit, match="no output clock"):
+        lock.hold_figures(data, VDD, 1e-12)
+
+
+def test_probe_frequency():
+    t = np.arange(0, 130e-9, 5e-12)
+    clock = trapezoids(t, 0.2e-9 + np.arange(0, 130e-9 - 1e-9, 1 / 812.5e6), 0.6e-9, 50e-12)
+    data = {"time": t, "v(clk_out)": clock}
+    assert lock.probe_frequency(data, VDD, 70e-9) == pytest.approx(812.5, rel=1e-6)
+    with pytest.raises(SystemExit, match="20 needed"):
+        lock.probe_frequency(data, VDD, 110e-9)
+
+
+def test_parse_placement():
+    log = "Note: stop\nhold_placement 5.67E-08 4.5E-11 8.67E-08 8.63E-08\ndone\n"
+    assert lock.parse_placement(log) == [5.67e-8, 4.5e-11, 8.67e-8, 8.63e-8]
+    for bad in ("", log + log, "hold_placement 5.67E-08 4.5E-11 8.67E-08\n",
+                "hold_placement 5.67E-08 4.5E-11 nan?? 8.63E-08\n"):
+        with pytest.raises(SystemExit):
+            lock.parse_placement(bad)
+
+
+def test_tuning_fit_matches_the_points():
+    volts = np.array([lock.VC_LO, lock.VC_MID, lock.VC_HI]) * VDD
+    freqs = 300 + 400 * volts + 50 * volts ** 2
+    assert lock.tuning_fit(list(freqs), VDD) == pytest.approx([50, 400, 300], rel=1e-9)

@@ -71,7 +71,7 @@ ngspice on the hand-written netlists with estimated wire loads. Nothing is extra
 
 | Plot | Run that made it | Source |
 |---|---|---|
-| doc/plots/lock_tt.png | lock bench at tt, every block on transistors (the last row of the table in doc/first_loop.md) | schematic |
+| doc/plots/lock_tt.png | lock bench at tt (`make lock`): the settling run with the oscillator and divider behavioural, and the hold run with every block on transistors | schematic |
 | doc/plots/tuning_tt.png | oscillator bench at tt with the bias block (`make bench BENCH=vco` with PLOT_DIR set), on the same circuits as the results run | schematic |
 
 ## Getting started
@@ -80,7 +80,7 @@ Two commands on a fresh machine of this kind, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the closed loop at the typical corner on transistors. It prints the band, the preset, drift_ps, start_phase_ps, phase_error_ps and power_mw, and writes the lock transient plot to doc/plots/lock_tt.png. |
+| `make lock` | The main job: the closed loop at the typical corner. It prints the band, the preset and the figures of the settling run (drift_ps, start_phase_ps, phase_error_ps) and of the hold run on transistors (hold_count_errors, hold_residual, power_mw), and writes the lock transient plot to doc/plots/lock_tt.png. |
 | `make test` | The tests: the modulator's self-checking bench in Icarus, its synthesis in Yosys, and the pytest suite. |
 
 `bash .ci/run` installs the Python and Debian packages that the project uses and then runs `make test` and

@@ -26,21 +26,31 @@ deck's first 210 ns, so the lock bench now uses KLU.
 
 ## How the run is set up
 
-- The bench first runs every band at 0.67·vdd, takes the lowest band whose top passes 816.25 MHz (the
-  target, 10 MHz of spare and one count), and then fits a quadratic through that band's three points for the
-  control voltage at 800 MHz. At tt that is band 2 at 1.108 V.
-- vint, vbuf and vc start at that voltage by `.ic`, the filter's presets stay off, and the PFD is held
-  disabled for 150 ns while the bias and the ring settle.
-- A short open-loop run finds the first fb edge after closing, and the reference is then placed 1.5 ns ahead
-  of it, so the loop starts with fb lagging.
-- drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles,
-  phase_error_ps the magnitude of their mean, and power_mw the supply power over the same cycles with the
-  output buffer driving 0.5 pF.
+The bring-up runs above closed the loop on transistors from a phase error and ran until it settled. Such a
+run takes 45 to 65 CPU minutes under load (see Lock bench: the transistor loop run passes the CPU budget at
+every corner), so the lock bench now makes the specification's two runs in its place.
+
+| Step | Blocks | What it gives |
+|---|---|---|
+| tuning | bias, vco_ctrl, ring, ring_buf | the lowest band whose top at 0.67·vdd passes 816.25 MHz (the target, 10 MHz of spare and one count), and a quadratic through that band's points at 0.28, 0.47 and 0.67·vdd for the preset |
+| probe | every block, loop open | the output frequency at the preset from 70 to 130 ns, which sets the quadratic's offset |
+| settling run | bias, pfd, cp, cp_ramp, filter and ota on transistors; oscillator and divider behavioural, following the fitted quadratic | start_phase_ps, drift_ps and phase_error_ps over 80 reference cycles from 1.5 ns off |
+| hold run | every block | ten reference cycles from the settled vint with fb 300 ps beyond the settled offset: hold_count_errors, hold_residual and power_mw |
+
+- vint, vbuf and vc start by `.ic`, the filter's presets stay off, and the PFD is held disabled for 70 ns
+  while the bias and the ring settle.
+- The settling run's oscillator is held at the target until the loop closes, so its first fb edge lies
+  1.5 ns behind the reference edge by construction.
+- The hold run stops at 69 ns, reads the last fb and reference edges, moves the reference source so that
+  fb lags by the settled offset plus 300 ps, and goes on.
+- drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
+  phase_error_ps the magnitude of their mean, both from the settling run. hold_count_errors counts fb
+  periods without exactly 16 clk_out edges, hold_residual is the part of the 300 ps step left after four
+  cycles, and power_mw is the supply power over the hold run's last ten cycles with the output buffer
+  driving 0.5 pF.
 
 ## Run time
 
-The transistor run is the longest bench by far. In two clean-clone CI runs it took 23 to 29, 20 to 26 and
-35 to 45 CPU minutes at tt, ss and ff with KLU, and the whole `signoff run` took 38 to 50 minutes of wall
-time on 8 cores, because it runs the corners side by side. The ff run passes 30 minutes, so the split runs of the specification (a
-behavioural settling run fitted to the block benches, and ten reference cycles on transistors started in
-lock) are the next step for the corners.
+Each run prints its CPU time, and CI prints them per corner. In development runs with three corners side by
+side the tuning took about 1 CPU minute, the probe 2.4, the settling run 2.5 to 4.5 and the hold run 6, so
+the lock bench takes about 12 to 14 CPU minutes a corner in place of 45 to 65.
