@@ -38,6 +38,12 @@ HOLD_CYCLES = 10
 HOLD_STEP = 300e-12      # fb lag beyond the static offset at the start of the hold run
 FB_EDGE_GAIN = 100       # tanh gain of the behavioural fb edge, about 70 ps 10-90%
 
+CONTROL_SETUP = """set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+option klu"""
+
 
 # NETLIST
 
@@ -113,11 +119,7 @@ xrbuf rp3 rn3 clk clkb vdd 0 ring_buf
 Cload_clk clk 0 20f
 .save v(clk)
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit
-option klu
+{CONTROL_SETUP}
 {chr(10).join(body)}
 .endc
 .end
@@ -184,6 +186,16 @@ def pfd_enable(vdd, t_close):
     return f"Vpfd pfd_en 0 pwl(0 0 {t_close} 0 {t_close + 200e-12} {vdd})"
 
 
+def supplies(vdd, band, t_close):
+    """Supply, reference, bias enable, PFD enable and the digital codes."""
+    return f"""Vdd vdd 0 {vdd}
+{reference_source(vdd, REF_DELAY)}
+{buffer_pair("refsrc", "ref", "ref")}
+Vbias bias_en 0 {vdd}
+{pfd_enable(vdd, t_close)}
+{code_sources(band, vdd)}"""
+
+
 def transistor_deck(header, cells, vdd, band, start, t_close, control):
     """Every block as in the analog top; start gives vint and vbuf, t_close None keeps the loop open."""
     vint, vbuf = start
@@ -191,14 +203,9 @@ def transistor_deck(header, cells, vdd, band, start, t_close, control):
 .include {header}
 .include {TOP}
 {cells}
-Vdd vdd 0 {vdd}
-{reference_source(vdd, REF_DELAY)}
-{buffer_pair("refsrc", "ref", "ref")}
-Vbias bias_en 0 {vdd}
+{supplies(vdd, band, t_close)}
 Vring ring_en 0 pwl(0 0 5n 0 6n {vdd})
 Vout out_en 0 pwl(0 0 5n 0 6n {vdd})
-{pfd_enable(vdd, t_close)}
-{code_sources(band, vdd)}
 xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code6 code5 code4 code3 code2 code1 code0
 + band3 band2 band1 band0 n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd 0 clodra_analog
 * tile clock load
@@ -208,11 +215,7 @@ Cload clk_out 0 0.5p
 
 .save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit
-option klu
+{CONTROL_SETUP}
 {control}
 .endc
 .end
@@ -231,12 +234,7 @@ def settle_deck(header, cells, vdd, band, vc0, curve_mhz, t_stop):
     return f"""CLODRA lock bench: settling run at 800 MHz
 .include {header}
 {cells}
-Vdd vdd 0 {vdd}
-{reference_source(vdd, REF_DELAY)}
-{buffer_pair("refsrc", "ref", "ref")}
-Vbias bias_en 0 {vdd}
-{pfd_enable(vdd, T_CLOSE)}
-{code_sources(band, vdd)}
+{supplies(vdd, band, T_CLOSE)}
 xbias bias_en ib_cp ib_ota ib_ramp ib_vco vdd 0 bias
 xpfd ref fb pfd_en up upb dn dnb pol lwin vdd 0 pfd
 xcp up upb dn dnb bw_lo vc vint ib_cp vdd 0 cp
@@ -256,11 +254,7 @@ Bfb fbsrc 0 v = {vdd / 2} * (1 + tanh({FB_EDGE_GAIN} * sin(6.283185307 * (time *
 
 .save v(ref) v(fb) v(vc) v(vint) v(vbuf)
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit
-option klu
+{CONTROL_SETUP}
 * Only the PFD's edges are fast here, and a tight truncation tolerance resolves them to about a
 * picosecond with steps of up to 100 ps, at half the CPU time of a fixed 25 ps step.
 option trtol=1
