@@ -51,6 +51,14 @@ every corner), so the lock bench now makes the specification's two runs in its p
 
 ## Run time
 
-Each run prints its CPU time, and CI prints them per corner. In development runs with three corners side by
-side the tuning took about 1 CPU minute, the probe 2.4, the settling run 2.5 to 4.5 and the hold run 6, so
-the lock bench takes about 12 to 14 CPU minutes a corner in place of 45 to 65.
+Each run prints its CPU time, and CI prints them per corner. In the clean-clone CI run of commit 91bda1f
+(every bench of the configuration running side by side on 8 cores) the lock bench took these CPU seconds.
+
+| Corner | tuning | probe | settling run | hold run | total |
+|---|---|---|---|---|---|
+| tt | 61 | 177 | 223 | 308 | 769 |
+| ss | 58 | 176 | 210 | 296 | 739 |
+| ff | 82 | 261 | 227 | 516 | 1086 |
+
+The whole `signoff run` of that CI run took 2289 s of wall time and 260 CPU minutes. The pump bench's ten
+mismatch samples, at about 9 CPU minutes each, are now the largest share.
