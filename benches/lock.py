@@ -443,7 +443,10 @@ def main():
     print(f"hold_count_errors = {hold['hold_count_errors']}")
     print(f"# output edges per fb period: {' '.join(str(c) for c in hold['hold_counts'])}")
     print(f"hold_drift_ps = {hold['hold_drift_ps']:.2f}")
-    print(f"power_mw = {hold['power_mw']:.3f}")
+    if behavioural:
+        print("note: power_mw is not printed, because the behavioural blocks draw no real supply current")
+    else:
+        print(f"power_mw = {hold['power_mw']:.3f}")
     print(f"f_out_mhz = {hold['f_out_mhz']:.3f}")
     for run, seconds in cpu.items():
         print(f"cpu_{run}_s = {seconds:.0f}")

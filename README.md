@@ -87,7 +87,9 @@ Two commands on a fresh machine of this kind, from the repository root:
 
 `bash .ci/run` installs the Python and Debian packages that the project uses and then runs `make test` and
 the whole sign-off. Other targets: `make bench BENCH=vco CORNER=ss` runs one bench at one corner,
-`make behavioural` runs the loop with every block behavioural, and `make sizing` remakes the sizing tables.
+`make behavioural` runs the lock bench with every block behavioural, and `make sizing` remakes the sizing tables.
+The behavioural blocks draw no real supply current, so that bench prints no power, and `signoff sim` lists
+the power row as not measured and exits 1.
 
 ## Tools
 
