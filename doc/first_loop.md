@@ -51,14 +51,16 @@ every corner), so the lock bench now makes the specification's two runs in its p
 
 ## Run time
 
-Each run prints its CPU time, and CI prints them per corner. In the clean-clone CI run of commit 91bda1f
-(every bench of the configuration running side by side on 8 cores) the lock bench took these CPU seconds.
+Each run prints its CPU time, and CI prints them per corner. The table gives the lock bench's CPU seconds
+in two clean-clone CI runs on this 8-core machine, with every bench of the configuration running side by
+side, of commits 91bda1f and 96b9507 (the bench's numerics are the same in both).
 
 | Corner | tuning | probe | settling run | hold run | total |
 |---|---|---|---|---|---|
-| tt | 61 | 177 | 223 | 308 | 769 |
-| ss | 58 | 176 | 210 | 296 | 739 |
-| ff | 82 | 261 | 227 | 516 | 1086 |
+| tt | 61, 53 | 177, 131 | 223, 243 | 308, 419 | 769, 845 |
+| ss | 58, 50 | 176, 128 | 210, 225 | 296, 406 | 739, 809 |
+| ff | 82, 73 | 261, 222 | 227, 330 | 516, 629 | 1086, 1254 |
 
-The whole `signoff run` of that CI run took 2289 s of wall time and 260 CPU minutes. The pump bench's ten
-mismatch samples, at about 9 CPU minutes each, are now the largest share.
+The whole `signoff run` took 2289 and 2517 s of wall time and 260 and 284 CPU minutes, and the whole
+.ci/run 2312 and 2536 s. The pump bench's ten mismatch samples and three corners, at 8 to 11 CPU minutes
+each, are now the largest share (about 124 CPU minutes), ahead of the lock bench (about 48).
