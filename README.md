@@ -73,7 +73,7 @@ ngspice on the hand-written netlists with estimated wire loads. Nothing is extra
 
 | Plot | Run that made it | Source |
 |---|---|---|
-| doc/plots/lock_tt.png | lock bench at tt (`make lock`): the settling run with the oscillator and divider behavioural, and the hold run with every block on transistors | schematic |
+| doc/plots/lock_tt.png | a development run of the lock bench at tt, with the circuits and run settings of the results run: the settling run with the oscillator and divider behavioural, and the hold run with every block on transistors | schematic |
 | doc/plots/tuning_tt.png | oscillator bench at tt with the bias block (`make bench BENCH=vco` with PLOT_DIR set), on the same circuits as the results run | schematic |
 
 ## Getting started

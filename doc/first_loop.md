@@ -63,4 +63,4 @@ side, of commits 91bda1f and 96b9507 (the bench's numerics are the same in both)
 
 The whole `signoff run` took 2289 and 2517 s of wall time and 260 and 284 CPU minutes, and the whole
 .ci/run 2312 and 2536 s. The pump bench's ten mismatch samples and three corners, at 8 to 11 CPU minutes
-each, are now the largest share (about 124 CPU minutes), ahead of the lock bench (about 48).
+each, are now the largest share (about 120 CPU minutes by their run times), ahead of the lock bench (about 48).
