@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import measure  # noqa: E402
+from model import measure, spice  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
 TOP = ROOT / "circuits" / "clodra_analog.spice"
@@ -60,32 +60,24 @@ def netlist_text(netlist_path, behavioural):
     missing = [n for n in LEAVES if n not in behavioural
                and not re.search(rf"(?im)^\.subckt\s+{n}\s", text)]
     if missing:
-        raise SystemExit(f"lock: no schematic for {', '.join(missing)}")
+        raise SimulationError(f"no schematic for {', '.join(missing)}")
     return text + "\n" + "\n".join(chosen)
 
 
-def code_sources(band, vdd):
+def modulus_sources(modulus, vdd):
+    bits = [(modulus >> k) & 1 for k in (4, 3, 2, 1, 0)]
+    return "\n".join(f"Vn{4 - i} n{4 - i} 0 {vdd * b}" for i, b in enumerate(bits))
+
+
+def code_sources(band, vdd, modulus=None):
+    """Band, modulus and the idle codes; modulus may be source lines of its own."""
     bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
     lines = [f"Vband{3 - i} band{3 - i} 0 {vdd * b}" for i, b in enumerate(bits)]
-    n_bits = [(N_DIV >> k) & 1 for k in (4, 3, 2, 1, 0)]
-    lines += [f"Vn{4 - i} n{4 - i} 0 {vdd * b}" for i, b in enumerate(n_bits)]
+    lines.append(modulus if isinstance(modulus, str) else modulus_sources(modulus or N_DIV, vdd))
     lines += [f"Vcode{k} code{k} 0 0" for k in range(7)]
     lines += ["Vbwlo bw_lo 0 0", "Vprelo pre_lo 0 0", "Vpremid pre_mid 0 0", "Vprehi pre_hi 0 0",
               "Vrup rup 0 0", "Vrdn rdn 0 0"]
     return "\n".join(lines)
-
-
-def run_ngspice(deck, workdir, name):
-    path = Path(workdir) / f"{name}.sp"
-    path.write_text(deck)
-    before = os.times()
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    after = os.times()
-    log = proc.stdout + proc.stderr
-    (Path(workdir) / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", log, re.M):
-        raise SystemExit(f"lock: ngspice failed on {name}, see {path.with_suffix('.log')}")
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 # TUNING AT THIS CORNER
@@ -124,15 +116,15 @@ Cload_clk clk 0 20f
 .endc
 .end
 """
-    cpu = run_ngspice(deck, workdir, name)
+    cpu = spice.run(deck, workdir, name).cpu_s
     freqs = []
     for index, (band, frac) in enumerate(runs):
-        data = measure.read_wrdata(Path(workdir) / f"{name}_{index}.txt")
+        data = spice.table(Path(workdir) / f"{name}_{index}.txt")
         edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
         edges = edges[edges > 20e-9]
         if len(edges) < 5:
-            raise SystemExit(f"lock: band {band} at {frac} vdd did not oscillate")
-        freqs.append(1e-6 * (len(edges) - 1) / (edges[-1] - edges[0]))
+            raise SimulationError(f"band {band} at {frac} vdd did not oscillate")
+        freqs.append(1e-6 * measure.mean_frequency(edges))
     return freqs, cpu
 
 
@@ -141,7 +133,7 @@ def choose_band(tops):
     upper = F_TARGET / 1e6 + SPARE_MHZ + COUNT_MHZ
     reaching = [band for band, top in tops.items() if top >= upper]
     if not reaching:
-        raise SystemExit("lock: no band reaches the target")
+        raise SimulationError("no band reaches the target")
     return min(reaching, key=lambda band: tops[band])
 
 
@@ -157,7 +149,7 @@ def control_for_target(freqs, vdd):
     fit = tuning_fit(freqs, vdd) - np.array([0, 0, F_TARGET / 1e6])
     roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and volts[0] - 0.2 <= r.real <= volts[-1] + 0.2]
     if not roots:
-        raise SystemExit("lock: the chosen band cannot reach the target")
+        raise SimulationError("the chosen band cannot reach the target")
     return min(roots, key=lambda r: abs(r - volts[1]))
 
 
@@ -186,24 +178,24 @@ def pfd_enable(vdd, t_close):
     return f"Vpfd pfd_en 0 pwl(0 0 {t_close} 0 {t_close + 200e-12} {vdd})"
 
 
-def supplies(vdd, band, t_close):
+def supplies(vdd, band, t_close, modulus=None):
     """Supply, reference, bias enable, PFD enable and the digital codes."""
     return f"""Vdd vdd 0 {vdd}
 {reference_source(vdd, REF_DELAY)}
 {buffer_pair("refsrc", "ref", "ref")}
 Vbias bias_en 0 {vdd}
 {pfd_enable(vdd, t_close)}
-{code_sources(band, vdd)}"""
+{code_sources(band, vdd, modulus)}"""
 
 
-def transistor_deck(header, cells, vdd, band, start, t_close, control):
+def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=None):
     """Every block as in the analog top; start gives vint and vbuf, t_close None keeps the loop open."""
     vint, vbuf = start
     return f"""CLODRA lock bench: every block at 800 MHz
 .include {header}
 .include {TOP}
 {cells}
-{supplies(vdd, band, t_close)}
+{supplies(vdd, band, t_close, modulus)}
 Vring ring_en 0 pwl(0 0 5n 0 6n {vdd})
 Vout out_en 0 pwl(0 0 5n 0 6n {vdd})
 xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code6 code5 code4 code3 code2 code1 code0
@@ -265,7 +257,7 @@ wrdata settle.txt v(ref) v(fb) v(vc) v(vint) v(vbuf)
 """
 
 
-def hold_control(vdd, lag, t_stop):
+def hold_control(vdd, lag, t_stop, data="hold.txt"):
     """Stop before closing, place the reference so that fb lags it by lag, and go on.
 
     The next fb edges are extrapolated at the reference period, since the ring was preset to lock.
@@ -287,7 +279,7 @@ echo hold_placement $&fb_last $&ref_lag $&fb_next $&delay
 alter @vref[pulse] = [ 0 {vdd} $&delay 100p 100p {0.5 * period - 100e-12} {period} ]
 delete all
 resume
-wrdata hold.txt v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
+wrdata {data} v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
 
 
 # FIGURES
@@ -301,8 +293,8 @@ def probe_frequency(data, vdd, t_from):
     """Open-loop frequency (MHz) of clk_out from t_from to the end of the run."""
     edges = edges_of(data, "v(clk_out)", vdd, t_from)
     if len(edges) < 20:
-        raise SystemExit(f"lock: {len(edges)} output edges in the open-loop probe, 20 needed")
-    return 1e-6 * (len(edges) - 1) / (edges[-1] - edges[0])
+        raise SimulationError(f"{len(edges)} output edges in the open-loop probe, 20 needed")
+    return 1e-6 * measure.mean_frequency(edges)
 
 
 def loop_figures(data, vdd, t_close):
@@ -310,10 +302,10 @@ def loop_figures(data, vdd, t_close):
     ref_edges = edges_of(data, "v(ref)", vdd, t_close)
     fb_edges = edges_of(data, "v(fb)", vdd, t_close - 5e-9)
     if len(ref_edges) < 11:
-        raise SystemExit(f"lock: {len(ref_edges)} reference edges after the loop closed, 11 needed")
+        raise SimulationError(f"{len(ref_edges)} reference edges after the loop closed, 11 needed")
     offsets = measure.phase_offsets(ref_edges, fb_edges)
     if len(offsets) != len(ref_edges):
-        raise SystemExit("lock: a reference edge has no feedback edge within half a period")
+        raise SimulationError("a reference edge has no feedback edge within half a period")
     last = offsets[-10:]
     figures = {
         "start_phase_ps": offsets[0] * 1e12,
@@ -351,7 +343,7 @@ def hold_figures(data, vdd, static):
     fb_edges = edges_of(data, "v(fb)", vdd, ref_edges[0] - 0.5 / F_REF)
     out_edges = edges_of(data, "v(clk_out)", vdd, ref_edges[0] - 0.5 / F_REF)
     if len(out_edges) < 2:
-        raise SystemExit("lock: no output clock in the hold run")
+        raise SimulationError("no output clock in the hold run")
     errors, counts = count_errors(out_edges, fb_edges, N_DIV)
     window = out_edges[out_edges > t_last]
     return {
@@ -361,7 +353,7 @@ def hold_figures(data, vdd, static):
         "hold_counts": counts,
         "hold_drift_ps": figures["drift_ps"],
         "power_mw": measure.average_power(data["time"], data["i(vdd)"], vdd, t_last, ref_edges[-1]) * 1e3,
-        "f_out_mhz": 1e-6 * (len(window) - 1) / (window[-1] - window[0]),
+        "f_out_mhz": 1e-6 * measure.mean_frequency(window),
     }, ref_edges, offsets
 
 
@@ -369,11 +361,11 @@ def parse_placement(log):
     """The hold run's reference placement line: last fb edge, buffer delay, next fb edge, source delay."""
     lines = [line.split() for line in log.splitlines() if line.startswith("hold_placement")]
     if len(lines) != 1 or len(lines[0]) != 5:
-        raise SystemExit("lock: the hold run printed no single placement line")
+        raise SimulationError("the hold run printed no single placement line")
     try:
         return [float(word) for word in lines[0][1:]]
     except ValueError:
-        raise SystemExit(f"lock: garbled placement line: {' '.join(lines[0])}") from None
+        raise SimulationError(f"garbled placement line: {' '.join(lines[0])}") from None
 
 
 # RUNS
@@ -407,16 +399,16 @@ def main():
     # open-loop probe on transistors, which sets the behavioural curve's offset
     control = f"tran 10p {PROBE_STOP} 0 25p\nwrdata probe.txt v(clk_out)"
     deck = transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control)
-    cpu["probe"] = run_ngspice(deck, workdir, "probe")
-    f_probe = probe_frequency(measure.read_wrdata(workdir / "probe.txt"), vdd, T_CLOSE)
+    cpu["probe"] = spice.run(deck, workdir, "probe").cpu_s
+    f_probe = probe_frequency(spice.table(workdir / "probe.txt"), vdd, T_CLOSE)
     curve = tuning_fit(freqs, vdd)
     curve[2] += f_probe - np.polyval(curve, vc0)
     print(f"probe_mhz = {f_probe:.3f}")
 
     # settling run
     t_stop = T_CLOSE + (SETTLE_CYCLES + 0.25) / F_REF
-    cpu["settle"] = run_ngspice(settle_deck(header, cells, vdd, band, vc0, curve, t_stop), workdir, "settle")
-    settle = measure.read_wrdata(workdir / "settle.txt")
+    cpu["settle"] = spice.run(settle_deck(header, cells, vdd, band, vc0, curve, t_stop), workdir, "settle").cpu_s
+    settle = spice.table(workdir / "settle.txt")
     figures, settle_ref, settle_offsets = loop_figures(settle, vdd, T_CLOSE)
     vint = float(np.interp(settle_ref[-1], settle["time"], settle["v(vint)"]))
     vbuf = float(np.interp(settle_ref[-1], settle["time"], settle["v(vbuf)"]))
@@ -426,9 +418,9 @@ def main():
     lag = static + HOLD_STEP
     t_stop = T_CLOSE + 0.5e-9 + (HOLD_CYCLES + 1) / F_REF + 3e-9
     deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), T_CLOSE, hold_control(vdd, lag, t_stop))
-    cpu["hold"] = run_ngspice(deck, workdir, "hold")
+    cpu["hold"] = spice.run(deck, workdir, "hold").cpu_s
     parse_placement((workdir / "hold.log").read_text())
-    hold_data = measure.read_wrdata(workdir / "hold.txt")
+    hold_data = spice.table(workdir / "hold.txt")
     hold, hold_ref, hold_offsets = hold_figures(hold_data, vdd, static)
 
     print("# settling run: bias, pfd, cp, cp_ramp, filter and ota on transistors; oscillator and divider "
@@ -484,4 +476,7 @@ def plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, beh
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"lock: {error}")

@@ -56,6 +56,14 @@ def cycle_frequencies(edges):
     return 1.0 / np.diff(edges)
 
 
+def mean_frequency(edges):
+    """Frequency over a run of edges of one kind, first to last."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2:
+        raise ValueError("need at least two edges for a cycle")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def averaged_frequency(out_edges, ref_edges):
     """Output frequency averaged over each reference cycle.
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.measure import read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
 
 LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 TABLES = ROOT / "sizing/tables"
@@ -58,11 +57,8 @@ def run(corner, workdir):
     folder = workdir / corner
     folder.mkdir()
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "sweep.sp").write_text(deck(corner))
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or not (folder / "sweep.txt").exists():
-        raise RuntimeError(f"ngspice failed at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return read_wrdata(folder / "sweep.txt")
+    spice.run(deck(corner), folder, "sweep")
+    return spice.table(folder / "sweep.txt")
 
 
 def write_table(device, corner, data):

@@ -11,6 +11,7 @@ import lock  # noqa: E402
 import outbuf_runts  # noqa: E402
 import vco  # noqa: E402
 from model.measure import average_power, read_wrdata  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 VDD = 1.8
 
@@ -349,7 +350,7 @@ def test_choose_band_takes_the_lowest_top_that_reaches():
     reordered = {4 - band: top for band, top in tops.items()}
     assert lock.choose_band(reordered) == 1
     assert lock.choose_band({0: 1050.0, 1: 816.24}) == 0
-    with pytest.raises(SystemExit):
+    with pytest.raises(SimulationError):
         lock.choose_band({0: 816.24, 1: 700.0})
 
 
@@ -360,7 +361,7 @@ def test_control_for_target():
     assert lock.control_for_target(list(freqs), VDD) == pytest.approx(expected, rel=1e-9)
     falling = 1300 - 400 * volts
     assert lock.control_for_target(list(falling), VDD) == pytest.approx(1.25, rel=1e-9)
-    with pytest.raises(SystemExit):
+    with pytest.raises(SimulationError):
         lock.control_for_target([500.0, 550.0, 600.0], VDD)
 
 
@@ -394,11 +395,11 @@ def test_loop_figures(first_offset):
 
 
 def test_loop_figures_bad_runs():
-    with pytest.raises(SystemExit, match="11 needed"):
+    with pytest.raises(SimulationError, match="11 needed"):
         lock.loop_figures(loop_run(1.5e-9, cycles=9), VDD, T_CLOSE)
     data = loop_run(1.5e-9)
     data["v(fb)"][data["time"] > 300e-9] = 0.0
-    with pytest.raises(SystemExit, match="no feedback edge"):
+    with pytest.raises(SimulationError, match="no feedback edge"):
         lock.loop_figures(data, VDD, T_CLOSE)
     del data["v(fb)"]
     with pytest.raises(KeyError):
@@ -447,7 +448,7 @@ def test_hold_figures():
     skipped = loop_run(300e-12, cycles=16, t_close=lock.T_CLOSE, clk_skips=[200])
     assert lock.hold_figures(skipped, VDD, 1e-12)[0]["hold_count_errors"] == 1
     data["v(clk_out)"] = np.zeros_like(data["time"])
-    with pytest.raises(SystemExit, match="no output clock"):
+    with pytest.raises(SimulationError, match="no output clock"):
         lock.hold_figures(data, VDD, 1e-12)
 
 
@@ -456,7 +457,7 @@ def test_probe_frequency():
     clock = trapezoids(t, 0.2e-9 + np.arange(0, 130e-9 - 1e-9, 1 / 812.5e6), 0.6e-9, 50e-12)
     data = {"time": t, "v(clk_out)": clock}
     assert lock.probe_frequency(data, VDD, 70e-9) == pytest.approx(812.5, rel=1e-6)
-    with pytest.raises(SystemExit, match="20 needed"):
+    with pytest.raises(SimulationError, match="20 needed"):
         lock.probe_frequency(data, VDD, 110e-9)
 
 
@@ -465,7 +466,7 @@ def test_parse_placement():
     assert lock.parse_placement(log) == [5.67e-8, 4.5e-11, 8.67e-8, 8.63e-8]
     for bad in ("", log + log, "hold_placement 5.67E-08 4.5E-11 8.67E-08\n",
                 "hold_placement 5.67E-08 4.5E-11 nan?? 8.63E-08\n"):
-        with pytest.raises(SystemExit):
+        with pytest.raises(SimulationError):
             lock.parse_placement(bad)
 
 
