@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.measure import crossings, read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
+from model.measure import crossings  # noqa: E402
 
 LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 TABLES = ROOT / "sizing/tables"
@@ -65,11 +65,8 @@ def run(corner, workdir):
     folder = workdir / corner
     folder.mkdir()
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "delay.sp").write_text(deck(corner))
-    result = subprocess.run(["ngspice", "-b", "delay.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or not (folder / "delay.txt").exists():
-        raise RuntimeError(f"ngspice failed at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return read_wrdata(folder / "delay.txt")
+    spice.run(deck(corner), folder, "delay")
+    return spice.table(folder / "delay.txt")
 
 
 def measure(data, c, vdd):
