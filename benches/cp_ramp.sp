@@ -9,16 +9,20 @@ Iib_mid vdd ib_mid 10u
 Iib_hi vdd ib_hi 10u
 
 * CODE AND DIRECTION DRIVERS
-* Levels are altered between operating points; each reaches its pin through 1 kOhm and two kit inverters.
-Vc6 c6_src 0 0
-Vc5 c5_src 0 0
-Vc4 c4_src 0 0
-Vc3 c3_src 0 0
-Vc2 c2_src 0 0
-Vc1 c1_src 0 0
-Vc0 c0_src 0 0
+* One swept source sets the code, and each bit is decoded from it with floor(). The code is rounded
+* first because the dc sweep steps by adding, so a point may land a hair below its integer.
+Vcode code_src 0 0
+Bc7 c7_src 0 v = {vdd}*(floor(floor(v(code_src)+0.5)/128) - 2*floor(floor(v(code_src)+0.5)/256))
+Bc6 c6_src 0 v = {vdd}*(floor(floor(v(code_src)+0.5)/64) - 2*floor(floor(v(code_src)+0.5)/128))
+Bc5 c5_src 0 v = {vdd}*(floor(floor(v(code_src)+0.5)/32) - 2*floor(floor(v(code_src)+0.5)/64))
+Bc4 c4_src 0 v = {vdd}*(floor(floor(v(code_src)+0.5)/16) - 2*floor(floor(v(code_src)+0.5)/32))
+Bc3 c3_src 0 v = {vdd}*(floor(floor(v(code_src)+0.5)/8) - 2*floor(floor(v(code_src)+0.5)/16))
+Bc2 c2_src 0 v = {vdd}*(floor(floor(v(code_src)+0.5)/4) - 2*floor(floor(v(code_src)+0.5)/8))
+Bc1 c1_src 0 v = {vdd}*(floor(floor(v(code_src)+0.5)/2) - 2*floor(floor(v(code_src)+0.5)/4))
+Bc0 c0_src 0 v = {vdd}*(floor(v(code_src)+0.5) - 2*floor(floor(v(code_src)+0.5)/2))
 Vup up_src 0 0
 Vdn dn_src 0 0
+Xd7 c7_src code7 vdd 0 cp_ramp_bench_driver
 Xd6 c6_src code6 vdd 0 cp_ramp_bench_driver
 Xd5 c5_src code5 vdd 0 cp_ramp_bench_driver
 Xd4 c4_src code4 vdd 0 cp_ramp_bench_driver
@@ -31,9 +35,9 @@ Xddn dn_src rdn vdd 0 cp_ramp_bench_driver
 
 * PUMPS UNDER TEST
 * One copy for each vint level, each held by an ideal source that measures its current.
-Xlo rup rdn code6 code5 code4 code3 code2 code1 code0 vint_lo ib_lo vdd 0 cp_ramp
-Xmid rup rdn code6 code5 code4 code3 code2 code1 code0 vint_mid ib_mid vdd_dut 0 cp_ramp
-Xhi rup rdn code6 code5 code4 code3 code2 code1 code0 vint_hi ib_hi vdd 0 cp_ramp
+Xlo rup rdn code7 code6 code5 code4 code3 code2 code1 code0 vint_lo ib_lo vdd 0 cp_ramp
+Xmid rup rdn code7 code6 code5 code4 code3 code2 code1 code0 vint_mid ib_mid vdd_dut 0 cp_ramp
+Xhi rup rdn code7 code6 code5 code4 code3 code2 code1 code0 vint_hi ib_hi vdd 0 cp_ramp
 Vint_lo vint_lo 0 {0.28*vdd}
 Vint_mid vint_mid 0 {0.47*vdd}
 Vint_hi vint_hi 0 {0.67*vdd}
@@ -53,68 +57,31 @@ let vs = v(vdd)
 set vs = "$&vs"
 
 * CODE SWEEP
-* Results stay in a plot of their own, because every op makes a new current plot.
 * Currents are stored as positive numbers: sourced into vint for up, drawn from it for down.
-setplot new
-set store = $curplot
-let up_lo = vector(128)
-let up_mid = vector(128)
-let up_hi = vector(128)
-let dn_lo = vector(128)
-let dn_mid = vector(128)
-let dn_hi = vector(128)
-foreach dir 1 -1
-  if $dir > 0
-    alter vup dc = $vs
-    alter vdn dc = 0
-  else
-    alter vup dc = 0
-    alter vdn dc = $vs
-  end
-  let k = 0
-  repeat 128
-    let x6 = $vs*(floor(k/64) - 2*floor(k/128))
-    let x5 = $vs*(floor(k/32) - 2*floor(k/64))
-    let x4 = $vs*(floor(k/16) - 2*floor(k/32))
-    let x3 = $vs*(floor(k/8) - 2*floor(k/16))
-    let x2 = $vs*(floor(k/4) - 2*floor(k/8))
-    let x1 = $vs*(floor(k/2) - 2*floor(k/4))
-    let x0 = $vs*(k - 2*floor(k/2))
-    alter vc6 dc = $&x6
-    alter vc5 dc = $&x5
-    alter vc4 dc = $&x4
-    alter vc3 dc = $&x3
-    alter vc2 dc = $&x2
-    alter vc1 dc = $&x1
-    alter vc0 dc = $&x0
-    op
-    let ilo = i(vint_lo)
-    let imid = i(vint_mid)
-    let ihi = i(vint_hi)
-    set ilo = "$&ilo"
-    set imid = "$&imid"
-    set ihi = "$&ihi"
-    set opplot = $curplot
-    setplot $store
-    destroy $opplot
-    if $dir > 0
-      let up_lo[k] = $ilo
-      let up_mid[k] = $imid
-      let up_hi[k] = $ihi
-    else
-      let dn_lo[k] = -$ilo
-      let dn_mid[k] = -$imid
-      let dn_hi[k] = -$ihi
-    end
-    let k = k + 1
-  end
-end
+alter vup dc = $vs
+alter vdn dc = 0
+dc vcode 0 255 1
+let up_lo = i(vint_lo)
+let up_mid = i(vint_mid)
+let up_hi = i(vint_hi)
+set upplot = $curplot
+alter vup dc = 0
+alter vdn dc = $vs
+dc vcode 0 255 1
+let code = floor(v(code_src) + 0.5)
+let dn_lo = -i(vint_lo)
+let dn_mid = -i(vint_mid)
+let dn_hi = -i(vint_hi)
+let up_lo = {$upplot}.up_lo
+let up_mid = {$upplot}.up_mid
+let up_hi = {$upplot}.up_hi
 set wr_singlescale
 set wr_vecnames
-wrdata cp_ramp_codes.txt up_lo up_mid up_hi dn_lo dn_mid dn_hi
+wrdata cp_ramp_codes.txt code up_lo up_mid up_hi dn_lo dn_mid dn_hi
 
 * POWER AT FULL CODE
 * Both DACs run in every state; up and idle draw both from vdd, down draws one from vint.
+alter vcode dc = 255
 alter vdn dc = 0
 alter vup dc = $vs
 op

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import read_wrdata
 
-CODES = 128
+CODES = 256
 LEVELS = ["lo", "mid", "hi"]
 CURVES = [f"{side}_{level}" for side in ["up", "dn"] for level in LEVELS]
 
@@ -38,11 +38,13 @@ def updown_pct(data):
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    # The first curve is written as the file's scale, so it need not increase.
-    data = read_wrdata(run_dir / "cp_ramp_codes.txt", increasing=False)
-    missing = [name for name in CURVES if name not in data]
+    data = read_wrdata(run_dir / "cp_ramp_codes.txt")
+    missing = [name for name in ["code"] + CURVES if name not in data]
     if missing:
         print(f"cp_ramp: missing curves {missing}", file=sys.stderr)
+        return 1
+    if not np.array_equal(data["code"], np.arange(CODES)):
+        print(f"cp_ramp: the sweep did not cover codes 0 to {CODES - 1} once each", file=sys.stderr)
         return 1
 
     worst_dnl, falls = 0.0, 0

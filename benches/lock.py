@@ -74,7 +74,7 @@ def code_sources(band, vdd, modulus=None):
     bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
     lines = [f"Vband{3 - i} band{3 - i} 0 {vdd * b}" for i, b in enumerate(bits)]
     lines.append(modulus if isinstance(modulus, str) else modulus_sources(modulus or N_DIV, vdd))
-    lines += [f"Vcode{k} code{k} 0 0" for k in range(7)]
+    lines += [f"Vcode{k} code{k} 0 0" for k in range(8)]
     lines += ["Vbwlo bw_lo 0 0", "Vprelo pre_lo 0 0", "Vpremid pre_mid 0 0", "Vprehi pre_hi 0 0",
               "Vrup rup 0 0", "Vrdn rdn 0 0"]
     return "\n".join(lines)
@@ -198,7 +198,7 @@ def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=N
 {supplies(vdd, band, t_close, modulus)}
 Vring ring_en 0 pwl(0 0 5n 0 6n {vdd})
 Vout out_en 0 pwl(0 0 5n 0 6n {vdd})
-xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code6 code5 code4 code3 code2 code1 code0
+xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code3 code2 code1 code0
 + band3 band2 band1 band0 n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd 0 clodra_analog
 * tile clock load
 Cload clk_out 0 0.5p
@@ -230,7 +230,7 @@ def settle_deck(header, cells, vdd, band, vc0, curve_mhz, t_stop):
 xbias bias_en ib_cp ib_ota ib_ramp ib_vco vdd 0 bias
 xpfd ref fb pfd_en up upb dn dnb pol lwin vdd 0 pfd
 xcp up upb dn dnb bw_lo vc vint ib_cp vdd 0 cp
-xcpr rup rdn code6 code5 code4 code3 code2 code1 code0 vint ib_ramp vdd 0 cp_ramp
+xcpr rup rdn code7 code6 code5 code4 code3 code2 code1 code0 vint ib_ramp vdd 0 cp_ramp
 xfilt vint vbuf vc pre_lo pre_mid pre_hi vdd 0 filter
 xota vint vbuf ib_ota vdd 0 ota
 

@@ -1,6 +1,6 @@
 * CLODRA analog top: leaf blocks only, wired as in the block diagram
 .subckt clodra_analog ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn
-+ code6 code5 code4 code3 code2 code1 code0 band3 band2 band1 band0
++ code7 code6 code5 code4 code3 code2 code1 code0 band3 band2 band1 band0
 + n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd vss
 
 * BIAS
@@ -9,7 +9,7 @@ xbias bias_en ib_cp ib_ota ib_ramp ib_vco vdd vss bias
 * PHASE DETECTOR AND PUMPS
 xpfd ref fb pfd_en up upb dn dnb pol lwin vdd vss pfd
 xcp up upb dn dnb bw_lo vc vint ib_cp vdd vss cp
-xcpr rup rdn code6 code5 code4 code3 code2 code1 code0 vint ib_ramp vdd vss cp_ramp
+xcpr rup rdn code7 code6 code5 code4 code3 code2 code1 code0 vint ib_ramp vdd vss cp_ramp
 
 * LOOP FILTER
 xfilt vint vbuf vc pre_lo pre_mid pre_hi vdd vss filter

@@ -1,22 +1,26 @@
 * Junction areas of every finger: ad = as = W*0.29, pd = ps = 2*(W+0.29), in um.
 * m and mult are given together, so that mismatch scales as for m separate units.
-.subckt cp_ramp rup rdn code6 code5 code4 code3 code2 code1 code0 vint ib vdd vss
+.subckt cp_ramp rup rdn code7 code6 code5 code4 code3 code2 code1 code0 vint ib vdd vss
 
-* BIAS SPLIT
-* 10 uA in, 1 uA to the PMOS diode, which is 20 DAC units, so a unit carries 50 nA.
-XB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 units of 1 uA
-XB1 pref ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 uA, ratio 1/10
-XPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 20 P units
-XPR nref pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 1 uA to the N side
-XND nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 20 N units
+* BIAS
+* ib (10 uA) feeds an N diode of 200 DAC units directly, so a unit carries 50 nA and the sink
+* reference draws no supply current of its own.
+* The P reference runs at 10 units to keep full-code power within 0.05 mW at ff. Its small current
+* against the gate load of 266 P units makes pref slow to start: the full-code current settles to 1%
+* about 13 us after ib steps on (tt), against 4.4 us for the 7-bit pump.
+XND ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=200 mult=200 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 10 uA at 50 nA a unit
+XNR pref ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=10 mult=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 500 nA to the P diode
+XPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=10 mult=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 10 P units
 
 * SOURCE DAC
 * P unit W/L = 0.42/12 runs near gm/ID 9 (gmid_pfet_01v8_tt.csv, L = 1 row at 1.5 uA/um
 * scaled by length), so sigma(Vth) of 2.6 mV gives about 2.3% a unit.
+XP7 pb7 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=128 mult=128 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; MSB, 128 units
+XPS7 pb7 codeb7 pdac vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one finger per 0.8 uA, as bit 4
 XP6 pb6 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=64 mult=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPS6 pb6 codeb6 pdac vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPS6 pb6 codeb6 pdac vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one finger per 0.8 uA
 XP5 pb5 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPS5 pb5 codeb5 pdac vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPS5 pb5 codeb5 pdac vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one finger per 0.8 uA
 XP4 pb4 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPS4 pb4 codeb4 pdac vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP3 pb3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -32,22 +36,26 @@ XPS0 pb0 codeb0 pdac vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * N unit W/L = 0.42/16 runs near gm/ID 14 (gmid_nfet_01v8_tt.csv, L = 1 row at 1.9 uA/um
 * scaled by length), so sigma(Vth) of 1.3 mV gives about 1.8% a unit. L stays at 16 um,
 * because the kit's ss model returns NaN for L = 20 um at zero drain voltage.
-XN6 nb6 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=64 mult=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNS6 nb6 code6 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN5 nb5 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNS5 nb5 code5 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN4 nb4 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN7 nb7 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=128 mult=128 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; MSB, 128 units
+XNS7 nb7 code7 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one finger per 0.8 uA, as bit 4
+XN6 nb6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=64 mult=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNS6 nb6 code6 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one finger per 0.8 uA
+XN5 nb5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNS5 nb5 code5 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one finger per 0.8 uA
+XN4 nb4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS4 nb4 code4 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN3 nb3 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN3 nb3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS3 nb3 code3 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN2 nb2 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2 nb2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS2 nb2 code2 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN1 nb1 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1 nb1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS1 nb1 code1 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN0 nb0 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0 nb0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS0 nb0 code0 ndac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CODE INVERTERS
+XCP7 codeb7 code7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCN7 codeb7 code7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCP6 codeb6 code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCN6 codeb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCP5 codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -64,11 +72,11 @@ XCP0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 XCN0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STEERING
-* Each DAC runs all the time and is steered to vint or to its own dump diode, so the DAC
-* node moves only between the dump level and vint. That step still shares about 5 fC with
-* vint at each switching, under 1% of a 500 ns ramp at code 24. The switch next to vint
-* sees a gate reverse bias of at least 0.5 V when off, because vint stays within 0.28 to
-* 0.67 of vdd, so the off state leaks only junction current.
+* Each DAC runs all the time and is steered to vint or to its own dump diode. The dump diodes are
+* sized so that the DAC node sits inside its range on vint in both states (pdac 1.26 V idle against
+* 1.2 to 1.41 V on vint, ndac 0.53 V against 0.45 to 0.75 V, tt at full code), so little charge is
+* shared with vint at each switching. The switch next to vint is held off with at least 0.4 V of
+* reverse gate bias, because vint stays within 0.28 to 0.67 of vdd.
 XUIP rupb rup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XUIN rupb rup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDIP rdnb rdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -77,17 +85,16 @@ XSU pdac rupb vint vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XSUD pdac rup pdump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSD ndac rdn vint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; sink from vint
 XSDD ndac rdnb ndump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDN pdump pdump vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 0.55 to 1.1 V over the code
-XDP ndump ndump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.5 to 0.9 V over the code
+XDN pdump pdump vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94  ; pdump 0.5 to 0.93 V over the code
+XDP ndump ndump vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; ndump 0.95 to 0.58 V over the code
 XKP pdump pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one unit keeps pdump biased
-XKN ndump nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one unit keeps ndump biased
+XKN ndump ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; one unit keeps ndump biased
 
 * WIRE LOADS
-* The DAC arrays span about 60 um, and vint runs about 100 um to the capacitor.
-Cwire_pref pref vss 10f
-Cwire_nref nref vss 10f
-Cwire_pdac pdac vss 8f
-Cwire_ndac ndac vss 8f
+* The DAC arrays span about 85 um, and vint runs about 100 um to the capacitor.
+Cwire_pref pref vss 14f
+Cwire_ib ib vss 19f
+Cwire_pdac pdac vss 11f
+Cwire_ndac ndac vss 11f
 Cwire_vint vint vss 15f
-Cwire_ib ib vss 5f
 .ends cp_ramp

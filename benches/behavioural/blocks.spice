@@ -48,8 +48,8 @@ Bp vss vc i = 80u*(1-0.75*v(bw_lo,vss)/v(vdd,vss))*(v(up,vss)-v(dn,vss))/v(vdd,v
 Bi vss vint i = 20u*(1-0.75*v(bw_lo,vss)/v(vdd,vss))*(v(up,vss)-v(dn,vss))/v(vdd,vss)
 .ends cp
 
-.subckt cp_ramp rup rdn code6 code5 code4 code3 code2 code1 code0 vint ib vdd vss
-Bramp vss vint i = 50n*(64*v(code6)+32*v(code5)+16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/v(vdd,vss)*(v(rup,vss)-v(rdn,vss))/v(vdd,vss)
+.subckt cp_ramp rup rdn code7 code6 code5 code4 code3 code2 code1 code0 vint ib vdd vss
+Bramp vss vint i = 50n*(128*v(code7)+64*v(code6)+32*v(code5)+16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/v(vdd,vss)*(v(rup,vss)-v(rdn,vss))/v(vdd,vss)
 .ends cp_ramp
 
 * LOOP FILTER
