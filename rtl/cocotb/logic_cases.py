@@ -1,0 +1,493 @@
+import json
+import math
+import os
+
+import cocotb
+import numpy as np
+
+from harness import (BAND, BUSY, CALIBRATE, CONTROL, COUNT, EOR, F_REF_HZ, LOCK, LOSS_OF_LOCK, NO_BAND, OUTPUT_REQUEST,
+                     PERIOD_S, RAMP_LENGTH, REFUSED, START, STATUS, TARGET, TRIM_CODE, TRIM_SELECT, WINDOW, Harness,
+                     start_clock, status_text)
+from loop_measure import ramp_errors_pct
+from model.loop import VC_POINTS, nominal_params
+
+SETTLE_LIMIT = 6000           # cycles a move may take, a pair's first calibration included
+LOCK_LIMIT = 750              # cycles from reset release to lock with the output on
+TIMEOUT_CYCLES = 200          # relock time-out, 4 us
+BOTTOM = VC_POINTS.index(0.28)  # band curve column at the bottom check
+
+GAIN = {"gain_high": (1.3, 1.25), "gain_low": (0.7, 0.75)}   # K_vco and ramp LSB scales
+CASES = []
+
+
+def case(name, build):
+    def register(function):
+        CASES.append((name, build, function))
+        return function
+    return register
+
+
+def band_tops(fastest=940.0, slowest=485.0):
+    """Band tops in MHz at 0.67 vdd, band 0 the fastest, equal ratios between bands."""
+    return np.geomspace(fastest, slowest, 16)
+
+
+def pair_needs(low):
+    """Top and bottom in MHz that a band needs to hold the pair {low, low + 1}, spare included."""
+    g = int(os.environ["CLODRA_G_PERMILLE"]) / 1000
+    return 50 * (low + 1) * (1 + g) + 10, 50 * low * (1 - g) - 10
+
+
+# BOOK-KEEPING
+
+class Record:
+    def __init__(self, name, dut, build):
+        self.name = name
+        self.dut = dut
+        self.build = build
+        self.checks = 0
+        self.misses = []
+        self.harnesses = []
+
+    def check(self, ok, reason):
+        self.checks += 1
+        if not ok:
+            self.misses.append(reason)
+        return ok
+
+    async def harness(self, params, tap_shift_ps=0, seed=1, temp_c=27.0):
+        for old in self.harnesses:
+            old.stop()
+        harness = Harness(self.dut, params, temp_c=temp_c, seed=seed)
+        self.harnesses.append(harness)
+        await harness.start(tap_shift_ps=tap_shift_ps)
+        return harness
+
+    def close(self):
+        cycles = 0
+        for harness in self.harnesses:
+            harness.stop()
+            cycles += len(harness.trace)
+            self.checks += len(harness.rules.applied)
+            self.misses += [f"{rule}: {text}" for rule, text in harness.rules.broken.items()]
+        return {"name": self.name, "checks": self.checks, "misses": self.misses, "cycles": cycles}
+
+
+# SEQUENCES
+
+async def settle(h, limit=SETTLE_LIMIT):
+    """Poll status until busy is clear; None if it stays busy.
+
+    The status is read again a few cycles after busy falls, because a trim update at the
+    end of a ramp reaches the sticky bits after the sequencer has gone idle.
+    """
+    await h.cycles(4)
+    end = h.cycle + limit
+    while h.cycle < end:
+        status = await h.peek_status()
+        if not status & BUSY:
+            await h.cycles(4)
+            return await h.peek_status()
+        await h.cycles(7)
+    return None
+
+
+async def cold_start(record, h, request=OUTPUT_REQUEST):
+    """Start, wait for lock with the output on and check the status after it."""
+    await h.write(CONTROL, START | request)
+    locked = await h.until(lambda x: x.pins.lock and x.sense.out_on, LOCK_LIMIT)
+    if not record.check(locked, f"no lock with the output on {LOCK_LIMIT} cycles after start"):
+        return False
+    status = await h.read(STATUS)
+    record.check(not status & LOSS_OF_LOCK, f"loss_of_lock set after a cold start ({status_text(status)})")
+    return True
+
+
+async def move(record, h, target, what):
+    """A move with the sticky status bits cleared first, so that the status returned is its own."""
+    await h.read(STATUS)
+    start = len(h.trace)
+    await h.write(TARGET, target)
+    status = await settle(h)
+    if not record.check(status is not None, f"{what}: still busy {SETTLE_LIMIT} cycles after the write"):
+        return None, start
+    return status, start
+
+
+def ramp_span(h, start):
+    """First cycle and length of the last ramp from start on with the output enabled.
+
+    Calibration ramps run with the output off, so they are passed over.
+    """
+    pins = h.trace.pins
+    cycles = [k for k in range(start, len(pins)) if (pins[k].rup or pins[k].rdn) and pins[k].out_en]
+    if not cycles:
+        return None, 0
+    first = cycles[-1]
+    while first - 1 in cycles:
+        first -= 1
+    return first, cycles[-1] - first + 1
+
+
+async def checked_ramp(record, h, target, what):
+    """A move with every trim entry read before and after it; only the move's pair may change."""
+    before = await h.trims()
+    low = min(target, h.target) - 8
+    status, start = await move(record, h, target, what)
+    after = await h.trims()
+    others = [k for k in range(8) if k != low and before[k] != after[k]]
+    record.check(not others, f"{what}: trim entries {others} changed, only pair {low} may")
+    return status, start, before[low], after[low]
+
+
+def search_result(h, start):
+    """Band at the first closure (pfd_en with no preset) after the loop opens from start on, or None."""
+    opened = h.first(lambda pins, f, on: not pins.pfd_en, start)
+    if opened is None:
+        return None
+    k = h.first(lambda pins, f, on: pins.pfd_en and not pins.preset, opened)
+    return None if k is None else h.trace.pins[k].band
+
+
+# R1: TAP STOPPED
+
+@case("tap_stopped", "gain_high")
+async def tap_stopped(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    h.loop.ring_dead = True
+    await h.write(CONTROL, START | OUTPUT_REQUEST)
+    status = await settle(h, 1000)
+    if not record.check(status is not None, "dead ring: sequencer still busy"):
+        return
+    record.check(status & NO_BAND, f"dead ring: status {status_text(status)}")
+    starts = sum(1 for a, b in zip(h.trace.pins, h.trace.pins[1:]) if b.ring_en and not a.ring_en)
+    record.check(starts == 2, f"dead ring: ring enabled {starts} times, one restart expected")
+    record.check(not any(p.out_en for p in h.trace.pins), "dead ring: output enabled")
+
+    # a ring that starts after its restart
+    h = await record.harness(params)
+    h.loop.ring_dead = True
+
+    def revive(harness, pins, sense):
+        if not pins.ring_en and len(harness.trace) > 1 and harness.trace.pins[-2].ring_en:
+            harness.loop.ring_dead = False
+    h.on_cycle.append(revive)
+    await cold_start(record, h)
+
+
+# R4: BAND TOPS NEAR THE THRESHOLDS
+
+def threshold_table(tops, candidate, top):
+    """Tops with one band at top and its neighbours 40 MHz either side."""
+    table = np.array(tops, float)
+    table[candidate] = top
+    table[candidate - 1] = max(table[candidate - 1], top + 40)
+    table[candidate + 1] = min(table[candidate + 1], top - 40)
+    return np.sort(table)[::-1]
+
+
+@case("band_thresholds", "gain_high")
+async def band_thresholds(record):
+    need_top, need_bottom = pair_needs(15)
+    shifts = (0, 600, 1200, 1800)
+    for offset in (-9.5, 0.0, 2.6):
+        top = need_top + offset
+        table = threshold_table(band_tops(), 3, top)
+        params = nominal_params(*GAIN["gain_high"], band_tops_mhz=table)
+        bottoms = params["band_mhz"][:, BOTTOM]
+        for index, shift in enumerate(shifts):
+            what = f"750/800 top {top:.1f} MHz, tap shift {shift} ps"
+            h = await record.harness(params, tap_shift_ps=shift, seed=index + 1)
+            await h.write(CONTROL, START)
+            await h.until(lambda x: x.pins.pfd_en and not x.pins.preset, LOCK_LIMIT)
+            band = search_result(h, 0)
+            status = await h.peek_status()
+            if not record.check(band is not None, f"{what}: loop never closed ({status_text(status)})"):
+                continue
+            record.check(not status & NO_BAND, f"{what}: false no_band")
+            record.check(table[band] >= need_top, f"{what}: band {band} tops at {table[band]:.1f} MHz")
+            record.check(bottoms[band] <= need_bottom, f"{what}: band {band} bottoms at {bottoms[band]:.1f} MHz")
+
+    # 400/450 MHz after a cold start
+    need_top, need_bottom = pair_needs(8)
+    for top in (need_top - 5, need_top + 5, need_top + 15, need_top + 25):
+        table = np.sort(np.r_[np.geomspace(940, 560, 12), top + 40, top, top - 40, 420.0])[::-1]
+        params = nominal_params(*GAIN["gain_high"], band_tops_mhz=table)
+        bottoms = params["band_mhz"][:, BOTTOM]
+        for index, shift in enumerate(shifts[:2]):
+            what = f"400/450 top {top:.1f} MHz, tap shift {shift} ps"
+            h = await record.harness(params, tap_shift_ps=shift, seed=index + 1)
+            if not await cold_start(record, h):
+                continue
+            start = len(h.trace)
+            await h.write(TARGET, 8)
+            await h.until(lambda x: not x.pins.pfd_en, 20)
+            await h.until(lambda x: x.pins.pfd_en and not x.pins.preset, LOCK_LIMIT)
+            band = search_result(h, start)
+            status = await h.peek_status()
+            if not record.check(band is not None, f"{what}: loop never closed ({status_text(status)})"):
+                continue
+            record.check(not status & NO_BAND, f"{what}: false no_band")
+            record.check(table[band] >= need_top, f"{what}: band {band} tops at {table[band]:.1f} MHz")
+            record.check(bottoms[band] <= need_bottom, f"{what}: band {band} bottoms at {bottoms[band]:.1f} MHz")
+
+
+# R8: TRIM FROM RESET
+
+async def trim_from_reset(record, build):
+    params = nominal_params(*GAIN[build], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    h.max_out_hz = 806e6
+    if not await cold_start(record, h):
+        return
+    errors = []
+    for target in (15, 16, 15, 16):
+        origin = h.target
+        what = f"{50 * origin}->{50 * target} MHz"
+        status, start, _, _ = await checked_ramp(record, h, target, what)
+        if status is None:
+            return
+        record.check(not status & (EOR | NO_BAND), f"{what}: status {status_text(status)}")
+        record.check(status & LOCK and h.sense.out_on, f"{what}: not locked with the output on after the move")
+        first, length = ramp_span(h, start)
+        pins = h.trace.pins[start:]
+        calibrated = any((p.rup or p.rdn) and not p.out_en for p in pins)
+        if not calibrated and record.check(first is not None, f"{what}: no ramp with the output on"):
+            ramp = h.trace.f_out[first:first + length]
+            errors.append(ramp_errors_pct(ramp, F_REF_HZ * origin, F_REF_HZ * target, length))
+    if errors:
+        worst = float(np.max(np.abs(errors[-1])))
+        record.check(worst <= 0.75, f"750->800 MHz ramp after trim {worst:.2f}% off the command")
+
+
+@case("trim_from_reset_high", "gain_high")
+async def trim_from_reset_high(record):
+    await trim_from_reset(record, "gain_high")
+
+
+@case("trim_from_reset_low", "gain_low")
+async def trim_from_reset_low(record):
+    await trim_from_reset(record, "gain_low")
+
+
+# TRIM PINNED AT 255
+
+@case("trim_pinned", "gain_low")
+async def trim_pinned(record):
+    params = nominal_params(0.7, 0.2, band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    if not await cold_start(record, h):
+        return
+
+    # Start the entry near the top, so that a few ramps reach 255 on the way to 289.
+    await h.write(TRIM_SELECT, 7)
+    await h.write(TRIM_CODE, 250)
+    eor = False
+    codes = []
+    for target in (15, 16) * 8:
+        status, _ = await move(record, h, target, f"move to {50 * target} MHz")
+        if status is None:
+            return
+        await h.write(TRIM_SELECT, 7)
+        codes.append(await h.read(TRIM_CODE))
+        eor = bool(status & EOR)
+        if eor:
+            break
+    record.check(eor, f"pair 750/800 needs code 289: eor never set, codes after each ramp {codes}")
+    record.check(codes[-1] == 255, f"pair 750/800 needs code 289: trim reads {codes[-1]}")
+
+
+# T8: EVERY BAND TOO SLOW, A RELOCK THAT NEVER LOCKS
+
+@case("every_band_slow", "gain_high")
+async def every_band_slow(record):
+    table = band_tops(736, 380)
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=table)
+    h = await record.harness(params)
+    await h.write(CONTROL, START | OUTPUT_REQUEST)
+    status = await settle(h, 600)
+    if not record.check(status is not None, "every band slow: sequencer still busy"):
+        return
+    record.check(status & NO_BAND, f"every band slow: status {status_text(status)}")
+    counted = 0
+    run = 0
+    for pins in h.trace.pins:
+        run = run + 1 if (pins.band == 0 and pins.pre_hi and not pins.pfd_en and pins.ring_en) else 0
+        counted = max(counted, run)
+    record.check(counted >= 8, f"every band slow: band 0 held for {counted} cycles, not counted")
+    count = await h.read(COUNT)
+    expected = table[0] * 1e6 / 2 * 8 * PERIOD_S  # both tap edges at f/4, W = 8
+    record.check(abs(count - expected) <= 1.5, f"every band slow: last count {count}, band 0 gives {expected:.1f}")
+    record.check(not any(p.out_en for p in h.trace.pins), "every band slow: output enabled")
+
+
+@case("relock_never_locks", "gain_high")
+async def relock_never_locks(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    h.lwin_forced = True
+    await h.write(CONTROL, START | OUTPUT_REQUEST)
+    closed = await h.until(lambda x: x.pins.pfd_en and not x.pins.preset, LOCK_LIMIT)
+    if not record.check(closed, "never-locking relock: loop never closed"):
+        return
+    closure = len(h.trace) - 1
+    await h.cycles(TIMEOUT_CYCLES - 10)
+    status = 0
+    while not status & NO_BAND and h.cycle < closure + TIMEOUT_CYCLES + 60:
+        status = await h.peek_status()
+    record.check(status & NO_BAND, f"never-locking relock: status {status_text(status)}")
+    held = len(h.trace) - 2 - closure
+    record.check(TIMEOUT_CYCLES - 2 <= held <= TIMEOUT_CYCLES + 10,
+                 f"never-locking relock: no_band {held} cycles after closure, time-out is {TIMEOUT_CYCLES}")
+    record.check(not any(p.out_en or p.lock for p in h.trace.pins), "never-locking relock: lock or output")
+
+
+# NO BAND, SO CALIBRATION CANNOT SUCCEED
+
+@case("no_band_calibration", "gain_high")
+async def no_band_calibration(record):
+    table = band_tops(940, 560)
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=table)
+    h = await record.harness(params)
+    if not await cold_start(record, h):
+        return
+    await h.write(CONTROL, START | OUTPUT_REQUEST | CALIBRATE)
+    status = await settle(h, 12000)
+    if not record.check(status is not None, "calibration without a 400/450 band: still busy"):
+        return
+    record.check(status & NO_BAND, f"calibration without a 400/450 band: status {status_text(status)}")
+    record.check(not h.pins.out_en, "calibration without a 400/450 band: output left on")
+
+
+# S6: 400/450 MHZ RAMPS WITH THE SHORTEST LOCK WINDOW
+
+@case("ramps_400_450", "gain_high")
+async def ramps_400_450(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops(), lwin_s=4e-9)
+    h = await record.harness(params)
+    if not await cold_start(record, h):
+        return
+    for target in (8, 9, 8):
+        status, _ = await move(record, h, target, f"warm-up move to {50 * target} MHz")
+        if status is None:
+            return
+    for target in (9, 8, 9, 8):
+        what = f"{50 * h.target}->{50 * target} MHz"
+        status, start, _, _ = await checked_ramp(record, h, target, what)
+        if status is None:
+            return
+        dropped = [k - start for k in range(start, len(h.trace)) if not h.trace.pins[k].lock]
+        record.check(not dropped, f"{what}: lock low {len(dropped)} cycles during the ramp")
+        status = await h.read(STATUS)
+        record.check(not status & LOSS_OF_LOCK, f"{what}: loss_of_lock set ({status_text(status)})")
+        record.check(ramp_span(h, start)[0] is not None, f"{what}: not a ramp")
+
+
+# S5: TWO RAMP LENGTHS
+
+@case("ramp_lengths", "gain_low")
+async def ramp_lengths(record):
+    params = nominal_params(*GAIN["gain_low"], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    if not await cold_start(record, h):
+        return
+    for target in (15, 16):
+        status, _ = await move(record, h, target, f"warm-up move to {50 * target} MHz")
+        if status is None:
+            return
+    for length, target in ((50, 15), (25, 16), (50, 15), (25, 16)):
+        await h.write(RAMP_LENGTH, length)
+        what = f"length {length}, {50 * h.target}->{50 * target} MHz"
+        status, start, trim, _ = await checked_ramp(record, h, target, what)
+        if status is None:
+            return
+        first, cycles = ramp_span(h, start)
+        if not record.check(first is not None, f"{what}: no ramp"):
+            continue
+        record.check(cycles == length, f"{what}: ramp pump on {cycles} cycles")
+        codes = sorted({h.trace.pins[k].code for k in range(first, first + cycles)})
+        expected = trim * 25 / length
+        record.check(len(codes) == 1 and abs(codes[0] - expected) < 1,
+                     f"{what}: ramp code {codes} for trim {trim}, {expected:.1f} expected")
+
+    # the longest length at which the largest entry would pass 255
+    largest = max(await h.trims())
+    length = math.ceil(largest * 25 / 255) - 1
+    if not record.check(length >= 4, f"largest trim entry {largest} allows every length from 4"):
+        return
+    await h.read(STATUS)
+    await h.write(RAMP_LENGTH, length)
+    status = await h.read(STATUS)
+    kept = await h.read(RAMP_LENGTH)
+    needs = largest * 25 / length
+    record.check(status & REFUSED, f"length {length} needs code {needs:.0f}: not refused")
+    record.check(kept == 25, f"length {length} needs code {needs:.0f}: ramp_length reads {kept}")
+    status, start = await move(record, h, 15, "ramp after the refused length")
+    first, cycles = ramp_span(h, start)
+    record.check(cycles == 25, f"ramp after the refused length: ramp pump on {cycles} cycles")
+
+
+# REFUSED WRITES
+
+@case("refused_writes", "gain_high")
+async def refused_writes(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    if not await cold_start(record, h):
+        return
+
+    async def snapshot():
+        values = [await h.read(addr) for addr in (CONTROL, TARGET, RAMP_LENGTH, BAND, WINDOW)]
+        return values + await h.trims()
+
+    for addr, value, what in ((TARGET, 17, "target 17"), (TARGET, 7, "target 7"), (RAMP_LENGTH, 0, "ramp length 0")):
+        before = await snapshot()
+        pins = h.pins.word
+        await h.read(STATUS)
+        await h.write(addr, value)
+        status = await h.read(STATUS)
+        record.check(status & REFUSED, f"{what}: refused bit clear")
+        record.check(not status & BUSY, f"{what}: a move started")
+        after = await snapshot()
+        record.check(before == after, f"{what}: registers changed {before} -> {after}")
+        record.check(h.pins.word == pins, f"{what}: logic outputs changed")
+
+    # a trim write during a ramp, after the pair has been calibrated
+    for target in (15, 16):
+        if (await move(record, h, target, f"move to {50 * target} MHz"))[0] is None:
+            return
+    await h.write(TRIM_SELECT, 7)
+    before = await h.read(TRIM_CODE)
+    await h.read(STATUS)
+    await h.write(TARGET, 15)
+    await h.cycles(2)
+    await h.write(TRIM_CODE, before ^ 0x55)
+    status = await h.read(STATUS)
+    record.check(status & REFUSED, "trim write during a ramp: refused bit clear")
+    await settle(h)
+    after = await h.read(TRIM_CODE)
+    record.check(abs(after - before) <= 1, f"trim write during a ramp: entry {before} -> {after}")
+
+
+# BENCH
+
+@cocotb.test()
+async def logic_bench(dut):
+    build = os.environ["CLODRA_BUILD"]
+    chosen = [name for name in os.environ.get("CLODRA_CASES", "").split(",") if name]
+    results = []
+    await start_clock(dut)
+    for name, owner, function in CASES:
+        if owner != build or (chosen and name not in chosen):
+            continue
+        record = Record(name, dut, build)
+        try:
+            await function(record)
+        except Exception as error:
+            record.misses.append(f"{type(error).__name__}: {error}")
+        results.append(record.close())
+        dut._log.info("%s: %d checks, %d failed", name, results[-1]["checks"], len(results[-1]["misses"]))
+    path = os.environ["CLODRA_RESULTS"]
+    with open(path, "w") as handle:
+        json.dump({"build": build, "cases": results, "complete": True}, handle, indent=1)

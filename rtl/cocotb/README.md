@@ -1,0 +1,62 @@
+# cocotb harness
+
+The harness closes clodra_logic around the loop model (model/loop.py) in Icarus. The testbench top (clodra_tb.sv) instantiates the logic, packs its outputs into one word and plays the model's pins back into it. cocotb drives the 50 MHz reference and steps the model once a reference cycle. Every run uses a timescale of 1ns/1ps.
+
+## Timing of one cycle
+
+Reference edge k is at t_k. The model is stepped in one callback at t_k + 1 ns, and the testbench top schedules the pins from there, so each cycle costs one simulator trigger.
+
+| Time | Action |
+|---|---|
+| t_k + 1 ns | logic outputs read and passed to `Loop.step` as the drive of step k |
+| t_k + 1 ns + t | tap toggles of step k, at each time t the model returns |
+| t_k + 12 ns | pol and lwin of step k, sampled by the logic at t_{k+1} |
+
+The tap is played 1 ns late because the model's cycle has already begun when its step returns. A constant delay on the tap path changes no count. The testbench top can also add a fixed tap delay (`tap_shift_ps`), which the band search cases use to sweep the tap phase against the count window.
+
+Register writes and reads go through the same bus as the product: a write holds `we` for one cycle, and a strobed read of status clears its sticky bits at the next edge.
+
+## Logic bench
+
+`python3 rtl/cocotb/run.py logic` first runs the logic's reset test (`make -s -C rtl reset`) and then two builds of the logic, each with its own cases. The model uses `nominal_params` at the gain extremes below, with the band tops given by each case (band 0 fastest).
+
+| Build | G_PERMILLE | K_vco scale | Ramp LSB scale |
+|---|---|---|---|
+| gain_high | 80 | 1.3 | 1.25 |
+| gain_low | 20 | 0.7 | 0.75 |
+
+The low-gain build uses a 2% drift guard because a band of span 1.28, which is what K_vco -30% gives over 0.28 to 0.67 vdd, cannot hold 750/800 MHz with the 8% guard. The model has no drift in these runs.
+
+| Case | Build | What is run | Checked |
+|---|---|---|---|
+| tap_stopped | high | dead ring from reset, then a ring that starts after its restart | one restart, then no_band with the output off, and lock after a restart that works |
+| band_thresholds | high | 750/800 tops at the threshold -9.5, 0 and +2.6 MHz with four tap phases, and 400/450 tops at -5 to +25 MHz with two | chosen band has 10 MHz spare beyond g at both ends, no false no_band |
+| trim_from_reset_high, _low | both | cold start, then 800, 750, 800, 750, 800 MHz | nothing above 806 MHz with the output on, no eor or no_band, the last 750 to 800 MHz ramp within 0.75% |
+| trim_pinned | low | pair 750/800 written to 250 with code 289 needed, then ramps | entry stops at 255 and eor is set |
+| every_band_slow | high | band 0 tops at 736 MHz | band 0 counted (count within 1.5 of 58.9), no_band, output off |
+| relock_never_locks | high | lwin held dirty | no_band 200 cycles after closure (-2 to +10) |
+| no_band_calibration | high | slowest band tops at 560 MHz, calibrate after lock | no_band, not busy, output off |
+| ramps_400_450 | high | 400/450 ramps both ways with a 4 ns lock window | lock high through every ramp, loss_of_lock clear |
+| ramp_lengths | low | ramps at L = 50 and 25 in turn, then a length whose code would pass 255 | pump on for L cycles with code trim x 25/L, refusal leaves L at 25 |
+| refused_writes | high | targets 17 and 7, ramp length 0, a trim write during a ramp | refused bit set, no register or output changed |
+
+Every case whose ramps are checked also reads all eight trim entries before and after each ramp. Only the ramp's own entry may change.
+
+These rules are held on every cycle of every case, and each counts as one check in a case where it applied:
+- lock and out_en are low while pfd_en is low or a preset is on
+- out_en rises only with lock high in that cycle or the one before
+- the output comes on within 500 ppm of n x 50 MHz, the divider's modulus in that cycle
+- no output bit is unknown after reset release
+
+A case that fails is printed as `miss: CASE: REASON` and the bench goes on. The last three lines are `failures`, `checks` and `reset_unknowns`. The reset test counts as one check, and as one failure when it reports an unknown output. The bench exits non-zero only when it could not run to its end.
+
+## Figure runs
+
+`python3 rtl/cocotb/run.py figures --params FILE --out RESULT.json [--temp T]` runs one sequence on the parameters that the model bench measured:
+1. cold start to 800 MHz, timed from reset release to the first cycle with lock and the output on
+2. calibration of every pair on command
+3. a walk from 800 down to 400 MHz and back, one step at a time, then 800 to 400 and 400 to 800 MHz
+4. for a pair that saw no ramp in the walk, a move from above into the pair and a ramp down and up
+5. 800 to 750 and 750 to 800 MHz, the last being the row's ramp
+
+A move that opens the loop is a band change. Its figure is the mean clk_out frequency over the cycles that start 4 to 5 us after the write edge, with a cycle counted as 0 Hz while the output is off. A ramp's figure is the worst per-cycle error, in % of the commanded frequency, over the L cycles in which the ramp pump runs with the output on. The command over cycle k of the ramp is its mean, f_from + (f_to - f_from)(k + 0.5)/L. A figure that misses its limit is listed in `failures` with the rest still measured. A figure that could not be measured is null.
