@@ -60,6 +60,8 @@ module clodra_sequencer #(
     OFF, BIAS, RING, RESTART, DECIDE, OPEN, SEARCH, RELOCK, LOCKED, RAMP, SETTLE, NO_BAND
   } state_t;
 
+  localparam int PUMP_WAIT = 800;  // 16 us, the ramp pump is within 1% of full current after 12.7 us
+
   state_t     state;
   logic [7:0] timer;
   logic [6:0] settle;
@@ -91,6 +93,21 @@ module clodra_sequencer #(
   assign cal_in_pair    = !cold && (n_now == cal_low || n_now == cal_low + 5'd1);
   assign cal_pair_holds = manual_band ? (band == band_request)
                                       : (band_valid[cal_pair] && band_table[cal_pair] == band);
+
+  // RAMP PUMP START
+  // A ramp is started only once the pump has had PUMP_WAIT cycles of bias, because its
+  // reference settles far slower than the rest of the bias. Searches are not held.
+  logic [9:0] pump_count;
+  logic       pump_ready, ramp_go;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)           pump_count <= '0;
+    else if (!bias_en)    pump_count <= '0;
+    else if (!pump_ready) pump_count <= pump_count + 1'b1;
+  end
+
+  assign pump_ready = pump_count == 10'(PUMP_WAIT);
+  assign ramp_go    = ramp_ready && pump_ready;
 
   logic cal_finished, cal_request, pending, failed;
 
@@ -196,7 +213,7 @@ module clodra_sequencer #(
               cal_pair  <= '0;
             end else if (cal_all && !calibrating) begin
               if (cal_in_pair && cal_pair_holds) begin
-                if (ramp_ready) begin
+                if (ramp_go) begin
                   out_en      <= 1'b0;
                   calibrating <= 1'b1;
                   cal_count   <= '0;
@@ -225,7 +242,7 @@ module clodra_sequencer #(
               search_target      <= target;
               state              <= OPEN;
             end else if (target != n_now) begin
-              if (ramp_ready) begin
+              if (ramp_go) begin
                 if (!trimmed[ramp_pair_next]) begin
                   out_en      <= 1'b0;
                   calibrating <= 1'b1;
@@ -322,7 +339,7 @@ module clodra_sequencer #(
                 end else begin
                   state <= LOCKED;
                 end
-              end else if (ramp_ready) begin
+              end else if (ramp_go) begin
                 ramp_up    <= !ramp_up;
                 ramp_from  <= n_now;
                 ramp_start <= 1'b1;

@@ -10,6 +10,7 @@ PERIOD_S = 20e-9
 F_REF_HZ = 50e6
 SLOTS = 16                    # tap toggles the testbench top can hold a cycle
 RESET_CYCLES = 4
+PUMP_WAIT_CYCLES = 800        # no ramp this many cycles after bias_en rises, 16 us
 
 # REGISTER MAP
 CONTROL, TARGET, RAMP_LENGTH, BAND, TRIM_SELECT, TRIM_CODE, WINDOW, COUNT, STATUS, DELAY = range(10)
@@ -102,6 +103,7 @@ class Harness:
         self.cycle = 0
         self.release_cycle = None
         self.target = 16
+        self.bias_rise = None         # cycle in which bias_en was last seen rising
         self.lwin_forced = None       # pin override for a loop that never locks
         self.max_out_hz = None        # bound on f_out while the output is on
         self.on_cycle = []            # callables(harness, pins, sense)
@@ -219,6 +221,12 @@ class Harness:
             rules.hold("enable_within_500ppm", abs(error) <= 500,
                        f"cycle {self.cycle}: output enabled {error:+.0f} ppm from {point_hz / 1e6:.0f} MHz "
                        f"(n {pins.n}, target {self.target})")
+        if pins.bias_en and (previous is None or not previous.bias_en):
+            self.bias_rise = self.cycle
+        if pins.bias_en and self.cycle - self.bias_rise < PUMP_WAIT_CYCLES:
+            rules.hold("no_ramp_before_pump", not (pins.rup or pins.rdn or pins.bw_lo),
+                       f"cycle {self.cycle}: rup {pins.rup:d} rdn {pins.rdn:d} bw_lo {pins.bw_lo:d} "
+                       f"{self.cycle - self.bias_rise} cycles after bias_en rose")
         if self.max_out_hz is not None and sense.out_on:
             rules.hold("nothing_above_806", sense.f_out_hz <= self.max_out_hz,
                        f"cycle {self.cycle}: {sense.f_out_hz / 1e6:.2f} MHz with the output on")

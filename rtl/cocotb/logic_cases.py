@@ -6,12 +6,13 @@ import cocotb
 import numpy as np
 
 from harness import (BAND, BUSY, CALIBRATE, CONTROL, COUNT, EOR, F_REF_HZ, LOCK, LOSS_OF_LOCK, NO_BAND, OUTPUT_REQUEST,
-                     PERIOD_S, RAMP_LENGTH, REFUSED, START, STATUS, TARGET, TRIM_CODE, TRIM_SELECT, WINDOW, Harness,
-                     start_clock, status_text)
+                     PERIOD_S, PUMP_WAIT_CYCLES, RAMP_LENGTH, REFUSED, START, STATUS, TARGET, TRIM_CODE, TRIM_SELECT,
+                     WINDOW, Harness, start_clock, status_text)
 from loop_measure import ramp_errors_pct
 from model.loop import VC_POINTS, nominal_params
 
 SETTLE_LIMIT = 6000           # cycles a move may take, a pair's first calibration included
+CALIBRATION_LIMIT = 40000     # cycles for every pair's calibration
 LOCK_LIMIT = 750              # cycles from reset release to lock with the output on
 TIMEOUT_CYCLES = 200          # relock time-out, 4 us
 BOTTOM = VC_POINTS.index(0.28)  # band curve column at the bottom check
@@ -358,6 +359,82 @@ async def no_band_calibration(record):
         return
     record.check(status & NO_BAND, f"calibration without a 400/450 band: status {status_text(status)}")
     record.check(not h.pins.out_en, "calibration without a 400/450 band: output left on")
+
+
+# RAMPS HELD AFTER BIAS ENABLE
+
+def ramp_runs(h, start):
+    """[first, last] cycles of each run of bw_lo from start on."""
+    runs = []
+    for k in range(start, len(h.trace)):
+        if h.trace.pins[k].bw_lo:
+            if runs and runs[-1][1] == k - 1:
+                runs[-1][1] = k
+            else:
+                runs.append([k, k])
+    return runs
+
+
+@case("ramps_after_pump_wait", "gain_high")
+async def ramps_after_pump_wait(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    h.max_out_hz = 806e6
+    if not await cold_start(record, h):
+        return
+    await h.read(STATUS)
+    start = len(h.trace)
+    wait_end = h.bias_rise + PUMP_WAIT_CYCLES
+    await h.write(TARGET, 15)
+    await h.write(CONTROL, START | OUTPUT_REQUEST | CALIBRATE)
+    status = await h.peek_status()
+    what = "move and calibrate after cold start"
+    if not record.check(len(h.trace) < wait_end, f"{what}: written {len(h.trace) - h.bias_rise} cycles after "
+                        f"bias_en rose, not inside the wait"):
+        return
+    record.check(status & BUSY, f"{what}: busy clear during the wait ({status_text(status)})")
+
+    status = await settle(h, CALIBRATION_LIMIT)
+    if not record.check(status is not None, f"{what}: still busy {CALIBRATION_LIMIT} cycles after the writes"):
+        return
+    record.check(not status & (EOR | NO_BAND), f"{what}: status {status_text(status)}")
+    record.check(status & LOCK and h.sense.out_on and h.pins.n == 15,
+                 f"{what}: n {h.pins.n}, lock {h.pins.lock:d}, output on {h.sense.out_on:d} at the end")
+    control = await h.read(CONTROL)
+    record.check(not control & CALIBRATE, f"{what}: calibrate still set")
+
+    # The search for the first pair is a band change, so it runs inside the wait and
+    # the first calibration ramp follows as soon as the wait and the relock are over.
+    pins = h.trace.pins
+    opened = h.first(lambda p, f, on: not p.pfd_en, start)
+    record.check(opened is not None and opened < wait_end, f"{what}: first search held until cycle {opened}, "
+                 f"the wait ends at {wait_end}")
+    runs = ramp_runs(h, start)
+    if not record.check(runs, f"{what}: no ramp"):
+        return
+    relocked = h.first(lambda p, f, on: p.lock, opened) if opened is not None else None
+    ready = max(wait_end, relocked or 0)
+    record.check(ready <= runs[0][0] <= ready + 8, f"{what}: first ramp at cycle {runs[0][0]}, "
+                 f"wait ends at {wait_end}, relock at {relocked}")
+
+    calibrated = set()
+    for first, last in runs:
+        if any(pins[k].out_en for k in range(first, last + 1)) or last + 4 >= len(pins):
+            continue
+        ends = sorted((pins[first - 1].n, pins[last + 4].n))
+        if ends[1] - ends[0] == 1:
+            calibrated.add(ends[0] - 8)
+    missing = sorted(set(range(8)) - calibrated)
+    record.check(not missing, f"{what}: no calibration ramp in pairs {missing}")
+
+    status, start, _, _ = await checked_ramp(record, h, 16, f"{what}, then 750->800 MHz")
+    if status is None:
+        return
+    first, length = ramp_span(h, start)
+    if record.check(first is not None, f"{what}, then 750->800 MHz: no ramp with the output on"):
+        errors = ramp_errors_pct(h.trace.f_out[first:first + length], F_REF_HZ * 15, F_REF_HZ * 16, length)
+        worst = float(np.max(np.abs(errors)))
+        record.check(worst <= 0.75, f"{what}, then 750->800 MHz: {worst:.2f}% off the command")
 
 
 # S6: 400/450 MHZ RAMPS WITH THE SHORTEST LOCK WINDOW

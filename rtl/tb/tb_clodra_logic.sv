@@ -223,7 +223,9 @@ module tb_clodra_logic;
     pump_volts = 50.0 / (slope_mhz_per_v(band) * 25 * 60);  // ideal code 60 at L = 25
     write(4'd1, 8'd15);
     repeat (3) @(posedge clk);
-    check(!out_en, "output off for calibration");
+    check(!bw_lo && out_en, "first ramp held after bias enable");
+    wait (bw_lo);
+    #1 check(!out_en, "output off for calibration");
     wait_idle(20000, cycles);
     wait_output(1000, cycles);
     check(n == 15 && out_en, "at 750 MHz with the output on after calibration");

@@ -36,6 +36,7 @@ The low-gain build uses a 2% drift guard because a band of span 1.28, which is w
 | every_band_slow | high | band 0 tops at 736 MHz | band 0 counted (count within 1.5 of 58.9), no_band, output off |
 | relock_never_locks | high | lwin held dirty | no_band 200 cycles after closure (-2 to +10) |
 | no_band_calibration | high | slowest band tops at 560 MHz, calibrate after lock | no_band, not busy, output off |
+| ramps_after_pump_wait | high | a move to 750 MHz and calibrate written right after the cold-start lock, then 750 to 800 MHz | busy during the wait, the first search inside the wait, the first ramp within 8 cycles of the later of the wait's end and the relock, calibration ramps in all eight pairs, calibrate cleared, lock at 750 MHz with the output on, then a ramp within 0.75% |
 | ramps_400_450 | high | 400/450 ramps both ways with a 4 ns lock window | lock high through every ramp, loss_of_lock clear |
 | ramp_lengths | low | ramps at L = 50 and 25 in turn, then a length whose code would pass 255 | pump on for L cycles with code trim x 25/L, refusal leaves L at 25 |
 | refused_writes | high | targets 17 and 7, ramp length 0, a trim write during a ramp | refused bit set, no register or output changed |
@@ -45,6 +46,7 @@ Every case whose ramps are checked also reads all eight trim entries before and 
 These rules are held on every cycle of every case, and each counts as one check in a case where it applied:
 - lock and out_en are low while pfd_en is low or a preset is on
 - out_en rises only with lock high in that cycle or the one before
+- rup, rdn and bw_lo stay low for 800 cycles (16 us) after bias_en rises, which covers the ramp pump's start-up with margin
 - the output comes on within 500 ppm of n x 50 MHz, the divider's modulus in that cycle
 - no output bit is unknown after reset release
 
@@ -54,7 +56,7 @@ A case that fails is printed as `miss: CASE: REASON` and the bench goes on. The 
 
 `python3 rtl/cocotb/run.py figures --params FILE --out RESULT.json [--temp T]` runs one sequence on the parameters that the model bench measured:
 1. cold start to 800 MHz, timed from reset release to the first cycle with lock and the output on
-2. calibration of every pair on command
+2. calibration of every pair on command, written at once, so its first ramp waits for the end of those 800 cycles
 3. a walk from 800 down to 400 MHz and back, one step at a time, then 800 to 400 and 400 to 800 MHz
 4. for a pair that saw no ramp in the walk, a move from above into the pair and a ramp down and up
 5. 800 to 750 and 750 to 800 MHz, the last being the row's ramp
