@@ -27,6 +27,8 @@ transient the full-code current is 8% of its final value about 4 us after ib ste
 94% at 10 us and within 1% at 12.7 us. The tail is the diode's time constant of about 1.7 us, so more
 reference current is the only direct cure, and that costs the power row. A cold start reaches lock
 after 4.8 us in the cold start budget (CLODRA architecture, Budgets), so calibration ramps that
-follow at once would trim against a pump far below its final current. The sequencer should hold
-the first calibration ramp until 14 us after the bias enable. This has not been run in the loop
-model or the logic bench.
+follow at once would trim against a pump far below its final current. The sequencer therefore holds
+every ramp, calibration and move alike, until 800 reference cycles (16 us) after bias_en rises.
+The logic bench checks this on every cycle of every case (no rup, rdn or ramp-mode bw_lo within 800
+cycles of bias_en) and has a case that commands a move and a calibration right after the cold-start
+lock. The loop model has no pump start-up, so its figures do not show the wait's effect on the trim.
