@@ -3,16 +3,14 @@
 
 import argparse
 import os
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import measure  # noqa: E402
+from model import measure, spice  # noqa: E402
 
 BANDS = list(range(16))
 VC_FRACTIONS = (0.28, 0.47, 0.67)
@@ -29,9 +27,9 @@ CYCLES = 20
 
 # DECKS
 
-def circuit(vdd):
-    """Oscillator, its bias and its loads; vc and the band bits are set per run by alter."""
-    return f"""
+def circuit(vdd, loads=False):
+    """Oscillator and its bias, with the divider and output buffer on clk if loads; vc and bands set by alter."""
+    text = f"""
 Vdd_osc vdd_osc 0 {vdd}
 Vdd_buf vdd_buf 0 {vdd}
 Vdd_aux vdd 0 {vdd}
@@ -59,19 +57,26 @@ Rb0 b0_src band0 1k
 xctrl vc en ib vring vdd_osc 0 vco_ctrl
 xring vring en band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0 0 ring
 xbuf p3 n3 clk clkb vdd_buf 0 ring_buf
-
-* divider first stage and output buffer input, 10 fF each until those cells exist
-Cwire_div clk 0 10f
-Cwire_outbuf clk 0 10f
 Cwire_clkb clkb 0 5f
+"""
+    if not loads:
+        return text
+
+    # The divider at n = 16 and the enabled output buffer with its tile clock load share one supply,
+    # so that Vdd_buf carries the ring buffer alone.
+    return text + f"""
+Vdd_load vdd_load 0 {vdd}
+xdiv clk vdd_load 0 0 0 0 fb tap vdd_load 0 div
+xout clk vdd_load out vdd_load 0 outbuf
+Cload out 0 0.5p
 """
 
 
-def deck(runs, vdd, folder, tag, temp=None):
+def deck(runs, vdd, folder, tag, temp=None, loads=False, stop_ns=STOP_NS):
     """One ngspice deck that loops over its runs with alter; temp (C) overrides the corner's."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = [f"* oscillator tuning runs {tag}", f".include {header}", f".include {netlist}", circuit(vdd),
+    lines = [f"* oscillator tuning runs {tag}", f".include {header}", f".include {netlist}", circuit(vdd, loads),
              ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
     if temp is not None:
         lines.append(f"option temp={temp}")
@@ -80,32 +85,19 @@ def deck(runs, vdd, folder, tag, temp=None):
         for k, bit in zip((3, 2, 1, 0), bits):
             lines.append(f"alter Vb{k} dc = {vdd * bit:.4f}")
         lines.append(f"alter Vvc dc = {vc:.5f}")
-        lines.append(f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p")
+        lines.append(f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p")
         lines.append(f"wrdata {folder / (name + '.dat')} v(clk) i(Vdd_osc) i(Vdd_buf)")
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
-    path = folder / f"vco_{tag}.sp"
-    path.write_text("\n".join(lines))
-    return path
+    return "\n".join(lines)
 
 
-def simulate(path):
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
-                                cwd=path.parent)
-    text = log.read_text()
-    if result.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
-        bad = [line for line in text.splitlines() if "error" in line.lower()]
-        raise SystemExit(f"vco: {path.name} failed: {bad[:3]}")
-
-
-def run_all(runs, vdd, folder, tag, temp=None):
-    """Split the runs over at most two ngspice processes."""
+def run_all(runs, vdd, folder, tag, temp=None, loads=False, stop_ns=STOP_NS):
+    """Split the runs over at most two ngspice processes; returns their CPU seconds."""
     groups = [runs[k::PROCESSES] for k in range(PROCESSES)]
-    paths = [deck(group, vdd, folder, f"{tag}{k}", temp) for k, group in enumerate(groups) if group]
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        list(pool.map(simulate, paths))
+    decks = [(f"vco_{tag}{k}", deck(group, vdd, folder, f"{tag}{k}", temp, loads, stop_ns))
+             for k, group in enumerate(groups) if group]
+    return sum(run.cpu_s for run in spice.run_many(decks, folder, PROCESSES).values())
 
 
 # MEASURES
@@ -217,7 +209,7 @@ def main():
 
     # TUNING CURVES
     runs = [(f"b{band:02d}_v{k}", band, vc) for band in BANDS for k, vc in enumerate(vcs)]
-    run_all(runs, vdd, folder, "tune")
+    cpu = run_all(runs, vdd, folder, "tune")
     results = {name: analyse(folder / f"{name}.dat", vdd) for name, _, _ in runs}
     curves = {band: [results[f"b{band:02d}_v{k}"]["mhz"] for k in range(len(vcs))] for band in BANDS}
 
@@ -231,10 +223,12 @@ def main():
     vc, slope = vc_for(curves[band], vcs, TARGET_MHZ)
     if vc is None:
         raise SystemExit(f"vco: band {band} does not hold 800 MHz inside the tuning range")
-    # one secant step on the chosen band so that power and duty are taken at 800 MHz
+    # One secant step on the chosen band, so that power and duty are taken at 800 MHz. Only the last run
+    # carries the divider and output buffer, which make a run about five times slower; the ring buffer
+    # keeps them off the ring, so the tuning runs leave clk without them.
     for attempt in range(2):
         name = f"b{band:02d}_f800_{attempt}"
-        run_all([(name, band, vc)], vdd, folder, f"p800_{attempt}_")
+        cpu += run_all([(name, band, vc)], vdd, folder, f"p800_{attempt}_", loads=attempt == 1)
         point = analyse(folder / f"{name}.dat", vdd)
         vc += (TARGET_MHZ - point["mhz"]) / slope
     figures.update({
@@ -246,6 +240,7 @@ def main():
         "power_mw": point["osc_mw"],
         "buf_power_mw": point["buf_mw"],
         "duty_pct": point["duty_pct"],
+        "cpu_s": cpu,
     })
 
     write_csv(folder / "tuning.csv", vcs, curves)

@@ -32,7 +32,7 @@ CASES = [("cold", "hot"), ("hot", "cold")]
 TEMPERATURES = {"cold": COLD_C, "hot": HOT_C}
 
 
-class Runner:
+class Frequencies:
     """Frequencies per (temperature, band, vc fraction), each simulated once."""
 
     def __init__(self, folder, vdd):
@@ -41,8 +41,9 @@ class Runner:
         self.mhz = {}
         self.simulated_c = {}
         self.batch = 0
+        self.cpu_s = 0.0
 
-    def run(self, label, points, stop_ns=HOLD_NS, quiet=False):
+    def simulate(self, label, points, stop_ns=HOLD_NS, quiet=False):
         wanted = sorted({p for p in points if (label,) + p not in self.mhz})
         if not wanted:
             return
@@ -51,8 +52,7 @@ class Runner:
         self.batch += 1
         runs = [(f"d_{label}_b{band:02d}_f{round(fraction * 10000):05d}", band, round(fraction * self.vdd, 5))
                 for band, fraction in wanted]
-        vco.STOP_NS = stop_ns
-        vco.run_all(runs, self.vdd, self.folder, tag, temp)
+        self.cpu_s += vco.run_all(runs, self.vdd, self.folder, tag, temp, stop_ns=stop_ns)
         self.check_temperature(label, tag)
         for (band, fraction), (name, _, _) in zip(wanted, runs):
             try:
@@ -79,46 +79,46 @@ class Runner:
         return [p[0] for p in points], [p[1] for p in points]
 
 
-def hold_fraction(runner, label, band, target):
+def hold_fraction(table, label, band, target):
     """vc fraction that gives the target in this band; None when out of reach."""
-    runner.run(label, [(band, f) for f in HOLD_FRACTIONS])
-    fractions, frequencies = runner.curve(label, band)
+    table.simulate(label, [(band, f) for f in HOLD_FRACTIONS])
+    fractions, frequencies = table.curve(label, band)
     if target > frequencies[-1]:
-        runner.run(label, [(band, f) for f in BEYOND_HIGH], quiet=True)
+        table.simulate(label, [(band, f) for f in BEYOND_HIGH], quiet=True)
     elif target < frequencies[0]:
-        runner.run(label, [(band, f) for f in BEYOND_LOW], quiet=True)
+        table.simulate(label, [(band, f) for f in BEYOND_LOW], quiet=True)
 
     # The curve bends hard above 0.67 vdd, where vco_ctrl runs out of headroom, so every solved
     # point is simulated and joins the curve before the next solve.
     check = None
     for attempt in range(REFINE_RUNS + 1):
-        fractions, frequencies = runner.curve(label, band)
+        fractions, frequencies = table.curve(label, band)
         fraction, _ = vco.vc_for(frequencies, fractions, target)
         if fraction is None:
             return None, None
         fraction = round(fraction, 4)
         if attempt == REFINE_RUNS or check is not None and abs(check - target) < CLOSE_MHZ:
             return fraction, check
-        runner.run(label, [(band, fraction)])
-        check = runner.mhz[(label, band, fraction)]
+        table.simulate(label, [(band, fraction)])
+        check = table.mhz[(label, band, fraction)]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    runner = Runner(folder, vdd)
+    table = Frequencies(folder, vdd)
 
     # BAND SEARCH AT BOTH TEMPERATURES
     bands = {}
     for label in TEMPERATURES:
-        runner.run(label, [(band, SEARCH_FRACTION) for band in vco.BANDS], SEARCH_NS)
-        top = {band: runner.mhz[(label, band, SEARCH_FRACTION)] for band in vco.BANDS}
+        table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS], SEARCH_NS)
+        top = {band: table.mhz[(label, band, SEARCH_FRACTION)] for band in vco.BANDS}
         for target in TARGETS_MHZ:
             bands[(target, label)] = vco.chosen_band(top, target)
 
     # HOLD AT THE OTHER TEMPERATURE
-    figures = {"temp_cold_c": runner.simulated_c["cold"], "temp_hot_c": runner.simulated_c["hot"]}
+    figures = {"temp_cold_c": table.simulated_c["cold"], "temp_hot_c": table.simulated_c["hot"]}
     fractions = []
     for target in TARGETS_MHZ:
         for search, hold in CASES:
@@ -131,9 +131,9 @@ def main():
                 fractions.append(1.0)
                 figures[f"vc_frac_{case}"] = 1.0
                 continue
-            fraction, check = hold_fraction(runner, hold, band, target)
+            fraction, check = hold_fraction(table, hold, band, target)
             if fraction is None:
-                sweep, frequencies = runner.curve(hold, band)
+                sweep, frequencies = table.curve(hold, band)
                 low_side = target < frequencies[0]
                 fraction = 0.0 if low_side else 1.0
                 print(f"note: band {band} no longer reaches {target:.0f} MHz at {TEMPERATURES[hold]} C "
@@ -149,10 +149,11 @@ def main():
 
     figures["drift_vc_max_frac"] = max(fractions)
     figures["drift_vc_min_frac"] = min(fractions)
+    figures["cpu_s"] = table.cpu_s
 
     # TABLE
     rows = ["temp_c,band,vc_frac,f_mhz"]
-    for (label, band, fraction), mhz in sorted(runner.mhz.items()):
+    for (label, band, fraction), mhz in sorted(table.mhz.items()):
         value = f"{mhz:.2f}" if mhz is not None else "none"
         rows.append(f"{TEMPERATURES[label]},{band},{fraction:.4f},{value}")
     (folder / "drift.csv").write_text("\n".join(rows) + "\n")

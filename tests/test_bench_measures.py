@@ -143,18 +143,18 @@ def test_outbuf_main_bad_input(tmp_path, monkeypatch):
 # RAMP PUMP CODE SWEEP
 
 LSB = 50e-9
-CODES = np.arange(128)
+CODES = np.arange(256)
 
 
 def ramp(steps=None, offset=3e-9):
-    steps = np.full(127, LSB) if steps is None else steps
+    steps = np.full(255, LSB) if steps is None else steps
     return offset + np.concatenate(([0.0], np.cumsum(steps)))
 
 
 @pytest.mark.parametrize("big, small", [(0.7, -0.35), (-0.7, 0.35)])
 def test_code_figures_dnl_both_signs(big, small):
-    steps = np.full(127, LSB)
-    steps[10] += big * LSB
+    steps = np.full(255, LSB)
+    steps[127] += big * LSB
     steps[[20, 21]] += small * LSB
     lsb, dnl, falls = cp_ramp_figures.code_figures(ramp(steps))
     assert lsb == pytest.approx(LSB, rel=1e-9, abs=0)
@@ -163,17 +163,18 @@ def test_code_figures_dnl_both_signs(big, small):
 
 
 def test_code_figures_falling_steps():
-    steps = np.full(127, LSB)
-    steps[[30, 90]] = -0.5 * LSB
+    steps = np.full(255, LSB)
+    steps[[30, 127]] = -0.5 * LSB
     lsb, dnl, falls = cp_ramp_figures.code_figures(ramp(steps))
-    assert lsb == pytest.approx((125 * LSB - LSB) / 127, rel=1e-9, abs=0)
+    assert lsb == pytest.approx((253 * LSB - LSB) / 255, rel=1e-9, abs=0)
     assert dnl == pytest.approx(0.5 * LSB / lsb + 1, rel=1e-9)
     assert falls == 2
 
 
 @pytest.mark.parametrize("current", [
-    ramp()[:127],  # a code missing
-    np.where(CODES == 64, np.nan, ramp()),
+    ramp()[:255],  # a code missing
+    ramp()[:128],  # the old 7-bit sweep
+    np.where(CODES == 128, np.nan, ramp()),
     ramp()[::-1],  # full scale below zero code
 ])
 def test_code_figures_rejects_bad_curves(current):
@@ -205,19 +206,18 @@ def test_updown_pct_rejects_garbled_current():
         cp_ramp_figures.updown_pct({"up_lo": ramp()})
 
 
-def write_codes(path, data):
-    # the deck's file repeats its first curve as the scale column
-    columns = {"scale": data["up_lo"], **data}
-    np.savetxt(path, np.column_stack(list(columns.values())),
-               header=" ".join(["up_lo"] + list(data)), comments="")
+def write_codes(path, data, codes=CODES):
+    # the deck's file leads with the dc sweep scale, then the decoded code
+    columns = {"v-sweep": CODES, "code": codes, **data}
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
 
 
 @pytest.mark.parametrize("bad_curve", ["up_lo", "dn_hi"])
 def test_cp_ramp_main(tmp_path, monkeypatch, capsys, bad_curve):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    data = full_codes([LSB * 127] * 3, [LSB * 127] * 3)
-    steps = np.full(127, LSB)
-    steps[40], steps[41] = -0.25 * LSB, 2.25 * LSB
+    data = full_codes([LSB * 255] * 3, [LSB * 255] * 3)
+    steps = np.full(255, LSB)
+    steps[127], steps[128] = -0.25 * LSB, 2.25 * LSB
     data[bad_curve] = ramp(steps)
     write_codes(tmp_path / "cp_ramp_codes.txt", data)
     assert cp_ramp_figures.main() == 0
@@ -228,15 +228,20 @@ def test_cp_ramp_main(tmp_path, monkeypatch, capsys, bad_curve):
 
 def test_cp_ramp_main_bad_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = tmp_path / "cp_ramp_codes.txt"
     with pytest.raises(ValueError, match="no such file"):
         cp_ramp_figures.main()
-    data = full_codes([LSB * 127] * 3, [LSB * 127] * 3)
+    data = full_codes([LSB * 255] * 3, [LSB * 255] * 3)
     del data["dn_mid"]
-    write_codes(tmp_path / "cp_ramp_codes.txt", data)
+    write_codes(path, data)
     assert cp_ramp_figures.main() == 1
-    (tmp_path / "cp_ramp_codes.txt").write_text("up_lo up_lo\n1e-9 1e-9\n2e-9\n")
+    data = full_codes([LSB * 255] * 3, [LSB * 255] * 3)
+    write_codes(path, data, codes=np.where(CODES == 200, 201, CODES))
+    assert cp_ramp_figures.main() == 1
+    path.write_text("v-sweep code up_lo\n0 0 1e-9\n1 1\n")
     with pytest.raises(ValueError, match="ragged"):
         cp_ramp_figures.main()
+
 
 
 # OSCILLATOR
@@ -338,7 +343,7 @@ def test_tap_ratio():
     outside = np.array([10.0, 20.0, 200.0])
     assert div.tap_ratio(np.concatenate((outside, tap)), 40.0, 120.0, period) == pytest.approx(4.0, rel=1e-12)
     assert div.tap_ratio(tap[::2], 40.0, 120.0, period) == pytest.approx(8.0, rel=1e-12)
-    with pytest.raises(div.BenchError):
+    with pytest.raises(SimulationError):
         div.tap_ratio(tap, 40.0, 70.0, period)
 
 
