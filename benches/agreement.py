@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Loop model against the transistors on a 400 to 450 MHz step within one band, one corner."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import lock  # noqa: E402
+import model_params  # noqa: E402
+from model import measure, spice  # noqa: E402
+from model.loop import Drive, Loop, save_params  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
+
+F_REF = lock.F_REF
+N_FROM, N_TO = 8, 9
+BEFORE_CYCLES = 4        # cycles at 400 MHz after closing, before the step
+AFTER_CYCLES = 24        # within 2% of the step by then in the tt run
+PROBE_FROM = 70e-9
+PROBE_STOP = 120e-9
+TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds of phase
+
+
+# BAND AND PRESET
+
+def step_band(bands, guard, vdd):
+    """The band that the search takes for the 400/450 pair, moved up until it holds both ends."""
+    threshold = N_TO * F_REF * (1 + guard) + lock.COUNT_MHZ * 1e6 + lock.SPARE_MHZ * 1e6
+    low, high = lock.VC_LO * vdd, lock.VC_HI * vdd
+    for band in sorted(range(16), key=lambda band: bands.frequency(band, high)):
+        if bands.frequency(band, high) < threshold:
+            continue
+        vc = bands.control_for(band, N_FROM * F_REF)
+        if vc is not None and low <= vc and bands.control_for(band, N_TO * F_REF) is not None:
+            return band, vc
+    raise SimulationError("no band holds 400 and 450 MHz")
+
+
+def modulus_step(vdd, t_step):
+    """n from 8 to 9; only n0 moves, with a 100 ps edge between fb edges."""
+    lines = lock.modulus_sources(N_FROM, vdd).splitlines()
+    lines = [line for line in lines if not line.startswith("Vn0 ")]
+    lines.append(f"Vn0 n0 0 pwl(0 0 {t_step} 0 {t_step + 100e-12} {vdd})")
+    return "\n".join(lines)
+
+
+# TRANSISTOR RUNS
+
+def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
+    """Open-loop probe to trim the preset, then the closed loop through the step; per-cycle MHz."""
+    cpu = {}
+    control = f"tran 10p {PROBE_STOP} 0 {TMAX}\nwrdata probe.txt v(clk_out)"
+    deck = lock.transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control, N_FROM)
+    cpu["probe"] = spice.run(deck, workdir, "probe").cpu_s
+    edges = lock.edges_of(spice.table(workdir / "probe.txt"), "v(clk_out)", vdd, PROBE_FROM)
+    if len(edges) < 10:
+        raise SimulationError(f"{len(edges)} output edges in the open-loop probe, 10 needed")
+    f_probe = measure.mean_frequency(edges)
+    vc = vc0 + (N_FROM * F_REF - f_probe) / slope
+
+    t_first = lock.T_CLOSE + 0.5e-9
+    t_step = t_first + (BEFORE_CYCLES - 0.5) / F_REF
+    t_stop = t_first + (BEFORE_CYCLES + AFTER_CYCLES + 0.25) / F_REF
+    control = lock.hold_control(vdd, 0.0, t_stop, "step.txt").replace(" 0 25p\n", f" 0 {TMAX}\n")
+    deck = lock.transistor_deck(header, cells, vdd, band, (vc, vc), lock.T_CLOSE, control,
+                                modulus_step(vdd, t_step))
+    cpu["step"] = spice.run(deck, workdir, "step").cpu_s
+    data = spice.table(workdir / "step.txt")
+    ref = lock.edges_of(data, "v(ref)", vdd, lock.T_CLOSE)
+    out = lock.edges_of(data, "v(clk_out)", vdd, lock.T_CLOSE - 5e-9)
+    ref = ref[ref < t_stop - 0.5 / F_REF]
+    freq = measure.averaged_frequency(out, ref)
+    first = int(np.searchsorted(ref, t_step))
+    if len(freq) < first + AFTER_CYCLES - 1:
+        raise SimulationError(f"{len(freq)} reference cycles in the step run, {first + AFTER_CYCLES - 1} needed")
+    return freq, first, f_probe, vc, cpu
+
+
+# MODEL RUN
+
+def model_step(params, band, cycles, first):
+    """Per-cycle output frequency of the model from lock at 400 MHz, n to 9 at cycle first."""
+    loop = Loop(params, temp_c=params["temp_c"])
+    loop.start_locked(band, N_FROM)
+    freq = []
+    for k in range(cycles):
+        drive = Drive(bias_en=True, ring_en=True, pfd_en=True, out_en=True, band=band,
+                      n=N_TO if k >= first else N_FROM)
+        freq.append(loop.step(drive).f_out_hz)
+    return np.array(freq)
+
+
+def step_error(transistor, model, first, size):
+    """Worst per-cycle difference from the step on, over the step size."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if len(transistor) != len(model) or len(transistor) <= first:
+        raise ValueError("the runs must cover the same cycles, beyond the step")
+    difference = np.abs(transistor[first:] - model[first:])
+    worst = int(np.argmax(difference))
+    return 100 * difference[worst] / size, first + worst
+
+
+# BENCH
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = lock.netlist_text(os.environ.get("SIGNOFF_NETLIST"), [])
+
+    params, cpu = model_params.measure_blocks(workdir)
+    save_params(params, workdir / "params.json")
+    loop = Loop(params, temp_c=params["temp_c"])
+    band, vc0 = step_band(loop.bands, params["drift_guard"], vdd)
+    slope = loop.bands.slope(band, vc0)
+    print(f"band = {band}")
+    print(f"vc_preset_v = {vc0:.4f}")
+
+    freq, first, f_probe, vc, runs = transistor_step(header, cells, vdd, band, vc0, slope, workdir)
+    cpu.update(runs)
+    model = model_step(params, band, len(freq), first)
+    error, worst = step_error(freq, model, first, (N_TO - N_FROM) * F_REF)
+
+    print(f"probe_mhz = {f_probe / 1e6:.3f}")
+    print(f"vc_trimmed_v = {vc:.4f}")
+    print("# per-cycle MHz from the step: transistors (whole deck, schematic), then the model")
+    print("# transistors: " + " ".join(f"{f / 1e6:.2f}" for f in freq[first:]))
+    print("# model:       " + " ".join(f"{f / 1e6:.2f}" for f in model[first:]))
+    print(f"worst_cycle = {worst - first}")
+    print(f"step_error_pct = {error:.2f}")
+    for run, seconds in cpu.items():
+        print(f"cpu_{run}_s = {seconds:.0f}")
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
+    np.savetxt(workdir / "step.csv", np.column_stack([freq, model]), delimiter=",",
+               header="transistor_hz,model_hz")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"agreement: {error}")

@@ -1,0 +1,610 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
+import lock  # noqa: E402
+from model import loop, measure, spice  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
+
+VC_POINTS = loop.VC_POINTS
+BANDS = range(16)
+DRIFT_BANDS = (0, 15)
+DRIFT_VC = 0.47
+DRIFT_SEGMENT = (30.0, 20.0)    # ns, long because band 15 runs near 170 MHz at ss and -40 C
+TEMPS_C = (-40.0, 27.0, 125.0)
+PROCESSES = 2
+
+RING_EN_NS = 1.0                # the bias is on from the operating point
+RING_SETTLE_NS = 35.0           # the ring starts about 20 ns after enable at tt
+SEGMENT_NS = 18.0               # one vc point of one band
+WINDOW_NS = 10.0                # frequency is read over the end of each segment
+BAND_STEP_PS = 30.0             # within 0.3% of 10 ps steps up to 1.1 GHz
+
+PUMP_CASES = {"up": (1, 0, 0), "dn": (0, 1, 0), "uplo": (1, 0, 1), "dnlo": (0, 1, 1)}   # up, dn, bw_lo
+RAMP_VINT = 0.47
+PFD_CYCLES = 2
+PRESET_NS = 150.0
+PRESET_ORDER = ("hi", "lo", "mid")
+
+SETUP = """set num_threads=1
+set wr_singlescale
+set wr_vecnames"""
+
+
+# SHARED PIECES
+
+def corner():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+            "name": os.environ.get("SIGNOFF_CORNER", ""),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"environment variable {missing} is not set") from None
+
+
+def includes(env):
+    return f".include {env['header']}\n.include {env['netlist']}"
+
+
+def bias_with_loads(tag, en="vdd", used=()):
+    """The real bias; outputs not in used go into receiving diodes through 0 V ammeters (Vm<out>_<tag>)."""
+    lines = [f"xbias_{tag} {en} ib_cp_{tag} ib_ota_{tag} ib_ramp_{tag} ib_vco_{tag} vdd 0 bias"]
+    for out in ("cp", "ota", "ramp", "vco"):
+        if out in used:
+            continue
+        lines += [f"Vm{out}_{tag} ib_{out}_{tag} d{out}_{tag} 0",
+                  f"XL{out}_{tag} d{out}_{tag} d{out}_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
+                  "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+    return "\n".join(lines)
+
+
+def filter_elements(netlist):
+    """R1, C1 and C2 instance lines of the filter in the corner's netlist."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+filter\s.*?^\.ends", text)
+    if not body:
+        raise SimulationError("no filter subcircuit in the netlist")
+    found = {}
+    for name in ("XR1", "XC1", "XC2"):
+        line = re.search(rf"(?im)^{name}\s.*?\s(sky130_\S+[^;\n]*)", body.group(0))
+        if not line:
+            raise SimulationError(f"no {name} in the filter")
+        found[name] = line.group(1).strip()
+    return found
+
+
+def case_insensitive(data):
+    return {name.lower(): vector for name, vector in data.items()}
+
+
+def ramp_bits(netlist):
+    """Code bits of cp_ramp in the corner's netlist, highest first."""
+    text = Path(netlist).read_text()
+    match = re.search(r"(?im)^\.subckt\s+cp_ramp\s+([^\n]*)", text)
+    if not match:
+        raise SimulationError("no cp_ramp subcircuit in the netlist")
+    ports = match.group(1).split()
+    codes = [p for p in ports if re.fullmatch(r"code\d+", p)]
+    if not codes or ports[:2] != ["rup", "rdn"]:
+        raise SimulationError(f"unexpected cp_ramp ports: {' '.join(ports)}")
+    return codes
+
+
+def level_driver(name, node, level, vdd):
+    """A DC logic level through 1 kOhm and two kit inverters."""
+    return f"V{name} {name}src 0 {level * vdd}\n{lock.buffer_pair(f'{name}src', node, name)}"
+
+
+# BAND CURVES
+
+def band_schedule(bands, fractions, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
+    """(band, fraction, window start, window stop) of each segment, in seconds.
+
+    Every other band runs its vc points downwards, so that a band change leaves vc where it is, because
+    the control path takes over 15 ns to settle after a full step of vc, and about 8 ns after one point.
+    """
+    plan = []
+    t = (RING_EN_NS + RING_SETTLE_NS) * 1e-9
+    for index, band in enumerate(bands):
+        for fraction in (fractions if index % 2 == 0 else fractions[::-1]):
+            stop = t + segment_ns * 1e-9
+            plan.append((band, fraction, stop - window_ns * 1e-9, stop))
+            t = stop
+    return plan
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5g} {v:.5g}" for t, v in points) + ")"
+
+
+def band_deck(env, bands, fractions, temp_c, name, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
+    vdd = env["vdd"]
+    plan = band_schedule(bands, fractions, segment_ns, window_ns)
+    edge = 0.2e-9
+    vc_points = [(0, plan[0][1] * vdd)]
+    bit_points = {k: [(0, vdd * (plan[0][0] >> k & 1))] for k in range(4)}
+    for band, fraction, _, stop in plan[1:]:
+        start = stop - segment_ns * 1e-9
+        if fraction * vdd != vc_points[-1][1]:
+            vc_points += [(start, vc_points[-1][1]), (start + edge, fraction * vdd)]
+        for k in range(4):
+            level = vdd * (band >> k & 1)
+            if level != bit_points[k][-1][1]:
+                bit_points[k] += [(start, bit_points[k][-1][1]), (start + edge, level)]
+    stop = plan[-1][3]
+    temp = "" if temp_c is None else f"option temp={temp_c:g}"
+    bits = "\n".join(f"Vband{k} band{k} 0 {pwl(bit_points[k])}" for k in range(4))
+    ring_en = RING_EN_NS * 1e-9
+    return f"""CLODRA model bench: band curves {name}
+{includes(env)}
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 {ring_en:.4g} 0 {ring_en + 100e-12:.4g} {vdd})
+Vvc vc 0 {pwl(vc_points)}
+{bits}
+{bias_with_loads("b", used=("vco",))}
+xctrl vc en ib_vco_b vring vdd 0 vco_ctrl
+xring vring en band3 band2 band1 band0 rp3 rp2 rp1 rp0 rn3 rn2 rn1 rn0 0 ring
+xrbuf rp3 rn3 clk clkb vdd 0 ring_buf
+* divider and output buffer inputs, wire estimate included
+Cload_clk clk 0 20f
+{lock.LOCK_INV}
+.save v(clk)
+.control
+{SETUP}
+option method=trap
+{temp}
+tran {BAND_STEP_PS}p {stop:.6g} 0 {BAND_STEP_PS}p
+wrdata {name}.txt v(clk)
+.endc
+.end
+"""
+
+
+def window_frequency(t, clk, vdd, start, stop):
+    """Mean frequency from the whole periods between like edges (rising or falling) in the window."""
+    periods = []
+    for edge in ("rise", "fall"):
+        edges = measure.crossings(t, clk, vdd / 2, edge)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        periods += list(np.diff(edges))
+    if len(periods) < 2:
+        raise SimulationError(f"{len(periods)} clock periods from {start * 1e9:.0f} to {stop * 1e9:.0f} ns, 2 needed")
+    return 1.0 / float(np.mean(periods))
+
+
+def read_bands(folder, name, bands, fractions, vdd, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
+    data = case_insensitive(spice.table(Path(folder) / f"{name}.txt"))
+    t, clk = data["time"], data["v(clk)"]
+    plan = band_schedule(bands, fractions, segment_ns, window_ns)
+    table = {}
+    for band, fraction, start, stop in plan:
+        try:
+            table[(band, fraction)] = window_frequency(t, clk, vdd, start, stop)
+        except SimulationError as error:
+            raise SimulationError(f"{name}: band {band} at {fraction} vdd: {error}") from None
+    return table, data
+
+
+def ring_delay(data, vdd):
+    """Ring start, from enable to the first clock edge of full swing, with the bias already on."""
+    data = case_insensitive(data)
+    ring_en = RING_EN_NS * 1e-9
+    edges = measure.crossings(data["time"], data["v(clk)"], 0.9 * vdd, "rise")
+    edges = edges[edges > ring_en]
+    if not len(edges):
+        raise SimulationError("the ring did not start")
+    return edges[0] - ring_en
+
+
+def bias_delay(t, current, t_en):
+    """Time from enable until the bias output stays within 5% of its final value."""
+    final = current[-1]
+    if final <= 0:
+        raise SimulationError("the bias gave no current")
+    moving = t[np.abs(current - final) > 0.05 * final]
+    delay = (moving[-1] if len(moving) else t[0]) - t_en
+    if delay > 0.8 * (t[-1] - t_en):
+        raise SimulationError(f"the bias was still moving {delay * 1e9:.0f} ns after enable")
+    return max(delay, 0.0)
+
+
+# PUMPS, RAMP PUMP AND OTA
+
+def pump_deck(env, name):
+    vdd = env["vdd"]
+    lines = [f"CLODRA model bench: pump currents {name}", includes(env), f"Vdd vdd 0 {vdd}",
+             f"Vout out 0 {0.5 * vdd:.4f}"]
+    for tag, (up, dn, bw_lo) in PUMP_CASES.items():
+        lines.append(bias_with_loads(tag, used=("cp",)))
+        lines += [level_driver(f"up{tag}", f"up_{tag}", up, vdd), level_driver(f"upb{tag}", f"upb_{tag}", 1 - up, vdd),
+                  level_driver(f"dn{tag}", f"dn_{tag}", dn, vdd), level_driver(f"dnb{tag}", f"dnb_{tag}", 1 - dn, vdd),
+                  level_driver(f"bw{tag}", f"bw_{tag}", bw_lo, vdd)]
+        lines += [f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} bw_{tag} vc_{tag} vint_{tag} ib_cp_{tag} vdd 0 cp",
+                  f"Vmc_{tag} out vc_{tag} 0", f"Vmi_{tag} out vint_{tag} 0"]
+    lines += [lock.LOCK_INV, ".control", SETUP]
+    for index, fraction in enumerate(VC_POINTS):
+        lines += [f"alter Vout dc = {fraction * vdd:.5f}", "op"]
+        for tag in PUMP_CASES:
+            for node in ("vmc", "vmi"):
+                lines += [f"let current = {node}_{tag}#branch", f"echo pump {node}_{tag} {index} $&current"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_pumps(log):
+    """Pump currents at the model's points, positive into the output for up and out of it for dn."""
+    lines = echoed(log, "pump")
+    result = {}
+    for tag in PUMP_CASES:
+        for node, key in (("vmc", "p"), ("vmi", "i")):
+            try:
+                current = np.array([lines[(f"{node}_{tag}", str(k))] for k in range(len(VC_POINTS))])
+            except KeyError as missing:
+                raise SimulationError(f"no pump point {missing}") from None
+            # an ammeter from the output source reads minus what the pump drives into its pin
+            current = -current if tag.startswith("up") else current
+            if np.min(current) <= 0:
+                raise SimulationError(f"{key} pump {tag} current of the wrong sign")
+            result[f"{key}_{tag}"] = current
+    return result
+
+
+def ramp_codes(bits):
+    return [0] + [1 << k for k in range(bits)] + [(1 << bits) - 1]
+
+
+def ramp_deck(env, name, codes_ports):
+    """Ramp pump per code by operating points, the OTA as a follower into R1 and C2, and R1, C1, C2."""
+    vdd = env["vdd"]
+    codes = ramp_codes(len(codes_ports))
+    elements = filter_elements(env["netlist"])
+    lines = [f"CLODRA model bench: ramp pump, OTA and filter elements {name}", includes(env), f"Vdd vdd 0 {vdd}",
+             bias_with_loads("r", used=("ramp", "ota"))]
+    for port in codes_ports:
+        lines.append(level_driver(port, port, 0, vdd))
+    lines += [level_driver("rup", "rup", 0, vdd), level_driver("rdn", "rdn", 0, vdd),
+              f"xcpr rup rdn {' '.join(codes_ports)} vint ib_ramp_r vdd 0 cp_ramp",
+              f"Vint vint 0 {RAMP_VINT * vdd:.4f}",
+              f"Vin oin 0 dc {RAMP_VINT * vdd:.4f} ac 1",
+              "xota oin obuf ib_ota_r vdd 0 ota",
+              f"XR1 obuf ovc 0 {elements['XR1']}",
+              f"XC2 ovc 0 {elements['XC2']}",
+              f"Vr rtop 0 dc 0.5 ac 0",
+              f"XR1m rtop 0 0 {elements['XR1']}",
+              f"Vc1 c1top 0 dc 0 ac 1",
+              f"XC1m c1top 0 {elements['XC1']}",
+              f"Vc2 c2top 0 dc 0 ac 1",
+              f"XC2m c2top 0 {elements['XC2']}",
+              lock.LOCK_INV, ".control", SETUP, "op",
+              "let offset = v(obuf) - v(oin)", "echo ota_offset $&offset",
+              "let r1 = 0.5 / abs(vr#branch)", "echo r1_ohm $&r1"]
+    for side, source in (("up", "Vrup"), ("dn", "Vrdn")):
+        lines.append(f"alter {source} dc = {vdd}")
+        for code in codes:
+            for port in codes_ports:
+                bit = int(port[4:])
+                lines.append(f"alter V{port} dc = {vdd * (code >> bit & 1)}")
+            lines += ["op", "let current = vint#branch", f"echo ramp {side} {code} $&current"]
+        lines.append(f"alter {source} dc = 0")
+    lines += ["ac lin 1 1e6 1e6",
+              "let c1 = abs(vc1#branch) / 6.283185307e6", "let c2 = abs(vc2#branch) / 6.283185307e6",
+              "echo c1_f $&c1", "echo c2_f $&c2",
+              "ac dec 20 1e5 1e10", "meas ac f_ota when vdb(obuf)=-3", ".endc", ".end", ""]
+    return "\n".join(lines), codes
+
+
+def echoed(log, key):
+    """Values of the lines 'key value' or 'key a b value' that a deck echoes."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == key:
+            try:
+                found[tuple(words[1:-1])] = float(words[-1])
+            except ValueError:
+                raise SimulationError(f"garbled line: {line.strip()}") from None
+    if not found:
+        raise SimulationError(f"no {key} line in the log")
+    return found
+
+
+def read_ramp(log, codes):
+    lines = echoed(log, "ramp")
+    try:
+        # current that the pump drives into vint flows on through its source, so dn reads negative
+        up = np.array([lines[("up", str(code))] for code in codes])
+        dn = -np.array([lines[("dn", str(code))] for code in codes])
+    except KeyError as missing:
+        raise SimulationError(f"no ramp pump point {missing}") from None
+    return up, dn
+
+
+def parse_value(log, key):
+    match = re.search(rf"(?im)^\s*{key}\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise SimulationError(f"no {key} in the log")
+    return float(match.group(1))
+
+
+def ramp_fields(codes, up, dn, bits):
+    """Zero-code current and one weight per bit, from the single-bit codes."""
+    fields = {}
+    for side, current in (("up", up), ("dn", dn)):
+        zero = float(current[0])
+        weights = [float(current[1 + k] - zero) for k in range(bits)]
+        if min(weights) <= 0:
+            raise SimulationError(f"ramp pump {side}: a code bit adds no current")
+        fields[f"ramp_zero_{side}_a"] = zero
+        fields[f"ramp_bits_{side}_a"] = weights
+        full = float(current[-1])
+        fields[f"ramp_full_{side}_a"] = full
+        fields[f"ramp_superposition_{side}_lsb"] = (full - zero - sum(weights)) / ((full - zero) / (2 ** bits - 1))
+    return fields
+
+
+# PFD AND PRESETS
+
+def pfd_deck(env, name):
+    vdd = env["vdd"]
+    period = 1 / lock.F_REF
+    stop = (PFD_CYCLES + 0.4) * period
+    source = f"pulse(0 {vdd} 2n 100p 100p {0.5 * period - 100e-12:.4g} {period:.4g})"
+    return f"""CLODRA model bench: PFD reset pulse {name}
+{includes(env)}
+Vdd vdd 0 {vdd}
+Vref refsrc 0 {source}
+Vfb fbsrc 0 {source}
+{lock.buffer_pair("refsrc", "ref", "ref")}
+{lock.buffer_pair("fbsrc", "fb", "fb")}
+xpfd ref fb vdd up upb dn dnb pol lwin vdd 0 pfd
+* gates of both pumps' switches, channels held near the pump output
+Vsw vsw 0 {0.47 * vdd:.4f}
+XPU vsw up vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPUB vsw upb vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XND vsw dn vsw 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XNDB vsw dnb vsw 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
+{lock.LOCK_INV}
+.save v(ref) v(up) v(dn)
+.control
+{SETUP}
+tran 10p {stop:.5g} 0 20p
+wrdata {name}.txt v(ref) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def pulse_widths(t, v, level, after):
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def read_pfd(folder, name, vdd):
+    data = case_insensitive(spice.table(Path(folder) / f"{name}.txt"))
+    after = 0.5 / lock.F_REF
+    up = pulse_widths(data["time"], data["v(up)"], vdd / 2, after)
+    dn = pulse_widths(data["time"], data["v(dn)"], vdd / 2, after)
+    if len(up) < 2 or len(dn) < 2:
+        raise SimulationError(f"{len(up)} up and {len(dn)} dn reset pulses with aligned inputs, 2 each needed")
+    return float(np.mean(np.r_[up, dn]))
+
+
+def preset_deck(env, name):
+    vdd = env["vdd"]
+    span = PRESET_NS * 1e-9
+    drives = []
+    for index, level in enumerate(PRESET_ORDER):
+        on, off = 1e-9 + index * span, (index + 1) * span
+        drives.append(f"Vpre{level} pre{level}src 0 pwl(0 0 {on:.4g} 0 {on + 100e-12:.4g} {vdd} "
+                      f"{off:.4g} {vdd} {off + 100e-12:.4g} 0)")
+        drives.append(lock.buffer_pair(f"pre{level}src", f"pre_{level}", f"pre{level}buf"))
+    stop = len(PRESET_ORDER) * span
+    return f"""CLODRA model bench: presets {name}
+{includes(env)}
+Vdd vdd 0 {vdd}
+{bias_with_loads("f", used=("ota",))}
+{chr(10).join(drives)}
+* a second bias, enabled at 1 ns, for its start-up time
+Vbias biassrc 0 pwl(0 0 1n 0 1.1n {vdd})
+{lock.buffer_pair("biassrc", "bias_en", "biasbuf")}
+{bias_with_loads("s", "bias_en")}
+xfilt vint vbuf vc pre_lo pre_mid pre_hi vdd 0 filter
+xota vint vbuf ib_ota_f vdd 0 ota
+.ic v(vint)=0 v(vbuf)=0 v(vc)=0
+{lock.LOCK_INV}
+.save v(vint) v(vbuf) v(vc) i(Vmcp_s)
+.control
+{SETUP}
+tran 0.2n {stop:.5g} 0 1n
+wrdata {name}.txt v(vint) v(vbuf) v(vc) i(Vmcp_s)
+.endc
+.end
+"""
+
+
+def read_presets(folder, name):
+    data = case_insensitive(spice.table(Path(folder) / f"{name}.txt"))
+    t, vint = data["time"], data["v(vint)"]
+    span = PRESET_NS * 1e-9
+    levels, offsets = {}, []
+    for index, level in enumerate(PRESET_ORDER):
+        end = (index + 1) * span - 2e-9
+        levels[level] = float(np.interp(end, t, vint))
+        offsets.append(float(np.interp(end, t, data["v(vbuf)"]) - levels[level]))
+    # settling time constant from the first preset, which starts from 0 V
+    target = levels[PRESET_ORDER[0]]
+    first = (t > 1e-9) & (t < span)
+    reached = t[first][vint[first] >= 0.9 * target]
+    if not len(reached) or target <= 0:
+        raise SimulationError("vint did not reach 90% of the first preset level")
+    tau = (reached[0] - 1.1e-9) / math.log(10)
+    return levels, tau, float(np.mean(offsets)), bias_delay(t, np.abs(data["i(vmcp_s)"]), 1e-9)
+
+
+# WHOLE MEASUREMENT
+
+def measure_blocks(folder=None, env=None, jobs=PROCESSES):
+    """Measure every block at the corner; returns the model's parameter dict and CPU seconds by deck."""
+    env = env or corner()
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    vdd = env["vdd"]
+    codes_ports = ramp_bits(env["netlist"])
+    others = [t for t in TEMPS_C if abs(t - env["temp_c"]) > 1.0][:2]
+    half = len(BANDS) // 2
+    ramp_text, codes = ramp_deck(env, "mp_ramp", codes_ports)
+    decks = [
+        ("mp_bands_a", band_deck(env, list(BANDS)[:half], VC_POINTS, None, "mp_bands_a")),
+        ("mp_bands_b", band_deck(env, list(BANDS)[half:], VC_POINTS, None, "mp_bands_b")),
+        ("mp_pumps", pump_deck(env, "mp_pumps")),
+        ("mp_ramp", ramp_text),
+        ("mp_pfd", pfd_deck(env, "mp_pfd")),
+        ("mp_presets", preset_deck(env, "mp_presets")),
+    ]
+    for index, temp in enumerate(others):
+        tag = f"mp_drift{index}"
+        decks.append((tag, band_deck(env, list(DRIFT_BANDS), (DRIFT_VC,), temp, tag, *DRIFT_SEGMENT)))
+    runs = spice.run_many(decks, folder, jobs)
+    cpu = {name: run.cpu_s for name, run in runs.items()}
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_params_s = {sum(cpu.values()):.1f}")
+
+    # bands and start
+    table, data_a = read_bands(folder, "mp_bands_a", list(BANDS)[:half], VC_POINTS, vdd)
+    more, _ = read_bands(folder, "mp_bands_b", list(BANDS)[half:], VC_POINTS, vdd)
+    table.update(more)
+    curves = [[table[(band, f)] * 1e-6 for f in VC_POINTS] for band in BANDS]
+    ring_start = ring_delay(data_a, vdd)
+
+    # temperature drift at mid vc, relative to this corner's own temperature
+    factors = {band: {env["temp_c"]: 1.0} for band in DRIFT_BANDS}
+    for index, temp in enumerate(others):
+        other, _ = read_bands(folder, f"mp_drift{index}", list(DRIFT_BANDS), (DRIFT_VC,), vdd, *DRIFT_SEGMENT)
+        seen = {float(t) for t in re.findall(r"Doing analysis at TEMP = ([-0-9.eE+]+)", runs[f"mp_drift{index}"].log)}
+        if seen != {temp}:
+            raise SimulationError(f"drift run at {sorted(seen)} C, not {temp} C")
+        for band in DRIFT_BANDS:
+            own = np.interp(DRIFT_VC, VC_POINTS, [table[(band, f)] for f in VC_POINTS])
+            factors[band][temp] = other[(band, DRIFT_VC)] / own
+    temps = sorted(factors[DRIFT_BANDS[0]])
+    by_band = np.array([[factors[band][temp] for temp in temps] for band in DRIFT_BANDS])
+    drift = np.array([[np.interp(band, DRIFT_BANDS, by_band[:, k]) for k in range(len(temps))] for band in BANDS])
+
+    # pumps
+    pumps = read_pumps(runs["mp_pumps"].log)
+    lo_scale = float(np.mean([pumps[f"{k}_{s}lo"][2] / pumps[f"{k}_{s}"][2] for k in "pi" for s in ("up", "dn")]))
+
+    # ramp pump, OTA
+    log = runs["mp_ramp"].log
+    up, dn = read_ramp(log, codes)
+    ramp = ramp_fields(codes, up, dn, len(codes_ports))
+    offset_op = echoed(log, "ota_offset")[()]
+    elements = {key: echoed(log, key)[()] for key in ("r1_ohm", "c1_f", "c2_f")}
+    ota_bw = parse_value(log, "f_ota")
+
+    reset = read_pfd(folder, "mp_pfd", vdd)
+    levels, tau, offset, bias_start = read_presets(folder, "mp_presets")
+
+    params = {
+        "source": f"measured: model bench at corner {env['name']} (schematic, every block on transistors)",
+        "corner": env["name"],
+        "vdd": vdd, "temp_c": env["temp_c"], "f_ref_hz": lock.F_REF,
+        **elements,
+        "pump_v": (np.array(VC_POINTS) * vdd).tolist(),
+        "p_up_a": pumps["p_up"].tolist(), "p_dn_a": pumps["p_dn"].tolist(),
+        "i_up_a": pumps["i_up"].tolist(), "i_dn_a": pumps["i_dn"].tolist(),
+        "bw_lo_scale": lo_scale,
+        "reset_s": reset, "lwin_s": 4e-9,
+        "ota_offset_v": offset, "ota_offset_op_v": offset_op, "ota_gbw_hz": ota_bw,
+        "band_vc": (np.array(VC_POINTS) * vdd).tolist(), "band_mhz": curves,
+        "drift_temps_c": temps, "drift_factor": drift.tolist(),
+        "preset_v": levels, "preset_tau_s": tau,
+        "bias_delay_s": bias_start, "ring_delay_s": ring_start,
+        "drift_guard": 0.08,
+        "ramp_code_bits": len(codes_ports),
+        "notes": "lwin_s and drift_guard are design values, not measured",
+        **ramp,
+    }
+    loop.check_params(params)
+    return params, cpu
+
+
+def step_overshoot(params, point, lag_s=1.5e-9, cycles=80):
+    """First phase error and its lowest value after a start with fb lagging, as in the lock bench."""
+    model = loop.Loop(params)
+    model.start_locked(point["band"], point["n"], lag_s=lag_s)
+    drive = loop.Drive(bias_en=True, ring_en=True, pfd_en=True, out_en=True, band=point["band"], n=point["n"])
+    errors = [model.step(drive).phase_error_s for _ in range(cycles)]
+    return errors[0], min(errors)
+
+
+def summary(params):
+    """Figures of the parameters and the loop at 800 MHz, as name = value lines."""
+    point = loop.operating_point(params)
+    lines = [f"band_800 = {point['band']}",
+             f"vc_800_v = {point['vc']:.4f}",
+             f"kvco_800_mhz_v = {point['kvco'] / 1e6:.1f}",
+             f"ip_ua = {point['i_p'] * 1e6:.2f}",
+             f"ii_ua = {point['i_i'] * 1e6:.3f}",
+             f"scale_lo = {params['bw_lo_scale']:.4f}"]
+    for pump in ("p", "i"):
+        up, dn = np.asarray(params[f"{pump}_up_a"]), np.asarray(params[f"{pump}_dn_a"])
+        inside = slice(1, 4)
+        mismatch = 200 * (up[inside] - dn[inside]) / (up[inside] + dn[inside])
+        lines.append(f"{pump}_mismatch_pct = {mismatch[np.argmax(np.abs(mismatch))]:+.3f}")
+    bits = np.asarray(params["ramp_bits_up_a"])
+    lines += [f"reset_ps = {params['reset_s'] * 1e12:.1f}",
+              f"ramp_lsb_up_na = {(params['ramp_full_up_a'] - params['ramp_zero_up_a']) / (2 ** len(bits) - 1) * 1e9:.2f}",
+              f"ramp_lsb_dn_na = {(params['ramp_full_dn_a'] - params['ramp_zero_dn_a']) / (2 ** len(bits) - 1) * 1e9:.2f}",
+              f"ramp_msb_error_lsb = {(bits[-1] - bits[:-1].sum() - bits[0]) / bits[0]:+.3f}",
+              f"ota_offset_mv = {params['ota_offset_v'] * 1e3:.2f}",
+              f"ota_bandwidth_mhz = {params['ota_gbw_hz'] / 1e6:.1f}",
+              f"preset_lo_v = {params['preset_v']['lo']:.4f}",
+              f"preset_mid_v = {params['preset_v']['mid']:.4f}",
+              f"preset_hi_v = {params['preset_v']['hi']:.4f}",
+              f"preset_tau_ns = {params['preset_tau_s'] * 1e9:.2f}",
+              f"bias_delay_ns = {params['bias_delay_s'] * 1e9:.1f}",
+              f"ring_delay_ns = {params['ring_delay_s'] * 1e9:.2f}"]
+    first, low = step_overshoot(params, point)
+    lines += [f"step_start_ps = {first * 1e12:.1f}", f"step_overshoot_pct = {100 * max(-low, 0) / first:.1f}"]
+    for mode, prefix in (("normal", ""), ("ramp", "ramp_")):
+        crossover, margin = loop.margins(params, mode)
+        lines += [f"{prefix}bandwidth_mhz = {crossover / 1e6:.3f}", f"{prefix}phase_margin_deg = {margin:.2f}"]
+    return lines
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: model_params.py OUT.json")
+    out = Path(sys.argv[1]).resolve()
+    try:
+        params, cpu = measure_blocks()
+        loop.save_params(params, out)
+        lines = summary(params)
+    except (SimulationError, ValueError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("# model parameters from block runs on transistors (schematic)")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
