@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, by working concrete cases through it on paper. The
 first review gave R1 to R11 and changed the architecture. The second review gave S1 to S6, which
 were then checked against the design by the shortest simulation that shows each, where the part
-exists. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
+exists. A third review, after the first loop closed on transistors, gave T1 to T11. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
 names the row of the pending list that holds it.
 
 First review
@@ -26,7 +26,7 @@ First review
      - Stage 0 is held apart while en is low, the keepers are sized so that the latched state is
        unstable, and a zero count restarts the ring once.
      - Bench ring_start (from 0 V with the real bias, and from a latched .nodeset) at every
-       corner. The restart is logic, not built yet (logic).
+       corner. Logic bench case tap_stopped (one restart, then no_band).
    * - R2
      - blocking
      - Bias spread, temperature and extraction shrink the band bank until band_low or band_high
@@ -41,13 +41,16 @@ First review
        search and the output is enabled on a wrong frequency.
      - Lock count held clear while pfd en is low or a preset is on, lwin from the PFD, and the
        output enabled only from the lock state.
-     - PFD bench (lwin and pol at lead and lag). Lock detection is logic, not built yet.
+     - PFD bench (lwin and pol at lead and lag). The logic bench checks on every cycle that lock and
+       the output enable are low while pfd en is low or a preset is on, and that the output comes on
+       only within 500 ppm.
    * - R4
      - serious
      - Counting one tap edge gives 12.5 MHz a count, so a band with a few MHz of spare passes or
        fails the search at random.
      - Count both tap edges (6.25 MHz a count) with one count of guard at each end.
-     - Divider bench (tap is f/4 at N = 16). Band search is logic, not built yet.
+     - Divider bench (tap is f/4 at N = 16). Logic bench case band_thresholds, with band tops near
+       both thresholds and the tap phase swept.
    * - R5
      - serious
      - With 80% of the ring current fixed a band spans at most 1.25:1.
@@ -57,17 +60,19 @@ First review
      - blocking
      - A band-by-band search needs ten counts for a 400 to 800 MHz move.
      - Every band change runs the 4-count binary search.
-     - Model band change, not built yet (clodra:spec:band_change).
+     - Model bench row band_change at every corner.
    * - R7
      - serious
      - One shared trim code gives 1.9% ramp error on the low pair.
-     - One 7-bit code per pair, LSB 50 nA, seeded in proportion to 1/f.
-     - Bench cp_ramp (monotonic, LSB, leakage). Trim logic not built yet.
+     - One code per pair, LSB 50 nA, seeded in proportion to 1/f (8 bits since T10).
+     - Bench cp_ramp (monotonic, LSB, leakage). The logic bench checks that a ramp changes only its
+       own trim entry, and the model bench prints every pair's ramp error.
    * - R8
      - serious
      - Ramps before the trim converges overshoot with the output on.
      - Calibration ramps with the output off, eor checked before enabling it.
-     - Not built yet (logic, model).
+     - Logic bench cases trim_from_reset_high and trim_from_reset_low (nothing above 806 MHz with the
+       output on, at the K_vco and LSB extremes).
    * - R9
      - serious
      - Transistor loop runs take 30 to 60 minutes a corner at 150 points a cycle.
@@ -85,7 +90,7 @@ First review
      - minor
      - Ramp mode lowers the crossover to 0.5 to 0.8 MHz with 37 to 47 degrees.
      - Kept, and the margin is printed per corner by the model.
-     - Not built yet (model).
+     - Model bench row model_ramp_phase_margin (at least 35 degrees) at every corner.
 
 Second review
 -------------
@@ -107,8 +112,9 @@ Second review
      - Bench vco_drift (search at one end of the temperature range, hold at the other) with rows
        vco_drift_high and vco_drift_low. The case held in a changed form: this ring runs faster hot,
        so the failing direction is a hot search held cold (0.695·vdd at tt for 800 MHz), and at ss
-       no band reaches 800 MHz at -40 °C. Still open and listed; the centring search is logic, not
-       built yet.
+       no band reaches 800 MHz at -40 °C. Still open and listed. The search now keeps the guard g
+       (8%) at both ends of the pair (T1), and the compensation that makes g hold is the oscillator's
+       redesign over temperature (listed).
    * - S2
      - serious
      - When N crosses 15/16 or 7/8 a bypassed 2/3 cell that keeps toggling returns in a state
@@ -123,21 +129,22 @@ Second review
        reads as clean for most cycles and lock is declared on an unlocked clock.
      - lwin is also set when a copy of dn delayed by the window is high at the ref edge.
      - Fixed in the PFD. Bench pfd checks lwin and pol at leads and lags of 100 ps, 3 ns and 8 ns
-       (rows pfd_lwin_errors and pfd_pol_errors, 0 at every corner). The lock detector that reads
-       lwin is logic, not built yet.
+       (rows pfd_lwin_errors and pfd_pol_errors, 0 at every corner). The logic bench runs the lock
+       detector that reads lwin.
    * - S4
      - serious
      - After a band change the output is still disabled at 4 us, because 64 clean cycles are
        needed before it is enabled, while the row reads the oscillator's frequency.
-     - 24 clean cycles after a band change, and the row is measured at clk_out with a disabled
-       output counted as a failure.
-     - Not built yet (clodra:spec:band_change, logic).
+     - The row is measured at clk_out with a disabled output counted as a failure. The 24 clean
+       cycles of the first fix were replaced by 64 after every closure (T9), and the search was
+       shortened instead (T3).
+     - Model bench row band_change at every corner.
    * - S5
      - serious
      - The ramp pump's trim code is right only for the ramp length it was trimmed at.
      - The applied code is scaled by 25 over the length, the stored entry stays referred to 25
-       cycles, and lengths that need a code above 127 are refused.
-     - Not built yet (logic).
+       cycles, and lengths that need a code above 255 are refused.
+     - Logic bench case ramp_lengths (two lengths in turn, then a refused one).
    * - S6
      - serious
      - A correct 400 to 450 MHz ramp leaves fb up to 2.15 ns late, so a 2 ns lock window clears
@@ -146,4 +153,106 @@ Second review
      - PFD bench rows pfd_window_min and pfd_window_max at every corner. The window is 3.95 to
        5.95 ns, one 0.1 ns sweep step short of 4 ns at ff, because it is an RC product and the
        gate capacitor that now moves against the poly resistor leaves a 1.51:1 spread (listed).
-       The ramp case in the logic's bench is not built yet (logic).
+       The logic bench case ramps_400_450 runs both ramps with a 4 ns window and checks that lock
+       holds and loss of lock stays clear.
+
+Review after the first closed loop
+----------------------------------
+
+T1 to T5 and T11 were found by reading the first loop's netlists, waveforms, failure notes and run
+times, and T6 to T10 by working the revised plan through by calculation. Figures below name their
+run: "development run" is `signoff sim` of one bench at one corner on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - blocking
+     - The ring runs 7 to 26% faster hot than cold at fixed vc and band, so a band searched at one
+       end of the temperature range cannot hold its pair at the other without a new search.
+     - Ring current compensated so that a band moves at most g (8%) over temperature, and the
+       search keeps g in hand at both ends of the pair.
+     - The search is built with g as a parameter (G_PERMILLE, 80) and the logic bench case
+       band_thresholds checks both ends. The compensation, the drift row and rows vco_drift_high
+       and vco_drift_low belong to the oscillator's redesign over temperature (listed).
+   * - T2
+     - serious
+     - At ss the bands top out 12% above 800 MHz on the schematic, and at ss, 1.71 V and -40 °C no
+       band reaches 800 MHz. Extraction takes 20 to 55% of the ring's speed.
+     - 15% of speed beyond 825 MHz at ss and at slow and cold on the schematic, and the loop
+       redesigned from the extracted gain.
+     - Not built yet (oscillator redesign, layout and crossings, listed).
+   * - T3
+     - serious
+     - With the output enabled only after the lock count, the band change budget had 3% in hand.
+     - First two search steps at W = 8 with a coarse count of guard, the last two at W = 16.
+     - Built in the logic (logic bench case band_thresholds) and held by the model bench row
+       band_change at every corner.
+   * - T4
+     - serious
+     - The 90-cycle transistor lock run took 45 to 65 CPU minutes, and the whole .ci/run 47 to 75
+       minutes of wall time.
+     - The specification's split runs for the lock, shorter pump and divider benches, and one
+       ngspice runner that reports each run's CPU time.
+     - CI prints each lock run's CPU time and the signoff run's wall and CPU time.
+   * - T5
+     - minor
+     - The oscillator bench loaded the ring buffer with 10 fF stand-ins for the divider and
+       output buffer.
+     - The real divider (N = 16) and output buffer with its 0.5 pF are the load of the 800 MHz run.
+     - Rows ring_buf_duty_low, ring_buf_duty_high and ring_buf_power of bench vco. In development
+       runs the duty moved by 0.1% and the buffer's power fell by 8%, because the stand-ins were
+       heavier than the real inputs.
+   * - T6
+     - blocking
+     - The search takes the lowest band whose top reaches, which can lie one band step above the
+       threshold, and its bottom can then miss the lower end of the pair, giving no_band.
+     - Every band's span at least its step times the pair's threshold ratio, and a vco bench row
+       with the searched band's bottom-check margin for every pair.
+     - Not built yet (oscillator redesign, listed). The model bench shows the case at ss: the
+       400/450 pair has no band at g = 8% (band 5's bottom is 353.7 MHz against 351.75 needed), so
+       band_change fails there.
+   * - T7
+     - blocking
+     - The search cannot know the temperature, so the bands must cover 351.75 to 880.25 MHz at
+       g = 8% at every corner and temperature, not 375 to 825 MHz.
+     - Coverage targets follow from g, on the extracted ring at every corner and crossing.
+     - Not built yet (oscillator redesign, layout and crossings, listed).
+   * - T8
+     - serious
+     - With every band too slow, band 0 is taken uncounted, vc rails, lock never sets, and the
+       sequencer stays busy with no_band clear.
+     - Band 0 is counted when every count failed, and a relock that has not locked 4 us after
+       closure ends in no_band.
+     - Logic bench cases every_band_slow and relock_never_locks.
+   * - T9
+     - serious
+     - With a 4 ns window a relock from a few percent off stays clean from closure, so 24 clean
+       cycles enable the output up to 4000 ppm off.
+     - 64 clean cycles after every closure.
+     - The logic bench checks on every cycle that the output comes on only within 500 ppm of the
+       divider's ratio, and the model bench row band_change holds the relock time.
+   * - T10
+     - serious
+     - The 400/450 pair needs ramp code 141 at the K_vco and LSB extremes, beyond a 7-bit code.
+     - 8-bit ramp code with LSB 50 nA, and lengths that need a code above 255 refused.
+     - Bench cp_ramp over all 256 codes at every corner and in ten mismatch samples (rows
+       cp_ramp_nonmono and cp_ramp_nonmono_mismatch), and logic bench cases trim_pinned and
+       ramp_lengths.
+   * - T11
+     - serious
+     - The ss lock transient overshot 55 to 60% against 25% at tt, which read as a low phase margin.
+     - The model measures the loop at each corner. In development runs the phase margin is 47.8,
+       48.8 and 48.7 degrees at tt, ss and ff (50.2, 52.7 and 45.2 in ramp mode), so no corner
+       needs a redesign. The overshoot comes from the start of the settling run: at ss the preset
+       from the tuning fit runs 9.3 MHz fast on the whole deck (809.3 MHz in the probe), so the loop
+       starts with a frequency error as well as the 1.5 ns phase step. The model with those two
+       starting errors overshoots 51% at ss and 22% at tt.
+     - Model bench rows model_phase_margin (at least 45 degrees) and model_ramp_phase_margin (at
+       least 35 degrees) at every corner.
