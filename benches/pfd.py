@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
-"""PFD testbench: reset pulse, polarity and lock window at fixed offsets, window edges, enable, power.
-
-Positive offsets mean that fb leads ref. Every case is its own transient, two at a time.
-"""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.measure import crossings, read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
+from model.measure import crossings  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 REF_NS = 20.0
 EDGE_PS = 100
 STATIC_CYCLES = 8
+# positive offsets mean that fb leads ref
 STATIC_CASES = [("lead100p", 0.1), ("lag100p", -0.1), ("lead3n", 3.0), ("lag3n", -3.0),
                 ("lead8n", 8.0), ("lag8n", -8.0)]
 
@@ -24,10 +22,6 @@ SWEEP_START_NS = 3.0
 SWEEP_STEP_PS = 100
 SWEEP_CYCLES = 46
 SAMPLE_BEFORE_NS = 0.5   # pol and lwin are read this long before the next ref edge
-
-
-class BenchError(Exception):
-    pass
 
 
 # DECK
@@ -106,32 +100,14 @@ def deck(data_file, stop_ns, cases):
 
 
 def simulate(runs):
-    """runs: list of (name, stop_ns, cases); two ngspice processes at a time."""
+    """runs: list of (name, stop_ns, cases); returns the waves and the CPU seconds of each run."""
     work = Path(os.environ["SIGNOFF_DIR"])
-    pending = list(runs)
-    active = []
-    waves = {}
-    while pending or active:
-        while pending and len(active) < 2:
-            name, stop_ns, cases = pending.pop(0)
-            data_file = work / f"{name}.data"
-            deck_file = work / f"{name}.sp"
-            if data_file.exists():
-                data_file.unlink()
-            deck_file.write_text(deck(data_file, stop_ns, cases))
-            log = open(work / f"{name}.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", str(deck_file)], cwd=work, stdout=log, stderr=log)
-            active.append((name, process, log, data_file))
-        name, process, log, data_file = active.pop(0)
-        code = process.wait()
-        log.close()
-        if code != 0:
-            raise BenchError(f"{name}: ngspice exited with {code}")
-        try:
-            waves[name] = read_wrdata(data_file)
-        except ValueError as error:
-            raise BenchError(f"{name}: {error}") from None
-    return waves
+    for name, _, _ in runs:
+        (work / f"{name}.data").unlink(missing_ok=True)
+    decks = [(name, deck(f"{name}.data", stop_ns, cases)) for name, stop_ns, cases in runs]
+    done = spice.run_many(decks, work, jobs=2)
+    waves = {name: spice.table(work / f"{name}.data") for name, _, _ in runs}
+    return waves, {name: run.cpu_s for name, run in done.items()}
 
 
 # MEASUREMENTS
@@ -146,7 +122,7 @@ def per_cycle(wave, tag, vdd):
     ref = crossings(t, wave[f"v(ref_{tag})"], vdd / 2, "rise")
     fb = crossings(t, wave[f"v(fb_{tag})"], vdd / 2, "rise")
     if len(ref) < 3 or len(fb) < 3:
-        raise BenchError(f"{tag}: too few clock edges")
+        raise SimulationError(f"{tag}: too few clock edges")
     rows = []
     for k in range(len(ref) - 1):
         nearest = fb[np.argmin(np.abs(fb - ref[k]))]
@@ -174,11 +150,11 @@ def window_edge(rows, start):
     rows = rows[start:]
     flags = [lwin for _, _, lwin in rows]
     if flags[0] or not flags[-1]:
-        raise BenchError("window sweep does not cross the window")
-    k = max(i for i, flag in enumerate(flags) if not flag)
-    if not all(flags[k + 1:]):
-        raise BenchError("lwin toggles inside the sweep")
-    return abs(rows[k][0] + rows[k + 1][0]) / 2
+        raise SimulationError("window sweep does not cross the window")
+    k = flags.index(True)
+    if not all(flags[k:]):
+        raise SimulationError("lwin toggles inside the sweep")
+    return abs(rows[k - 1][0] + rows[k][0]) / 2
 
 
 def main():
@@ -192,7 +168,7 @@ def main():
             ("zero", static_stop, [("zero", base, base, REF_NS, "en", "vpow")]),
             ("off", static_stop, [("off", base, base + 3.0, REF_NS, "0", "vdd")])]
     runs += [(tag, static_stop, [(tag, base, base - offset, REF_NS, "en", "vdd")]) for tag, offset in STATIC_CASES]
-    waves = simulate(runs)
+    waves, cpu = simulate(runs)
     t = waves["zero"]["time"]
     wave = waves["zero"]
 
@@ -200,7 +176,7 @@ def main():
     t0 = 10e-9 + 2 * REF_NS * 1e-9
     widths = np.concatenate([pulse_widths(t, wave[f"v({n}_zero)"], vdd, t0) for n in ("up", "dn")])
     if len(widths) < 2 * (STATIC_CYCLES - 3):
-        raise BenchError("reset pulses missing at zero offset")
+        raise SimulationError("reset pulses missing at zero offset")
     low = np.concatenate([pulse_widths(t, vdd - wave[f"v({n}_zero)"], vdd, t0) for n in ("upb", "dnb")])
     t1 = t0 + 4 * REF_NS * 1e-9
     span = (t >= t0) & (t <= t1)
@@ -212,7 +188,7 @@ def main():
     for tag, offset in STATIC_CASES:
         rows = per_cycle(waves[tag], tag, vdd)[3:]
         if len(rows) < 3:
-            raise BenchError(f"{tag}: too few cycles")
+            raise SimulationError(f"{tag}: too few cycles")
         want_pol = offset > 0
         want_lwin = abs(offset) > 6.0
         bad_pol = any(pol != want_pol for _, pol, _ in rows)
@@ -242,11 +218,12 @@ def main():
     print(f"pfd_window_lag_ns = {lag:.3f}")
     print(f"pfd_en_errors = {en_errors}")
     print(f"pfd_power_mw = {power_mw:.4f}")
+    print(f"pfd_cpu_s = {sum(cpu.values()):.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (SimulationError, ValueError) as error:
         print(f"pfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)
