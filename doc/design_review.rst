@@ -150,9 +150,11 @@ Second review
      - A correct 400 to 450 MHz ramp leaves fb up to 2.15 ns late, so a 2 ns lock window clears
        lock and stops the tile clock.
      - The lock window is 4 to 6 ns at every corner.
-     - PFD bench rows pfd_window_min and pfd_window_max at every corner. The window is 3.95 to
-       5.95 ns, one 0.1 ns sweep step short of 4 ns at ff, because it is an RC product and the
-       gate capacitor that now moves against the poly resistor leaves a 1.51:1 spread (listed).
+     - PFD bench rows pfd_window_min and pfd_window_max at every corner. After two RC delays that
+       spread too far over the corners, the window is a gate capacitor charged by a current from a
+       reference inside the PFD, 4.45 to 5.65 ns at tt, ss and ff in development runs. At the
+       crossings it leaves the range (6.85 ns at ss, -40 °C and 1.71 V, 3.85 ns at ff, 125 °C and
+       1.71 V, in hand runs of the bench's sweeps), which is listed with the crossings.
        The logic bench case ramps_400_450 runs both ramps with a 4 ns window and checks that lock
        holds and loss of lock stays clear.
 
