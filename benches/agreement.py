@@ -19,9 +19,9 @@ from model.spice import SimulationError  # noqa: E402
 F_REF = lock.F_REF
 N_FROM, N_TO = 8, 9
 BEFORE_CYCLES = 4        # cycles at 400 MHz after closing, before the step
-AFTER_CYCLES = 24        # within 2% of the step by then in the tt run
+AFTER_CYCLES = 16        # the worst cycle is the second or third after the step at every corner
 PROBE_FROM = 70e-9
-PROBE_STOP = 120e-9
+PROBE_STOP = 105e-9
 TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds of phase
 
 
