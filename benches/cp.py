@@ -1,25 +1,16 @@
 #!/usr/bin/env python3
-"""Charge pump testbench: up and down currents of both pumps over the output range, both bandwidth modes.
-
-Each switch state is its own pump instance; vc and vint of every instance sit on one swept source,
-each through its own ammeter, with the loop filter's MIM capacitors on the nodes.
-"""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.measure import read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 LOW, HIGH = 0.28, 0.67   # output range over vdd
 POINTS = 40
-
-
-class BenchError(Exception):
-    pass
 
 
 # DECK
@@ -36,7 +27,7 @@ def instance(tag, up, dn, bw_lo, supply="vdd"):
         f"Xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} bw_{tag} vc_{tag} vint_{tag} ib_{tag} {supply} 0 cp",
         f"Vmc_{tag} out vc_{tag} 0",
         f"Vmi_{tag} out vint_{tag} 0",
-        f"XC2_{tag} vc_{tag} 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6",
+        f"XC2_{tag} vc_{tag} 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3",
         f"XC1_{tag} vint_{tag} 0 sky130_fd_pr__cap_mim_m3_1 w=63.6 l=63.6",
     ]
     return lines
@@ -81,18 +72,10 @@ def deck(data_file, vdd, cases):
 def simulate(vdd, cases):
     work = Path(os.environ["SIGNOFF_DIR"])
     data_file = work / "cp.data"
-    deck_file = work / "cp_bench.sp"
     if data_file.exists():
         data_file.unlink()
-    deck_file.write_text(deck(data_file, vdd, cases))
-    run = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=work, capture_output=True, text=True)
-    (work / "cp_bench.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode}")
-    try:
-        return read_wrdata(data_file)
-    except ValueError as error:
-        raise BenchError(str(error)) from None
+    spice.run(deck(data_file, vdd, cases), work, "cp_bench")
+    return spice.table(data_file)
 
 
 def main():
@@ -102,7 +85,7 @@ def main():
     wave = simulate(vdd, cases)
     vout = wave[list(wave)[0]]
     if len(vout) < POINTS or vout[0] > LOW * vdd + 1e-3 or vout[-1] < HIGH * vdd - 1e-3:
-        raise BenchError("sweep does not span the output range")
+        raise SimulationError("sweep does not span the output range")
 
     # an ammeter reads minus the current that the pump drives into its pin
     worst = 0.0
@@ -113,7 +96,7 @@ def main():
         up_p = -wave[f"i(Vmc_up{mode})"]
         dn_p = wave[f"i(Vmc_dn{mode})"]
         if min(up_i.min(), dn_i.min(), up_p.min(), dn_p.min()) <= 0:
-            raise BenchError(f"pump current of the wrong sign in mode {mode}")
+            raise SimulationError(f"pump current of the wrong sign in mode {mode}")
         mismatch = 200 * (up_i - dn_i) / (up_i + dn_i)
         worst = max(worst, np.max(np.abs(mismatch)))
         k = int(np.argmin(np.abs(vout - 0.5 * vdd)))
@@ -139,6 +122,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except SimulationError as error:
         print(f"cp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

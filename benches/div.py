@@ -1,38 +1,54 @@
 #!/usr/bin/env python3
+import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.measure import average_power, crossings, read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
+from model.measure import average_power, crossings  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 # Test clocks: 1.2 x the top ring frequency of each corner (band 0 at 0.67 vdd: 1050, 898, 1250 MHz
 # in the oscillator bench with the real bias, schematic)
 TEST_CLOCK_MHZ = {"tt": 1260.0, "ss": 1080.0, "ff": 1500.0}
 POWER_CLOCK_MHZ = 800.0
-STEPS_PER_CYCLE = 50
+STEPS_SMOOTH = 20        # step limit per clock cycle, count and sequence runs
+STEPS_PULSE = 10         # step limit per clock cycle, power run
 SETTLE_NS = 20.0
 N_CHANGE_DELAY_NS = 0.5  # n moves this long after the fb edge, as the logic would
 EDGE_PS = 40
+POWER_PERIODS = 6
+
+CPU_S = {}               # CPU seconds by run
 
 SEQUENCE = [14, 18, 15, 16, 17, 14, 16, 7, 8, 9, 7, 8, 15, 16, 15, 16, 8, 7, 16, 7,
             18, 7, 16, 16, 15, 15, 16, 8, 8, 7, 7, 17, 15, 18, 8, 16, 9, 15, 7, 16]
 
 
-class BenchError(Exception):
-    pass
-
-
 # DECK
 
-def deck(fclk_mhz, schedule, stop_ns, data_file):
+def clock_source(period_ns, smooth):
+    """A pulse, or a tanh of a sine with the pulse's mid-rail crossings and a similar 10-90% edge.
+
+    The pulse's corners are breakpoints, and each one cuts the step at every clock edge. The smooth
+    clock has none, and the two inverters after it square it up before the divider.
+    """
+    if not smooth:
+        high_ns = period_ns / 2 - EDGE_PS * 1e-3
+        return f"Vclk ck0 0 PULSE(0 {{vdd}} 0.1n {EDGE_PS}p {EDGE_PS}p {high_ns:.6f}n {period_ns:.6f}n)"
+    omega = 2 * math.pi / (period_ns * 1e-9)
+    gain = 2 * math.atanh(0.8) / (omega * 0.8 * EDGE_PS * 1e-12)
+    crossing = 0.1e-9 + EDGE_PS * 0.5e-12
+    return f"Bclk ck0 0 V = {{vdd}} / 2 * (1 + tanh({gain:.4f} * sin({omega:.6e} * (time - {crossing:.4e}))))"
+
+
+def deck(fclk_mhz, schedule, stop_ns, data_file, smooth=True):
     """schedule: list of (time_ns, modulus); the first entry is at time 0."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     period_ns = 1e3 / fclk_mhz
-    high_ns = period_ns / 2 - EDGE_PS * 1e-3
     lines = [
         "* divider bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -48,7 +64,7 @@ def deck(fclk_mhz, schedule, stop_ns, data_file):
         "Vbench vb 0 {vdd}",
         "",
         "* clock through 1 kOhm and two inverters, as the ring buffer drives it",
-        f"Vclk ck0 0 PULSE(0 {{vdd}} 0.1n {EDGE_PS}p {EDGE_PS}p {high_ns:.6f}n {period_ns:.6f}n)",
+        clock_source(period_ns, smooth),
         "Rclk ck0 ck1 1k",
         "Xck1 ck1 ck2 vb 0 bench_inv wn=1 wp=2",
         "Xck2 ck2 clk vb 0 bench_inv wn=2 wp=4",
@@ -72,11 +88,12 @@ def deck(fclk_mhz, schedule, stop_ns, data_file):
         "Cfb fb 0 5f",
         "Xfbl fb fbl vb 0 bench_inv",
         "Xtapl tap tapl vb 0 bench_inv",
+        ".save v(clk) v(fb) v(tap) i(Vdiv)",
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"tran {period_ns / STEPS_PER_CYCLE:.6f}n {stop_ns:.4f}n 0 {period_ns / STEPS_PER_CYCLE:.6f}n",
+        f"tran 10p {stop_ns:.4f}n 0 {period_ns / (STEPS_SMOOTH if smooth else STEPS_PULSE):.6f}n",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file} v(clk) v(fb) v(tap) i(Vdiv)",
@@ -86,21 +103,14 @@ def deck(fclk_mhz, schedule, stop_ns, data_file):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, fclk_mhz, schedule, stop_ns):
+def simulate(name, fclk_mhz, schedule, stop_ns, smooth=True):
     work = Path(os.environ["SIGNOFF_DIR"])
     data_file = work / f"{name}.data"
-    deck_file = work / f"{name}.sp"
     if data_file.exists():
         data_file.unlink()
-    deck_file.write_text(deck(fclk_mhz, schedule, stop_ns, data_file))
-    run = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {run.returncode}")
-    try:
-        return read_wrdata(data_file)
-    except ValueError as error:
-        raise BenchError(f"{name}: {error}") from None
+    run = spice.run(deck(fclk_mhz, schedule, stop_ns, data_file, smooth), work, name)
+    CPU_S[name] = run.cpu_s
+    return spice.table(data_file)
 
 
 def edges(wave, name, vdd):
@@ -133,7 +143,7 @@ def tap_ratio(tap_ns, t0, t1, period_ns):
     tap_ns = np.asarray(tap_ns, float)
     tap_ns = tap_ns[(tap_ns > t0) & (tap_ns < t1)]
     if len(tap_ns) < 8:
-        raise BenchError(f"too few tap edges ({len(tap_ns)}) between {t0:.1f} and {t1:.1f} ns")
+        raise SimulationError(f"too few tap edges ({len(tap_ns)}) between {t0:.1f} and {t1:.1f} ns")
     return (tap_ns[-1] - tap_ns[0]) / (len(tap_ns) - 1) / period_ns
 
 
@@ -145,7 +155,7 @@ def first_fb_edge(fclk_mhz, vdd):
     fb = edges(wave, "v(fb)", vdd)
     fb = fb[fb > SETTLE_NS * 1e-9]
     if len(fb) < 1:
-        raise BenchError("settle: no fb edge after the settling time")
+        raise SimulationError("settle: no fb edge after the settling time")
     return fb[0] * 1e9
 
 
@@ -189,17 +199,31 @@ def count_bench(fclk_mhz):
     t0, t1 = fb_ns[first + 2], fb_ns[first + per_modulus + 1]
     ratio = tap_ratio(edges(wave, "v(tap)", vdd) * 1e9, t0, t1, 1e3 / fclk_mhz)
 
-    # supply power at 800 MHz, N = 16, over whole fb periods
-    power_wave, power_fb, power_counts, _ = run_moduli("power", POWER_CLOCK_MHZ, [16] * 6)
-    if any(c != 16 for c in power_counts):
-        raise BenchError(f"power: divider miscounts at {POWER_CLOCK_MHZ} MHz: {power_counts}")
-    power_mw = 1e3 * average_power(power_wave["time"], power_wave["i(Vdiv)"], vdd,
-                                   power_fb[1] * 1e-9, power_fb[-1] * 1e-9)
-
     print(f"div_clock_mhz = {fclk_mhz:.1f}")
     print(f"div_count_errors = {errors}")
     print(f"div_tap_ratio = {ratio:.4f}")
-    print(f"div_power_mw = {power_mw:.4f}")
+    print(f"div_power_mw = {power_bench(vdd):.4f}")
+    print(f"cpu_s = {sum(CPU_S.values()):.0f}")
+
+
+def power_bench(vdd):
+    """Supply power at 800 MHz and N = 16 over whole fb periods, from the second settled fb edge.
+
+    n stays at 16, so no settle run is needed. The pulse clock is kept here, because the smooth
+    clock's longer steps read the supply current about 2% high.
+    """
+    period_ns = 1e3 / POWER_CLOCK_MHZ
+    periods = POWER_PERIODS + 1
+    wave = simulate("power", POWER_CLOCK_MHZ, [(0.0, 16)], SETTLE_NS + (16 * (periods + 1) + 1) * period_ns,
+                    smooth=False)
+    fb = edges(wave, "v(fb)", vdd) * 1e9
+    fb = fb[fb > SETTLE_NS]
+    if len(fb) < 1:
+        raise SimulationError("power: no fb edge after the settling time")
+    counts = cycle_counts(fb, fb[0], period_ns, periods)
+    if any(c != 16 for c in counts):
+        raise SimulationError(f"power: divider miscounts at {POWER_CLOCK_MHZ} MHz: {counts}")
+    return 1e3 * average_power(wave["time"], wave["i(Vdiv)"], vdd, fb[1] * 1e-9, fb[periods] * 1e-9)
 
 
 def sequence_bench(fclk_mhz):
@@ -212,6 +236,7 @@ def sequence_bench(fclk_mhz):
             print(f"# period {k}: N = {want}, counted {got}")
     print(f"div_clock_mhz = {fclk_mhz:.1f}")
     print(f"div_seq_errors = {errors}")
+    print(f"cpu_s = {sum(CPU_S.values()):.0f}")
 
 
 def main():
@@ -224,8 +249,8 @@ def main():
         elif mode == "seq":
             sequence_bench(fclk_mhz)
         else:
-            raise BenchError(f"unknown mode {mode}")
-    except (BenchError, KeyError) as error:
+            raise SimulationError(f"unknown mode {mode}")
+    except (SimulationError, KeyError) as error:
         print(f"div bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,20 +1,14 @@
 #!/usr/bin/env python3
-"""PFD and pump bench at lock: the static offset that nulls the integral pump's charge, and the reference spur.
-
-One ngspice run a sample, so the mismatch drawn for the sample holds for the whole search.
-The search holds vint at the lock voltage and bisects the ref-to-fb offset on the sign of the
-integral pump's charge per cycle. The spur run then releases vint onto C1 at that offset and
-takes the ripple on vc by Fourier over whole reference cycles.
-"""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.measure import crossings, read_wrdata  # noqa: E402
+from model import spice  # noqa: E402
+from model.measure import crossings  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 REF_NS = 20.0
 BASE_NS = 10.0           # first ref edge
@@ -22,15 +16,12 @@ EDGE_PS = 100
 LOCK_FRACTION = 0.6      # vint at 800 MHz over vdd, until the oscillator bench gives the curve
 KVCO_MHZ_PER_V = 520.0   # 400 MHz/V + 30%, the architecture's worst corner
 HARMONICS = 10
-BRACKET_PS = 400
-BISECTIONS = 8
-SEARCH_CYCLES = 6        # charge taken over the last two
+BRACKET_PS = 400         # first offsets, either side
+FALSE_POSITIONS = 5
+CONVERGED_PS = 3         # largest gap from the last run to the null, about twice the charge noise
+SEARCH_CYCLES = 6        # charge taken over the last two, as a mismatch sample can take three cycles to settle
 SPUR_CYCLES = 16         # Fourier over the last eight
-STEP_PS = 20             # a 10 ps limit stalls ngspice at some offsets (timestep too small)
-
-
-class BenchError(Exception):
-    pass
+MAX_STEP_PS = 100
 
 
 # DECK
@@ -45,13 +36,22 @@ def clock_source(name, node, delay):
     ]
 
 
+def search_run(offset):
+    """Control lines for one held run at an offset given as a number or a variable."""
+    stop = BASE_NS + REF_NS * SEARCH_CYCLES
+    return [
+        f"alterparam toff = {offset}",
+        "reset",
+        f"tran 10p {stop}n 0 {MAX_STEP_PS}p",
+        f"meas tran q_end integ i(Vhold) from={stop - 2 * REF_NS - 1.0}n to={stop - 1.0}n",
+        "let t_last = time[length(time) - 1]",
+        f"echo search_point {offset} $&q_end $&t_last",
+    ]
+
+
 def deck(vdd, data_file):
-    base_ns = BASE_NS
     vlock = LOCK_FRACTION * vdd
-    search_stop = base_ns + REF_NS * SEARCH_CYCLES
-    spur_stop = base_ns + REF_NS * SPUR_CYCLES
-    q_from = search_stop - 2 * REF_NS - 1.0
-    q_to = search_stop - 1.0
+    spur_stop = BASE_NS + REF_NS * SPUR_CYCLES
     lines = [
         "* PFD and pump bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -66,10 +66,10 @@ def deck(vdd, data_file):
         "Vdd vdd 0 {vdd}",
         "Vbench vb 0 {vdd}",
         "",
-        "* reference and feedback; toff > 0 means that fb leads",
+        "* reference and feedback, fb leads for toff > 0",
     ]
-    lines += clock_source("ref", "ref", f"{base_ns}n")
-    lines += clock_source("fb", "fb", f"{{{base_ns}e-9 - toff}}")
+    lines += clock_source("ref", "ref", f"{BASE_NS}n")
+    lines += clock_source("fb", "fb", f"{{{BASE_NS}e-9 - toff}}")
     lines += [
         "",
         "* controls, from sources through 1 kOhm",
@@ -95,6 +95,12 @@ def deck(vdd, data_file):
         f"Vhold hold 0 {vlock:.5f}",
         "Rhold hold vint {rhold}",
         f".ic v(vint)={vlock:.5f} v(vbuf)={vlock:.5f} v(vc)={vlock:.5f}",
+        ".save v(ref) v(fb) v(vc) v(vint) v(vbuf) i(Vhold)",
+        "",
+        "* The tight truncation tolerance goes on an .option line, because reset restores the deck's options",
+        "* and drops any set by option in the control block. Without it the 100 ps step limit shifts the",
+        "* null by about 10 ps.",
+        ".option trtol=1",
         "",
         ".control",
         "set num_threads=1",
@@ -103,50 +109,50 @@ def deck(vdd, data_file):
         "* BRACKET",
         "* Plain variables carry the search, because vectors stay behind in each tran's plot.",
         f"set t_lo = -{BRACKET_PS}e-12",
-        f"set t_hi = {BRACKET_PS}e-12",
-        "alterparam toff = $t_lo",
-        "reset",
-        f"tran {STEP_PS}p {search_stop}n 0 {STEP_PS}p",
-        f"meas tran q_end integ i(Vhold) from={q_from}n to={q_to}n",
+        *search_run("$t_lo"),
         'set q_lo = "$&q_end"',
-        "let t_last = time[length(time) - 1]",
-        "echo bracket_end $&t_last",
-        "alterparam toff = $t_hi",
-        "reset",
-        f"tran {STEP_PS}p {search_stop}n 0 {STEP_PS}p",
-        f"meas tran q_end integ i(Vhold) from={q_from}n to={q_to}n",
+        'set r_lo = "$&q_end"',
+        f"set t_hi = {BRACKET_PS}e-12",
+        *search_run("$t_hi"),
         'set q_hi = "$&q_end"',
-        "let t_last = time[length(time) - 1]",
-        "echo bracket_end $&t_last",
-        "echo bracket_charge $q_lo $q_hi",
+        'set r_hi = "$&q_end"',
         "",
-        "* BISECTION",
-        f"repeat {BISECTIONS}",
-        "  let t_mid = ($t_lo + $t_hi) / 2",
-        '  set t_mid = "$&t_mid"',
-        "  alterparam toff = $t_mid",
-        "  reset",
-        f"  tran {STEP_PS}p {search_stop}n 0 {STEP_PS}p",
-        f"  meas tran q_mid integ i(Vhold) from={q_from}n to={q_to}n",
-        "  let t_last = time[length(time) - 1]",
-        "  echo bisection_step $t_mid $&q_mid $&t_last",
-        "  if q_mid * ($q_lo) > 0",
-        '    set t_lo = "$t_mid"',
-        '    set q_lo = "$&q_mid"',
+        "* FALSE POSITION",
+        "* The charge of the end that stays twice running is halved (Illinois), so that both ends move.",
+        "* r_lo and r_hi keep the charges as measured, for the last interpolation.",
+        "set side = 0",
+        f"repeat {FALSE_POSITIONS}",
+        "  let t_new = ($t_lo) - ($q_lo) * (($t_hi) - ($t_lo)) / (($q_hi) - ($q_lo))",
+        '  set t_new = "$&t_new"',
+        *("  " + line for line in search_run("$t_new")),
+        "  if q_end * ($q_lo) > 0",
+        '    set t_lo = "$t_new"',
+        '    set q_lo = "$&q_end"',
+        '    set r_lo = "$&q_end"',
+        "    if $side = -1",
+        "      let q_half = ($q_hi) / 2",
+        '      set q_hi = "$&q_half"',
+        "    end",
+        "    set side = -1",
         "  else",
-        '    set t_hi = "$t_mid"',
-        '    set q_hi = "$&q_mid"',
+        '    set t_hi = "$t_new"',
+        '    set q_hi = "$&q_end"',
+        '    set r_hi = "$&q_end"',
+        "    if $side = 1",
+        "      let q_half = ($q_lo) / 2",
+        '      set q_lo = "$&q_half"',
+        "    end",
+        "    set side = 1",
         "  end",
         "end",
-        "* the last bracket, interpolated on its charges",
-        "let t_zero = ($t_lo) - ($q_lo) * (($t_hi) - ($t_lo)) / (($q_hi) - ($q_lo))",
-        "echo null_offset $&t_zero $t_lo $t_hi $q_lo $q_hi",
         "",
         "* SPUR",
+        "let t_zero = ($t_lo) - ($r_lo) * (($t_hi) - ($t_lo)) / (($r_hi) - ($r_lo))",
+        "echo spur_offset $&t_zero",
         "alterparam toff = $&t_zero",
         "alterparam rhold = 1e12",
         "reset",
-        f"tran {STEP_PS}p {spur_stop}n 0 {STEP_PS}p",
+        f"tran 10p {spur_stop}n 0 {MAX_STEP_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file} v(ref) v(fb) v(vc) v(vint) v(vbuf)",
@@ -156,37 +162,58 @@ def deck(vdd, data_file):
     return "\n".join(lines) + "\n"
 
 
-# MEASUREMENTS
+# SEARCH
 
-def parse_log(text, stop_s):
-    """Bracket and bisection results; every search run must have reached its stop time."""
-    found = {}
-    steps = 0
+def search_points(text, stop_s):
+    """(offset, charge) of every held run; each must have reached its stop time."""
+    points = []
     for line in text.splitlines():
         words = line.split()
-        if not words:
+        if words[:1] != ["search_point"]:
             continue
-        if words[0] == "bracket_failed":
-            raise BenchError("the offset bracket does not change the charge's sign")
-        if words[0] in ("bisection_step", "bracket_end"):
-            try:
-                t_last = float(words[-1])
-            except ValueError:
-                raise BenchError(f"garbled line: {line}") from None
-            if abs(t_last - stop_s) > 1e-12:
-                raise BenchError(f"a search run stopped at {t_last * 1e9:.3f} ns")
-            steps += words[0] == "bisection_step" and len(words) == 4
-        if words[0] in ("null_offset", "bracket_charge") and len(words) >= 3:
-            try:
-                found[words[0]] = [float(w) for w in words[1:]]
-            except ValueError:
-                raise BenchError(f"garbled line: {line}") from None
-    if "null_offset" not in found or "bracket_charge" not in found:
-        raise BenchError("the search did not finish")
-    if steps != BISECTIONS:
-        raise BenchError(f"{steps} of {BISECTIONS} bisection steps ran")
-    return found
+        try:
+            offset, charge, t_last = (float(word) for word in words[1:])
+        except ValueError:
+            raise SimulationError(f"garbled line: {line}") from None
+        if abs(t_last - stop_s) > 1e-12:
+            raise SimulationError(f"a search run stopped at {t_last * 1e9:.3f} ns")
+        points.append((offset, charge))
+    if len(points) != 2 + FALSE_POSITIONS:
+        raise SimulationError(f"{len(points)} of {2 + FALSE_POSITIONS} search runs finished")
+    return points
 
+
+def last_bracket(points):
+    """The latest point on each side of the null, as the search kept them."""
+    (t_lo, q_lo), (t_hi, q_hi) = points[:2]
+    if q_lo * q_hi >= 0:
+        raise SimulationError(f"the {BRACKET_PS} ps bracket does not change the charge's sign")
+    for t, q in points[2:]:
+        if q * q_lo > 0:
+            t_lo, q_lo = t, q
+        else:
+            t_hi, q_hi = t, q
+    return t_lo, q_lo, t_hi, q_hi
+
+
+def null_offset(points):
+    """Offset at zero charge, interpolated across the last bracket, which must agree with the last run."""
+    t_lo, q_lo, t_hi, q_hi = last_bracket(points)
+    zero = t_lo - q_lo * (t_hi - t_lo) / (q_hi - q_lo)
+    if abs(zero - points[-1][0]) > CONVERGED_PS * 1e-12:
+        raise SimulationError(f"the search ends {abs(zero - points[-1][0]) * 1e12:.2f} ps from its last run")
+    return zero
+
+
+def spur_offset(text):
+    words = [line.split() for line in text.splitlines() if line.startswith("spur_offset")]
+    try:
+        return float(words[-1][1])
+    except (IndexError, ValueError):
+        raise SimulationError("the spur run's offset is missing or garbled") from None
+
+
+# SPUR
 
 def harmonics(t, v, t0, cycles, count):
     """Amplitude of each harmonic of the reference over whole cycles from t0, linear drift removed."""
@@ -204,31 +231,23 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = Path(os.environ["SIGNOFF_DIR"])
     data_file = work / "pump.data"
-    deck_file = work / "pump_bench.sp"
     if data_file.exists():
         data_file.unlink()
-    deck_file.write_text(deck(vdd, data_file))
-    run = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=work, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (work / "pump_bench.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode}")
-    found = parse_log(log, (BASE_NS + REF_NS * SEARCH_CYCLES) * 1e-9)
-    zero, a, b, qa, qb = found["null_offset"][:5]
-    if not (min(a, b) - 1e-12 <= zero <= max(a, b) + 1e-12):
-        raise BenchError("interpolated offset outside its bracket")
-    try:
-        wave = read_wrdata(data_file)
-    except ValueError as error:
-        raise BenchError(str(error)) from None
+    # One ngspice run holds the search and the spur run, so that a sample's mismatch stays the same.
+    run = spice.run(deck(vdd, data_file), work, "pump_bench")
+    points = search_points(run.log, (BASE_NS + REF_NS * SEARCH_CYCLES) * 1e-9)
+    zero = null_offset(points)
+    if abs(spur_offset(run.log) - zero) > 0.01e-12:
+        raise SimulationError(f"the spur run was at {spur_offset(run.log) * 1e12:.2f} ps")
+    wave = spice.table(data_file)
 
     t = wave["time"]
     if abs(t[-1] - (BASE_NS + REF_NS * SPUR_CYCLES) * 1e-9) > 1e-12:
-        raise BenchError(f"the spur run stopped at {t[-1] * 1e9:.3f} ns")
+        raise SimulationError(f"the spur run stopped at {t[-1] * 1e9:.3f} ns")
     ref = crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fb = crossings(t, wave["v(fb)"], vdd / 2, "rise")
     if len(ref) < SPUR_CYCLES - 1 or len(fb) < SPUR_CYCLES - 1:
-        raise BenchError("clock edges missing in the spur run")
+        raise SimulationError("clock edges missing in the spur run")
     cycles = SPUR_CYCLES // 2
     t0 = ref[-cycles - 1] - 1e-9
     amplitude = harmonics(t, wave["v(vc)"], t0, cycles, HARMONICS)
@@ -237,7 +256,10 @@ def main():
     worst = int(np.argmax(spur))
     drift = (wave["v(vint)"][-1] - np.interp(t0, t, wave["v(vint)"])) * 1e3
 
-    print(f"# null offset {zero * 1e12:+.2f} ps (fb lead positive), bracket {a * 1e12:.2f} to {b * 1e12:.2f} ps")
+    print("# search (fb lead ps, charge fC): "
+          + ", ".join(f"{offset * 1e12:+.2f} {charge * 1e15:+.3f}" for offset, charge in points))
+    t_lo, _, t_hi, _ = last_bracket(points)
+    print(f"# null offset {zero * 1e12:+.2f} ps (fb lead positive), bracket {t_lo * 1e12:.2f} to {t_hi * 1e12:.2f} ps")
     print(f"# vc ripple by harmonic (mV): {' '.join(f'{x * 1e3:.3f}' for x in amplitude)}")
     print(f"# spur by harmonic (dBc), K_vco {KVCO_MHZ_PER_V:.0f} MHz/V: {' '.join(f'{x:.1f}' for x in spur)}")
     print(f"# vint drift over the Fourier window {drift:+.3f} mV")
@@ -245,11 +267,12 @@ def main():
     print(f"spur_dbc = {spur[worst]:.2f}")
     print(f"spur_harmonic = {worst + 1}")
     print(f"ripple_mv = {amplitude[worst] * 1e3:.4f}")
+    print(f"cpu_s = {run.cpu_s:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except SimulationError as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)
