@@ -8,7 +8,7 @@ Vin vin 0 dc {0.47*vdd} ac 1
 Iib vdd ib 10u
 XDUT vin vout ib vdd_dut 0 ota
 XR1 vout vc 0 sky130_fd_pr__res_high_po w=1 l=23.14
-XC2 vc 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XC2 vc 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 * OUTPUT CURRENT, OUTPUT HELD AT EACH END OF THE RANGE
 Iib1 vdd ib1 10u

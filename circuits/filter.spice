@@ -4,7 +4,7 @@
 * LOOP FILTER
 XR1 vbuf vc vss sky130_fd_pr__res_high_po w=1 l=23.14              ; 7.9 kOhm
 XC1 vint vss sky130_fd_pr__cap_mim_m3_1 w=31.67 l=31.67 m=4        ; 8.1 pF as four plates
-XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47              ; 2.0 pF
+XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3                ; 1.4 pF, pole at 4 f_c with the measured K_vco
 
 * PRESET ENABLE
 * Header and footer are wide so that their on-resistance stays under 2% of the ladder.
