@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -33,6 +34,14 @@ RAMP_VINT = 0.47
 PFD_CYCLES = 2
 PRESET_NS = 150.0
 PRESET_ORDER = ("hi", "lo", "mid")
+
+LAG_BAND = 8
+LAG_VC = 0.47
+LAG_STEP_V = 0.02
+LAG_FIT_NS = 34.0               # the ring is within 0.05% of its final frequency by then
+LAG_STEP_NS = 50.0
+LAG_STOP_NS = 84.0              # over ten time constants after the step at every corner
+LAG_STEP_PS = 20.0
 
 SETUP = """set num_threads=1
 set wr_singlescale
@@ -459,6 +468,83 @@ def read_presets(folder, name):
     return levels, tau, float(np.mean(offsets)), bias_delay(t, np.abs(data["i(vmcp_s)"]), 1e-9)
 
 
+# CONTROL LAG
+
+def lag_deck(env, name):
+    vdd = env["vdd"]
+    vc = LAG_VC * vdd
+    t_step = LAG_STEP_NS * 1e-9
+    bits = "\n".join(f"Vband{k} band{k} 0 {vdd * (LAG_BAND >> k & 1)}" for k in range(4))
+    ring_en = RING_EN_NS * 1e-9
+    return f"""CLODRA model bench: vc step on the ring {name}
+{includes(env)}
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 {ring_en:.4g} 0 {ring_en + 100e-12:.4g} {vdd})
+Vvc vc 0 pwl(0 {vc:.5f} {t_step:.5g} {vc:.5f} {t_step + 20e-12:.5g} {vc + LAG_STEP_V:.5f})
+{bits}
+{bias_with_loads("b", used=("vco",))}
+xctrl vc en ib_vco_b vring vdd 0 vco_ctrl
+xring vring en band3 band2 band1 band0 rp3 rp2 rp1 rp0 rn3 rn2 rn1 rn0 0 ring
+xrbuf rp3 rn3 clk clkb vdd 0 ring_buf
+* divider and output buffer inputs, wire estimate included
+Cload_clk clk 0 20f
+{lock.LOCK_INV}
+.save v(clk)
+.control
+{SETUP}
+option method=trap
+tran {LAG_STEP_PS}p {LAG_STOP_NS * 1e-9:.6g} 0 {LAG_STEP_PS}p
+wrdata {name}.txt v(clk)
+.endc
+.end
+"""
+
+
+def lag_cycles(t, t_step, f0, df, tau, delay):
+    """Ring cycles since time zero when f moves by df through a delay and a first-order lag."""
+    x = np.maximum(np.asarray(t, float) - t_step - delay, 0.0)
+    return f0 * t + df * (x + tau * np.expm1(-x / tau))
+
+
+def fit_lag(edges, t_step):
+    """Frequency before and after, time constant and delay of a step, fitted to the edge times.
+
+    The edge count is the ring phase, so the fit takes each cycle's average frequency exactly.
+    """
+    edges = np.asarray(edges, float)
+    before, after = edges[edges < t_step], edges[edges > t_step]
+    if len(before) < 5 or len(after) < 10:
+        raise SimulationError(f"{len(before)} edges before and {len(after)} after the vc step, 5 and 10 needed")
+    count = np.arange(len(edges), dtype=float)
+    f0 = (len(before) - 1) / (before[-1] - before[0])
+    f1 = 5 / (after[-1] - after[-6])
+    start = [0.0, f0, f1 - f0, 5e-9, 0.0]
+    scale = np.array([1.0, f0, abs(f1 - f0) or f0 * 1e-3, 1e-9, 1e-9])
+
+    def residual(x):
+        phase, f, df, tau, delay = x * scale
+        return lag_cycles(edges, t_step, f, df, tau, delay) + phase - count
+
+    lower = [-np.inf, 0.0, -np.inf, 0.01, 0.0]
+    upper = [np.inf, np.inf, np.inf, 100.0, 20.0]
+    fit = least_squares(residual, np.array(start) / scale, bounds=(lower, upper), x_scale="jac")
+    if not fit.success:
+        raise SimulationError(f"vc step fit failed: {fit.message}")
+    phase, f, df, tau, delay = fit.x * scale
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+    return {"f0_hz": f, "df_hz": df, "tau_s": tau, "delay_s": delay, "rms_cycles": rms}
+
+
+def read_lag(folder, name, vdd):
+    data = case_insensitive(spice.table(Path(folder) / f"{name}.txt"))
+    edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+    edges = edges[edges >= LAG_FIT_NS * 1e-9]
+    fit = fit_lag(edges, LAG_STEP_NS * 1e-9)
+    if fit["df_hz"] <= 0:
+        raise SimulationError("the ring slowed down on a rising vc step")
+    return fit
+
+
 # WHOLE MEASUREMENT
 
 def measure_blocks(folder=None, env=None, jobs=PROCESSES):
@@ -481,6 +567,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
     for index, temp in enumerate(others):
         tag = f"mp_drift{index}"
         decks.append((tag, band_deck(env, list(DRIFT_BANDS), (DRIFT_VC,), temp, tag, *DRIFT_SEGMENT)))
+    decks.append(("mp_lag", lag_deck(env, "mp_lag")))
     runs = spice.run_many(decks, folder, jobs)
     cpu = {name: run.cpu_s for name, run in runs.items()}
     for name, seconds in cpu.items():
@@ -520,6 +607,8 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
     elements = {key: echoed(log, key)[()] for key in ("r1_ohm", "c1_f", "c2_f")}
     ota_bw = parse_value(log, "f_ota")
 
+    lag = read_lag(folder, "mp_lag", vdd)
+
     reset = read_pfd(folder, "mp_pfd", vdd)
     levels, tau, offset, bias_start = read_presets(folder, "mp_presets")
 
@@ -539,6 +628,8 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
         "preset_v": levels, "preset_tau_s": tau,
         "bias_delay_s": bias_start, "ring_delay_s": ring_start,
         "drift_guard": 0.08,
+        "vco_tau_s": lag["tau_s"], "vco_delay_s": lag["delay_s"],
+        "vco_step_mhz": lag["df_hz"] / 1e6, "vco_fit_rms_cycles": lag["rms_cycles"],
         "ramp_code_bits": len(codes_ports),
         "notes": "lwin_s and drift_guard are design values, not measured",
         **ramp,
@@ -582,7 +673,9 @@ def summary(params):
               f"preset_hi_v = {params['preset_v']['hi']:.4f}",
               f"preset_tau_ns = {params['preset_tau_s'] * 1e9:.2f}",
               f"bias_delay_ns = {params['bias_delay_s'] * 1e9:.1f}",
-              f"ring_delay_ns = {params['ring_delay_s'] * 1e9:.2f}"]
+              f"ring_delay_ns = {params['ring_delay_s'] * 1e9:.2f}",
+              f"vco_tau_ns = {params['vco_tau_s'] * 1e9:.2f}",
+              f"vco_delay_ns = {params['vco_delay_s'] * 1e9:.2f}"]
     first, low = step_overshoot(params, point)
     lines += [f"step_start_ps = {first * 1e12:.1f}", f"step_overshoot_pct = {100 * max(-low, 0) / first:.1f}"]
     for mode, prefix in (("normal", ""), ("ramp", "ramp_")):

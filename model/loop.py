@@ -7,6 +7,7 @@ import control
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
+from scipy.special import exprel
 
 F_REF = 50e6
 N_MIN, N_MAX = 7, 18
@@ -22,7 +23,7 @@ REQUIRED = {
     "reset_s": (), "lwin_s": (), "ota_offset_v": (),
     "band_vc": (5,), "band_mhz": (16, 5), "drift_temps_c": (3,),
     "ramp_zero_up_a": (), "ramp_zero_dn_a": (), "preset_tau_s": (),
-    "bias_delay_s": (), "ring_delay_s": (), "drift_guard": (),
+    "bias_delay_s": (), "ring_delay_s": (), "drift_guard": (), "vco_tau_s": (), "vco_delay_s": (),
 }
 
 
@@ -65,6 +66,9 @@ def check_params(params):
     for key in ("r1_ohm", "c1_f", "c2_f", "vdd", "f_ref_hz", "preset_tau_s"):
         if checked[key] <= 0:
             raise ValueError(f"parameter {key} must be positive")
+    for key in ("vco_tau_s", "vco_delay_s"):
+        if checked[key] < 0:
+            raise ValueError(f"parameter {key} must not be negative")
     if np.any(np.diff(checked["band_vc"]) <= 0) or np.any(np.diff(checked["pump_v"]) <= 0):
         raise ValueError("band_vc and pump_v must increase")
     checked["ring_starts"] = bool(params.get("ring_starts", True))
@@ -97,12 +101,14 @@ def save_params(params, path):
 
 def nominal_params(kvco_scale=1.0, ramp_lsb_scale=1.0, band_tops_mhz=None, band_bottoms_mhz=None,
                    ring_starts=True, pump_scale=1.0, pump_mismatch=0.0, reset_s=250e-12, lwin_s=4e-9,
-                   drift_cold=0.0, drift_hot=0.0, vdd=1.8, temp_c=27.0):
+                   drift_cold=0.0, drift_hot=0.0, vdd=1.8, temp_c=27.0, vco_tau_s=2.6e-9,
+                   vco_delay_s=0.6e-9):
     """Typed design values, not measured, for the logic bench.
 
     Each band is exponential in vc, so that K_vco is proportional to frequency and equals
     400 MHz/V times kvco_scale at 800 MHz in any band. Tops are at 0.67 vdd and bottoms at 0.28 vdd.
-    Band 0 is the fastest, as in the ring's bank.
+    Band 0 is the fastest, as in the ring's bank. The ring follows vc through a first-order lag of
+    vco_tau_s and a delay of vco_delay_s, also typed values.
     """
     alpha = 0.5 * kvco_scale                          # K_vco / f, 1/V
     vc_top, vc_bottom = 0.67 * vdd, 0.28 * vdd
@@ -151,6 +157,7 @@ def nominal_params(kvco_scale=1.0, ramp_lsb_scale=1.0, band_tops_mhz=None, band_
         "ring_delay_s": 0.1e-6,
         "ring_starts": bool(ring_starts),
         "drift_guard": 0.08,
+        "vco_tau_s": vco_tau_s, "vco_delay_s": vco_delay_s,
     })
 
 
@@ -270,6 +277,9 @@ class Loop:
         self.t = 0.0
         self.vint = 0.0
         self.vc = 0.0
+        # vf is vc as the ring current sees it, after the control lag. The measured delay (vco_delay_s) is
+        # kept out of the time steps because at about 0.6 ns it moves an fb edge by tens of ps at most.
+        self.vf = 0.0
         self.drive = Drive()
         self.bias_ready = math.inf
         self.ring_ready = math.inf
@@ -290,7 +300,7 @@ class Loop:
         vc = self.bands.control_for(band, n * self.params["f_ref_hz"], drift)
         if vc is None:
             raise ValueError(f"band {band} cannot reach {n * self.params['f_ref_hz'] / 1e6:.1f} MHz")
-        self.vc = vc
+        self.vc = self.vf = vc
         self.vint = vc - self.params["ota_offset_v"]
         self.drive = Drive(bias_en=True, ring_en=True, pfd_en=closed, out_en=True, band=band, n=n)
         self.bias_ready = self.ring_ready = -math.inf
@@ -357,15 +367,25 @@ class Loop:
         return i_int, i_prop
 
     def _filter(self, h, i_int, i_prop):
-        """vint and vc after h with constant currents; vc answers vbuf through R1 and C2 exactly."""
+        """vint, vc and vf after h with constant currents, all integrated exactly.
+
+        vc answers vbuf through R1 and C2, and vf answers vc through the control lag.
+        """
         params = self.params
         tau = params["r1_ohm"] * params["c2_f"]
+        lag = params["vco_tau_s"]
         a = i_int / params["c1_f"]
         b = i_prop / params["c2_f"]
         base = self.vint + params["ota_offset_v"] - a * tau + b * tau
         vint = self.vint + a * h
         vc = base + a * h + (self.vc - base) * math.exp(-h / tau)
-        return vint, vc
+        if lag <= 0:
+            return vint, vc, vc
+        rate = 1 / lag - 1 / tau
+        shared = h * math.exp(-h / lag) * exprel(h * rate)
+        vf = (base + a * (h - lag) + (self.vf - base + a * lag) * math.exp(-h / lag)
+              + (self.vc - base) / lag * shared)
+        return vint, vc, vf
 
     # EVENTS
 
@@ -457,13 +477,13 @@ class Loop:
             band = self.drive.band
             drift = self.bands.drift(band, self.temp_c)
             i_int, i_prop = self._currents(t)
-            vint_end, vc_end = self._filter(h, i_int, i_prop)
+            vint_end, vc_end, vf_end = self._filter(h, i_int, i_prop)
             if running:
-                f0 = self.bands.frequency(band, self.vc, drift)
-                if abs(vc_end - self.vc) > 1e-6:
-                    slope = (self.bands.frequency(band, vc_end, drift) - f0) / (vc_end - self.vc)
+                f0 = self.bands.frequency(band, self.vf, drift)
+                if abs(vf_end - self.vf) > 1e-6:
+                    slope = (self.bands.frequency(band, vf_end, drift) - f0) / (vf_end - self.vf)
                 else:
-                    slope = self.bands.slope(band, self.vc, drift)
+                    slope = self.bands.slope(band, self.vf, drift)
                 advance = self._phase(h, i_int, i_prop, f0, slope)
             else:
                 advance = 0.0
@@ -478,10 +498,10 @@ class Loop:
                     else:
                         high = middle
                 part = max(high, 1e-15)
-                vint_end, vc_end = self._filter(part, i_int, i_prop)
+                vint_end, vc_end, vf_end = self._filter(part, i_int, i_prop)
                 done = self.count_left
                 self._taps(t, part, done, tap_times, t0)
-                self.vint, self.vc = vint_end, vc_end
+                self.vint, self.vc, self.vf = vint_end, vc_end, vf_end
                 self.count_left = 0.0
                 cycles += done
                 t += part
@@ -492,7 +512,7 @@ class Loop:
                 self._taps(t, h, advance, tap_times, t0)
                 self.count_left -= advance
                 cycles += advance
-            self.vint, self.vc = vint_end, vc_end
+            self.vint, self.vc, self.vf = vint_end, vc_end, vf_end
             t += h
 
         if self.drive is not drive:
@@ -509,14 +529,17 @@ class Loop:
                      phase_error_s=phase_error, vc=self.vc, vint=self.vint, band=drive.band)
 
     def _phase(self, h, i_int, i_prop, f0, slope):
-        """Ring cycles over h, with f linear in vc across the segment and vc integrated exactly."""
+        """Ring cycles over h, with f linear in vf across the segment and vf integrated exactly."""
         params = self.params
         tau = params["r1_ohm"] * params["c2_f"]
         a = i_int / params["c1_f"]
         b = i_prop / params["c2_f"]
         base = self.vint + params["ota_offset_v"] - a * tau + b * tau
         area = base * h + a * h * h / 2 + (self.vc - base) * tau * -math.expm1(-h / tau)
-        return f0 * h + slope * (area - self.vc * h)
+        if params["vco_tau_s"] > 0:
+            # the lag's own equation gives the area of vf from that of vc
+            area -= params["vco_tau_s"] * (self._filter(h, i_int, i_prop)[2] - self.vf)
+        return f0 * h + slope * (area - self.vf * h)
 
     def _taps(self, t, h, advance, tap_times, t0):
         """Tap toggles every two ring cycles; times are placed linearly within the segment."""
@@ -571,14 +594,15 @@ def open_loop(params, mode="normal", point=None):
     if params["ota_gbw_hz"]:
         buffer = 1 / (1 + s / (2 * math.pi * params["ota_gbw_hz"]))
     vc_per_phase = (i_p * r1 + i_i / (s * c1) * buffer) / (1 + s * r1 * c2)
-    return point["kvco"] / (point["n"] * s) * vc_per_phase
+    control_lag = 1 / (1 + s * params["vco_tau_s"])
+    return point["kvco"] / (point["n"] * s) * vc_per_phase * control_lag
 
 
 def margins(params, mode="normal"):
-    """Crossover (Hz) and phase margin (deg) at 800 MHz, with the T_ref/2 sampling lag."""
+    """Crossover (Hz) and phase margin (deg) at 800 MHz, with the T_ref/2 sampling lag and the ring's delay."""
     params = check_params(params)
     gain = open_loop(params, mode)
-    lag = 0.5 / params["f_ref_hz"]
+    lag = 0.5 / params["f_ref_hz"] + params["vco_delay_s"]
     magnitude = lambda w: math.log(abs(complex(gain(1j * w))))
     low, high = 2 * math.pi * 1e3, 2 * math.pi * 0.5 * params["f_ref_hz"]
     if magnitude(low) < 0 or magnitude(high) > 0:

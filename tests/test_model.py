@@ -25,6 +25,7 @@ def linear_loop_params(i_p=80e-6, r1=6.25e3, c2=1e-16, integral=False):
     params["i_up_a"] = params["i_dn_a"] = [i_p / 4 if integral else 0.0] * 5
     params["r1_ohm"], params["c2_f"] = r1, c2
     params["pump_v"] = [0.05, 0.3, 0.6, 1.2, 1.75]
+    params["vco_tau_s"] = params["vco_delay_s"] = 0.0
     return check_params(params)
 
 
@@ -159,9 +160,32 @@ def test_margins_of_a_first_order_loop():
 
 
 def test_margins_at_the_design_point():
-    crossover, margin = margins(nominal_params())
+    crossover, margin = margins(nominal_params(vco_tau_s=0.0, vco_delay_s=0.0))
     assert crossover == pytest.approx(2.5e6, rel=0.03)
     assert margin == pytest.approx(53, abs=1)
+
+    # the control lag costs its pole's phase and its delay's at the same crossover
+    tau, delay = 2.6e-9, 0.6e-9
+    lagged_crossover, lagged_margin = margins(nominal_params(vco_tau_s=tau, vco_delay_s=delay))
+    w = 2 * math.pi * lagged_crossover
+    assert lagged_crossover == pytest.approx(crossover, rel=0.01)
+    assert margin - lagged_margin == pytest.approx(math.degrees(math.atan(w * tau) + w * delay), abs=0.1)
+
+
+def test_ring_follows_a_vc_step_through_the_lag():
+    # vc jumps by dv at once through the tiny C2, and each reference cycle averages K dv (1 - e^(-t/tau)).
+    tau, dv, period = 5e-9, 0.02, 20e-9
+    params = dict(linear_loop_params())
+    params["vco_tau_s"] = tau
+    loop = Loop(check_params(params))
+    loop.start_locked(0, 16, closed=False)
+    loop.vint += dv
+    drive = Drive(bias_en=True, ring_en=True, out_en=True, band=0, n=16)
+    seen = [loop.step(drive).f_out_hz - 800e6 for _ in range(3)]
+    expected = [KVCO * dv * (1 - tau / period * math.exp(-k * period / tau) * -math.expm1(-period / tau))
+                for k in range(3)]
+    assert seen == pytest.approx(expected, rel=2e-3)
+    assert loop.vf == pytest.approx(VC0 + dv, abs=1e-4)
 
 
 # BENCH MEASURES
@@ -226,6 +250,24 @@ def test_pump_signs_from_the_ammeters():
     with pytest.raises(SimulationError):
         model_params.read_pumps("\n".join(line.replace("-8", "8") for line in lines))
 
+
+
+def test_lag_fit_of_a_known_step():
+    f0, df, tau, delay, t_step = 428e6, 6.3e6, 2.5e-9, 0.6e-9, 50e-9
+    t = np.linspace(30e-9, 90e-9, 200001)
+    cycles = model_params.lag_cycles(t, t_step, f0, df, tau, delay)
+    edges = np.interp(np.arange(np.ceil(cycles[0]), cycles[-1]), cycles, t)
+    fit = model_params.fit_lag(edges, t_step)
+    assert fit["f0_hz"] == pytest.approx(f0, rel=1e-4)
+    assert fit["df_hz"] == pytest.approx(df, rel=0.01)
+    assert fit["tau_s"] == pytest.approx(tau, rel=0.05)
+    assert fit["delay_s"] == pytest.approx(delay, abs=0.1e-9)
+
+    falling = model_params.lag_cycles(t, t_step, f0, -df, tau, delay)
+    edges = np.interp(np.arange(np.ceil(falling[0]), falling[-1]), falling, t)
+    assert model_params.fit_lag(edges, t_step)["df_hz"] == pytest.approx(-df, rel=0.01)
+    with pytest.raises(SimulationError):
+        model_params.fit_lag(edges[edges < t_step + 10e-9], t_step)
 
 
 def test_bias_delay_of_an_exponential_start():

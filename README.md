@@ -7,7 +7,11 @@ frequency ramps made by two-point modulation: a MASH 1-1 modulator steps the div
 pump steps the integral capacitor in parallel, so no DAC or adder sits on the control node.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID and delay
-tables. The logic is synthesisable SystemVerilog clocked by the reference.
+tables. The logic is synthesisable SystemVerilog clocked by the reference: a sequencer, a band search by
+frequency count, lock and loss-of-lock detection, a register block, the modulator, the ramp profile and
+slicer, and a sign-LMS trim of the ramp pump's gain. A sampled model of the loop, with parameters measured
+on the blocks at each corner, stands in for the analog side when the logic runs in cocotb, so cold start,
+band changes and calibrated ramps are run by the real logic.
 
 ## Block diagram
 
@@ -83,10 +87,11 @@ Two commands on a fresh machine of this kind, from the repository root:
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: the closed loop at the typical corner. It prints the band, the preset and the figures of the settling run (drift_ps, start_phase_ps, phase_error_ps) and of the hold run on transistors (hold_count_errors, hold_residual, power_mw), and writes the lock transient plot to doc/plots/lock_tt.png. |
-| `make test` | The tests: the modulator's self-checking bench in Icarus, its synthesis in Yosys, and the pytest suite. |
+| `make test` | The tests: the modulator's self-checking bench in Icarus, the reset test, lint and Yosys synthesis of the whole logic, and the pytest suite. |
 
 `bash .ci/run` installs the Python and Debian packages that the project uses and then runs `make test` and
-the whole sign-off. Other targets: `make bench BENCH=vco CORNER=ss` runs one bench at one corner,
+the whole sign-off of every configuration in signoff/. Other targets: `make bench BENCH=vco CORNER=ss` runs
+one bench at one corner (`model`, `agreement` and `rtl` among them),
 `make behavioural` runs the lock bench with every block behavioural, and `make sizing` remakes the sizing tables.
 The behavioural blocks draw no real supply current, so that bench prints no power, and `signoff sim` lists
 the power row as not measured and exits 1.
@@ -96,9 +101,9 @@ the power row as not measured and exits 1.
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every bench and the transistor loop |
-| Icarus Verilog 13, Yosys | the logic's bench and synthesis |
-| Python 3.11 with numpy, scipy, control, matplotlib, pytest | measurement code, benches, plots |
-| `signoff` | sign-off of the whole configuration signoff/clodra.toml |
+| Icarus Verilog 13, Yosys, Verilator | the logic's benches, synthesis and lint |
+| Python 3.11 with numpy, scipy, control, matplotlib, pytest, cocotb | measurement code, the loop model, benches, plots |
+| `signoff` | sign-off of signoff/clodra.toml (the whole IP) and signoff/ring.toml (the drawn ring) |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
@@ -111,8 +116,8 @@ signoff/pending, which CI prints.
 | circuits/ | one leaf block a file, and clodra_analog.spice, which only instantiates them |
 | benches/ | ngspice decks and Python command benches, and behavioural/ stand-ins for the first loop |
 | sizing/ | gm/ID and delay sweeps of the kit's devices and the tables they write |
-| rtl/ | the MASH 1-1 modulator and its self-checking bench |
-| model/ | measurement code used by the benches |
+| rtl/ | the logic, one module a file, with tb/ (modulator bench, reset test, smoke bench) and cocotb/ (the bench closed around the loop model) |
+| model/ | the loop model, measurement code and the one ngspice runner that every bench uses |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | doc/ | design review, failure notes, plots |
 | tests/ | pytest suite and its cases |

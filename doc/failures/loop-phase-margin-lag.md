@@ -11,7 +11,7 @@ and 0.69 ns delay at tt), the margin at tt fell below the row.
 | tt, 2.0 pF, no lag | 574 | 3.57 | 47.8 | 50.2 | model bench at tt, development run |
 | tt, 2.0 pF, with lag | 574 | 3.56 | 43.8 | 49.0 | model bench at tt, development run |
 | tt, 1.4 pF, with lag | 574 | 3.66 | 48.8 | 50.8 | model bench at tt, development run |
-| ff, 1.4 pF, with lag | 572 | | 49.7 | 45.7 | model bench at ff, development run |
+| ff, 1.4 pF, with lag | 572 | 3.75 | 49.7 | 45.7 | model bench at ff, development run |
 
 ## Cause
 The filter was sized for K_vco of 400 MHz/V, which puts the crossover at 2.5 MHz and the C2 pole at
