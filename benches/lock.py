@@ -375,7 +375,12 @@ def main():
     parser.add_argument("--behavioural", default=os.environ.get("CLODRA_BEHAVIOURAL", ""),
                         help="blocks run as behavioural stand-ins, comma separated, or 'all'")
     parser.add_argument("--plot", default=os.environ.get("PLOT_DIR", ""))
+    parser.add_argument("--replot", metavar="RUN", help="plot the settling and hold runs kept in a run folder")
+    parser.add_argument("--vdd", type=float, default=1.8, help="supply of the run to replot")
     args = parser.parse_args()
+    if args.replot:
+        replot(Path(args.replot), Path(args.plot or ROOT / "doc" / "plots"), args.vdd)
+        return
 
     header = os.environ["SIGNOFF_HEADER"]
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -448,6 +453,16 @@ def main():
 
     if args.plot:
         plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, Path(args.plot), behavioural)
+
+
+def replot(run, folder, vdd):
+    """The plot of a finished run, from the settling and hold runs' data in its folder."""
+    os.environ["SIGNOFF_CORNER"] = run.name
+    settle = spice.table(run / "settle.txt")
+    figures, settle_ref, settle_offsets = loop_figures(settle, vdd, T_CLOSE)
+    hold, hold_ref, hold_offsets = hold_figures(spice.table(run / "hold.txt"), vdd, figures["offset_ps"] * 1e-12)
+    plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, [])
+    print(f"drift_ps = {figures['drift_ps']:.2f}, hold_residual = {hold['hold_residual']:.3f}")
 
 
 def plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, behavioural):

@@ -202,7 +202,10 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
        minutes of wall time.
      - The specification's split runs for the lock, shorter pump and divider benches, and one
        ngspice runner that reports each run's CPU time.
-     - CI prints each lock run's CPU time and the signoff run's wall and CPU time.
+     - CI prints the CPU time of every bench run that reports it and the signoff run's wall and
+       CPU time. In the CI run of b2e2a94 the signoff run took 2316 s and 263 CPU minutes and the
+       whole .ci/run about 40 minutes; the longest bench run was the lock bench at ff (1254 CPU
+       seconds), and the pump bench's 13 runs took 131 to 178 CPU seconds each.
    * - T5
      - minor
      - The oscillator bench loaded the ring buffer with 10 fF stand-ins for the divider and
@@ -219,7 +222,7 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
        with the searched band's bottom-check margin for every pair.
      - Not built yet (oscillator redesign, listed). The model bench shows the case at ss: the
        400/450 pair has no band at g = 8% (band 5's bottom is 353.7 MHz against 351.75 needed), so
-       band_change fails there.
+       the 800 to 400 MHz move ends in no_band and band_change fails there.
    * - T7
      - blocking
      - The search cannot know the temperature, so the bands must cover 351.75 to 880.25 MHz at
@@ -250,11 +253,14 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
    * - T11
      - serious
      - The ss lock transient overshot 55 to 60% against 25% at tt, which read as a low phase margin.
-     - The model measures the loop at each corner. In development runs the phase margin is 47.8,
-       48.8 and 48.7 degrees at tt, ss and ff (50.2, 52.7 and 45.2 in ramp mode), so no corner
-       needs a redesign. The overshoot comes from the start of the settling run: at ss the preset
-       from the tuning fit runs 9.3 MHz fast on the whole deck (809.3 MHz in the probe), so the loop
-       starts with a frequency error as well as the 1.5 ns phase step. The model with those two
-       starting errors overshoots 51% at ss and 22% at tt.
+     - The model measures the loop at each corner, including the lag from vc to the ring frequency
+       (2 to 3 ns and a 0.6 to 0.7 ns delay). With that lag the margin at tt fell to 43.8 degrees,
+       because the measured K_vco (574 MHz/V) puts the crossover at 3.6 MHz, so C2 was cut to 1.4 pF
+       to keep its pole at four times the crossover (failure note loop-phase-margin-lag). In the CI
+       run of b2e2a94 the margin is 48.8, 50.0 and 49.7 degrees at tt, ss and ff, and 50.8, 53.4 and
+       45.7 in ramp mode. The overshoot itself comes from the start of the settling run: at ss the
+       preset from the tuning fit runs 9.3 MHz fast on the whole deck (809.3 MHz in the probe), so
+       the loop starts with a frequency error as well as the 1.5 ns phase step. In a development run
+       the model with those two starting errors overshot 51% at ss and 22% at tt.
      - Model bench rows model_phase_margin (at least 45 degrees) and model_ramp_phase_margin (at
        least 35 degrees) at every corner.
