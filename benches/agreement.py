@@ -56,16 +56,13 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
     control = f"tran 10p {PROBE_STOP} 0 {TMAX}\nwrdata probe.txt v(clk_out)"
     deck = lock.transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control, N_FROM)
     cpu["probe"] = spice.run(deck, workdir, "probe").cpu_s
-    edges = lock.edges_of(spice.table(workdir / "probe.txt"), "v(clk_out)", vdd, PROBE_FROM)
-    if len(edges) < 10:
-        raise SimulationError(f"{len(edges)} output edges in the open-loop probe, 10 needed")
-    f_probe = measure.mean_frequency(edges)
+    f_probe = 1e6 * lock.probe_frequency(spice.table(workdir / "probe.txt"), vdd, PROBE_FROM, needed=10)
     vc = vc0 + (N_FROM * F_REF - f_probe) / slope
 
     t_first = lock.T_CLOSE + 0.5e-9
     t_step = t_first + (BEFORE_CYCLES - 0.5) / F_REF
     t_stop = t_first + (BEFORE_CYCLES + AFTER_CYCLES + 0.25) / F_REF
-    control = lock.hold_control(vdd, 0.0, t_stop, "step.txt").replace(" 0 25p\n", f" 0 {TMAX}\n")
+    control = lock.hold_control(vdd, 0.0, t_stop, "step.txt", TMAX)
     deck = lock.transistor_deck(header, cells, vdd, band, (vc, vc), lock.T_CLOSE, control,
                                 modulus_step(vdd, t_step))
     cpu["step"] = spice.run(deck, workdir, "step").cpu_s

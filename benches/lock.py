@@ -257,7 +257,7 @@ wrdata settle.txt v(ref) v(fb) v(vc) v(vint) v(vbuf)
 """
 
 
-def hold_control(vdd, lag, t_stop, data="hold.txt"):
+def hold_control(vdd, lag, t_stop, data="hold.txt", tmax="25p"):
     """Stop before closing, place the reference so that fb lags it by lag, and go on.
 
     The next fb edges are extrapolated at the reference period, since the ring was preset to lock.
@@ -266,7 +266,7 @@ def hold_control(vdd, lag, t_stop, data="hold.txt"):
     t_stop_probe = T_CLOSE - 1e-9
     source_edge = REF_DELAY + period * np.floor((t_stop_probe - 2e-9 - REF_DELAY) / period)
     return f"""stop when time > {t_stop_probe}
-tran 10p {t_stop} 0 25p
+tran 10p {t_stop} 0 {tmax}
 meas tran fb_last when v(fb)={vdd / 2} rise=last
 meas tran ref_last when v(ref)={vdd / 2} rise=last
 let ref_lag = ref_last - {source_edge}
@@ -289,11 +289,11 @@ def edges_of(data, node, vdd, after=0.0):
     return edges[edges > after]
 
 
-def probe_frequency(data, vdd, t_from):
+def probe_frequency(data, vdd, t_from, needed=20):
     """Open-loop frequency (MHz) of clk_out from t_from to the end of the run."""
     edges = edges_of(data, "v(clk_out)", vdd, t_from)
-    if len(edges) < 20:
-        raise SimulationError(f"{len(edges)} output edges in the open-loop probe, 20 needed")
+    if len(edges) < needed:
+        raise SimulationError(f"{len(edges)} output edges in the open-loop probe, {needed} needed")
     return 1e-6 * measure.mean_frequency(edges)
 
 

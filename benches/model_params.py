@@ -138,6 +138,34 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5g} {v:.5g}" for t, v in points) + ")"
 
 
+def ring_deck(env, title, vc_source, band_sources, analysis, name):
+    """The real bias, vco_ctrl, ring and ring buffer with vc and the band driven; v(clk) to name.txt."""
+    vdd = env["vdd"]
+    ring_en = RING_EN_NS * 1e-9
+    return f"""CLODRA model bench: {title}
+{includes(env)}
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 {ring_en:.4g} 0 {ring_en + 100e-12:.4g} {vdd})
+Vvc vc 0 {vc_source}
+{band_sources}
+{bias_with_loads("b", used=("vco",))}
+xctrl vc en ib_vco_b vring vdd 0 vco_ctrl
+xring vring en band3 band2 band1 band0 rp3 rp2 rp1 rp0 rn3 rn2 rn1 rn0 0 ring
+xrbuf rp3 rn3 clk clkb vdd 0 ring_buf
+* divider and output buffer inputs, wire estimate included
+Cload_clk clk 0 20f
+{lock.LOCK_INV}
+.save v(clk)
+.control
+{SETUP}
+option method=trap
+{analysis}
+wrdata {name}.txt v(clk)
+.endc
+.end
+"""
+
+
 def band_deck(env, bands, fractions, temp_c, name, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
     vdd = env["vdd"]
     plan = band_schedule(bands, fractions, segment_ns, window_ns)
@@ -155,30 +183,8 @@ def band_deck(env, bands, fractions, temp_c, name, segment_ns=SEGMENT_NS, window
     stop = plan[-1][3]
     temp = "" if temp_c is None else f"option temp={temp_c:g}"
     bits = "\n".join(f"Vband{k} band{k} 0 {pwl(bit_points[k])}" for k in range(4))
-    ring_en = RING_EN_NS * 1e-9
-    return f"""CLODRA model bench: band curves {name}
-{includes(env)}
-Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 {ring_en:.4g} 0 {ring_en + 100e-12:.4g} {vdd})
-Vvc vc 0 {pwl(vc_points)}
-{bits}
-{bias_with_loads("b", used=("vco",))}
-xctrl vc en ib_vco_b vring vdd 0 vco_ctrl
-xring vring en band3 band2 band1 band0 rp3 rp2 rp1 rp0 rn3 rn2 rn1 rn0 0 ring
-xrbuf rp3 rn3 clk clkb vdd 0 ring_buf
-* divider and output buffer inputs, wire estimate included
-Cload_clk clk 0 20f
-{lock.LOCK_INV}
-.save v(clk)
-.control
-{SETUP}
-option method=trap
-{temp}
-tran {BAND_STEP_PS}p {stop:.6g} 0 {BAND_STEP_PS}p
-wrdata {name}.txt v(clk)
-.endc
-.end
-"""
+    return ring_deck(env, f"band curves {name}", pwl(vc_points), bits,
+                     f"{temp}\ntran {BAND_STEP_PS}p {stop:.6g} 0 {BAND_STEP_PS}p", name)
 
 
 def window_frequency(t, clk, vdd, start, stop):
@@ -475,29 +481,9 @@ def lag_deck(env, name):
     vc = LAG_VC * vdd
     t_step = LAG_STEP_NS * 1e-9
     bits = "\n".join(f"Vband{k} band{k} 0 {vdd * (LAG_BAND >> k & 1)}" for k in range(4))
-    ring_en = RING_EN_NS * 1e-9
-    return f"""CLODRA model bench: vc step on the ring {name}
-{includes(env)}
-Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 {ring_en:.4g} 0 {ring_en + 100e-12:.4g} {vdd})
-Vvc vc 0 pwl(0 {vc:.5f} {t_step:.5g} {vc:.5f} {t_step + 20e-12:.5g} {vc + LAG_STEP_V:.5f})
-{bits}
-{bias_with_loads("b", used=("vco",))}
-xctrl vc en ib_vco_b vring vdd 0 vco_ctrl
-xring vring en band3 band2 band1 band0 rp3 rp2 rp1 rp0 rn3 rn2 rn1 rn0 0 ring
-xrbuf rp3 rn3 clk clkb vdd 0 ring_buf
-* divider and output buffer inputs, wire estimate included
-Cload_clk clk 0 20f
-{lock.LOCK_INV}
-.save v(clk)
-.control
-{SETUP}
-option method=trap
-tran {LAG_STEP_PS}p {LAG_STOP_NS * 1e-9:.6g} 0 {LAG_STEP_PS}p
-wrdata {name}.txt v(clk)
-.endc
-.end
-"""
+    step = f"pwl(0 {vc:.5f} {t_step:.5g} {vc:.5f} {t_step + 20e-12:.5g} {vc + LAG_STEP_V:.5f})"
+    return ring_deck(env, f"vc step on the ring {name}", step, bits,
+                     f"tran {LAG_STEP_PS}p {LAG_STOP_NS * 1e-9:.6g} 0 {LAG_STEP_PS}p", name)
 
 
 def lag_cycles(t, t_step, f0, df, tau, delay):
