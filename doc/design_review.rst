@@ -203,9 +203,9 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
      - The specification's split runs for the lock, shorter pump and divider benches, and one
        ngspice runner that reports each run's CPU time.
      - CI prints the CPU time of every bench run that reports it and the signoff run's wall and
-       CPU time. In the CI run of b2e2a94 the signoff run took 2316 s and 263 CPU minutes and the
-       whole .ci/run about 40 minutes; the longest bench run was the lock bench at ff (1254 CPU
-       seconds), and the pump bench's 13 runs took 131 to 178 CPU seconds each.
+       CPU time. In the CI run of 817f9da the signoff run took 2539 s and 284 CPU minutes and the
+       whole .ci/run 43 minutes; the longest bench run was the lock bench at ff (1400 CPU
+       seconds), and the pump bench's 13 runs took 137 to 196 CPU seconds each.
    * - T5
      - minor
      - The oscillator bench loaded the ring buffer with 10 fF stand-ins for the divider and
@@ -257,7 +257,7 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
        (2 to 3 ns and a 0.6 to 0.7 ns delay). With that lag the margin at tt fell to 43.8 degrees,
        because the measured K_vco (574 MHz/V) puts the crossover at 3.6 MHz, so C2 was cut to 1.4 pF
        to keep its pole at four times the crossover (failure note loop-phase-margin-lag). In the CI
-       run of b2e2a94 the margin is 48.8, 50.0 and 49.7 degrees at tt, ss and ff, and 50.8, 53.4 and
+       run of 817f9da the margin is 48.8, 50.0 and 49.7 degrees at tt, ss and ff, and 50.8, 53.4 and
        45.7 in ramp mode. The overshoot itself comes from the start of the settling run: at ss the
        preset from the tuning fit runs 9.3 MHz fast on the whole deck (809.3 MHz in the probe), so
        the loop starts with a frequency error as well as the 1.5 ns phase step. In a development run

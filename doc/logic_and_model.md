@@ -93,7 +93,7 @@ oscillator's redesign over temperature.
 
 ## Results
 
-From the clean-clone CI run of commit b2e2a94 (`signoff run signoff/clodra.toml`, 2026-12-20 21:03
+From the clean-clone CI run of commit 817f9da (`signoff run signoff/clodra.toml`, 2026-12-20 21:53
 UTC). Block parameters come from the schematic at each corner, and every figure but the agreement's
 transistor run comes from the model driven by the logic.
 
@@ -122,7 +122,9 @@ transistor run comes from the model driven by the logic.
 
 ## Run time
 
-In the same CI run the signoff run took 2316 s of wall time and 263 CPU minutes, and the whole
-.ci/run about 40 minutes. The longest single bench run was the lock bench at ff, 1254 CPU seconds.
-The model bench measured its parameters in 148 to 207 CPU seconds a corner, and the agreement bench
-took 613 to 1036 CPU seconds a corner.
+In the same CI run the signoff run took 2539 s of wall time and 284 CPU minutes, and the whole
+.ci/run 43 minutes. The longest single bench run was the lock bench at ff, 1400 CPU seconds. The
+model bench measured its parameters in 199 to 281 CPU seconds a corner, and the agreement bench
+took 735 to 1121 CPU seconds a corner. An earlier CI run of the same circuits and benches (commit
+b2e2a94) gave the same figures in 263 CPU minutes and about 40 minutes, so the CPU time moves by
+about 8% from run to run on this machine.
