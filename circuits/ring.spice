@@ -45,20 +45,6 @@ Xbank3n n3 band3 band2 band1 band0 vss ring_bank
 XMPS enb en vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, light load
 XMNS enb en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, light load
 XMSTN p0 enb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overrides p0 pull-up
-
-* WIRE LOADS
-* Stage outputs run about 60 um of metal 1 and 2 across the bank, about 0.2 fF/um.
-Cwire_p0 p0 vss 12f
-Cwire_n0 n0 vss 12f
-Cwire_p1 p1 vss 12f
-Cwire_n1 n1 vss 12f
-Cwire_p2 p2 vss 12f
-Cwire_n2 n2 vss 12f
-Cwire_p3 p3 vss 12f
-Cwire_n3 n3 vss 12f
-* Supply strap around the ring, about 150 um
-Cwire_vring vring vss 30f
-Cwire_enb enb vss 2f
 .ends ring
 
 * KEEPER
@@ -81,9 +67,4 @@ XMS3 x3 band3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMS2 x2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; Ron << 1/(wC) at 1 GHz
 XMS1 x1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; Ron << 1/(wC) at 1 GHz
 XMS0 x0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; Ron << 1/(wC) at 1 GHz
-* Bottom plate to substrate, about 6% of each capacitor, plus the strap to the switch
-Cwire_x3 x3 vss 5f
-Cwire_x2 x2 vss 3f
-Cwire_x1 x1 vss 2f
-Cwire_x0 x0 vss 1.5f
 .ends ring_bank
