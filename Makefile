@@ -4,7 +4,7 @@ CONFIG := signoff/clodra.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: lock behavioural test rtl sizing signoff results bench clean
+.PHONY: lock behavioural test rtl sizing layout signoff results bench clean
 
 # main job: closed loop at the typical corner on transistors
 lock:
@@ -27,6 +27,10 @@ rtl:
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+
+# ring GDS, which signoff/ring.toml reads for drc, lvs and pex
+layout:
+	$(PYTHON) layout/ring.py
 
 signoff:
 	signoff run $(CONFIG)

@@ -18,4 +18,4 @@ Band 0 over band 15 is 2.59 at ff, against the row's 2.6. The other corners pass
 The ratio follows the capacitor corner, 3.04 with the MIM high at ss and 2.59 with it low at ff. At ff the bank capacitors shrink while the stage, keeper, buffer and wire capacitance that every band carries does not, so the bank's share of the node capacitance falls. The process, temperature and capacitor settings of the corners were not run apart, so this is the likely cause rather than a measured one. The ring current is not the cause, because the ratio moves by only about 0.01 per 100 uA at ff, and at 690 uA, where band 15 sits at the band plan's bottom at ff, it is still 2.597.
 
 ## Fix
-Not fixed yet. The bank of circuits/ring.spice needs more capacitance against the fixed load of each stage output, with margin for extraction, which adds wiring to every band and so lowers the ratio further. The ring's drawn layout has to be planned with that larger bank.
+The bank was not enlarged. The drawn ring (layout/ring.py) shares diffusion between fingers, so its stage outputs carry less junction capacitance than the schematic's single-finger ad and as, and its wiring adds 15 to 19 fF to each output. On the extracted ring at 780 uA a development run of `signoff run signoff/ring.toml` gave 3.06 at tt, 3.30 at ss and 2.81 at ff, so the row is met with the present bank. The README's results table gives the figures of the last CI run.
