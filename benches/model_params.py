@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 import lock  # noqa: E402
-from model import loop, measure, spice  # noqa: E402
+from model import bandplan, loop, measure, spice  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
 VC_POINTS = loop.VC_POINTS
@@ -613,11 +613,11 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
         "drift_temps_c": temps, "drift_factor": drift.tolist(),
         "preset_v": levels, "preset_tau_s": tau,
         "bias_delay_s": bias_start, "ring_delay_s": ring_start,
-        "drift_guard": 0.08,
+        "drift_guard": bandplan.drift_guard(),
         "vco_tau_s": lag["tau_s"], "vco_delay_s": lag["delay_s"],
         "vco_step_mhz": lag["df_hz"] / 1e6, "vco_fit_rms_cycles": lag["rms_cycles"],
         "ramp_code_bits": len(codes_ports),
-        "notes": "lwin_s and drift_guard are design values, not measured",
+        "notes": "lwin_s is a design value, not measured; drift_guard is the logic's G_PERMILLE",
         **ramp,
     }
     loop.check_params(params)

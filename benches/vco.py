@@ -10,17 +10,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import measure, spice  # noqa: E402
+from model import bandplan, measure, spice  # noqa: E402
 
 BANDS = list(range(16))
 VC_FRACTIONS = (0.28, 0.47, 0.67)
 OPERATING_MHZ = [400 + 50 * k for k in range(9)]
-SPARE_MHZ = 10.0
-COUNT_MHZ = 6.25
 TARGET_MHZ = 800.0
 STOP_NS = 80.0  # the slowest bands at ss run near 200 MHz and start late
 SETTLE_NS = 4.0
 STEP_PS = 20.0
+STEPS_A_CYCLE = 50
+GUESS_SPAN = 1.2  # below every band's span from its middle point to its top
 PROCESSES = 2
 CYCLES = 20
 
@@ -73,19 +73,24 @@ Cload out 0 0.5p
 
 
 def deck(runs, vdd, folder, tag, temp=None, loads=False, stop_ns=STOP_NS):
-    """One ngspice deck that loops over its runs with alter; temp (C) overrides the corner's."""
+    """One ngspice deck that loops over its runs with alter; temp (C) overrides the corner's.
+
+    A run is (name, band, vc) or (name, band, vc, largest step in ps).
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = [f"* oscillator tuning runs {tag}", f".include {header}", f".include {netlist}", circuit(vdd, loads),
              ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
     if temp is not None:
         lines.append(f"option temp={temp}")
-    for name, band, vc in runs:
+    for run in runs:
+        name, band, vc = run[:3]
+        step_ps = run[3] if len(run) > 3 else STEP_PS
         bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
         for k, bit in zip((3, 2, 1, 0), bits):
             lines.append(f"alter Vb{k} dc = {vdd * bit:.4f}")
         lines.append(f"alter Vvc dc = {vc:.5f}")
-        lines.append(f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p")
+        lines.append(f"tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p")
         lines.append(f"wrdata {folder / (name + '.dat')} v(clk) i(Vdd_osc) i(Vdd_buf)")
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
@@ -128,6 +133,11 @@ def analyse(path, vdd):
             "osc_mw": power("i(vdd_osc)"), "buf_mw": power("i(vdd_buf)")}
 
 
+def step_for(mhz):
+    """Largest step (ps) for STEPS_A_CYCLE steps a cycle at about mhz, never above 4 x STEP_PS."""
+    return round(min(4 * STEP_PS, max(STEP_PS, 1e6 / (STEPS_A_CYCLE * mhz))), 1)
+
+
 def vc_for(frequencies, vcs, target):
     """Piecewise-linear inverse of one tuning curve, with its local slope."""
     for k in range(len(vcs) - 1):
@@ -163,12 +173,6 @@ def band_plan(curves, vdd):
     for b in bands:
         figures[f"span_b{b:02d}"] = metrics["span"][b]
     return figures
-
-
-def chosen_band(top, target):
-    """Lowest band that reaches the target plus the spare and one count at the top of the range."""
-    reaching = [b for b in BANDS if top[b] >= target + SPARE_MHZ + COUNT_MHZ]
-    return max(reaching) if reaching else None
 
 
 # OUTPUT
@@ -208,18 +212,33 @@ def main():
     vcs = [round(fraction * vdd, 5) for fraction in VC_FRACTIONS]
 
     # TUNING CURVES
-    runs = [(f"b{band:02d}_v{k}", band, vc) for band in BANDS for k, vc in enumerate(vcs)]
-    cpu = run_all(runs, vdd, folder, "tune")
+    # The tops run first; each lower point then takes the largest step that its top allows.
+    top = len(vcs) - 1
+    runs = [(f"b{band:02d}_v{top}", band, vcs[top]) for band in BANDS]
+    cpu = run_all(runs, vdd, folder, "top")
     results = {name: analyse(folder / f"{name}.dat", vdd) for name, _, _ in runs}
+    lower = [(f"b{band:02d}_v{k}", band, vcs[k], step_for(results[f"b{band:02d}_v{top}"]["mhz"] / GUESS_SPAN))
+             for band in BANDS for k in range(top)]
+    cpu += run_all(lower, vdd, folder, "tune")
+    results.update({run[0]: analyse(folder / f"{run[0]}.dat", vdd) for run in lower})
     curves = {band: [results[f"b{band:02d}_v{k}"]["mhz"] for k in range(len(vcs))] for band in BANDS}
 
     # BAND PLAN
     figures = band_plan(curves, vdd)
+    guard = bandplan.drift_guard()
+    tops = {b: curves[b][-1] for b in BANDS}
+    bottoms = {b: curves[b][0] for b in BANDS}
+    margins = bandplan.search_margins(tops, bottoms, guard)
+    for (f_lo, f_hi), (searched, margin) in margins.items():
+        figures[f"search_band_{f_lo}_{f_hi}"] = -1 if searched is None else searched
+        figures[f"search_margin_{f_lo}_{f_hi}_mhz"] = margin
+    figures["search_margin_mhz"] = min(margin for _, margin in margins.values())
+    figures["drift_guard"] = guard
 
     # 800 MHZ POINT
-    band = chosen_band({b: curves[b][-1] for b in BANDS}, TARGET_MHZ)
+    band = bandplan.searched_band(tops, TARGET_MHZ, guard)
     if band is None:
-        raise SystemExit("vco: no band reaches 800 MHz with its spare")
+        raise SystemExit("vco: no band reaches 800 MHz with its guard and spare")
     vc, slope = vc_for(curves[band], vcs, TARGET_MHZ)
     if vc is None:
         raise SystemExit(f"vco: band {band} does not hold 800 MHz inside the tuning range")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator drift bench: band chosen at one temperature, vc needed to hold the target at the other."""
+"""Oscillator drift bench: every band at both ends of the temperature range, and the hold of a searched band."""
 
 import os
 import re
@@ -7,12 +7,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import vco  # noqa: E402
+from model import bandplan  # noqa: E402
 
 COLD_C = -40
 HOT_C = 125
-TARGETS_MHZ = (800.0, 400.0)
-SEARCH_FRACTION = 0.67
+# Each held target and the pair whose search chose its band.
+TARGETS = {800.0: (750, 800), 400.0: (400, 450)}
+SEARCH_FRACTION = bandplan.TOP_FRACTION
+BOTTOM_FRACTION = bandplan.BOTTOM_FRACTION
 HOLD_FRACTIONS = (0.28, 0.47, 0.67)
 PUMP_LOW, PUMP_HIGH = 0.28, 0.67
 
@@ -25,7 +29,9 @@ BEYOND_LOW = (0.2, 0.12)
 # cycles in 40 ns, so the hold runs are longer than the band search.
 SEARCH_NS = 40.0
 HOLD_NS = 60.0
+SLOW_BANDS = 8  # from this band on, the tops run for HOLD_NS too
 REFINE_RUNS = 3
+MIN_SPAN = 1.4  # a bottom is guessed at top / MIN_SPAN, above the truth, for its step only
 CLOSE_MHZ = 1.0
 
 CASES = [("cold", "hot"), ("hot", "cold")]
@@ -43,18 +49,21 @@ class Frequencies:
         self.batch = 0
         self.cpu_s = 0.0
 
-    def simulate(self, label, points, stop_ns=HOLD_NS, quiet=False):
+    def simulate(self, label, points, stop_ns=HOLD_NS, quiet=False, expect_mhz=None):
+        """Run the points not yet known; expect_mhz maps a point to an upper guess that sets its step."""
         wanted = sorted({p for p in points if (label,) + p not in self.mhz})
         if not wanted:
             return
         temp = TEMPERATURES[label]
         tag = f"drift{self.batch}_{label}_"
         self.batch += 1
-        runs = [(f"d_{label}_b{band:02d}_f{round(fraction * 10000):05d}", band, round(fraction * self.vdd, 5))
+        expect_mhz = expect_mhz or {}
+        runs = [(f"d_{label}_b{band:02d}_f{round(fraction * 10000):05d}", band, round(fraction * self.vdd, 5),
+                 vco.step_for(expect_mhz[(band, fraction)]) if (band, fraction) in expect_mhz else vco.STEP_PS)
                 for band, fraction in wanted]
         self.cpu_s += vco.run_all(runs, self.vdd, self.folder, tag, temp, stop_ns=stop_ns)
         self.check_temperature(label, tag)
-        for (band, fraction), (name, _, _) in zip(wanted, runs):
+        for (band, fraction), (name, *_) in zip(wanted, runs):
             try:
                 self.mhz[(label, band, fraction)] = vco.analyse(self.folder / f"{name}.dat", self.vdd)["mhz"]
             except SystemExit as stop:
@@ -81,7 +90,9 @@ class Frequencies:
 
 def hold_fraction(table, label, band, target):
     """vc fraction that gives the target in this band; None when out of reach."""
-    table.simulate(label, [(band, f) for f in HOLD_FRACTIONS])
+    table.simulate(label, [(band, f) for f in HOLD_FRACTIONS],
+                   expect_mhz={(band, f): max(target, table.mhz.get((label, band, SEARCH_FRACTION)) or target)
+                               for f in HOLD_FRACTIONS})
     fractions, frequencies = table.curve(label, band)
     if target > frequencies[-1]:
         table.simulate(label, [(band, f) for f in BEYOND_HIGH], quiet=True)
@@ -99,7 +110,7 @@ def hold_fraction(table, label, band, target):
         fraction = round(fraction, 4)
         if attempt == REFINE_RUNS or check is not None and abs(check - target) < CLOSE_MHZ:
             return fraction, check
-        table.simulate(label, [(band, fraction)])
+        table.simulate(label, [(band, fraction)], expect_mhz={(band, fraction): target * 1.1})
         check = table.mhz[(label, band, fraction)]
 
 
@@ -107,29 +118,59 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
+    guard = bandplan.drift_guard()
     table = Frequencies(folder, vdd)
 
-    # BAND SEARCH AT BOTH TEMPERATURES
-    bands = {}
+    # EVERY BAND AT BOTH ENDS OF THE SEARCH RANGE
+    tops, bottoms = {}, {}
     for label in TEMPERATURES:
-        table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS], SEARCH_NS)
-        top = {band: table.mhz[(label, band, SEARCH_FRACTION)] for band in vco.BANDS}
-        for target in TARGETS_MHZ:
-            bands[(target, label)] = vco.chosen_band(top, target)
+        table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS if band < SLOW_BANDS], SEARCH_NS)
+        table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS if band >= SLOW_BANDS])
+        tops[label] = {band: table.mhz[(label, band, SEARCH_FRACTION)] for band in vco.BANDS}
+        guess = {(band, BOTTOM_FRACTION): top / MIN_SPAN for band, top in tops[label].items()}
+        table.simulate(label, list(guess), expect_mhz=guess)
+        bottoms[label] = {band: table.mhz[(label, band, BOTTOM_FRACTION)] for band in vco.BANDS}
+    figures = {"temp_cold_c": table.simulated_c["cold"], "temp_hot_c": table.simulated_c["hot"],
+               "drift_guard": guard}
+
+    # DRIFT AT FIXED VC
+    # Points that no pair can use (above the highest top threshold or below the lowest bottom
+    # threshold at both temperatures) are printed in drift_all_pct but left out of drift_pct.
+    low = bandplan.bottom_threshold(bandplan.PAIRS_MHZ[0][0], guard)
+    high = bandplan.top_threshold(bandplan.PAIRS_MHZ[-1][1], guard)
+    used, every = [], []
+    for band in vco.BANDS:
+        for points in (tops, bottoms):
+            cold, hot = points["cold"][band], points["hot"][band]
+            drift = 100 * (hot / cold - 1)
+            every.append(drift)
+            if min(cold, hot) <= high and max(cold, hot) >= low:
+                used.append(drift)
+    figures["drift_pct"] = max(abs(d) for d in used)
+    figures["drift_all_pct"] = max(abs(d) for d in every)
+    figures["drift_low_pct"] = min(used)
+    figures["drift_high_pct"] = max(used)
+
+    # COVERAGE WITH THE GUARD
+    figures["guard_low_margin_mhz"] = low - max(min(bottoms[label].values()) for label in TEMPERATURES)
+    figures["guard_high_margin_mhz"] = min(max(tops[label].values()) for label in TEMPERATURES) - high
+    for label in TEMPERATURES:
+        margins = bandplan.search_margins(tops[label], bottoms[label], guard)
+        figures[f"search_margin_{label}_mhz"] = min(margin for _, margin in margins.values())
+    figures["search_margin_mhz"] = min(figures["search_margin_cold_mhz"], figures["search_margin_hot_mhz"])
 
     # HOLD AT THE OTHER TEMPERATURE
-    figures = {"temp_cold_c": table.simulated_c["cold"], "temp_hot_c": table.simulated_c["hot"]}
     fractions = []
-    for target in TARGETS_MHZ:
+    for target, (f_lo, f_hi) in TARGETS.items():
         for search, hold in CASES:
             case = f"{target:.0f}_{search}_{hold}"
-            band = bands[(target, search)]
+            band = bandplan.searched_band(tops[search], f_hi, guard)
             figures[f"band_{target:.0f}_{search}"] = band if band is not None else -1
             if band is None:
-                print(f"note: no band reaches {target:.0f} MHz with its spare at {TEMPERATURES[search]} C, "
+                print(f"note: no band reaches the {f_lo}/{f_hi} MHz threshold at {TEMPERATURES[search]} C, "
                       f"case {case} counted as failing")
-                fractions.append(1.0)
-                figures[f"vc_frac_{case}"] = 1.0
+                fractions.append(1.0 if target == f_hi else 0.0)
+                figures[f"vc_frac_{case}"] = fractions[-1]
                 continue
             fraction, check = hold_fraction(table, hold, band, target)
             if fraction is None:

@@ -9,6 +9,8 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 from scipy.special import exprel
 
+from model import bandplan
+
 F_REF = 50e6
 N_MIN, N_MAX = 7, 18
 VC_POINTS = (0.15, 0.28, 0.47, 0.67, 0.85)   # band curve points, fractions of vdd
@@ -156,7 +158,7 @@ def nominal_params(kvco_scale=1.0, ramp_lsb_scale=1.0, band_tops_mhz=None, band_
         "bias_delay_s": 1.0e-6,
         "ring_delay_s": 0.1e-6,
         "ring_starts": bool(ring_starts),
-        "drift_guard": 0.08,
+        "drift_guard": bandplan.drift_guard(),
         "vco_tau_s": vco_tau_s, "vco_delay_s": vco_delay_s,
     })
 

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import bandplan
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import cp_ramp_figures  # noqa: E402
 import div  # noqa: E402
@@ -284,12 +286,13 @@ def test_vc_for():
     assert vco.vc_for(frequencies[::-1], vcs, 500.0) == (None, None)
 
 
-def test_chosen_band():
+def test_searched_band_guard():
     top = {b: 1100.0 - 60 * b for b in vco.BANDS}  # band 4 tops at 860, band 5 at 800
-    assert vco.chosen_band(top, 800.0) == 4
-    assert vco.chosen_band(top, 843.75) == 4  # exactly the spare and one count
-    assert vco.chosen_band(top, 843.76) == 3
-    assert vco.chosen_band(top, 1100.0) is None
+    assert bandplan.searched_band(top, 800.0, 0.0) == 4
+    assert bandplan.searched_band(top, 800.0, 0.05) == 4  # 856.25 needed
+    assert bandplan.searched_band(top, 800.0, 0.06) == 3  # 864.25 needed
+    assert bandplan.searched_band(top, 843.75, 0.0) == 4  # exactly the spare and one count
+    assert bandplan.searched_band(top, 1100.0, 0.0) is None
 
 
 CURVES_A = {0: [600.0, 800.0, 1000.0], 1: [450.0, 600.0, 760.0], 2: [350.0, 450.0, 560.0]}
@@ -479,3 +482,10 @@ def test_tuning_fit_matches_the_points():
     volts = np.array([lock.VC_LO, lock.VC_MID, lock.VC_HI]) * VDD
     freqs = 300 + 400 * volts + 50 * volts ** 2
     assert lock.tuning_fit(list(freqs), VDD) == pytest.approx([50, 400, 300], rel=1e-9)
+
+
+def test_step_for():
+    assert vco.step_for(1000.0) == pytest.approx(20.0)
+    assert vco.step_for(400.0) == pytest.approx(50.0)
+    assert vco.step_for(100.0) == pytest.approx(80.0)  # capped at four times the base step
+    assert vco.step_for(2000.0) == pytest.approx(20.0)  # never below the base step
