@@ -2,9 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/clodra.toml
 CORNER ?= tt
+CROSSINGS_JOBS ?= 1
 export TMPDIR ?= /tmp
 
-.PHONY: lock behavioural test rtl sizing layout signoff results bench clean
+.PHONY: lock behavioural test rtl sizing layout signoff results bench crossings clean
 
 # main job: closed loop at the typical corner on transistors
 lock:
@@ -34,6 +35,13 @@ layout:
 
 signoff:
 	signoff run $(CONFIG)
+
+# block benches at the crossings of the ranges, outside CI, and their write-up
+# The pfd and vco benches run two ngspice processes each, so a job can take two cores.
+crossings:
+	$(PYTHON) doc/crossings.py stamp -j $(CROSSINGS_JOBS)
+	-signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) -v | tee build/crossings/signoff.log
+	$(PYTHON) doc/crossings.py write
 
 # README results table from the last signoff run
 results:

@@ -21,10 +21,12 @@ XMRNS x vdd rn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94
 XMRN rn ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; four units
 
 * replica amplifier, lvt pair so that it works with vint down to 0.48 V
+* The loads are lvt too. With vint at 0.67 vdd the tail sits near 0.45 V at ss, 1.71 V and -40 C,
+* and a standard PMOS diode needs 1.26 V there, which leaves the pair in triode.
 XMA1 aa x at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; weak inversion
 XMA2 vbp vint at vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA3 aa aa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 vbp aa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 aa aa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 vbp aa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAT at ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58           ; about 1.2 uA, low gm
 * Miller capacitor across the replica source, so that vbp is the dominant pole and the
 * fast pole stays at x (about 4 MHz crossover, 70 degrees at tt).

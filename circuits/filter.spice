@@ -34,6 +34,8 @@ XRD2 bottom tap_lo vss sky130_fd_pr__res_high_po w=1 l=2.81
 * Each preset is a T switch. While it is released, its middle node is held at vbuf, which
 * follows vint within the buffer's offset, so the switch next to vint sees almost no drain
 * voltage and leaks well under 1 nA when hot.
+* The PMOS halves are lvt. At ss, 1.71 V and -40 C a standard PMOS with its source at the
+* 0.67 vdd tap is barely on, and the hi preset then settled in 233 ns.
 Xlo tap_lo vint vbuf pre_lo vdd vss filter_tswitch
 Xmid tap_mid vint vbuf pre_mid vdd vss filter_tswitch
 Xhi tap_hi vint vbuf pre_hi vdd vss filter_tswitch
@@ -54,9 +56,9 @@ Cwire_any any vss 10f
 XI1 onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSN1 tap on mid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; lvt for the 0.67 level
-XSP1 tap onb mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSP1 tap onb mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt for the 0.67 level
 XSN2 mid on vint vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSP2 mid onb vint vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSP2 mid onb vint vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XGN mid onb vbuf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; guard to vbuf
 XGP mid on vbuf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Cwire_mid mid vss 3f

@@ -16,15 +16,17 @@ XRB5 xbn vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=30                          
 XB7 vcp vcp xbp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; PMOS cascode replica
 XRB7 vdd xbp vss sky130_fd_pr__res_xhigh_po w=0.5 l=36                                        ; mirror Vsd about 0.28 V
 
-XRV1 vdd vref vss sky130_fd_pr__res_xhigh_po w=0.5 l=86
-XRV2 vref vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=64                                       ; vref 0.43 vdd, 3 uA
+XRV1 vdd vref vss sky130_fd_pr__res_xhigh_po w=0.5 l=68
+XRV2 vref vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=82                                       ; vref 0.55 vdd, 3 uA
 
 * TAIL AND CURRENT SWITCH
-* The switch is a copy of a P input device with its gate on vref. It takes the tail from
-* the P pair as vin rises through vref and hands it to the N pair, so the total tail is
-* the same over the input range.
+* The switch is an lvt PMOS with its gate on vref. It takes the tail from the P pair as vin
+* rises and hands it to the N pair, so the total tail is the same over the input range. Its
+* lower threshold moves the handover below vref, hence vref at 0.55 vdd. A copy
+* of the input device, as before, needed more gate drive than the supply leaves at ss and
+* -40 C with vin at the top of the range, which put the tail source in triode.
 XTP ps tp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 40 uA quiescent tail
-XSW nsw vref ps vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSW nsw vref ps vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSD nsw nsw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTN ns nsw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; N tail
 

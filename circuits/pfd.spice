@@ -48,45 +48,51 @@ Xsf q sf vdd vss pfd_inv
 Xtsf sf s ckb ckd vdd vss pfd_tg
 .ends pfd_dff
 
+* PULSE STRETCHER
+* y rises two gates after a, and falls four inverters after a falls.
+.subckt pfd_stretch a y vdd vss
+Xd1 a d1 vdd vss pfd_inv
+Xd2 d1 d2 vdd vss pfd_inv
+Xd3 d2 d3 vdd vss pfd_inv
+Xd4 d3 d4 vdd vss pfd_inv
+Xn a d4 yb vdd vss pfd_nor2
+Xo yb y vdd vss pfd_inv
+.ends pfd_stretch
+
 * WINDOW REFERENCE
-* The ramp current is a beta multiplier's current plus a weak-inversion Vgs over a 2 kOhm/sq poly
-* resistor. The multiplier's share rises with temperature while the Vgs share falls, so the sum
-* is higher at ss (hot) than a plain V/R current would be and offsets part of the resistor corner.
+* A beta multiplier near weak inversion, so its current follows absolute temperature over R.
 * The start-up pull-up has its gate on vgn, so it draws under 0.1 uA once the core runs.
-.subckt pfd_wref vbp vdd vss
+.subckt pfd_wref vgp vdd vss
 XM1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; unit, long for matching
 XM2 vgp vgn vsrc vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; K = 4 units
 XRS vsrc vss vss sky130_fd_pr__res_high_po w=1 l=237                                          ; about 0.9 uA
-XM3 vgn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; 0.45 uA/um, Vsg 0.83 V at ss
+XM3 vgn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 XS1 su vgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; weak, off once vgn rises
 XS2 su vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 vgp su vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; kick current
-
-* Vgs over R
-XM5 vb vgp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; core copy
-XMC1 vb va vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; 0.11 uA/um, gm/ID 22
-XMC2 vbp vb va vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; follower loop
-XRC va vss vss sky130_fd_pr__res_xhigh_po w=0.5 l=93                                         ; about 1.2 uA at tt
-
-* sum
-XMN vbp vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; twice the core
-XMS vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; about 3 uA
 .ends pfd_wref
 
 * WINDOW DELAY
-* Rising edges charge the capacitor from the reference current up to the sense inverter's trip,
-* and falling edges clear it at once. The trip follows vdd, so the low supply at ss shortens the
-* delay. The capacitor is a PMOS gate held in inversion by the ramp (gate below vdd/2, channel at vdd).
-.subckt pfd_tw a y vbp vdd vss wc=2
+* Rising edges charge the capacitor through the poly resistor from the driven input, with a
+* copy of the reference current alongside, and falling edges clear it at once. The RC part
+* does not move with temperature or supply in the kit's models, while the gates around it are
+* about 9% slower hot, so the reference's share (about an eighth at tt) is what keeps the window flat
+* from -40 to 125 C. The capacitor is a PMOS gate held in inversion by the ramp.
+* Both ends of the resistor are always driven, since its model has a voltage term that lets
+* the operating point settle at hundreds of volts when one end floats.
+.subckt pfd_tw a y vgp vdd vss rl=42 mi=1 wc=2
 Xai a ab vdd vss pfd_inv
-XMI src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; gds/ID 0.03/V, 3% sag over the ramp
+Xad ab ad vdd vss pfd_inv
+XR ad rc vss sky130_fd_pr__res_xhigh_po w=0.5 l={rl}                                    ; about 170 kOhm at 42 um
+XMI src vgp vdd vdd sky130_fd_pr__pfet_01v8 w={2*mi} l=0.5 ad={0.58*mi} as={0.58*mi} pd={2*(2*mi+0.29)} ps={2*(2*mi+0.29)}
 XMW rc ab src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD rc ab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; clear
-XC vdd rc vdd vdd sky130_fd_pr__pfet_01v8 w={wc} l=1 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)} ; about 9 fF per um of width
-Xs rc x vdd vss pfd_inv
+XC vdd rc vdd vdd sky130_fd_pr__pfet_01v8 w={wc} l=2 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+XMD rc ab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26     ; fast clear
+XMSN x rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; long, slow ramp
+XMSP x rc vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1          ; trip point near vdd/2
 Xo x y vdd vss pfd_inv
 .ends pfd_tw
 
@@ -125,14 +131,20 @@ Xdo3 dt dnb vdd vss pfd_inv wn=1 wp=2
 
 * polarity, dn taken at up's rising edge
 * Clocking on up rather than ref gives both inputs the same flip-flop delay, so a 100 ps lead reads right.
-Xfp dn up vss pol vdd vss pfd_dff
+* Both are stretched alike first, because the up pulse alone (the reset, about 230 ps at ss) is too
+* short a clock for this flip-flop at ss with low resistors, where pol then never changed.
+Xsu up ups vdd vss pfd_stretch
+Xsd dn dns vdd vss pfd_stretch
+Xfp dns ups vss pol vdd vss pfd_dff
 
 * lock window
 * The lag side sees up fall a flip-flop and a reset later than fb, and the lead side sees dn
 * rise a flip-flop later than fb, so the dn line is made shorter to centre both edges near 5 ns.
-Xwr vbp vdd vss pfd_wref
-Xtr refi refd vbp vdd vss pfd_tw wc=2.8
-Xtd dn dqd vbp vdd vss pfd_tw wc=2.15
+* That flip-flop delay adds to the lead edge and widens its spread over the corners, so the dn
+* line takes a larger share of reference current, which shortens it more at ss (hot) than at ff.
+Xwr vgp vdd vss pfd_wref
+Xtr refi refd vgp vdd vss pfd_tw rl=42 mi=1 wc=2.55
+Xtd dn dqd vgp vdd vss pfd_tw rl=33.5 mi=2.2 wc=2.55
 Xfl dqd refi vss lead vdd vss pfd_dff
 Xwo up lead wor vdd vss pfd_nor2
 Xwi wor wl vdd vss pfd_inv
@@ -148,5 +160,5 @@ Cwire_dn dn vss 10f
 Cwire_dnb dnb vss 10f
 Cwire_pol pol vss 10f    ; to the logic
 Cwire_lwin lwin vss 10f
-Cwire_vbp vbp vss 3f     ; 15 um, both lines
+Cwire_vgp vgp vss 3f     ; 15 um, both lines
 .ends pfd
