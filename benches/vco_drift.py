@@ -25,10 +25,10 @@ PUMP_LOW, PUMP_HIGH = 0.28, 0.67
 BEYOND_HIGH = (0.8, 0.9, 1.0)
 BEYOND_LOW = (0.2, 0.12)
 
-# The bias takes 11 to 22 ns to start at -40 C, which leaves a 200 MHz point fewer than five
-# cycles in 40 ns, so the hold runs are longer than the band search.
+# The ring current takes 20 to 30 ns to settle after en at ss and -40 C with vc at 0.28 vdd, where
+# band 15 runs near 190 MHz, so the slow points run longer than the fast tops.
 SEARCH_NS = 40.0
-HOLD_NS = 60.0
+HOLD_NS = 80.0
 SLOW_BANDS = 8  # from this band on, the tops run for HOLD_NS too
 REFINE_RUNS = 3
 MIN_SPAN = 1.4  # a bottom is guessed at top / MIN_SPAN, above the truth, for its step only

@@ -22,7 +22,8 @@ RUN = {"lock.drift_ps": "settling run", "lock.start_phase_ps": "settling run",
        "model.phase_margin_deg": "model", "model.ramp_phase_margin_deg": "model",
        "agreement.step_error_pct": "whole deck against the model"}
 # the configurations, each with its locked limits and the project's own rows that the table also shows
-CONFIGS = [("clodra", "signoff/clodra.limits.toml", ["signoff/parts/model.toml"]),
+CONFIGS = [("clodra", "signoff/clodra.limits.toml",
+            ["signoff/parts/model.toml", "signoff/parts/vco.toml", "signoff/parts/vco_drift.toml"]),
            ("ring", "signoff/ring.limits.toml", [])]
 
 

@@ -11,12 +11,14 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path[:0] = [str(ROOT), str(HERE)]
 
+from model import bandplan  # noqa: E402
+
 TOP = "clodra_tb"
 
-# Each build of the logic runs its own cases. The high-gain build keeps the default drift
-# guard of 80 permille. The low-gain build uses 20, because a band of span 1.28 (K_vco -30%)
-# cannot hold 750/800 MHz with the guard at 8%.
-BUILDS = {"gain_high": 80, "gain_low": 20}
+# Each build of the logic runs its own cases. The high-gain build keeps the logic's own drift
+# guard. The low-gain build uses 20 permille, because a band of span 1.28 (K_vco -30%) cannot
+# hold 750/800 MHz with the design guard.
+BUILDS = {"gain_high": round(1000 * bandplan.drift_guard()), "gain_low": 20}
 
 
 def build_folder(name):
