@@ -8,15 +8,15 @@ export TMPDIR ?= /tmp
 .PHONY: lock behavioural test rtl sizing layout signoff results bench crossings clean
 
 # main job: closed loop at the typical corner on transistors
-lock:
+lock: layout
 	PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # same loop with every block behavioural
-behavioural:
+behavioural: layout
 	CLODRA_BEHAVIOURAL=all PLOT_DIR=$(CURDIR)/build/plots signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=vco CORNER=ss
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
@@ -33,12 +33,12 @@ sizing:
 layout:
 	$(PYTHON) layout/ring.py
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # block benches at the crossings of the ranges, outside CI, and their write-up
 # The pfd and vco benches run two ngspice processes each, so a job can take two cores.
-crossings:
+crossings: layout
 	$(PYTHON) doc/crossings.py stamp -j $(CROSSINGS_JOBS)
 	-signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) -v | tee build/crossings/signoff.log
 	$(PYTHON) doc/crossings.py write

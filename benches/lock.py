@@ -37,6 +37,7 @@ SETTLE_CYCLES = 80
 HOLD_CYCLES = 10
 HOLD_STEP = 300e-12      # fb lag beyond the static offset at the start of the hold run
 FB_EDGE_GAIN = 100       # tanh gain of the behavioural fb edge, about 70 ps 10-90%
+PRESET_TOLERANCE = 0.01  # V, vint at the start of the probe against its preset
 
 CONTROL_SETUP = """set num_threads=1
 set wr_singlescale
@@ -203,6 +204,10 @@ xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code
 * tile clock load
 Cload clk_out 0 0.5p
 .ic v(xpll.vint)={vint} v(xpll.vbuf)={vbuf} v(xpll.vc)={vbuf}
+* With the ring disabled its stages form a latch with no one operating point, and at ff the solver's
+* stepping failed, fell back to a transient start and dropped the presets. A 1 TOhm shunt on every
+* node lets source stepping finish.
+.option rshunt=1e12
 {LOCK_INV}
 
 .save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
@@ -402,10 +407,15 @@ def main():
     print(f"vc_preset_v = {vc0:.4f}")
 
     # open-loop probe on transistors, which sets the behavioural curve's offset
-    control = f"tran 10p {PROBE_STOP} 0 25p\nwrdata probe.txt v(clk_out)"
+    control = f"tran 10p {PROBE_STOP} 0 25p\nwrdata probe.txt v(clk_out) v(xpll.vint)"
     deck = transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control)
     cpu["probe"] = spice.run(deck, workdir, "probe").cpu_s
-    f_probe = probe_frequency(spice.table(workdir / "probe.txt"), vdd, T_CLOSE)
+    probe = spice.table(workdir / "probe.txt")
+    preset_error = abs(probe["v(xpll.vint)"][0] - vc0)
+    if preset_error > PRESET_TOLERANCE:
+        raise SimulationError(f"the probe started with vint {preset_error * 1e3:.0f} mV off its preset, "
+                              "so its operating point did not converge")
+    f_probe = probe_frequency(probe, vdd, T_CLOSE)
     curve = tuning_fit(freqs, vdd)
     curve[2] += f_probe - np.polyval(curve, vc0)
     print(f"probe_mhz = {f_probe:.3f}")

@@ -27,6 +27,7 @@ RING_EN_NS = 1.0                # the bias is on from the operating point
 RING_SETTLE_NS = 35.0           # the ring starts about 20 ns after enable at tt
 SEGMENT_NS = 18.0               # one vc point of one band
 WINDOW_NS = 10.0                # frequency is read over the end of each segment
+SLOW_SEGMENT = (26.0, 18.0)     # ns, the slow half of the bank, near 130 MHz at 0.15 vdd at ss
 BAND_STEP_PS = 30.0             # within 0.3% of 10 ps steps up to 1.1 GHz
 
 PUMP_CASES = {"up": (1, 0, 0), "dn": (0, 1, 0), "uplo": (1, 0, 1), "dnlo": (0, 1, 1)}   # up, dn, bw_lo
@@ -544,7 +545,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
     ramp_text, codes = ramp_deck(env, "mp_ramp", codes_ports)
     decks = [
         ("mp_bands_a", band_deck(env, list(BANDS)[:half], VC_POINTS, None, "mp_bands_a")),
-        ("mp_bands_b", band_deck(env, list(BANDS)[half:], VC_POINTS, None, "mp_bands_b")),
+        ("mp_bands_b", band_deck(env, list(BANDS)[half:], VC_POINTS, None, "mp_bands_b", *SLOW_SEGMENT)),
         ("mp_pumps", pump_deck(env, "mp_pumps")),
         ("mp_ramp", ramp_text),
         ("mp_pfd", pfd_deck(env, "mp_pfd")),
@@ -562,7 +563,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
 
     # bands and start
     table, data_a = read_bands(folder, "mp_bands_a", list(BANDS)[:half], VC_POINTS, vdd)
-    more, _ = read_bands(folder, "mp_bands_b", list(BANDS)[half:], VC_POINTS, vdd)
+    more, _ = read_bands(folder, "mp_bands_b", list(BANDS)[half:], VC_POINTS, vdd, *SLOW_SEGMENT)
     table.update(more)
     curves = [[table[(band, f)] * 1e-6 for f in VC_POINTS] for band in BANDS]
     ring_start = ring_delay(data_a, vdd)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from model import measure, spice  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
-# Band 15 runs near 352 MHz at tt with this current, the bottom of the band plan at g = 8%.
+# Band 15 runs near 340 MHz at tt with this current on the extracted ring, near the bottom of the band plan.
 RING_UA = 780.0
 MIRROR_RATIO = 10
 

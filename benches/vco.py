@@ -21,6 +21,7 @@ SETTLE_NS = 4.0
 STEP_PS = 20.0
 STEPS_A_CYCLE = 50
 GUESS_SPAN = 1.2  # below every band's span from its middle point to its top
+SLOW_BANDS = 8
 PROCESSES = 2
 CYCLES = 20
 
@@ -184,6 +185,19 @@ def write_csv(path, vcs, curves):
     path.write_text("\n".join(rows) + "\n")
 
 
+def read_csv(path):
+    """vcs (V) and curves {band: MHz at each vc} from a tuning.csv that write_csv made."""
+    lines = Path(path).read_text().split()
+    header = lines[0].split(",")
+    if header[0] != "band" or not all(name.startswith("f_mhz_vc") for name in header[1:]):
+        raise ValueError(f"{path} is not a tuning table")
+    vcs = [float(name[len("f_mhz_vc"):]) for name in header[1:]]
+    curves = {int(row.split(",")[0]): [float(x) for x in row.split(",")[1:]] for row in lines[1:]}
+    if sorted(curves) != BANDS or any(len(c) != len(vcs) for c in curves.values()):
+        raise ValueError(f"{path} does not hold every band at every vc")
+    return vcs, curves
+
+
 def write_plot(path, vcs, curves, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -194,7 +208,7 @@ def write_plot(path, vcs, curves, corner):
     axes.axhspan(400, 800, color="0.9", zorder=0)
     axes.set_xlabel("vc (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Ring tuning per band, schematic, {corner}", fontsize=9)
+    axes.set_title(f"Ring tuning per band, extracted ring, {corner}", fontsize=9)
     axes.legend(fontsize=5, ncol=2, title="band", title_fontsize=6, loc="upper left")
     figure.tight_layout()
     figure.savefig(path)
@@ -203,7 +217,15 @@ def write_plot(path, vcs, curves, corner):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", help="folder for the tuning plot")
+    parser.add_argument("--replot", metavar="RUN", help="draw doc/plots/tuning_CORNER.png from a run folder and stop")
     arguments = parser.parse_args()
+    if arguments.replot:
+        run = Path(arguments.replot)
+        vcs, curves = read_csv(run / "tuning.csv")
+        folder = Path(arguments.plot or ROOT / "doc" / "plots")
+        folder.mkdir(parents=True, exist_ok=True)
+        write_plot(folder / f"tuning_{run.name}.png", vcs, curves, run.name)
+        return
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -213,10 +235,15 @@ def main():
 
     # TUNING CURVES
     # The tops run first; each lower point then takes the largest step that its top allows.
+    # The slow half of the bank is slower than band 7, whose top sets the step of their tops.
     top = len(vcs) - 1
-    runs = [(f"b{band:02d}_v{top}", band, vcs[top]) for band in BANDS]
+    runs = [(f"b{band:02d}_v{top}", band, vcs[top]) for band in BANDS if band < SLOW_BANDS]
     cpu = run_all(runs, vdd, folder, "top")
     results = {name: analyse(folder / f"{name}.dat", vdd) for name, _, _ in runs}
+    step = step_for(results[f"b{SLOW_BANDS - 1:02d}_v{top}"]["mhz"])
+    runs = [(f"b{band:02d}_v{top}", band, vcs[top], step) for band in BANDS if band >= SLOW_BANDS]
+    cpu += run_all(runs, vdd, folder, "slowtop")
+    results.update({run[0]: analyse(folder / f"{run[0]}.dat", vdd) for run in runs})
     lower = [(f"b{band:02d}_v{k}", band, vcs[k], step_for(results[f"b{band:02d}_v{top}"]["mhz"] / GUESS_SPAN))
              for band in BANDS for k in range(top)]
     cpu += run_all(lower, vdd, folder, "tune")

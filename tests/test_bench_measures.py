@@ -489,3 +489,15 @@ def test_step_for():
     assert vco.step_for(400.0) == pytest.approx(50.0)
     assert vco.step_for(100.0) == pytest.approx(80.0)  # capped at four times the base step
     assert vco.step_for(2000.0) == pytest.approx(20.0)  # never below the base step
+
+
+def test_tuning_table_round_trip(tmp_path):
+    vcs = [0.504, 0.846, 1.206]
+    curves = {band: [300.0 + band, 400.0 + band, 500.0 + band] for band in vco.BANDS}
+    vco.write_csv(tmp_path / "tuning.csv", vcs, curves)
+    read_vcs, read_curves = vco.read_csv(tmp_path / "tuning.csv")
+    assert read_vcs == pytest.approx(vcs)
+    assert read_curves[7] == pytest.approx(curves[7])
+    (tmp_path / "bad.csv").write_text("band,f_mhz_vc0.5\n0,300\n")
+    with pytest.raises(ValueError):
+        vco.read_csv(tmp_path / "bad.csv")

@@ -346,9 +346,18 @@ async def relock_never_locks(record):
 
 # NO BAND, SO CALIBRATION CANNOT SUCCEED
 
+def band_tops_without(low, build, margin=1.03):
+    """Band tops whose slowest band fails the bottom check of the pair {low, low + 1} by margin."""
+    trial = 560.0
+    bottom = np.asarray(nominal_params(*GAIN[build], band_tops_mhz=band_tops(940.0, trial))["band_mhz"])[15][BOTTOM]
+    need = pair_needs(low)[1] - F_REF_HZ / 8e6  # one count of the last search steps
+    return band_tops(940.0, trial * margin * need / bottom)
+
+
 @case("no_band_calibration", "gain_high")
 async def no_band_calibration(record):
-    table = band_tops(940, 560)
+    # The slowest band reaches the 400/450 top but fails its bottom check at the build's guard.
+    table = band_tops_without(8, "gain_high")
     params = nominal_params(*GAIN["gain_high"], band_tops_mhz=table)
     h = await record.harness(params)
     if not await cold_start(record, h):

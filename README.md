@@ -99,7 +99,8 @@ loads. Nothing is extracted yet, so the ring's own row also runs on its schemati
 |---|---|---|
 | doc/plots/lock_tt.png | lock bench at tt in the results run, drawn from that run's folder by `python3 benches/lock.py --replot FOLDER`: the settling run with the oscillator and divider behavioural, and the hold run with every block on transistors | schematic |
 | doc/plots/agreement_tt.png | agreement bench at tt in the results run (`python3 doc/agreement_plot.py` on that run's folder) | schematic and model |
-| doc/plots/tuning_tt.png | a development run of the oscillator bench at tt with the bias block (`make bench BENCH=vco` with PLOT_DIR set), made before the bench's 800 MHz run was loaded with the real divider and output buffer; the bias, vco_ctrl, ring and ring buffer are those of the results run, and the band figures of the bench moved only in the fourth digit with that change | schematic |
+| doc/plots/tuning_tt.png | oscillator bench at tt in the results run, drawn from that run's folder by `python3 benches/vco.py --replot FOLDER` | extracted ring, schematic of the rest |
+| doc/plots/ring_layout.png | the GDS of layout/ring.py, drawn by `python3 doc/layout_plot.py` | layout |
 
 ## Getting started
 
@@ -110,8 +111,11 @@ Two commands on a fresh machine of this kind, from the repository root:
 | `make lock` | The main job: the closed loop at the typical corner. It prints the band, the preset and the figures of the settling run (drift_ps, start_phase_ps, phase_error_ps) and of the hold run on transistors (hold_count_errors, hold_residual, power_mw), and writes the lock transient plot to doc/plots/lock_tt.png. |
 | `make test` | The tests: the modulator's self-checking bench in Icarus, the reset test, lint and Yosys synthesis of the whole logic, and the pytest suite. |
 
-`bash .ci/run` installs the Python and Debian packages that the project uses and then runs `make test` and
-the whole sign-off of every configuration in signoff/. Other targets: `make bench BENCH=vco CORNER=ss` runs
+`bash .ci/run` installs the Python and Debian packages that the project uses and then runs `make test`,
+draws the ring (`make layout`, which writes build/layout/ring.gds) and runs the whole sign-off of every
+configuration in signoff/. Every bench that holds the ring runs its extraction, so the targets that
+simulate draw the ring first. `make crossings` runs the block benches at the crossings of the supply and
+temperature ranges, outside CI, and writes doc/crossings.md. Other targets: `make bench BENCH=vco CORNER=ss` runs
 one bench at one corner (`model`, `agreement` and `rtl` among them),
 `make behavioural` runs the lock bench with every block behavioural, and `make sizing` remakes the sizing tables.
 The behavioural blocks draw no real supply current, so that bench prints no power, and `signoff sim` lists
@@ -124,6 +128,8 @@ the power row as not measured and exits 1.
 | ngspice 45 | every bench and the transistor loop |
 | Icarus Verilog 13, Yosys, Verilator | the logic's benches, synthesis and lint |
 | Python 3.11 with numpy, scipy, control, matplotlib, pytest, cocotb | measurement code, the loop model, benches, plots |
+| gdstk | the ring's layout script |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn ring, run by `signoff` |
 | `signoff` | sign-off of signoff/clodra.toml (the whole IP) and signoff/ring.toml (the drawn ring) |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only
@@ -139,6 +145,8 @@ signoff/pending, which CI prints.
 | sizing/ | gm/ID and delay sweeps of the kit's devices and the tables they write |
 | rtl/ | the logic, one module a file, with tb/ (modulator bench, reset test, smoke bench) and cocotb/ (the bench closed around the loop model) |
 | model/ | the loop model, measurement code and the one ngspice runner that every bench uses |
+| layout/ | ring.py, the gdstk script that draws the ring with its band bank |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
-| doc/ | design review, failure notes, plots |
+| crossings/ | the configuration of the block benches at the crossings of the ranges, run outside CI |
+| doc/ | design review, engineering notes (first loop, logic and model, oscillator over temperature and the drawn ring, crossings), failure notes, plots |
 | tests/ | pytest suite and its cases |

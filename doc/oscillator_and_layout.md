@@ -1,0 +1,78 @@
+# Oscillator over temperature and the drawn ring
+
+The band search runs at one temperature, and the band it picks must hold its pair anywhere from -40 to
+125 °C without a new search, because a search stops the tile clock. We therefore compensate the ring
+current so that a band's frequency at fixed vc barely moves with temperature, and the search keeps a
+drift guard g in hand at both ends of the pair. The ring with its band bank is the one drawn block, and
+every bench that holds the ring runs its extraction.
+
+## Drawn ring
+
+layout/ring.py draws the ring with gdstk and writes build/layout/ring.gds, which is never committed.
+All device sizes sit in one table at the top of the script, so a resize is a change of numbers there and
+in circuits/ring.spice. The layout (doc/plots/ring_layout.png, drawn from the GDS by doc/layout_plot.py)
+is placed as follows.
+
+- The four stages are identical columns in one row. Each column is split about a shared vss rail, and
+  its n half mirrors its p half.
+- Each p bank sits above its column and each n bank below it, centred on the output it loads, so every
+  output reaches its bank through the same short wire.
+- Stage outputs feed the next column on metal 1. The return from stage 3 to stage 0 runs on metal 4, one
+  track in each half, because two adjacent metal 3 tracks coupled p3 to n3 by 4.9 fF.
+- The band lines meet in a channel on the left, and the vss and vring straps run on the right.
+
+signoff/ring.toml checks the drawing with the kit's KLayout rules and Magic's full rules, matches it
+with netgen and extracts capacitance with Magic. The ring bench then runs the extraction. The layout
+fault ring_bank_bit_swap labels the band lines by their place in the bank table instead of by their
+bit, and LVS catches it. The README's results table gives the area and the bank ratio per corner from
+the last CI run.
+
+The extracted ring ran slightly faster than the schematic with its old wire estimates (1042 against
+990 MHz for band 0 at 780 uA and tt, development run of the ring bench). Fingers that share diffusion
+carry less junction capacitance than the schematic's single-finger ad and as, and this outweighs the
+15 to 19 fF of wiring on each output. The loop therefore kept its filter and pump currents, and the
+oscillator gain in the 800 MHz band stayed between 480 and 500 MHz/V (development runs of the
+oscillator bench at tt, ss and ff).
+
+## Ring current over temperature
+
+At a fixed current the ring runs faster when hot, because vring falls with the thresholds and the
+swing falls with it. The first loop's V-I converter added to this as the lvt threshold of its input
+device fell. Both act like a current offset of about 110 uA that barely depends on process, so
+vco_ctrl now takes its fixed share from a CTAT reference instead of the bias. A weakly inverted lvt
+device, fed with a copy of ib, sets its Vgs across a poly resistor, and the follower that forces it
+sends Vgs/R into the same mirror as the V-I current. The share falls by about 110 uA from -40 to
+125 °C at every corner, because Vgs and the poly both rise at ss and fall at ff. The V-I resistor went
+from 10.5 to 7.6 kOhm to keep each band's span above 1.55. The reference runs whenever the bias does,
+so that the ring current settles within 30 ns of en at ss and -40 °C.
+
+The eight candidates that led here are in the failure note vco-drift-compensation. The oscillator drift
+bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C, with the corner's process, supply and
+passives.
+
+| Figure (drift bench, extracted ring, development runs on commits 39b0a33 and fabda52 with g = 8%) | tt | ss | ff |
+|---|---|---|---|
+| largest drift at a point a pair can use (%) | 3.8 | 5.1 | 4.5 |
+| largest drift at any point (%) | 5.1 | 5.5 | 5.5 |
+| vc after a search at one end, held at the other (vdd) | 0.41 to 0.58 | 0.41 to 0.57 | 0.39 to 0.57 |
+
+Points outside 400 (1 - g) - 16.25 to 800 (1 + g) + 16.25 MHz at both temperatures are left out of the
+first row, since no pair can use them; the second row includes them.
+
+## Band plan with the guard
+
+The search's drift guard is the measured worst drift plus 1%, so g = 6.2% (G_PERMILLE = 62 in the
+logic). The benches and the model read it from the logic's parameter. With g, a band holds the pair
+{f_lo, f_hi} if its top at 0.67 vdd is at least f_hi (1 + g) + 16.25 MHz and its bottom at 0.28 vdd is
+at most f_lo (1 - g) - 16.25 MHz. The oscillator bench takes, for every adjacent pair, the band that the
+search would take at the corner's temperature and prints the margin of its bottom check. The drift
+bench does the same at both ends of the temperature range and prints the coverage of the whole bank
+with the guard. Every such row is in the README's results table.
+
+## Not done
+
+- The logic bench's low-gain build still runs at g = 2%, because its synthetic band of span 1.28
+  (K_vco -30%) cannot hold 750/800 MHz at the design guard. The measured spans are 1.57 to 1.69 (oscillator bench, development runs on commit 39b0a33).
+- Mismatch of the ring and of the CTAT reference was not simulated.
+- The drift rows were run at the three process corners with their own supply and passives. The
+  crossings of doc/crossings.md cover the other combinations once, outside CI.
