@@ -29,7 +29,7 @@ BEYOND_LOW = (0.2, 0.12)
 # band 15 runs near 190 MHz, so the slow points run longer than the fast tops.
 SEARCH_NS = 40.0
 HOLD_NS = 80.0
-SLOW_BANDS = 8  # from this band on, the tops run for HOLD_NS too
+SLOW_BANDS = vco.SLOW_BANDS  # from this band on, the tops run for HOLD_NS with a larger step
 REFINE_RUNS = 3
 MIN_SPAN = 1.4  # a bottom is guessed at top / MIN_SPAN, above the truth, for its step only
 CLOSE_MHZ = 1.0
@@ -125,7 +125,9 @@ def main():
     tops, bottoms = {}, {}
     for label in TEMPERATURES:
         table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS if band < SLOW_BANDS], SEARCH_NS)
-        table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS if band >= SLOW_BANDS])
+        fastest_slow = table.mhz[(label, SLOW_BANDS - 1, SEARCH_FRACTION)]
+        table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS if band >= SLOW_BANDS],
+                       expect_mhz={(band, SEARCH_FRACTION): fastest_slow for band in vco.BANDS})
         tops[label] = {band: table.mhz[(label, band, SEARCH_FRACTION)] for band in vco.BANDS}
         guess = {(band, BOTTOM_FRACTION): top / MIN_SPAN for band, top in tops[label].items()}
         table.simulate(label, list(guess), expect_mhz=guess)
