@@ -13,6 +13,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from results import limit_text  # noqa: E402
 CONFIG = "crossings/crossings.toml"
 STAMP = Path("build/crossings/stamp.json")
 RUN = Path("build/signoff/crossings")
@@ -145,15 +147,6 @@ def load(run):
 
 def number(value):
     return f"{value:.4g}"
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
 def worst(row, found):
