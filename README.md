@@ -7,7 +7,9 @@ frequency ramps made by two-point modulation: a MASH 1-1 modulator steps the div
 pump steps the integral capacitor in parallel, so no DAC or adder sits on the control node.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID and delay
-tables. The logic is synthesisable SystemVerilog clocked by the reference: a sequencer, a band search by
+tables. The ring oscillator with its band bank is drawn by a short gdstk script, checked by DRC and LVS,
+and every bench that holds the ring, the closed loop included, runs its extraction. Its current source is
+compensated over temperature, so a band searched at one end of -40 to 125 °C holds its pair at the other. The logic is synthesisable SystemVerilog clocked by the reference: a sequencer, a band search by
 frequency count, lock and loss-of-lock detection, a register block, the modulator, the ramp profile and
 slicer, and a sign-LMS trim of the ramp pump's gain. A sampled model of the loop, with parameters measured
 on the blocks at each corner, stands in for the analog side when the logic runs in cocotb, so cold start,
