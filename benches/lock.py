@@ -204,10 +204,16 @@ xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code
 * tile clock load
 Cload clk_out 0 0.5p
 .ic v(xpll.vint)={vint} v(xpll.vbuf)={vbuf} v(xpll.vc)={vbuf}
-* With the ring disabled its stages form a latch with no one operating point, and at ff the solver's
-* stepping failed, fell back to a transient start and dropped the presets. A 1 TOhm shunt on every
-* node lets source stepping finish.
-.option rshunt=1e12
+* PRESET HOLD
+* With the ring disabled its stages fight in a latch, and at ff the operating point's stepping can fail
+* and fall back to a transient start, which drops the .ic. Switches hold vint and vbuf at their presets
+* through that start and open at 0.5 ns.
+Vpre_int pre_int 0 {vint}
+Vpre_buf pre_buf 0 {vbuf}
+Spre_int xpll.vint pre_int hold 0 preset_hold
+Spre_buf xpll.vbuf pre_buf hold 0 preset_hold
+Vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)
+.model preset_hold sw vt=0.5 vh=0.1 ron=10 roff=1e15
 {LOCK_INV}
 
 .save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)

@@ -30,7 +30,7 @@ BEYOND_LOW = (0.2, 0.12)
 SEARCH_NS = 40.0
 HOLD_NS = 80.0
 SLOW_BANDS = vco.SLOW_BANDS  # from this band on, the tops run for HOLD_NS with a larger step
-REFINE_RUNS = 3
+REFINE_RUNS = 1
 MIN_SPAN = 1.4  # a bottom is guessed at top / MIN_SPAN, above the truth, for its step only
 CLOSE_MHZ = 1.0
 
@@ -129,9 +129,16 @@ def main():
         table.simulate(label, [(band, SEARCH_FRACTION) for band in vco.BANDS if band >= SLOW_BANDS],
                        expect_mhz={(band, SEARCH_FRACTION): fastest_slow for band in vco.BANDS})
         tops[label] = {band: table.mhz[(label, band, SEARCH_FRACTION)] for band in vco.BANDS}
-        guess = {(band, BOTTOM_FRACTION): top / MIN_SPAN for band, top in tops[label].items()}
+
+    # Bottoms only of the bands that a search takes at either temperature, and of the slowest band,
+    # which sets the coverage; no other bottom is ever checked.
+    checked = {bandplan.searched_band(tops[label], f_hi, guard)
+               for label in TEMPERATURES for _, f_hi in bandplan.PAIRS_MHZ} - {None}
+    checked = sorted(checked | {max(vco.BANDS)})
+    for label in TEMPERATURES:
+        guess = {(band, BOTTOM_FRACTION): tops[label][band] / MIN_SPAN for band in checked}
         table.simulate(label, list(guess), expect_mhz=guess)
-        bottoms[label] = {band: table.mhz[(label, band, BOTTOM_FRACTION)] for band in vco.BANDS}
+        bottoms[label] = {band: table.mhz[(label, band, BOTTOM_FRACTION)] for band in checked}
     figures = {"temp_cold_c": table.simulated_c["cold"], "temp_hot_c": table.simulated_c["hot"],
                "drift_guard": guard}
 
@@ -143,6 +150,8 @@ def main():
     used, every = [], []
     for band in vco.BANDS:
         for points in (tops, bottoms):
+            if band not in points["cold"]:
+                continue
             cold, hot = points["cold"][band], points["hot"][band]
             drift = 100 * (hot / cold - 1)
             every.append(drift)

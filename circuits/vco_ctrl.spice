@@ -22,7 +22,8 @@ XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.5
 XMC2 cs y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; follower, sum headroom
 XMCN sum en cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; share to the mirror
 XMCP vdd en cs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; or to vdd while en is low
-XRCP ca vss vss sky130_fd_pr__res_high_po w=0.35 l=7.8                                        ; about 7.1 kOhm
+XRCP ca cm vss sky130_fd_pr__res_high_po w=0.35 l=7.8                                         ; about 7.1 kOhm
+XMCM cm vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; its mobility adds slope
 XCY y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  ; loop of Mc1 and Mc2
 
 * V-I CONVERTER
@@ -48,6 +49,7 @@ Cwire_sum sum vss 5f
 Cwire_sv sv vss 3f
 Cwire_y y vss 2f
 Cwire_ca ca vss 3f
+Cwire_cm cm vss 1f
 Cwire_cs cs vss 2f
 Cwire_vring vring vss 20f
 .ends vco_ctrl
