@@ -12,18 +12,16 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * corner, so this share forces the Vgs of a weakly inverted lvt device across a poly resistor and falls
 * by about that much when hot. Vgs and the poly both rise at ss and fall at ff, so the share and its
 * slope stay within about 10% over process. A MOS resistor gave more slope but twice the process spread.
-* The reference runs whenever the bias does, and en only steers its current, because a loop switched
-* off through its resistor left the operating point without a solution at ff and was slow to restart.
+* The ib copy runs whenever the bias does, so that y is ready when en closes the resistor. A switch that
+* steered the share to vdd while en was low cost Mc2 its headroom at ss and -40 C, and 1% more drift.
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; ib copy
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPY y pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58        ; feeds Mc1
 XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; wide, weak inversion
-XMC2 cs y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; follower, sum headroom
-XMCN sum en cs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; share to the mirror
-XMCP vdd en cs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; or to vdd while en is low
+XMC2 sum y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; follower, sum headroom
 XRCP ca cm vss sky130_fd_pr__res_high_po w=0.35 l=7.8                                         ; about 7.1 kOhm
-XMCM cm vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; its mobility adds slope
+XMCE cm en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; enable, its mobility adds slope
 XCY y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  ; loop of Mc1 and Mc2
 
 * V-I CONVERTER
@@ -50,6 +48,5 @@ Cwire_sv sv vss 3f
 Cwire_y y vss 2f
 Cwire_ca ca vss 3f
 Cwire_cm cm vss 1f
-Cwire_cs cs vss 2f
 Cwire_vring vring vss 20f
 .ends vco_ctrl

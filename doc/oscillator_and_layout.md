@@ -43,8 +43,8 @@ vco_ctrl now takes its fixed share from a CTAT reference instead of the bias. A 
 device, fed with a copy of ib, sets its Vgs across a poly resistor, and the follower that forces it
 sends Vgs/R into the same mirror as the V-I current. The share falls by about 110 uA from -40 to
 125 °C at every corner, because Vgs and the poly both rise at ss and fall at ff. The V-I resistor went
-from 10.5 to 7.6 kOhm to keep each band's span above 1.55. The reference runs whenever the bias does,
-so that the ring current settles within 30 ns of en at ss and -40 °C.
+from 10.5 to 7.6 kOhm to keep each band's span above 1.55. The copy of ib that feeds the reference runs
+whenever the bias does, so that the ring current settles within 30 ns of en at ss and -40 °C.
 
 The eight candidates that led here are in the failure note vco-drift-compensation. The oscillator drift
 bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C, with the corner's process, supply and
@@ -61,8 +61,9 @@ first row, since no pair can use them; the second row includes them.
 
 ## Band plan with the guard
 
-The search's drift guard is the measured worst drift plus 1%, so g = 6.2% (G_PERMILLE = 62 in the
-logic). The benches and the model read it from the logic's parameter. With g, a band holds the pair
+The search's drift guard g must be at least the measured worst drift plus 1%, and we set g = 6.5%
+(G_PERMILLE = 65 in the logic) against the 5.1% measured at ss, so the drift row holds the drift to
+5.5%. The benches and the model read it from the logic's parameter. With g, a band holds the pair
 {f_lo, f_hi} if its top at 0.67 vdd is at least f_hi (1 + g) + 16.25 MHz and its bottom at 0.28 vdd is
 at most f_lo (1 - g) - 16.25 MHz. The oscillator bench takes, for every adjacent pair, the band that the
 search would take at the corner's temperature and prints the margin of its bottom check. The drift
