@@ -16,11 +16,14 @@ END = "<!-- end of results -->"
 CORNERS = ["tt", "ss", "ff"]
 SOURCE = {"schematic": "schematic", "extracted": "extracted", "configured": "logic bench"}
 # the lock bench's split runs, and the figures that the model makes from block parameters
-RUN = {"lock.drift_ps": "settling run", "lock.start_phase_ps": "settling run",
-       "lock.phase_error_ps": "settling run", "lock.power_mw": "hold run",
+SETTLING = "settling run with a behavioural oscillator fitted to it"
+RUN = {"lock.drift_ps": SETTLING, "lock.start_phase_ps": SETTLING, "lock.phase_error_ps": SETTLING, "lock.power_mw": "hold run",
        "model.cold_start_us": "model", "model.band_change_ppm": "model", "model.ramp_error_pct": "model",
        "model.phase_margin_deg": "model", "model.ramp_phase_margin_deg": "model",
        "agreement.step_error_pct": "whole deck against the model"}
+# benches that hold the drawn ring, which signoff simulates extracted beside the other blocks' schematics
+RING_BENCHES = {"vco", "vco_drift", "ring_start", "lock", "model", "agreement"}
+RING_SOURCE = "extracted ring, schematic of the rest"
 # the configurations, each with its locked limits and the project's own rows that the table also shows
 CONFIGS = [("clodra", "signoff/clodra.limits.toml",
             ["signoff/parts/model.toml", "signoff/parts/vco.toml", "signoff/parts/vco_drift.toml"]),
@@ -51,6 +54,8 @@ def table(report, values, limits):
             worst = min(found) if "min" in row and "max" not in row else max(found)
             cells.append(f"{worst:.4g}")
         sources = {SOURCE.get(s, s) for s in values[name].get("netlist", [])}
+        if row["figure"].split(".")[0] in RING_BENCHES:
+            sources = {RING_SOURCE if source == "schematic" else source for source in sources}
         if row["figure"] in RUN and sources:
             sources = {f"{source}, {RUN[row['figure']]}" for source in sources}
         if row.get("stretch"):

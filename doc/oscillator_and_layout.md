@@ -28,11 +28,11 @@ bit, and LVS catches it. The README's results table gives the area and the bank 
 the last CI run.
 
 The extracted ring ran slightly faster than the schematic with its old wire estimates (1042 against
-990 MHz for band 0 at 780 uA and tt, development run of the ring bench). Fingers that share diffusion
+990 MHz for band 0 at 780 uA and tt, ring bench, development run and the CI run of commit ee244ff). Fingers that share diffusion
 carry less junction capacitance than the schematic's single-finger ad and as, and this outweighs the
 15 to 19 fF of wiring on each output. The loop therefore kept its filter and pump currents, and the
-oscillator gain in the 800 MHz band stayed between 480 and 500 MHz/V (development runs of the
-oscillator bench at tt, ss and ff).
+oscillator gain in the 800 MHz band stayed between 483 and 498 MHz/V (oscillator bench, CI run of
+commit ee244ff). The model's phase margin is 49 to 50° in normal mode and 46 to 54° in ramp mode.
 
 ## Ring current over temperature
 
@@ -50,14 +50,16 @@ The eight candidates that led here are in the failure note vco-drift-compensatio
 bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C, with the corner's process, supply and
 passives.
 
-| Figure (drift bench, extracted ring, development runs on commits 39b0a33 and fabda52 with g = 8%) | tt | ss | ff |
+| Figure (drift bench, extracted ring, CI run of commit ee244ff) | tt | ss | ff |
 |---|---|---|---|
-| largest drift at a point a pair can use (%) | 3.8 | 5.1 | 4.5 |
-| largest drift at any point (%) | 5.1 | 5.5 | 5.5 |
-| vc after a search at one end, held at the other (vdd) | 0.41 to 0.58 | 0.41 to 0.57 | 0.39 to 0.57 |
+| largest drift at a point a pair can use (%) | 3.7 | 5.1 | 4.2 |
+| largest drift at any point simulated (%) | 5.0 | 5.4 | 5.5 |
+| vc after a search at one end, held at the other (vdd) | 0.46 to 0.58 | 0.41 to 0.57 | 0.39 to 0.57 |
+| smallest bottom-check margin of a searched band, both ends (MHz) | 46 | 22 | 16 |
 
-Points outside 400 (1 - g) - 16.25 to 800 (1 + g) + 16.25 MHz at both temperatures are left out of the
-first row, since no pair can use them; the second row includes them.
+The bench simulates every band at 0.67 vdd and, at 0.28 vdd, the bands that a search takes at either
+temperature and band 15. Points outside 400 (1 - g) - 16.25 to 800 (1 + g) + 16.25 MHz at both
+temperatures are left out of the first row, since no pair can use them; the second row includes them.
 
 ## Band plan with the guard
 
@@ -73,7 +75,7 @@ with the guard. Every such row is in the README's results table.
 ## Not done
 
 - The logic bench's low-gain build still runs at g = 2%, because its synthetic band of span 1.28
-  (K_vco -30%) cannot hold 750/800 MHz at the design guard. The measured spans are 1.57 to 1.69 (oscillator bench, development runs on commit 39b0a33).
+  (K_vco -30%) cannot hold 750/800 MHz at the design guard. The measured spans are 1.57 to 1.66 (oscillator bench, CI run of commit ee244ff).
 - Mismatch of the ring and of the CTAT reference was not simulated.
 - The drift rows were run at the three process corners with their own supply and passives. The
   crossings of doc/crossings.md cover the other combinations once, outside CI.
