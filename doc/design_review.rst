@@ -112,9 +112,8 @@ Second review
      - Bench vco_drift (search at one end of the temperature range, hold at the other) with rows
        vco_drift_high and vco_drift_low. The case held in a changed form: this ring runs faster hot,
        so the failing direction is a hot search held cold (0.695·vdd at tt for 800 MHz), and at ss
-       no band reaches 800 MHz at -40 °C. Still open and listed. The search now keeps the guard g
-       (8%) at both ends of the pair (T1), and the compensation that makes g hold is the oscillator's
-       redesign over temperature (listed).
+       no band reaches 800 MHz at -40 °C. With the compensated vco_ctrl (T1) both rows are met at
+       every corner in the CI run of ee244ff: 0.57 vdd at most and 0.39 vdd at least.
    * - S2
      - serious
      - When N crosses 15/16 or 7/8 a bypassed 2/3 cell that keeps toggling returns in a state
@@ -180,16 +179,20 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
        end of the temperature range cannot hold its pair at the other without a new search.
      - Ring current compensated so that a band moves at most g (8%) over temperature, and the
        search keeps g in hand at both ends of the pair.
-     - The search is built with g as a parameter (G_PERMILLE, 80) and the logic bench case
-       band_thresholds checks both ends. The compensation, the drift row and rows vco_drift_high
-       and vco_drift_low belong to the oscillator's redesign over temperature (listed).
+     - vco_ctrl takes a CTAT share (Vgs over a poly resistor) in place of its fixed share, so the
+       worst drift is 5.1% (ss) and g is 6.5% (G_PERMILLE, 65). Drift bench rows vco_drift_band,
+       vco_drift_high and vco_drift_low, met at every corner on the extracted ring in the CI run of
+       ee244ff; logic bench case band_thresholds checks both ends of the search.
    * - T2
      - serious
      - At ss the bands top out 12% above 800 MHz on the schematic, and at ss, 1.71 V and -40 °C no
        band reaches 800 MHz. Extraction takes 20 to 55% of the ring's speed.
      - 15% of speed beyond 825 MHz at ss and at slow and cold on the schematic, and the loop
        redesigned from the extracted gain.
-     - Not built yet (oscillator redesign, layout and crossings, listed).
+     - The ring is drawn and extracted, and its band 0 ran faster than the schematic with wire
+       estimates, so no margin was lost. Drift bench row band_high_guard (fastest top at 0.67 vdd
+       against 800 (1 + g) + 16.25 MHz at -40 and 125 °C): 152 MHz or more in the CI run of ee244ff.
+       The loop kept its filter, because K_vco stayed at 483 to 498 MHz/V.
    * - T3
      - serious
      - With the output enabled only after the lock count, the band change budget had 3% in hand.
@@ -205,7 +208,10 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
      - CI prints the CPU time of every bench run that reports it and the signoff run's wall and
        CPU time. In the CI run of 817f9da the signoff run took 2539 s and 284 CPU minutes and the
        whole .ci/run 43 minutes; the longest bench run was the lock bench at ff (1400 CPU
-       seconds), and the pump bench's 13 runs took 137 to 196 CPU seconds each.
+       seconds), and the pump bench's 13 runs took 137 to 196 CPU seconds each. With the drift
+       bench and the extracted ring, the CI run of ee244ff took 363 CPU minutes and 56 minutes of
+       wall time, the vco bench at ff 1535 CPU seconds, and the lock bench at ff ran past its
+       30-minute time-out. Open again and listed (ci_time).
    * - T5
      - minor
      - The oscillator bench loaded the ring buffer with 10 fF stand-ins for the divider and
@@ -220,15 +226,17 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
        threshold, and its bottom can then miss the lower end of the pair, giving no_band.
      - Every band's span at least its step times the pair's threshold ratio, and a vco bench row
        with the searched band's bottom-check margin for every pair.
-     - Not built yet (oscillator redesign, listed). The model bench shows the case at ss: the
-       400/450 pair has no band at g = 8% (band 5's bottom is 353.7 MHz against 351.75 needed), so
-       the 800 to 400 MHz move ends in no_band and band_change fails there.
+     - Rows vco_search_margin (corner temperature) and vco_search_margin_temp (-40 and 125 °C),
+       16 MHz or more in the CI run of ee244ff; spans are 1.57 to 1.66 against steps of 1.12 to 1.17.
+       band_change is met at ss (7.7 ppm).
    * - T7
      - blocking
      - The search cannot know the temperature, so the bands must cover 351.75 to 880.25 MHz at
        g = 8% at every corner and temperature, not 375 to 825 MHz.
      - Coverage targets follow from g, on the extracted ring at every corner and crossing.
-     - Not built yet (oscillator redesign, layout and crossings, listed).
+     - Drift bench rows band_low_guard and band_high_guard on the extracted ring, at -40 and 125 °C
+       with each corner's process and supply; the smallest margin is 16 MHz (ff, bottom) in the CI
+       run of ee244ff. The crossings were run before the compensation and not since (listed).
    * - T8
      - serious
      - With every band too slow, band 0 is taken uncounted, vc rails, lock never sets, and the
