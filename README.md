@@ -104,9 +104,10 @@ parameters that the model bench measures on the schematic at the same corner. mo
 the model with the corner's whole transistor deck on a 400 to 450 MHz step. The note Logic and loop model
 describes both, and the design review's T11 row explains the phase-margin rows.
 
-The results run did not pass. At ff the lock bench ran past signoff's 30-minute time-out while the whole
-sign-off ran at a load of 10 to 12 on 8 cores, so the lock rows have no value at ff; its probe had found
-801.5 MHz at the preset and its settling run had finished. The signoff run of signoff/clodra.toml took
+The results run did not pass. At ff the lock bench ran past signoff's 30-minute time-out, so the lock
+rows have no value at ff; its probe had found 801.5 MHz at the preset and its settling run had finished.
+A run of the same commit alone also timed out in the hold run, so that bench is over the 25 CPU minutes
+allowed at ff. The signoff run of signoff/clodra.toml took
 3282 s of wall time and 363 CPU minutes, and the whole `.ci/run` 56 minutes, over the 45 that CI allows.
 The vco bench at ff took 1535 CPU seconds, over the 1500 allowed for one transistor run. Both are on the
 pending list. CI prints the CPU time of every bench run that reports it.
