@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import lock  # noqa: E402
 import model_params  # noqa: E402
-from model import measure, spice  # noqa: E402
+from model import bandplan, measure, spice  # noqa: E402
 from model.loop import Drive, Loop, save_params  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
@@ -29,7 +29,7 @@ TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds
 
 def step_band(bands, guard, vdd):
     """The band that the search takes for the 400/450 pair, moved up until it holds both ends."""
-    threshold = N_TO * F_REF * (1 + guard) + lock.COUNT_MHZ * 1e6 + lock.SPARE_MHZ * 1e6
+    threshold = 1e6 * bandplan.top_threshold(N_TO * F_REF / 1e6, guard)
     low, high = lock.VC_LO * vdd, lock.VC_HI * vdd
     for band in sorted(range(16), key=lambda band: bands.frequency(band, high)):
         if bands.frequency(band, high) < threshold:

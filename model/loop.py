@@ -15,7 +15,6 @@ F_REF = 50e6
 N_MIN, N_MAX = 7, 18
 VC_POINTS = (0.15, 0.28, 0.47, 0.67, 0.85)   # band curve points, fractions of vdd
 PRESET_LEVELS = {"lo": 0.28, "mid": 0.47, "hi": 0.67}
-SEARCH_SPARE_HZ = 16.25e6                    # 10 MHz spare and one count
 H_MAX = 0.5e-9                               # longest integration segment
 TABLE_STEP = 1e-3                            # band table resolution, V
 
@@ -564,7 +563,7 @@ def operating_point(params, f_hz=800e6, n=16):
     bands = Bands(params)
     temp_c = params["temp_c"]
     guard = params["drift_guard"]
-    threshold = f_hz * (1 + guard) + SEARCH_SPARE_HZ
+    threshold = 1e6 * bandplan.top_threshold(f_hz / 1e6, guard)
     top_v = PRESET_LEVELS["hi"] * params["vdd"]
     reaching = [band for band in range(16)
                 if bands.frequency(band, top_v, bands.drift(band, temp_c)) >= threshold]
