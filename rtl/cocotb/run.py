@@ -22,7 +22,7 @@ BUILDS = {"gain_high": round(1000 * bandplan.drift_guard()), "gain_low": 20}
 
 
 def build_folder(name):
-    base = os.environ.get("SIGNOFF_DIR") or f"/tmp/clodra_cocotb_{os.getuid()}"
+    base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cocotb"
     return Path(base) / name
 
 
