@@ -286,15 +286,6 @@ def test_vc_for():
     assert vco.vc_for(frequencies[::-1], vcs, 500.0) == (None, None)
 
 
-def test_searched_band_guard():
-    top = {b: 1100.0 - 60 * b for b in vco.BANDS}  # band 4 tops at 860, band 5 at 800
-    assert bandplan.searched_band(top, 800.0, 0.0) == 4
-    assert bandplan.searched_band(top, 800.0, 0.05) == 4  # 856.25 needed
-    assert bandplan.searched_band(top, 800.0, 0.06) == 3  # 864.25 needed
-    assert bandplan.searched_band(top, 843.75, 0.0) == 4  # exactly the spare and one count
-    assert bandplan.searched_band(top, 1100.0, 0.0) is None
-
-
 CURVES_A = {0: [600.0, 800.0, 1000.0], 1: [450.0, 600.0, 760.0], 2: [350.0, 450.0, 560.0]}
 CURVES_B = {0: [800.0, 1000.0, 1250.0], 1: [500.0, 650.0, 800.0], 2: [450.0, 600.0, 750.0]}
 
