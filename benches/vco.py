@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Oscillator bench: tuning curves of every band, band plan figures, gain, power and buffer duty."""
+"""Oscillator bench: every band at the corner and at both ends of the temperature range, band plan, drift, gain, power and buffer duty."""
 
 import argparse
 import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,25 +13,59 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import bandplan, measure, spice  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
 
 BANDS = list(range(16))
-VC_FRACTIONS = (0.28, 0.47, 0.67)
+VC_FRACTIONS = (bandplan.BOTTOM_FRACTION, 0.47, bandplan.TOP_FRACTION)
 OPERATING_MHZ = [400 + 50 * k for k in range(9)]
 TARGET_MHZ = 800.0
-STOP_NS = 80.0  # the slowest bands at ss run near 200 MHz and start late
-SETTLE_NS = 4.0
+COLD_C, HOT_C = -40, 125
+CASES = [(COLD_C, HOT_C), (HOT_C, COLD_C)]  # search temperature, hold temperature
+HOLD_TARGETS = {800.0: (750, 800), 400.0: (400, 450)}  # held target and the pair whose search chose its band
+PUMP_LOW, PUMP_HIGH = 0.28, 0.67
+
+# Points beyond the pump range, run only when a held target falls outside it, so that the figure
+# says how far the loop has to go rather than only that it leaves the range.
+BEYOND_HIGH = (0.8, 0.9, 1.0)
+BEYOND_LOW = (0.2, 0.12)
+
+# SEGMENTS
+# Each deck holds one vc level at one temperature and steps the bands through one transient. vc starts
+# settled at the operating point, because a vc step takes over 30 ns to settle to 0.05% at ss and
+# -40 C. A band step settles within 4 ns to 0.02%. After the kick the frequency still creeps by up to
+# 0.3% over the next 200 ns at 125 C, with vco_ctrl settled, so the first band is measured again at
+# the end of the deck and the two must agree within that.
+START_NS = 8.0          # bias at its operating point, ring kicked from a differential .ic
+BAND_SETTLE_NS = 4.0
+WINDOW_NS = 4.0
+WINDOW_PERIODS = 2.5    # at least three whole periods of rising or falling crossings
+STEADY = 0.002          # largest change between the first and last period of a window
+SETTLED = 0.003         # largest change of the first band between the start and the end of a deck
+RETRY_FACTOR = 4        # settling times of a deck that is run again
+RETRY_PERIODS = 5.0
+FAST_BANDS = 8          # bands below this run at STEP_PS, the rest at SLOW_STEP_PS
 STEP_PS = 20.0
+SLOW_STEP_PS = 30.0     # 50 steps a cycle up to 670 MHz
 STEPS_A_CYCLE = 50
-GUESS_SPAN = 1.2  # below every band's span from its middle point to its top
-SLOW_BANDS = 8
 PROCESSES = 2
+
+# The window of a point is sized from a low guess of its frequency, below every corner's, and a
+# short window is caught and run again. A band's top falls about as 1 / (1 + 0.16 band).
+GUESS_TOP_MHZ = 900.0
+GUESS_BAND_SLOPE = 0.17
+GUESS_FRACTION = {VC_FRACTIONS[0]: 0.56, VC_FRACTIONS[1]: 0.75}
+OTHER_END = 0.88        # the other temperature's windows are sized from the corner's frequencies times this
+
+# 800 MHz point with the divider and output buffer, which make a run about five times slower
+LOADED_SETTLE_NS = 8.0
 CYCLES = 20
+SETTLE_NS = 4.0
 
 
 # DECKS
 
 def circuit(vdd, loads=False):
-    """Oscillator and its bias, with the divider and output buffer on clk if loads; vc and bands set by alter."""
+    """Oscillator and its bias, with the divider and output buffer on clk if loads; vc and bands driven by pwl."""
     text = f"""
 Vdd_osc vdd_osc 0 {vdd}
 Vdd_buf vdd_buf 0 {vdd}
@@ -41,15 +77,10 @@ XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMramp ib_ramp ib_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* controls through 1 kOhm, en with 100 ps edges
-Vvc vc_src 0 0
-Rvc vc_src vc 1k
-Ven en_src 0 pulse(0 {vdd} 0.5n 100p 100p 1 2)
+* controls through 1 kOhm
+Ven en_src 0 {vdd}
 Ren en_src en 1k
-Vb3 b3_src 0 0
-Vb2 b2_src 0 0
-Vb1 b1_src 0 0
-Vb0 b0_src 0 0
+Rvc vc_src vc 1k
 Rb3 b3_src band3 1k
 Rb2 b2_src band2 1k
 Rb1 b1_src band1 1k
@@ -59,6 +90,10 @@ xctrl vc en ib vring vdd_osc 0 vco_ctrl
 xring vring en band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0 0 ring
 xbuf p3 n3 clk clkb vdd_buf 0 ring_buf
 Cwire_clkb clkb 0 5f
+
+* The bias and vco_ctrl start settled at the operating point, where the ring is held in a
+* differential state, so the ring oscillates within a few ns of t = 0.
+.ic v(p0)=1.2 v(n0)=0 v(p1)=0 v(n1)=1.2 v(p2)=1.2 v(n2)=0 v(p3)=0 v(n3)=1.2
 """
     if not loads:
         return text
@@ -73,40 +108,140 @@ Cload out 0 0.5p
 """
 
 
-def deck(runs, vdd, folder, tag, temp=None, loads=False, stop_ns=STOP_NS):
-    """One ngspice deck that loops over its runs with alter; temp (C) overrides the corner's.
+@dataclass(frozen=True)
+class Segment:
+    band: int
+    fraction: float
+    start_ns: float     # where the window opens, after the point's settling time
+    stop_ns: float
 
-    A run is (name, band, vc) or (name, band, vc, largest step in ps).
+
+def guess_mhz(band, fraction):
+    """Low guess of a point's frequency, for its window length only."""
+    return GUESS_TOP_MHZ / (1 + GUESS_BAND_SLOPE * band) * GUESS_FRACTION.get(fraction, 1.0)
+
+
+def schedule(bands, fraction, window_mhz=None, retry=False):
+    """Segments of one deck: the bands in rising order at one vc fraction, then the first band again.
+
+    window_mhz maps a band to the MHz that sizes its window, in place of the guess.
     """
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = [f"* oscillator tuning runs {tag}", f".include {header}", f".include {netlist}", circuit(vdd, loads),
-             ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
-    if temp is not None:
-        lines.append(f"option temp={temp}")
-    for run in runs:
-        name, band, vc = run[:3]
-        step_ps = run[3] if len(run) > 3 else STEP_PS
-        bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
-        for k, bit in zip((3, 2, 1, 0), bits):
-            lines.append(f"alter Vb{k} dc = {vdd * bit:.4f}")
-        lines.append(f"alter Vvc dc = {vc:.5f}")
-        lines.append(f"tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p")
-        lines.append(f"wrdata {folder / (name + '.dat')} v(clk) i(Vdd_osc) i(Vdd_buf)")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
+    window_mhz = window_mhz or {}
+    factor = RETRY_FACTOR if retry else 1
+    periods = RETRY_PERIODS if retry else WINDOW_PERIODS
+    bands = sorted(bands)
+    order = bands + bands[:1] if len(bands) > 1 else bands
+    segments, t = [], 0.0
+    for index, band in enumerate(order):
+        settle = factor * (START_NS if index == 0 else BAND_SETTLE_NS)
+        window = max(WINDOW_NS, periods * 1e3 / window_mhz.get(band, guess_mhz(band, fraction)))
+        segments.append(Segment(band, fraction, t + settle, t + settle + window))
+        t += settle + window
+    return segments
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.5f}" for t, v in points) + ")"
+
+
+def sources(segments, vdd, edge_ns=0.1):
+    """vc at the segments' level and pwl band bits, each changing where the previous window closes."""
+    first = segments[0]
+    if any(segment.fraction != first.fraction for segment in segments):
+        raise ValueError("one deck holds one vc level")
+    bits = {k: [(0, vdd * (first.band >> k & 1))] for k in range(4)}
+    for before, segment in zip(segments, segments[1:]):
+        t = before.stop_ns
+        for k in range(4):
+            level = vdd * (segment.band >> k & 1)
+            if level != bits[k][-1][1]:
+                bits[k] += [(t, bits[k][-1][1]), (t + edge_ns, level)]
+    lines = [f"Vvc vc_src 0 {first.fraction * vdd:.5f}"]
+    lines += [f"Vb{k} b{k}_src 0 {pwl(bits[k])}" for k in (3, 2, 1, 0)]
     return "\n".join(lines)
 
 
-def run_all(runs, vdd, folder, tag, temp=None, loads=False, stop_ns=STOP_NS):
-    """Split the runs over at most two ngspice processes; returns their CPU seconds."""
-    groups = [runs[k::PROCESSES] for k in range(PROCESSES)]
-    decks = [(f"vco_{tag}{k}", deck(group, vdd, folder, f"{tag}{k}", temp, loads, stop_ns))
-             for k, group in enumerate(groups) if group]
-    return sum(run.cpu_s for run in spice.run_many(decks, folder, PROCESSES).values())
+def sweep_deck(segments, vdd, temp_c, step_ps, data, title):
+    """One transient through the segments at temp_c; p3 and n3 to data."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    stop = segments[-1].stop_ns
+    return "\n".join([
+        f"* oscillator sweep {title}", f".include {header}", f".include {netlist}", circuit(vdd),
+        sources(segments, vdd),
+        ".control", "set num_threads=1", "option method=trap", f"option temp={temp_c:g}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {step_ps:g}p {stop:.6g}n 0 {step_ps:g}p",
+        f"wrdata {data} v(p3) v(n3)",
+        "quit", ".endc", ".end", ""])
+
+
+def loaded_deck(band, vc, vdd, temp_c, data):
+    """The 800 MHz point with the divider and output buffer on clk, for power and duty."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    segment = Segment(band, vc / vdd, START_NS + LOADED_SETTLE_NS,
+                      START_NS + LOADED_SETTLE_NS + (CYCLES + 1.5) * 1e3 / TARGET_MHZ)
+    return "\n".join([
+        "* oscillator at 800 MHz with its loads", f".include {header}", f".include {netlist}",
+        circuit(vdd, loads=True), sources([segment], vdd),
+        ".control", "set num_threads=1", "option method=trap", f"option temp={temp_c:g}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {STEP_PS:g}p {segment.stop_ns:.6g}n 0 {STEP_PS:g}p",
+        f"wrdata {data} v(clk) i(Vdd_osc) i(Vdd_buf)",
+        "quit", ".endc", ".end", ""])
+
+
+def simulated_temperatures(log):
+    """Temperatures that ngspice reports for the analyses of one log."""
+    return {float(t) for t in re.findall(r"Doing analysis at TEMP = ([-0-9.eE+]+)", log)}
+
+
+def check_temperature(name, log, temp_c):
+    seen = simulated_temperatures(log)
+    if seen != {float(temp_c)}:
+        raise SimulationError(f"{name} was simulated at {sorted(seen)} C, not {temp_c} C")
 
 
 # MEASURES
+
+def window_frequency(t, difference, start, stop):
+    """MHz from the whole periods between like zero crossings of p3 - n3 in [start, stop] s, and the
+    change between the first and the last of them; (MHz or None, None) with fewer than three periods."""
+    periods = []
+    for edge in ("rise", "fall"):
+        edges = measure.crossings(t, difference, 0.0, edge)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        periods += [(begin, end - begin) for begin, end in zip(edges, edges[1:])]
+    if not periods:
+        return None, None
+    periods.sort()
+    mhz = 1e-6 / float(np.mean([period for _, period in periods]))
+    if len(periods) < 3:
+        return mhz, None
+    return mhz, abs(periods[-1][1] / periods[0][1] - 1)
+
+
+def read_sweep(path, segments):
+    """{band: MHz} of one deck, and what made it unusable: a short or unsteady window, or a first
+    band that moved by the end."""
+    wave = {name.lower(): vector for name, vector in spice.table(path).items()}
+    t, difference = wave["time"], wave["v(p3)"] - wave["v(n3)"]
+    found, faults = {}, []
+    for index, segment in enumerate(segments):
+        mhz, change = window_frequency(t, difference, segment.start_ns * 1e-9, segment.stop_ns * 1e-9)
+        if change is None:
+            faults.append(f"band {segment.band} short window")
+        elif change > STEADY:
+            faults.append(f"band {segment.band} unsteady by {100 * change:.2f}%")
+        if index and segment.band == segments[0].band:
+            first = found[segment.band]
+            if first and mhz and abs(mhz / first - 1) > SETTLED:
+                faults.append(f"band {segment.band} moved by {100 * (mhz / first - 1):.2f}%")
+        else:
+            found[segment.band] = mhz
+    return found, faults
+
 
 def analyse(path, vdd):
     """Frequency, duty and supply powers over the last cycles of one run."""
@@ -149,6 +284,124 @@ def vc_for(frequencies, vcs, target):
     return None, None
 
 
+# POINTS
+
+class Frequencies:
+    """MHz per (temperature, band, vc fraction), each point simulated once."""
+
+    def __init__(self, folder, vdd):
+        self.folder = folder
+        self.vdd = vdd
+        self.mhz = {}
+        self.cpu_s = 0.0
+        self.decks = 0
+
+    @staticmethod
+    def step(band):
+        return STEP_PS if band < FAST_BANDS else SLOW_STEP_PS
+
+    def measure(self, wanted, window_mhz=None, quiet=False):
+        """Simulate the (temp, band, fraction) points not yet known, one deck per temperature, step and vc.
+
+        window_mhz maps a point to the MHz that sizes its window. A deck with a short or unsteady
+        window, or whose first band moved, is run again with longer settling times and windows; a
+        second miss ends the bench, or with quiet leaves its points out (None) with a note.
+        """
+        window_mhz = window_mhz or {}
+        groups = {}
+        for temp, band, fraction in sorted({p for p in wanted if p not in self.mhz}):
+            groups.setdefault((temp, self.step(band), fraction), []).append(band)
+        missed = self._round(groups, window_mhz, retry=False)
+        if not missed:
+            return
+        print("note: run again with longer settling times: " + "; ".join(
+            f"bands {', '.join(map(str, bands))} at {fraction:.4f} vdd and {temp:g} C"
+            for (temp, _, fraction), bands in sorted(missed.items())))
+        window_mhz = {**window_mhz, **{(temp, band, fraction): mhz for (temp, _, fraction), found in
+                                       missed.items() for band, mhz in found.items() if mhz}}
+        missed = self._round({key: sorted(found) for key, found in missed.items()}, window_mhz, retry=True)
+        for (temp, _, fraction), found in sorted(missed.items()):
+            message = (f"bands {', '.join(map(str, sorted(found)))} at {fraction:.4f} vdd and {temp:g} C "
+                       f"gave no steady windows after a second run with longer settling times")
+            if not quiet:
+                raise SimulationError(message)
+            print(f"note: {message}, points left out")
+            self.mhz.update({(temp, band, fraction): None for band in found})
+
+    def _round(self, groups, window_mhz, retry):
+        decks, plans = [], {}
+        for (temp, step_ps, fraction), bands in sorted(groups.items()):
+            name = f"vco_sweep{self.decks:02d}"
+            self.decks += 1
+            sizes = {b: window_mhz[(temp, b, fraction)] for b in bands if (temp, b, fraction) in window_mhz}
+            if retry:
+                sizes = {b: min(sizes.get(b, np.inf), guess_mhz(b, fraction)) for b in bands}
+            segments = schedule(bands, fraction, sizes, retry)
+            data = self.folder / f"{name}.dat"
+            decks.append((name, sweep_deck(segments, self.vdd, temp, step_ps, data, f"{temp:g} C")))
+            plans[name] = ((temp, step_ps, fraction), segments, data)
+        runs = spice.run_many(decks, self.folder, PROCESSES)
+        missed = {}
+        for name, (key, segments, data) in plans.items():
+            self.cpu_s += runs[name].cpu_s
+            check_temperature(name, runs[name].log, key[0])
+            found, faults = read_sweep(data, segments)
+            if faults:
+                print(f"note: {name} at {key[2]:.4f} vdd and {key[0]:g} C: {', '.join(faults)}")
+                missed[key] = found
+            else:
+                self.mhz.update({(key[0], band, key[2]): mhz for band, mhz in found.items()})
+        return missed
+
+    def curve(self, temp, band):
+        """vc fractions and MHz of every known point of one band at one temperature."""
+        points = sorted((f, mhz) for (t, b, f), mhz in self.mhz.items() if t == temp and b == band and mhz)
+        return [p[0] for p in points], [p[1] for p in points]
+
+    def at(self, temp, fraction):
+        return {band: self.mhz[(temp, band, fraction)] for band in BANDS}
+
+
+def hold_fractions(table, cases):
+    """vc fraction that gives each case's target in its band at its hold temperature, with the
+    frequency at the solved point; None when out of reach. cases maps a name to (temp, band, target).
+
+    The curve bends hard above 0.67 vdd, where vco_ctrl runs out of headroom, so the point solved on
+    the tuning points is simulated and joins the curve before the last solve.
+    """
+    table.measure([(temp, band, f) for temp, band, _ in cases.values() for f in VC_FRACTIONS])
+    beyond = []
+    for temp, band, target in cases.values():
+        _, frequencies = table.curve(temp, band)
+        if target > frequencies[-1]:
+            beyond += [(temp, band, f) for f in BEYOND_HIGH]
+        elif target < frequencies[0]:
+            beyond += [(temp, band, f) for f in BEYOND_LOW]
+    table.measure(beyond, quiet=True)
+
+    solved = {}
+    for name, (temp, band, target) in cases.items():
+        fractions, frequencies = table.curve(temp, band)
+        fraction, _ = vc_for(frequencies, fractions, target)
+        solved[name] = None if fraction is None else round(fraction, 4)
+    table.measure([(cases[name][0], cases[name][1], f) for name, f in solved.items() if f is not None],
+                  window_mhz={(cases[name][0], cases[name][1], f): cases[name][2] for name, f in solved.items()
+                              if f is not None})
+
+    results = {}
+    for name, (temp, band, target) in cases.items():
+        if solved[name] is None:
+            results[name] = (None, None)
+            continue
+        check = table.mhz[(temp, band, solved[name])]
+        fractions, frequencies = table.curve(temp, band)
+        refined, _ = vc_for(frequencies, fractions, target)
+        results[name] = (None, None) if refined is None else (round(refined, 4), check)
+    return results
+
+
+# FIGURES
+
 def band_plan(curves, vdd):
     """Band plan figures from each band's frequencies (MHz) at VC_FRACTIONS of vdd."""
     bands = sorted(curves)
@@ -176,6 +429,89 @@ def band_plan(curves, vdd):
     return figures
 
 
+def search_figures(tops, bottoms, guard, suffix=""):
+    """Band taken and bottom-check margin per pair, at the worst tap phase, and their minimum."""
+    figures = {}
+    margins = bandplan.search_margins(tops, bottoms, guard)
+    for (f_lo, f_hi), (band, margin) in margins.items():
+        figures[f"search_band_{f_lo}_{f_hi}{suffix}"] = -1 if band is None else band
+        figures[f"search_margin_{f_lo}_{f_hi}{suffix}_mhz"] = margin
+    figures[f"search_margin{suffix}_mhz"] = min(margin for _, margin in margins.values())
+    return figures
+
+
+def drift_figures(tops, bottoms, guard):
+    """Drift between COLD_C and HOT_C, and the coverage of the bank with the guard in whole counts.
+
+    tops and bottoms map each temperature to {band: MHz}; the bottoms of the bands that a search
+    takes at either temperature, and of the slowest band, enter the drift.
+    """
+    pairs = bandplan.PAIRS_MHZ
+    checked = {bandplan.searched_band(tops[t], pair, guard) for t in (COLD_C, HOT_C) for pair in pairs}
+    checked = sorted((checked - {None}) | {max(BANDS)})
+
+    # Points that no pair can use (above the highest reach or below the lowest bottom limit at both
+    # temperatures) are printed in drift_all_pct but left out of drift_pct.
+    low = bandplan.limits(pairs[0], guard).bottom_mhz
+    high = bandplan.limits(pairs[-1], guard).reach_mhz
+    used, every = [], []
+    for band in BANDS:
+        for points, bands in ((tops, BANDS), (bottoms, checked)):
+            if band not in bands:
+                continue
+            cold, hot = points[COLD_C][band], points[HOT_C][band]
+            drift = 100 * (hot / cold - 1)
+            every.append(drift)
+            if min(cold, hot) <= high and max(cold, hot) >= low:
+                used.append(drift)
+    figures = {"drift_pct": max(abs(d) for d in used), "drift_all_pct": max(abs(d) for d in every),
+               "drift_low_pct": min(used), "drift_high_pct": max(used)}
+
+    figures["guard_low_margin_mhz"] = low - max(min(bottoms[t].values()) for t in (COLD_C, HOT_C))
+    figures["guard_high_margin_mhz"] = min(max(tops[t].values()) for t in (COLD_C, HOT_C)) - high
+    for temp, label in ((COLD_C, "cold"), (HOT_C, "hot")):
+        own = search_figures(tops[temp], bottoms[temp], guard, f"_{label}")
+        figures[f"search_margin_{label}_mhz"] = own[f"search_margin_{label}_mhz"]
+    figures["search_margin_temp_mhz"] = min(figures["search_margin_cold_mhz"], figures["search_margin_hot_mhz"])
+    return figures
+
+
+def hold_figures(table, tops, guard):
+    """vc fraction that holds each target at one end of the range after a search at the other."""
+    figures, fractions, cases = {}, [], {}
+    label = {COLD_C: "cold", HOT_C: "hot"}
+    for target, pair in HOLD_TARGETS.items():
+        for search, hold in CASES:
+            case = f"{target:.0f}_{label[search]}_{label[hold]}"
+            band = bandplan.searched_band(tops[search], pair, guard)
+            figures[f"band_{target:.0f}_{label[search]}"] = band if band is not None else -1
+            if band is None:
+                print(f"note: the search takes no band for {pair[0]}/{pair[1]} MHz at {search} C, "
+                      f"case {case} counted as failing")
+                figures[f"vc_frac_{case}"] = 1.0 if target == pair[1] else 0.0
+            else:
+                cases[case] = (hold, band, target)
+
+    for case, (fraction, check) in hold_fractions(table, cases).items():
+        hold, band, target = cases[case]
+        if fraction is None:
+            sweep, frequencies = table.curve(hold, band)
+            fraction = 0.0 if target < frequencies[0] else 1.0
+            print(f"note: band {band} no longer reaches {target:.0f} MHz at {hold} C "
+                  f"({frequencies[0]:.1f} to {frequencies[-1]:.1f} MHz over vc {sweep[0]:.2f} to "
+                  f"{sweep[-1]:.2f} vdd), case {case} printed as {fraction:.1f}")
+        else:
+            figures[f"f_check_{case}_mhz"] = check
+            if not PUMP_LOW <= fraction <= PUMP_HIGH:
+                print(f"note: case {case} needs vc {fraction:.3f} vdd in band {band}, "
+                      f"outside the matched pump range {PUMP_LOW} to {PUMP_HIGH} vdd")
+        figures[f"vc_frac_{case}"] = fraction
+    fractions = [value for name, value in figures.items() if name.startswith("vc_frac_")]
+    figures["drift_vc_max_frac"] = max(fractions)
+    figures["drift_vc_min_frac"] = min(fractions)
+    return figures
+
+
 # OUTPUT
 
 def write_csv(path, vcs, curves):
@@ -196,6 +532,13 @@ def read_csv(path):
     if sorted(curves) != BANDS or any(len(c) != len(vcs) for c in curves.values()):
         raise ValueError(f"{path} does not hold every band at every vc")
     return vcs, curves
+
+
+def write_points(path, table):
+    rows = ["temp_c,band,vc_frac,f_mhz"]
+    for (temp, band, fraction), mhz in sorted(table.mhz.items()):
+        rows.append(f"{temp:g},{band},{fraction:.4f},{'none' if mhz is None else f'{mhz:.2f}'}")
+    path.write_text("\n".join(rows) + "\n")
 
 
 def write_plot(path, vcs, curves, corner):
@@ -231,52 +574,48 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    vcs = [round(fraction * vdd, 5) for fraction in VC_FRACTIONS]
-
-    # TUNING CURVES
-    # The tops run first; each lower point then takes the largest step that its top allows.
-    # The slow half of the bank is slower than band 7, whose top sets the step of their tops.
-    top = len(vcs) - 1
-    runs = [(f"b{band:02d}_v{top}", band, vcs[top]) for band in BANDS if band < SLOW_BANDS]
-    cpu = run_all(runs, vdd, folder, "top")
-    results = {name: analyse(folder / f"{name}.dat", vdd) for name, _, _ in runs}
-    step = step_for(results[f"b{SLOW_BANDS - 1:02d}_v{top}"]["mhz"])
-    runs = [(f"b{band:02d}_v{top}", band, vcs[top], step) for band in BANDS if band >= SLOW_BANDS]
-    cpu += run_all(runs, vdd, folder, "slowtop")
-    results.update({run[0]: analyse(folder / f"{run[0]}.dat", vdd) for run in runs})
-    lower = [(f"b{band:02d}_v{k}", band, vcs[k], step_for(results[f"b{band:02d}_v{top}"]["mhz"] / GUESS_SPAN))
-             for band in BANDS for k in range(top)]
-    cpu += run_all(lower, vdd, folder, "tune")
-    results.update({run[0]: analyse(folder / f"{run[0]}.dat", vdd) for run in lower})
-    curves = {band: [results[f"b{band:02d}_v{k}"]["mhz"] for k in range(len(vcs))] for band in BANDS}
-
-    # BAND PLAN
-    figures = band_plan(curves, vdd)
+    own_c = float(os.environ["SIGNOFF_TEMP"])
     guard = bandplan.drift_guard()
-    tops = {b: curves[b][-1] for b in BANDS}
-    bottoms = {b: curves[b][0] for b in BANDS}
-    margins = bandplan.search_margins(tops, bottoms, guard)
-    for (f_lo, f_hi), (searched, margin) in margins.items():
-        figures[f"search_band_{f_lo}_{f_hi}"] = -1 if searched is None else searched
-        figures[f"search_margin_{f_lo}_{f_hi}_mhz"] = margin
-    figures["search_margin_mhz"] = min(margin for _, margin in margins.values())
+    table = Frequencies(folder, vdd)
+
+    # EVERY BAND AT THE CORNER, TOPS AND BOTTOMS AT BOTH ENDS OF THE RANGE
+    low, top = VC_FRACTIONS[0], VC_FRACTIONS[-1]
+    table.measure([(own_c, band, fraction) for band in BANDS for fraction in VC_FRACTIONS])
+    ends = [(temp, band, fraction) for temp in (COLD_C, HOT_C) for band in BANDS for fraction in (low, top)]
+    table.measure(ends, window_mhz={(temp, band, fraction): OTHER_END * table.mhz[(own_c, band, fraction)]
+                                    for temp, band, fraction in ends})
+    temperatures = sorted({own_c, COLD_C, HOT_C})
+    tops = {temp: table.at(temp, top) for temp in temperatures}
+    bottoms = {temp: table.at(temp, low) for temp in temperatures}
+    vcs = [round(fraction * vdd, 5) for fraction in VC_FRACTIONS]
+    curves = {band: [table.mhz[(own_c, band, f)] for f in VC_FRACTIONS] for band in BANDS}
+
+    # BAND PLAN AT THE CORNER
+    figures = band_plan(curves, vdd)
+    figures.update(search_figures(tops[own_c], bottoms[own_c], guard))
     figures["drift_guard"] = guard
 
+    # DRIFT AND HOLD OVER TEMPERATURE
+    figures["temp_cold_c"], figures["temp_hot_c"] = COLD_C, HOT_C
+    figures.update(drift_figures(tops, bottoms, guard))
+    figures.update(hold_figures(table, tops, guard))
+
     # 800 MHZ POINT
-    band = bandplan.searched_band(tops, TARGET_MHZ, guard)
+    band = bandplan.searched_band(tops[own_c], HOLD_TARGETS[TARGET_MHZ], guard)
     if band is None:
-        raise SystemExit("vco: no band reaches 800 MHz with its guard and spare")
+        raise SystemExit("vco: the search takes no band for 750/800 MHz")
     vc, slope = vc_for(curves[band], vcs, TARGET_MHZ)
     if vc is None:
         raise SystemExit(f"vco: band {band} does not hold 800 MHz inside the tuning range")
-    # One secant step on the chosen band, so that power and duty are taken at 800 MHz. Only the last run
-    # carries the divider and output buffer, which make a run about five times slower; the ring buffer
-    # keeps them off the ring, so the tuning runs leave clk without them.
-    for attempt in range(2):
-        name = f"b{band:02d}_f800_{attempt}"
-        cpu += run_all([(name, band, vc)], vdd, folder, f"p800_{attempt}_", loads=attempt == 1)
-        point = analyse(folder / f"{name}.dat", vdd)
-        vc += (TARGET_MHZ - point["mhz"]) / slope
+    # One secant step on an unloaded point, so that power and duty are taken at 800 MHz with the
+    # divider and output buffer on clk.
+    probe = round(vc / vdd, 5)
+    table.measure([(own_c, band, probe)], window_mhz={(own_c, band, probe): TARGET_MHZ})
+    vc += (TARGET_MHZ - table.mhz[(own_c, band, probe)]) / slope
+    data = folder / "vco_loaded.dat"
+    run = spice.run_many([("vco_loaded", loaded_deck(band, vc, vdd, own_c, data))], folder, 1)["vco_loaded"]
+    check_temperature("vco_loaded", run.log, own_c)
+    point = analyse(data, vdd)
     figures.update({
         "band_800": band,
         "vc_800_v": vc,
@@ -286,10 +625,12 @@ def main():
         "power_mw": point["osc_mw"],
         "buf_power_mw": point["buf_mw"],
         "duty_pct": point["duty_pct"],
-        "cpu_s": cpu,
+        "sweep_decks": table.decks,
+        "cpu_s": table.cpu_s + run.cpu_s,
     })
 
     write_csv(folder / "tuning.csv", vcs, curves)
+    write_points(folder / "points.csv", table)
     plot_folder = arguments.plot or os.environ.get("PLOT_DIR")
     if plot_folder:
         Path(plot_folder).mkdir(parents=True, exist_ok=True)
