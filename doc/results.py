@@ -22,11 +22,11 @@ RUN = {"lock.drift_ps": SETTLING, "lock.start_phase_ps": SETTLING, "lock.phase_e
        "model.phase_margin_deg": "model", "model.ramp_phase_margin_deg": "model",
        "agreement.step_error_pct": "whole deck against the model"}
 # benches that hold the drawn ring, which signoff simulates extracted beside the other blocks' schematics
-RING_BENCHES = {"vco", "vco_drift", "ring_start", "lock", "model", "agreement"}
+RING_BENCHES = {"vco", "ring_start", "lock", "model", "agreement"}
 RING_SOURCE = "extracted ring, schematic of the rest"
 # the configurations, each with its locked limits and the project's own rows that the table also shows
 CONFIGS = [("clodra", "signoff/clodra.limits.toml",
-            ["signoff/parts/model.toml", "signoff/parts/vco.toml", "signoff/parts/vco_drift.toml"]),
+            ["signoff/parts/model.toml", "signoff/parts/vco.toml"]),
            ("ring", "signoff/ring.limits.toml", [])]
 
 
