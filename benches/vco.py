@@ -223,11 +223,11 @@ def window_frequency(t, difference, start, stop):
 
 
 def read_sweep(path, segments):
-    """{band: MHz} of one deck, and what made it unusable: a short or unsteady window, or a first
-    band that moved by the end."""
+    """{band: MHz} of one deck, what made it unusable (a short or unsteady window, or a first band
+    that moved by the end), and how far the first band moved."""
     wave = {name.lower(): vector for name, vector in spice.table(path).items()}
     t, difference = wave["time"], wave["v(p3)"] - wave["v(n3)"]
-    found, faults = {}, []
+    found, faults, moved = {}, [], 0.0
     for index, segment in enumerate(segments):
         mhz, change = window_frequency(t, difference, segment.start_ns * 1e-9, segment.stop_ns * 1e-9)
         if change is None:
@@ -236,11 +236,13 @@ def read_sweep(path, segments):
             faults.append(f"band {segment.band} unsteady by {100 * change:.2f}%")
         if index and segment.band == segments[0].band:
             first = found[segment.band]
-            if first and mhz and abs(mhz / first - 1) > SETTLED:
-                faults.append(f"band {segment.band} moved by {100 * (mhz / first - 1):.2f}%")
+            if first and mhz:
+                moved = mhz / first - 1
+                if abs(moved) > SETTLED:
+                    faults.append(f"band {segment.band} moved by {100 * moved:.2f}%")
         else:
             found[segment.band] = mhz
-    return found, faults
+    return found, faults, moved
 
 
 def analyse(path, vdd):
@@ -295,6 +297,7 @@ class Frequencies:
         self.mhz = {}
         self.cpu_s = 0.0
         self.decks = 0
+        self.moved = 0.0    # largest move of a deck's first band, signed
 
     @staticmethod
     def step(band):
@@ -345,12 +348,13 @@ class Frequencies:
         for name, (key, segments, data) in plans.items():
             self.cpu_s += runs[name].cpu_s
             check_temperature(name, runs[name].log, key[0])
-            found, faults = read_sweep(data, segments)
+            found, faults, moved = read_sweep(data, segments)
             if faults:
                 print(f"note: {name} at {key[2]:.4f} vdd and {key[0]:g} C: {', '.join(faults)}")
                 missed[key] = found
             else:
                 self.mhz.update({(key[0], band, key[2]): mhz for band, mhz in found.items()})
+                self.moved = max(self.moved, moved, key=abs)
         return missed
 
     def curve(self, temp, band):
@@ -626,6 +630,7 @@ def main():
         "buf_power_mw": point["buf_mw"],
         "duty_pct": point["duty_pct"],
         "sweep_decks": table.decks,
+        "repeat_moved_pct": 100 * table.moved,
         "cpu_s": table.cpu_s + run.cpu_s,
     })
 

@@ -109,20 +109,22 @@ def sweep_file(tmp_path, segments, mhz_of, end_shift=0.0):
 def test_read_sweep(tmp_path):
     segments = vco.schedule([0, 1, 2], 0.67, {0: 900.0, 1: 800.0, 2: 700.0})
     truth = {0: 900.0, 1: 800.0, 2: 700.0}
-    found, faults = vco.read_sweep(sweep_file(tmp_path, segments, truth), segments)
+    found, faults, moved = vco.read_sweep(sweep_file(tmp_path, segments, truth), segments)
     assert faults == []
     assert found == pytest.approx(truth, rel=2e-4)
+    assert abs(moved) < 2e-4
 
 
 def test_read_sweep_first_band_moved(tmp_path):
     segments = vco.schedule([0, 1], 0.67, {0: 900.0, 1: 800.0})
-    _, faults = vco.read_sweep(sweep_file(tmp_path, segments, {0: 900.0, 1: 800.0}, end_shift=0.01), segments)
-    assert faults == ["band 0 moved by 1.00%"]
+    _, faults, moved = vco.read_sweep(sweep_file(tmp_path, segments, {0: 900.0, 1: 800.0}, end_shift=-0.01), segments)
+    assert faults == ["band 0 moved by -1.00%"]
+    assert moved == pytest.approx(-0.01, abs=2e-4)
 
 
 def test_read_sweep_short_window_and_missing_file(tmp_path):
     segments = vco.schedule([0, 1], 0.28, {0: 900.0, 1: 800.0})
-    _, faults = vco.read_sweep(sweep_file(tmp_path, segments, {0: 900.0, 1: 200.0}), segments)
+    _, faults, _ = vco.read_sweep(sweep_file(tmp_path, segments, {0: 900.0, 1: 200.0}), segments)
     assert "band 1 short window" in faults
     with pytest.raises(SimulationError):
         vco.read_sweep(tmp_path / "missing.dat", segments)
