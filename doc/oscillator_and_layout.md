@@ -46,31 +46,65 @@ sends Vgs/R into the same mirror as the V-I current. The share falls by about 11
 from 10.5 to 7.6 kOhm to keep each band's span above 1.55. The copy of ib that feeds the reference runs
 whenever the bias does, so that the ring current settles within 30 ns of en at ss and -40 °C.
 
-The eight candidates that led here are in the failure note vco-drift-compensation. The oscillator drift
-bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C, with the corner's process, supply and
-passives.
+The eight candidates that led here are in the failure note vco-drift-compensation. The oscillator
+bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C as well as at the corner's own
+temperature, with the corner's process, supply and passives.
 
-| Figure (drift bench, extracted ring, CI run of commit ee244ff) | tt | ss | ff |
+| Figure (oscillator bench, extracted ring, signoff sim of commit 2046655) | tt | ss | ff |
 |---|---|---|---|
-| largest drift at a point a pair can use (%) | 3.7 | 5.1 | 4.2 |
-| largest drift at any point simulated (%) | 5.0 | 5.4 | 5.5 |
-| vc after a search at one end, held at the other (vdd) | 0.46 to 0.58 | 0.41 to 0.57 | 0.39 to 0.57 |
-| smallest bottom-check margin of a searched band, both ends (MHz) | 46 | 22 | 16 |
+| largest drift at a point a pair can use (%) | 4.0 | 4.7 | 4.7 |
+| largest drift at any point simulated (%) | 5.6 | 5.3 | 5.3 |
+| vc after a search at one end, held at the other (vdd) | 0.41 to 0.58 | 0.41 to 0.57 | 0.38 to 0.57 |
+| smallest bottom-check margin of a searched band, both ends (MHz) | 40 | 19 | 13 |
 
-The bench simulates every band at 0.67 vdd and, at 0.28 vdd, the bands that a search takes at either
-temperature and band 15. Points outside 400 (1 - g) - 16.25 to 800 (1 + g) + 16.25 MHz at both
-temperatures are left out of the first row, since no pair can use them; the second row includes them.
+The drift rows use every band at 0.67 vdd and, at 0.28 vdd, the bands that a search takes at either
+temperature and band 15. Points outside the lowest bottom limit and the highest reach (356.25 to
+868.75 MHz at g = 6.5%) at both temperatures are left out of the first row, since no pair can use
+them; the second row includes them.
 
 ## Band plan with the guard
 
 The search's drift guard g must be at least the measured worst drift plus 1%, and we set g = 6.5%
-(G_PERMILLE = 65 in the logic) against the 5.1% measured at ss, so the drift row holds the drift to
-5.5%. The benches and the model read it from the logic's parameter. With g, a band holds the pair
+(G_PERMILLE = 65 in the logic) against the 5.1% measured at ss in the CI run of commit ee244ff, so
+the drift row holds the drift to 5.5%. The benches and the model read it from the logic's parameter. With g, a band holds the pair
 {f_lo, f_hi} if its top at 0.67 vdd is at least f_hi (1 + g) + 16.25 MHz and its bottom at 0.28 vdd is
-at most f_lo (1 - g) - 16.25 MHz. The oscillator bench takes, for every adjacent pair, the band that the
-search would take at the corner's temperature and prints the margin of its bottom check. The drift
-bench does the same at both ends of the temperature range and prints the coverage of the whole bank
-with the guard. Every such row is in the README's results table.
+at most f_lo (1 - g) - 16.25 MHz. The logic compares counts, so the rows use the limits in whole counts
+at the worst tap phase, which are 0.5 to 4.5 MHz tighter: for 750/800 a top passes surely from
+868.75 MHz (139 counts at W = 16) and a bottom up to 681.25 MHz (109 counts).
+
+The oscillator bench runs the band search of the loop model's band plan on its measured tops, with
+the coarse counts, the recount and band 0 at the fine window, for every adjacent pair at the corner's
+temperature and at both ends of the range. Each margin is the bottom limit times 6.25 MHz less the
+bottom of the band that the search takes. The coverage rows use the reach of 750/800 and the bottom
+limit of 400/450 in the same way. Every such row is in the README's results table.
+
+## How the oscillator bench runs
+
+Each ngspice deck holds one vc level at one temperature and steps its bands through one transient,
+the eight fast bands at 20 ps steps and the eight slow ones at 30 ps. The bias and vco_ctrl start at
+their operating point with en high, and an .ic on the ring's outputs kicks the ring, so the first
+window opens 8 ns in. Every band then gets 4 ns to settle and a window of at least 2.5 periods of a
+low guess of its frequency, read from the zero crossings of p3 - n3. The first band is measured again
+at the end of the deck. We run one deck per vc level because a vc step of 0.19 vdd took over 30 ns
+to settle to 0.05% at ss and -40 °C, while a band step settles within 4 ns. After the kick the
+frequency still creeps by up to 0.3% over the next 200 ns at 125 °C with vco_ctrl settled (tt, band 0,
+0.28 vdd), so the repeat of the first band must agree within 0.3%. A window that holds fewer than three
+periods or changes by more than 0.2%, or a repeat that moved, runs its deck again with four times the
+settling times, and a second miss ends the bench.
+
+The corner's own temperature takes all three vc points of every band. The other temperatures take
+the tops and bottoms, and the 0.47 vdd point of the bands that are held, with windows sized from the
+corner's frequencies. The held target's vc is then solved on the curve, simulated, and solved again
+with that point. The 800 MHz point takes one unloaded secant step and then a run with the divider and
+output buffer on clk for power and duty.
+
+| CPU seconds of the bench a corner | tt | ss | ff |
+|---|---|---|---|
+| oscillator and drift benches, clean-clone CI run of commit ee244ff | 1018 + 928 | 846 + 788 | 1609 + 1304 |
+| oscillator bench, signoff sim of commit 2046655 at a load of about 10 on 8 cores | 226 | 144 | 187 |
+
+The tt corner costs most because its own temperature is neither end of the range. The ss corner runs
+at 125 °C and the ff corner at -40 °C, so their own decks serve one end.
 
 ## Not done
 
