@@ -111,5 +111,9 @@ at 125 °C and the ff corner at -40 °C, so their own decks serve one end.
 - The logic bench's low-gain build still runs at g = 2%, because its synthetic band of span 1.28
   (K_vco -30%) cannot hold 750/800 MHz at the design guard. The measured spans are 1.57 to 1.66 (oscillator bench, CI run of commit ee244ff).
 - Mismatch of the ring and of the CTAT reference was not simulated.
+- The oscillator bench reads its windows between 8 and about 150 ns after the ring starts, where at
+  125 °C the frequency can still be up to 0.3% below its value after 200 ns (tt, band 0, 0.28 vdd).
+  The bench prints the largest move of a deck's first band (repeat_moved_pct) but does not correct
+  for it. The cause of the creep was not found.
 - The drift rows were run at the three process corners with their own supply and passives. The
   crossings of doc/crossings.md cover the other combinations once, outside CI.
