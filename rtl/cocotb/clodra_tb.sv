@@ -57,6 +57,11 @@ module clodra_tb #(
   logic [27:0] outputs;
   assign outputs = {lock, n, band, code, out_en, rdn, rup, pre_hi, pre_mid, pre_lo, bw_lo, pfd_en, ring_en, bias_en};
 
+  // PROBES
+  // Sequencer modulus, whether the ramp drives the modulator, and the no_band state.
+  logic [6:0] probes;
+  assign probes = {dut.sequencer.no_band_state, dut.ramp_drives, dut.seq_n_int};
+
   // MODEL FEED
   // cocotb writes the feed once a cycle, 1 ns after the rising edge. It holds the tap
   // toggle times in ps from the cycle start, their count, pol, lwin and a bit that flips

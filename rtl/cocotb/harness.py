@@ -26,6 +26,13 @@ CODE_SHIFT, BAND_SHIFT, N_SHIFT, LOCK_SHIFT = 10, 18, 22, 27
 PRESETS = (1 << 4) | (1 << 5) | (1 << 6)
 RESET_WORD = 16 << N_SHIFT
 
+# PROBES
+# Bits of the testbench top's probes vector: the sequencer's modulus, the ramp driving the
+# modulator and the sequencer's no_band state.
+PROBE_RAMP, PROBE_NO_BAND = 1 << 5, 1 << 6
+RESET_PROBES = 16
+F_OUT_MIN_HZ, F_OUT_MAX_HZ = 394e6, 806e6   # every cycle with the output on
+
 
 def status_text(value):
     return " ".join(name for bit, name in STATUS_NAMES.items() if value & bit) or "clear"
@@ -106,9 +113,11 @@ class Harness:
         self.bias_rise = None         # cycle in which bias_en was last seen rising
         self.lwin_forced = None       # pin override for a loop that never locks
         self.max_out_hz = None        # bound on f_out while the output is on
+        self.out_range_hz = (F_OUT_MIN_HZ, F_OUT_MAX_HZ)
         self.on_cycle = []            # callables(harness, pins, sense)
         self.pins = None
         self.sense = None
+        self.probes = []              # probe word of each cycle
         self.unknown = None
         self.error = None
         self._sequence = 0
@@ -174,6 +183,8 @@ class Harness:
             else:
                 word = value.to_unsigned()
             pins = Pins(word)
+            probes = dut.probes.value
+            self.probes.append(probes.to_unsigned() if probes.is_resolvable else RESET_PROBES)
             drive = self._drives.get(word)
             if drive is None:
                 drive = self._drives[word] = pins.drive()
@@ -230,6 +241,20 @@ class Harness:
         if self.max_out_hz is not None and sense.out_on:
             rules.hold("nothing_above_806", sense.f_out_hz <= self.max_out_hz,
                        f"cycle {self.cycle}: {sense.f_out_hz / 1e6:.2f} MHz with the output on")
+        if sense.out_on and self.out_range_hz is not None:
+            low, high = self.out_range_hz
+            rules.hold("output_within_394_806", low <= sense.f_out_hz <= high,
+                       f"cycle {self.cycle}: {sense.f_out_hz / 1e6:.2f} MHz with the output on")
+
+        # The modulator registers its input at one rising edge and launches n at the next falling
+        # edge, so n in cycle k follows the sequencer's modulus of cycle k - 2. Its carries look one
+        # cycle further back, which must be outside the ramp too.
+        if self.release_cycle is not None and self.cycle - self.release_cycle >= 4:
+            history = self.probes
+            if not (history[-3] | history[-4]) & PROBE_RAMP:
+                expected = history[-3] & 0x1F
+                rules.hold("n_follows_sequencer", pins.n == expected,
+                           f"cycle {self.cycle}: n {pins.n} outside a ramp, the sequencer's modulus {expected}")
         if self.release_cycle is not None:
             rules.hold("outputs_known", self.unknown is None, self.unknown)
 
@@ -296,3 +321,7 @@ class Harness:
                 return k
         return None
 
+    @property
+    def in_no_band(self):
+        """The sequencer held in its no_band state in the last cycle."""
+        return bool(self.probes and self.probes[-1] & PROBE_NO_BAND)

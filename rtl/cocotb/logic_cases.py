@@ -5,10 +5,11 @@ import os
 import cocotb
 import numpy as np
 
-from harness import (BAND, BUSY, CALIBRATE, CONTROL, COUNT, EOR, F_REF_HZ, LOCK, LOSS_OF_LOCK, NO_BAND, OUTPUT_REQUEST,
-                     PERIOD_S, PUMP_WAIT_CYCLES, RAMP_LENGTH, REFUSED, START, STATUS, TARGET, TRIM_CODE, TRIM_SELECT,
-                     WINDOW, Harness, start_clock, status_text)
+from harness import (BAND, BUSY, CALIBRATE, CONTROL, COUNT, EOR, F_REF_HZ, LOCK, LOSS_OF_LOCK, MANUAL_BAND, NO_BAND,
+                     OUTPUT_REQUEST, PERIOD_S, PUMP_WAIT_CYCLES, RAMP_LENGTH, REFUSED, START, STATUS, TARGET, TRIM_CODE,
+                     TRIM_SELECT, WINDOW, Harness, start_clock, status_text)
 from loop_measure import ramp_errors_pct
+from model import bandplan
 from model.loop import VC_POINTS, nominal_params
 
 SETTLE_LIMIT = 6000           # cycles a move may take, a pair's first calibration included
@@ -16,6 +17,7 @@ CALIBRATION_LIMIT = 40000     # cycles for every pair's calibration
 LOCK_LIMIT = 750              # cycles from reset release to lock with the output on
 TIMEOUT_CYCLES = 200          # relock time-out, 4 us
 BOTTOM = VC_POINTS.index(0.28)  # band curve column at the bottom check
+TOP = VC_POINTS.index(0.67)     # band curve column at the top counts
 
 GAIN = {"gain_high": (1.3, 1.25), "gain_low": (0.7, 0.75)}   # K_vco and ramp LSB scales
 CASES = []
@@ -278,6 +280,7 @@ async def trim_from_reset_low(record):
 async def trim_pinned(record):
     params = nominal_params(0.7, 0.2, band_tops_mhz=band_tops())
     h = await record.harness(params)
+    h.out_range_hz = None  # the pump is a fifth of its LSB, so its ramps miss by design
     if not await cold_start(record, h):
         return
 
@@ -554,6 +557,223 @@ async def refused_writes(record):
     await settle(h)
     after = await h.read(TRIM_CODE)
     record.check(abs(after - before) <= 1, f"trim write during a ramp: entry {before} -> {after}")
+
+
+# U3: A RAMP ABORTED BY START LOW
+
+async def trim_pair_7(record, h, end):
+    """Cold start, then moves that calibrate pair 750/800 and end at N = end."""
+    if not await cold_start(record, h):
+        return False
+    for target in (15, 16, 15)[:2 if end == 16 else 3]:
+        status, _ = await move(record, h, target, f"warm-up move to {50 * target} MHz")
+        if status is None:
+            return False
+    return True
+
+
+@case("aborted_ramp", "gain_high")
+async def aborted_ramp(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    if not await trim_pair_7(record, h, 16):
+        return
+    what = "800->750 MHz ramp stopped 10 cycles in"
+    await h.read(STATUS)
+    await h.write(TARGET, 15)
+    if not record.check(await h.until(lambda x: x.pins.bw_lo, 40), f"{what}: no ramp"):
+        return
+    await h.cycles(10)
+    await h.write(CONTROL, OUTPUT_REQUEST)
+    await h.write(CONTROL, START | OUTPUT_REQUEST)
+    locked = await h.until(lambda x: x.pins.lock and x.sense.out_on, LOCK_LIMIT)
+    if not record.check(locked, f"{what}: no lock with the output on after the restart"):
+        return
+    start = len(h.trace)
+    await h.cycles(400)
+    off = sum(1 for pins in h.trace.pins[start:] if pins.n != 15)
+    record.check(off == 0, f"{what}: n off 15 in {off} of 400 cycles after the relock at 750 MHz")
+    status = await h.read(STATUS)
+    record.check(status & LOCK and not status & (LOSS_OF_LOCK | NO_BAND), f"{what}: status {status_text(status)}")
+
+
+# U4: RAMP LENGTH WRITTEN AS A RAMP STARTS
+
+@case("length_at_ramp_start", "gain_high")
+async def length_at_ramp_start(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    if not await trim_pair_7(record, h, 15):
+        return
+
+    # The gaps put the length write on the edges around the one where the ramp starts.
+    for gap in range(4):
+        what = f"ramp_length 50 written {gap} cycles after target 16"
+        trim = (await h.trims())[7]
+        await h.read(STATUS)
+        start = len(h.trace)
+        await h.write(TARGET, 16)
+        await h.cycles(gap)
+        await h.write(RAMP_LENGTH, 50)
+        status = await settle(h)
+        if not record.check(status is not None, f"{what}: still busy {SETTLE_LIMIT} cycles after the write"):
+            return
+        on = [h.trace.f_out[k] for k in range(start, len(h.trace)) if h.trace.out_on[k]]
+        peak = max(on, default=0.0)
+        record.check(peak <= 806e6, f"{what}: {peak / 1e6:.1f} MHz with the output on")
+        record.check(status & LOCK and h.pins.n == 16, f"{what}: n {h.pins.n}, status {status_text(status)}")
+        first, cycles = ramp_span(h, start)
+        if record.check(first is not None, f"{what}: no ramp with the output on"):
+            codes = sorted({h.trace.pins[k].code for k in range(first, first + cycles)})
+            expected = trim * 25 / cycles
+            record.check(cycles in (25, 50) and len(codes) == 1 and abs(codes[0] - expected) < 1,
+                         f"{what}: ramp pump on {cycles} cycles with code {codes}, trim {trim} gives "
+                         f"{expected:.1f} at that length")
+        await h.write(RAMP_LENGTH, 25)
+        if (await move(record, h, 15, f"{what}, back to 750 MHz"))[0] is None:
+            return
+
+
+# U5: CLIPPED RAMP-PUMP CODE
+
+@case("clipped_code", "gain_low")
+async def clipped_code(record):
+    # At this LSB the pair 750/800 needs about code 108 at L = 25, so code 270 at L = 10.
+    params = nominal_params(0.7, 0.53, band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    if not await cold_start(record, h):
+        return
+
+    await h.read(STATUS)
+    await h.write(RAMP_LENGTH, 10)
+    status = await h.read(STATUS)
+    length = await h.read(RAMP_LENGTH)
+    record.check(not status & REFUSED and length == 10,
+                 f"length 10 with the seeds: status {status_text(status)}, ramp_length reads {length}")
+    await h.write(TRIM_SELECT, 7)
+    seed = await h.read(TRIM_CODE)
+    for value, accepted in ((110, False), (103, False), (102, True)):
+        what = f"trim {value} at length 10 (code {value * 2.5:.1f})"
+        before = await h.read(TRIM_CODE)
+        await h.read(STATUS)
+        await h.write(TRIM_CODE, value)
+        status = await h.read(STATUS)
+        entry = await h.read(TRIM_CODE)
+        if accepted:
+            record.check(not status & REFUSED and entry == value, f"{what}: status {status_text(status)}, entry {entry}")
+        else:
+            record.check(status & REFUSED, f"{what}: refused bit clear")
+            record.check(entry == before, f"{what}: entry {before} -> {entry}")
+    record.check(seed == 41, f"pair 750/800 seeded {seed}")
+
+    # Ramps that ask for more than code 255, with the output off because the case is about the
+    # trim and a 10-cycle ramp is outside the ramp rows.
+    await h.write(CONTROL, START)
+    eor = False
+    entries = []
+    for target in (15, 16) * 3:
+        status, _ = await move(record, h, target, f"length 10, move to {50 * target} MHz")
+        if status is None:
+            return
+        await h.write(TRIM_SELECT, 7)
+        entries.append(await h.read(TRIM_CODE))
+        eor = bool(status & EOR)
+        if eor:
+            break
+    what = "pair 750/800 at code 255 (entry 102, length 10) asking for more"
+    record.check(eor, f"{what}: eor never set, entries after each ramp {entries}")
+    record.check(max(entries) <= 102, f"{what}: entries after each ramp {entries}, past code 255")
+
+
+# U6 AND U13: TOPS NEAR THE REACH
+
+def rule_outcomes(params, pair=(750, 800), phases=20):
+    """Bands that the search in whole counts takes over the tap phases, None for no_band."""
+    curves = np.asarray(params["band_mhz"])
+    tops = dict(enumerate(curves[:, TOP]))
+    bottoms = dict(enumerate(curves[:, BOTTOM]))
+    guard = int(os.environ["CLODRA_G_PERMILLE"]) / 1000
+    outcomes = set()
+    for k in range(phases):
+        for bottom_phase in (0.0, bandplan.BOTTOM_PHASE):
+            result = bandplan.search(tops, pair, guard, bottoms=bottoms, top_phase=k / phases,
+                                     bottom_phase=bottom_phase)
+            outcomes.add(result.band if result.found else None)
+    return outcomes
+
+
+def near_reach_params(layout, top):
+    """Band tops with the band under test at top; faster bands fail the 750/800 bottom check."""
+    slow = lambda count: list(np.geomspace(830, 480, count))
+    if layout == "band 4":
+        tops, fast = [1000, 975, 950, 925, top] + slow(11), 4
+    elif layout == "band 8":
+        tops, fast = list(np.geomspace(1100, 925, 8)) + [top] + slow(7), 8
+    else:
+        tops, fast = [top] + slow(15), 0
+    tops = np.asarray(tops)
+    bottoms = np.asarray(nominal_params(*GAIN["gain_high"], band_tops_mhz=tops)["band_mhz"])[:, BOTTOM]
+    bottoms[:fast] = 700.0
+    return nominal_params(*GAIN["gain_high"], band_tops_mhz=tops, band_bottoms_mhz=bottoms)
+
+
+@case("search_near_reach", "gain_high")
+async def search_near_reach(record):
+    # 860, 870 and 880 MHz give coarse counts of 68/69, 69/70 and 70/71 against a reach of 139
+    # (868.75 MHz); band 4 and band 8 are counted coarse, band 0 only when every count failed.
+    for layout in ("band 4", "band 8", "band 0"):
+        for top in (860.0, 870.0, 880.0):
+            params = near_reach_params(layout, top)
+            outcomes = rule_outcomes(params)
+            expected = min(outcomes, key=lambda band: -1 if band is None else band)
+            name = lambda band: "no_band" if band is None else f"band {band}"
+            record.check(len(outcomes) == 1, f"{layout} at {top:.0f} MHz: the rule gives {sorted(map(name, outcomes))} "
+                         "over the tap phases")
+            edge_ps = 2e6 / top
+            for phase in range(8):
+                shift = round(phase * edge_ps / 8)
+                what = f"{layout} at {top:.0f} MHz, tap shift {shift} ps"
+                h = await record.harness(params, tap_shift_ps=shift)
+                done = await h.until(lambda x: (x.pins.pfd_en and not x.pins.preset) or x.in_no_band, LOCK_LIMIT)
+                if not record.check(done, f"{what}: neither closed nor no_band"):
+                    continue
+                got = None if h.in_no_band else search_result(h, 0)
+                record.check(got == expected, f"{what}: {name(got)}, the rule gives {name(expected)}")
+
+
+# U7: MANUAL BAND MODE WHILE BUSY
+
+@case("manual_band_busy", "gain_high")
+async def manual_band_busy(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    outcomes = rule_outcomes(params)
+    h = await record.harness(params)
+    what = "manual band written during the cold-start search"
+    if not record.check(await h.until(lambda x: x.pins.pre_hi and not x.pins.pfd_en, LOCK_LIMIT), f"{what}: no search"):
+        return
+    await h.cycles(20)
+    await h.read(STATUS)
+    await h.write(CONTROL, START | OUTPUT_REQUEST | MANUAL_BAND)
+    status = await h.read(STATUS)
+    control = await h.read(CONTROL)
+    record.check(status & REFUSED, f"{what}: refused bit clear ({status_text(status)})")
+    record.check(not control & MANUAL_BAND, f"{what}: control reads {control:#04x}")
+    status = await settle(h, LOCK_LIMIT)
+    if not record.check(status is not None, f"{what}: still busy {LOCK_LIMIT} cycles later"):
+        return
+    record.check(status & LOCK and h.sense.out_on and h.pins.n == 16,
+                 f"{what}: n {h.pins.n}, output on {h.sense.out_on:d}, status {status_text(status)}")
+    record.check(h.pins.band in outcomes, f"{what}: locked in band {h.pins.band}, the rule gives {sorted(outcomes)}")
+
+    # idle, so both changes are taken
+    for value, manual in ((START | OUTPUT_REQUEST | MANUAL_BAND, True), (START | OUTPUT_REQUEST, False)):
+        await h.read(STATUS)
+        await h.write(CONTROL, value)
+        status = await h.read(STATUS)
+        control = await h.read(CONTROL)
+        record.check(not status & REFUSED and bool(control & MANUAL_BAND) == manual,
+                     f"manual band {'set' if manual else 'cleared'} while locked: control reads {control:#04x}, "
+                     f"status {status_text(status)}")
 
 
 # BENCH
