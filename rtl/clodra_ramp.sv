@@ -139,8 +139,10 @@ module clodra_ramp #(
       mash_clear <= 1'b0;
       slice      <= '0;
 
+      // A stopped ramp leaves its fraction in the modulator, so it is cleared as at the end.
       if (abort) begin
-        running <= 1'b0;
+        running    <= 1'b0;
+        mash_clear <= 1'b1;
       end else if (start && !active) begin
         running     <= 1'b1;
         up_q        <= up;

@@ -10,4 +10,4 @@ After the restart the loop locked at 750 MHz, but n was off 15 in 96 of the next
 The modulator's accumulators were cleared only at the normal end of a ramp. A stop through the start bit left the first accumulator holding the ramp's fraction, and with a fraction of 0 the second stage kept adding it, so its carry toggled n by one in about a quarter of all cycles until the next complete ramp.
 
 ## Fix
-The ramp clears the modulator on a stop as well as at its end.
+The ramp clears the modulator on a stop as well as at its end. In a rerun of the case, n stayed at 15 through the 400 cycles and the per-cycle rule held.
