@@ -37,7 +37,9 @@ module clodra_ramp #(
   logic running;
 
   // STEP SIZE
-  // q and r of 2^16 / L by restoring division, rerun whenever the length changes.
+  // q and r of 2^16 / L by restoring division, rerun whenever the length changes. A length
+  // that changes as a ramp starts waits for the next ramp, because the start pulse comes a
+  // cycle before active.
   logic [7:0]  length_q;
   logic [15:0] step_q;
   logic [7:0]  step_rem;
@@ -78,7 +80,7 @@ module clodra_ramp #(
       // 25 q / 16 stands for 102400 / L. The 24 makes it exact at L = 25 and
       // keeps it within one part in 400 elsewhere.
       code_scale <= 15'((20'(step_q) * 20'd25 + 20'd24) >> 4);
-    end else if (length != length_q && length != '0 && !active) begin
+    end else if (length != length_q && length != '0 && !active && !start) begin
       length_q     <= length;
       dividing     <= 1'b1;
       div_count    <= 5'd16;

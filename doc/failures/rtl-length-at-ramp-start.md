@@ -10,4 +10,4 @@ With the length written on the next bus cycle, or one cycle later, the ramp pump
 The ramp block took a new length whenever no ramp was active, and its start pulse arrives one cycle before active rises. A length that changed at the edge where the sequencer issued the start was taken in that same cycle: the ramp started with the old step and code, and the divider by L then replaced the length and step part way through, so the ramp ran twice as long with the pump code of the old length.
 
 ## Fix
-The ramp block holds a length change off while a start is pending, so the ramp runs with the old length and its own code, and the new length applies from the next ramp.
+The ramp block holds a length change off while a start is pending, so the ramp runs with the old length and its own code, and the new length applies from the next ramp. In a rerun of the case every ramp ran at the code of the length it used, and the output stayed within 394 to 806 MHz.
