@@ -247,6 +247,7 @@ module clodra_logic #(
     .behind       (behind),
     .cal_begin    (cal_begin),
     .cal_end      (cal_end),
+    .code_full    (code == 8'd255),
     .pair_entry   (pair_entry),
     .select_entry (select_entry),
     .max_entry    (max_entry),

@@ -64,16 +64,21 @@ module clodra_regs #(
   logic loss_of_lock, no_band, eor, refused;
 
   // WRITE CHECKS
-  // The largest entry times 25 is registered, so the length check is short.
+  // The largest entry times 25 is registered, so the length check is short. The largest entry
+  // lags a trim write by two edges, so the written entry is taken into both at once.
   logic [12:0] code_need;
-  logic        length_ok;
+  logic [7:0]  need_entry;
+  logic        length_ok, trim_ok;
+
+  assign need_entry = (trim_write && wdata > max_entry) ? wdata : max_entry;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) code_need <= '0;
-    else        code_need <= 13'(max_entry) * 13'd25;
+    else        code_need <= 13'(need_entry) * 13'd25;
   end
 
   assign length_ok = (wdata >= 8'(MIN_LENGTH)) && (16'(code_need) <= 16'(wdata) * 16'd255);
+  assign trim_ok   = 16'(wdata) * 16'd25 <= 16'(ramp_length) * 16'd255;
 
   logic write_control, write_target, write_length, write_band, write_select, write_window, write_delay;
   logic refuse;
@@ -83,7 +88,7 @@ module clodra_regs #(
   assign write_length  = we && addr == A_LENGTH  && length_ok;
   assign write_band    = we && addr == A_BAND    && manual_band && !busy && wdata < 8'd16;
   assign write_select  = we && addr == A_SELECT  && wdata < 8'd8;
-  assign trim_write    = we && addr == A_TRIM    && !busy;
+  assign trim_write    = we && addr == A_TRIM    && !busy && trim_ok;
   assign write_window  = we && addr == A_WINDOW  && wdata >= 8'(MIN_WINDOW) && wdata <= 8'(MAX_WINDOW);
   assign write_delay   = we && addr == A_DELAY   && wdata < 8'd16;
 

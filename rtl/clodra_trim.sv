@@ -14,6 +14,7 @@ module clodra_trim (
   input  logic       behind,
   input  logic       cal_begin,
   input  logic       cal_end,
+  input  logic       code_full,      // the ramp ran at code 255
   output logic [7:0] pair_entry,
   output logic [7:0] select_entry,
   output logic [7:0] max_entry,
@@ -34,7 +35,8 @@ module clodra_trim (
   assign pair_entry   = entry[pair];
   assign select_entry = entry[select];
 
-  // The largest entry only bounds the ramp length, so it may lag a cycle.
+  // The largest entry only bounds the ramp length, so it may lag a cycle. A write is taken
+  // into it at once.
   logic [7:0] largest;
 
   function automatic logic [7:0] larger_of(input logic [7:0] a, input logic [7:0] b);
@@ -51,17 +53,18 @@ module clodra_trim (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) max_entry <= SEEDS[7:0];
-    else        max_entry <= largest;
+    else        max_entry <= (write && wdata > largest) ? wdata : largest;
   end
 
   // UPDATE
   // Behind on an up ramp and ahead on a down ramp both ask for more pump current,
-  // so a static phase offset cancels over alternating ramps.
+  // so a static phase offset cancels over alternating ramps. A raise at code 255 cannot
+  // raise the current, whatever the entry, so it is an end of range too.
   logic raise, lower;
 
   assign raise = update && ((up && behind) || (!up && ahead));
   assign lower = update && ((up && ahead) || (!up && behind));
-  assign eor   = !write && ((raise && pair_entry == 8'd255) || (lower && pair_entry == 8'd0));
+  assign eor   = !write && ((raise && (pair_entry == 8'd255 || code_full)) || (lower && pair_entry == 8'd0));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
