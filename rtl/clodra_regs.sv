@@ -83,7 +83,7 @@ module clodra_regs #(
   logic write_control, write_target, write_length, write_band, write_select, write_window, write_delay;
   logic refuse;
 
-  assign write_control = we && addr == A_CONTROL;
+  assign write_control = we && addr == A_CONTROL && !(busy && wdata[2] != manual_band);
   assign write_target  = we && addr == A_TARGET  && wdata >= 8'd8 && wdata <= 8'd16;
   assign write_length  = we && addr == A_LENGTH  && length_ok;
   assign write_band    = we && addr == A_BAND    && manual_band && !busy && wdata < 8'd16;

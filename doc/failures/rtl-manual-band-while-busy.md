@@ -10,4 +10,4 @@ The write was taken (refused clear, control read 0x0d), and the loop locked in b
 The band register follows the band in use only while manual mode is off, so the write froze it at the trial band. After the search the sequencer saw the band differ from the register and closed the loop again at the frozen band.
 
 ## Fix
-A control write that changes the manual band bit while busy is refused and changes nothing.
+A control write that changes the manual band bit while busy is refused and changes nothing. In a rerun of the case the write was refused, the loop locked in band 1, and the bit was taken both ways once the logic was idle.
