@@ -41,8 +41,18 @@ module clodra_search #(
   localparam int BOTTOM_BASE = 8 * (1000 - G_PERMILLE) - 200;
   localparam int BOTTOM_STEP = 1000 - G_PERMILLE;
 
-  function automatic int coarse_threshold(input int index);
-    coarse_threshold = ((TOP_BASE + index * TOP_STEP) * COARSE_WINDOW + 1999) / 2000 + 1;
+  // The coarse limits are halves of the reach at twice the coarse window, because the
+  // divider has not finished the reach at W when the first coarse count ends.
+  function automatic int reach_double(input int index);
+    reach_double = ((TOP_BASE + index * TOP_STEP) * 2 * COARSE_WINDOW + 1999) / 2000 + 1;
+  endfunction
+
+  function automatic int coarse_pass(input int index);
+    coarse_pass = (reach_double(index) + 1) / 2 + 1;
+  endfunction
+
+  function automatic int coarse_recount(input int index);
+    coarse_recount = reach_double(index) / 2;
   endfunction
 
   typedef enum logic [2:0] {
@@ -63,6 +73,7 @@ module clodra_search #(
   logic [COUNT_WIDTH-1:0] rise_snapshot, fall_snapshot;
   logic [CW-1:0]          top_count, bottom_count;
   logic                   top_coarse;
+  logic                   recount;      // coarse band counted again at W
 
   // COUNT
   // The counters stop two or three tap edges after count_en falls. They are read
@@ -77,29 +88,31 @@ module clodra_search #(
   assign fall_window = fall_count - fall_snapshot;
   assign count       = {1'b0, rise_window} + {1'b0, fall_window};
 
-  assign coarse      = (step < 3'd2) || (step == STEP_BAND0);
+  assign coarse      = step < 3'd2 && !recount;
   assign step_window = coarse ? 7'(COARSE_WINDOW) : window_q;
 
   // THRESHOLDS
-  // The coarse ones are constants. The two at W are divided by 2000 while the
-  // first coarse counts run, one restoring step a cycle.
-  logic [CW-1:0] coarse_reach, fine_reach, bottom_limit;
-  logic          reaches, bottom_ok;
+  // The coarse ones are constants. A coarse count passes or fails only with a whole
+  // count to spare either way, and one between is counted again at W. The two at W are
+  // divided by 2000 while the first coarse counts run, one restoring step a cycle.
+  logic [CW-1:0] coarse_reach, coarse_low, fine_reach, bottom_limit;
+  logic          reaches, ambiguous, bottom_ok, limits_ready;
 
   always_comb begin
     case (pair_q)
-      3'd0:    coarse_reach = CW'(coarse_threshold(0));
-      3'd1:    coarse_reach = CW'(coarse_threshold(1));
-      3'd2:    coarse_reach = CW'(coarse_threshold(2));
-      3'd3:    coarse_reach = CW'(coarse_threshold(3));
-      3'd4:    coarse_reach = CW'(coarse_threshold(4));
-      3'd5:    coarse_reach = CW'(coarse_threshold(5));
-      3'd6:    coarse_reach = CW'(coarse_threshold(6));
-      default: coarse_reach = CW'(coarse_threshold(7));
+      3'd0:    begin coarse_reach = CW'(coarse_pass(0)); coarse_low = CW'(coarse_recount(0)); end
+      3'd1:    begin coarse_reach = CW'(coarse_pass(1)); coarse_low = CW'(coarse_recount(1)); end
+      3'd2:    begin coarse_reach = CW'(coarse_pass(2)); coarse_low = CW'(coarse_recount(2)); end
+      3'd3:    begin coarse_reach = CW'(coarse_pass(3)); coarse_low = CW'(coarse_recount(3)); end
+      3'd4:    begin coarse_reach = CW'(coarse_pass(4)); coarse_low = CW'(coarse_recount(4)); end
+      3'd5:    begin coarse_reach = CW'(coarse_pass(5)); coarse_low = CW'(coarse_recount(5)); end
+      3'd6:    begin coarse_reach = CW'(coarse_pass(6)); coarse_low = CW'(coarse_recount(6)); end
+      default: begin coarse_reach = CW'(coarse_pass(7)); coarse_low = CW'(coarse_recount(7)); end
     endcase
   end
 
   assign reaches   = count >= (coarse ? coarse_reach : fine_reach);
+  assign ambiguous = coarse && !reaches && count >= coarse_low;
   assign bottom_ok = count != '0 && count <= bottom_limit;
 
   // SHARED MULTIPLIER
@@ -175,6 +188,9 @@ module clodra_search #(
 
   assign divide_load = !dividing && divide_job != DIVIDE_NONE && !(state == IDLE);
 
+  // A count at W is decided only once the divider has its limit.
+  assign limits_ready = coarse || (step == STEP_BOTTOM ? divide_job == DIVIDE_NONE : divide_job != DIVIDE_TOP);
+
   // CLOSING PRESET
   // The band is taken as linear in vint between the bottom and top counts, and the
   // preset nearest the target is chosen. All terms are four times a count at W.
@@ -217,6 +233,7 @@ module clodra_search #(
       top_count     <= '0;
       bottom_count  <= '0;
       top_coarse    <= 1'b0;
+      recount       <= 1'b0;
       closing       <= 1'b0;
       done          <= 1'b0;
       found         <= 1'b0;
@@ -259,6 +276,7 @@ module clodra_search #(
               band          <= 4'b1000;
               best          <= '0;
               reached       <= 1'b0;
+              recount       <= 1'b0;
               step          <= '0;
               rise_snapshot <= '0;
               fall_snapshot <= '0;
@@ -284,7 +302,7 @@ module clodra_search #(
           end
 
           // The next window opens at the same edge as the band changes.
-          GAP: if (timer == '0) begin
+          GAP: if (timer == '0 && limits_ready) begin
             rise_snapshot <= rise_count;
             fall_snapshot <= fall_count;
             last_count    <= (count > CW'(255)) ? 8'd255 : count[7:0];
@@ -296,8 +314,14 @@ module clodra_search #(
               pre_hi        <= 1'b0;
               pre_lo        <= 1'b0;
               state         <= IDLE;
+            end else if (ambiguous) begin
+              recount  <= 1'b1;
+              count_en <= 1'b1;
+              timer    <= 8'(window_q) - 1'b1;
+              state    <= COUNT;
             end else if (step < STEP_BAND0) begin
-              best <= next_best;
+              recount <= 1'b0;
+              best    <= next_best;
               if (reaches) begin
                 reached    <= 1'b1;
                 top_count  <= count;
@@ -321,13 +345,13 @@ module clodra_search #(
                 band     <= 4'd0;
                 step     <= STEP_BAND0;
                 count_en <= 1'b1;
-                timer    <= 8'(COARSE_WINDOW - 1);
+                timer    <= 8'(window_q) - 1'b1;
                 state    <= COUNT;
               end
             end else if (step == STEP_BAND0) begin
               if (reaches) begin
                 top_count  <= count;
-                top_coarse <= window_q != 7'(COARSE_WINDOW);
+                top_coarse <= 1'b0;
                 best       <= 4'd0;
                 step       <= STEP_BOTTOM;
                 pre_hi     <= 1'b0;

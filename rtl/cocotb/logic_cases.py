@@ -321,7 +321,7 @@ async def every_band_slow(record):
         counted = max(counted, run)
     record.check(counted >= 8, f"every band slow: band 0 held for {counted} cycles, not counted")
     count = await h.read(COUNT)
-    expected = table[0] * 1e6 / 2 * 8 * PERIOD_S  # both tap edges at f/4, W = 8
+    expected = table[0] * 1e6 / 2 * 16 * PERIOD_S  # both tap edges at f/4, W = 16
     record.check(abs(count - expected) <= 1.5, f"every band slow: last count {count}, band 0 gives {expected:.1f}")
     record.check(not any(p.out_en for p in h.trace.pins), "every band slow: output enabled")
 

@@ -10,4 +10,4 @@ With band 0 at 870 MHz, which reaches 750/800 at W = 16, the search ended in no_
 When every count of the binary search failed, band 0 was counted at W = 8 against 70 counts, and 870 MHz reads 69 at 40% of tap phases.
 
 ## Fix
-Band 0 is counted at W and decided against the fine reach, like the last two steps.
+Band 0 is counted at W and decided against the fine reach, like the last two steps. In a rerun of the case band 0 was taken at 870 and 880 MHz at every phase, and no_band was given at 860 MHz as the rule says. The case every_band_slow now expects band 0's count at W = 16.

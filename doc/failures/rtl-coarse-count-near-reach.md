@@ -10,4 +10,4 @@ A band topping at 870 MHz reaches 750/800 (139.2 counts at W = 16 against 139), 
 The coarse count (W = 8) accepted a band only from 70 counts, so 870 MHz (69.6 counts) failed at the phases that read 69. The search then took a faster band, whose bottom was too high.
 
 ## Fix
-A coarse count decides only when it clears half the fine reach by a whole count: 71 or more passes and 68 or less fails for 750/800. A count in between is repeated at once for the same band at W and decided against the fine reach.
+A coarse count decides only when it clears half the fine reach by a whole count: 71 or more passes and 68 or less fails for 750/800. A count in between is repeated at once for the same band at W and decided against the fine reach. In a rerun of the case the search took the rule's band at every top and phase: band 4 or band 8 at 870 and 880 MHz, and no_band at 860 MHz, where the faster band's bottom check fails as the rule says.
