@@ -64,11 +64,14 @@ module clodra_regs #(
   logic loss_of_lock, no_band, eor, refused;
 
   // WRITE CHECKS
-  // The largest entry times 25 is registered, so the length check is short. The largest entry
-  // lags a trim write by two edges, so the written entry is taken into both at once.
-  logic [12:0] code_need;
-  logic [7:0]  need_entry;
-  logic        length_ok, trim_ok;
+  // A length or trim write is refused where an entry scaled by 25/L passes code 255. One
+  // comparison serves both, as the two writes go to different addresses. The largest entry
+  // times 25 is registered, so the length check is short, and a trim write goes into it at
+  // once because the largest entry follows the write two edges later.
+  logic [12:0] code_need, trim_need, need;
+  logic [7:0]  need_entry, length_operand;
+  logic [15:0] code_bound;
+  logic        scale_ok, length_ok;
 
   assign need_entry = (trim_write && wdata > max_entry) ? wdata : max_entry;
 
@@ -77,8 +80,12 @@ module clodra_regs #(
     else        code_need <= 13'(need_entry) * 13'd25;
   end
 
-  assign length_ok = (wdata >= 8'(MIN_LENGTH)) && (16'(code_need) <= 16'(wdata) * 16'd255);
-  assign trim_ok   = 16'(wdata) * 16'd25 <= 16'(ramp_length) * 16'd255;
+  assign trim_need      = 13'(wdata) * 13'd25;
+  assign need           = (addr == A_TRIM) ? trim_need : code_need;
+  assign length_operand = (addr == A_TRIM) ? ramp_length : wdata;
+  assign code_bound     = {length_operand, 8'd0} - 16'(length_operand);
+  assign scale_ok       = 16'(need) <= code_bound;
+  assign length_ok      = wdata >= 8'(MIN_LENGTH) && scale_ok;
 
   logic write_control, write_target, write_length, write_band, write_select, write_window, write_delay;
   logic refuse;
@@ -88,7 +95,7 @@ module clodra_regs #(
   assign write_length  = we && addr == A_LENGTH  && length_ok;
   assign write_band    = we && addr == A_BAND    && manual_band && !busy && wdata < 8'd16;
   assign write_select  = we && addr == A_SELECT  && wdata < 8'd8;
-  assign trim_write    = we && addr == A_TRIM    && !busy && trim_ok;
+  assign trim_write    = we && addr == A_TRIM    && !busy && scale_ok;
   assign write_window  = we && addr == A_WINDOW  && wdata >= 8'(MIN_WINDOW) && wdata <= 8'(MAX_WINDOW);
   assign write_delay   = we && addr == A_DELAY   && wdata < 8'd16;
 
