@@ -11,11 +11,14 @@ logic is run against the loop it will drive.
 After reset the control register holds start and the output request, so the logic starts without a
 bus write. The sequencer enables the bias and waits 1 us, enables the ring, and runs the band search
 for the pair that the move heads into (750/800 MHz at a cold start). The search opens the loop,
-presets vint to 0.67 vdd, sets the divider to 16 and counts both edges of the tap over four windows
-(two of 8 cycles with a coarse count of guard, then two of the window register), counting band 0
-when every count failed. A fifth count at 0.28 vdd checks the bottom of the band. The loop is then
-closed from the preset nearest the target, and lock detection counts 64 clean cycles of lwin from
-closure. The output is enabled only from the lock state.
+presets vint to 0.67 vdd, sets the divider to 16 and counts both edges of the tap over four windows,
+two of 8 cycles and then two of the window register W. A count of 8 cycles decides only when it
+clears half the reach at W = 16 by a whole count either way (71 passes and 68 fails for 750/800 at
+g = 6.5%), and a count in between is repeated at once for the same band at W. Band 0 is counted at
+W when every count failed. A last count at 0.28 vdd checks the bottom of the band. The reach and
+bottom limits are those of the band plan in the loop model. The loop is then closed from the preset
+nearest the target, and lock detection counts 64 clean cycles of lwin from closure. The output is
+enabled only from the lock state.
 
 A move to an adjacent operating point within the same band is a ramp of L reference cycles through
 the modulator and the ramp pump, in ramp mode (bw_lo). Every other move searches and relocks. Ramps
@@ -25,11 +28,12 @@ its current (failure note cp_ramp-reference-start).
 | Event | Result |
 |---|---|
 | zero count | ring restarted once, then no_band with the output off |
-| every count failed | band 0 counted, then the bottom check, no_band if it fails |
+| every count failed | band 0 counted at W, then the bottom check, no_band if it fails |
 | no lock 200 cycles (4 us) after closure | no_band with the output off |
 | one dirty cycle after lock | lock cleared, sticky loss_of_lock (armed after the first lock of each closure) |
 | pair used for the first time, or calibrate written | calibration ramps with the output off until the trim code has reversed twice |
-| trim entry pinned at 0 or 255 and pushed further | eor |
+| trim entry pinned at 0 or 255 and pushed further, or raised while the ramp's code is 255 | eor, entry unchanged |
+| start cleared during a ramp | ramp stopped and the modulator cleared |
 
 ## Ports
 
@@ -47,19 +51,19 @@ its current (failure note cp_ramp-reference-start).
 
 | Address | Register | Access | Fields and rules |
 |---|---|---|---|
-| 0 | control | rw | start (bit 0), calibrate, manual band, output request (bit 3); resets to 0x09 |
+| 0 | control | rw | start (bit 0), calibrate, manual band, output request (bit 3); resets to 0x09; refused when it changes manual band while busy |
 | 1 | target | rw | N, 8 to 16; a write starts the move |
-| 2 | ramp_length | rw | L in reference cycles, 25 at reset; refused below 4 or where the largest trim entry scaled by 25/L passes 255 |
+| 2 | ramp_length | rw | L in reference cycles, 25 at reset; refused below 4 or where the largest trim entry scaled by 25/L passes 255; a length written as a ramp starts applies from the next ramp |
 | 3 | band | rw | band in use; written only in manual band mode and not while busy |
 | 4 | trim_select | rw | pair 0 (400/450) to 7 (750/800) |
-| 5 | trim_code | rw | the selected pair's entry; seeded 74, 66, 60, 55, 50, 47, 43, 41 |
+| 5 | trim_code | rw | the selected pair's entry; seeded 74, 66, 60, 55, 50, 47, 43, 41; refused where the entry scaled by 25/L passes 255 |
 | 6 | window | rw | W of the last two search counts, 8 to 64, 16 at reset |
 | 7 | count | r | last tap count |
 | 8 | status | r | lock (bit 0), loss_of_lock, no_band, eor, refused, busy, output_on (bit 6); loss_of_lock, no_band, eor and refused are sticky |
 | 9 | delay | rw | two-point alignment, 0 to 15 reference cycles, 0 at reset |
 
-A write that is out of range, or a band or trim write while a ramp or search runs, sets refused and
-changes nothing.
+A write that is out of range, a band or trim write while a ramp or search runs, or a change of
+manual band mode while busy sets refused and changes nothing.
 
 ## Loop model
 

@@ -14,6 +14,8 @@ Reference edge k is at t_k. The model is stepped in one callback at t_k + 1 ns, 
 
 The tap is played 1 ns late because the model's cycle has already begun when its step returns. A constant delay on the tap path changes no count. The testbench top can also add a fixed tap delay (`tap_shift_ps`), which the band search cases use to sweep the tap phase against the count window.
 
+The testbench top also brings out three internal signals for the bench's checks (`probes`): the sequencer's modulus, whether the ramp drives the modulator, and the sequencer's no_band state.
+
 Register writes and reads go through the same bus as the product: a write holds `we` for one cycle, and a strobed read of status clears its sticky bits at the next edge.
 
 ## Logic bench
@@ -33,13 +35,18 @@ The low-gain build uses a 2% drift guard because a band of span 1.28, which is w
 | band_thresholds | high | 750/800 tops at the threshold -9.5, 0 and +2.6 MHz with four tap phases, and 400/450 tops at -5 to +25 MHz with two | chosen band has 10 MHz spare beyond g at both ends, no false no_band |
 | trim_from_reset_high, _low | both | cold start, then 800, 750, 800, 750, 800 MHz | nothing above 806 MHz with the output on, no eor or no_band, the last 750 to 800 MHz ramp within 0.75% |
 | trim_pinned | low | pair 750/800 written to 250 with code 289 needed, then ramps | entry stops at 255 and eor is set |
-| every_band_slow | high | band 0 tops at 736 MHz | band 0 counted (count within 1.5 of 58.9), no_band, output off |
+| every_band_slow | high | band 0 tops at 736 MHz | band 0 counted at W = 16 (count within 1.5 of 117.8), no_band, output off |
 | relock_never_locks | high | lwin held dirty | no_band 200 cycles after closure (-2 to +10) |
 | no_band_calibration | high | slowest band tops at 560 MHz, calibrate after lock | no_band, not busy, output off |
 | ramps_after_pump_wait | high | a move to 750 MHz and calibrate written right after the cold-start lock, then 750 to 800 MHz | busy during the wait, the first search inside the wait, the first ramp within 8 cycles of the later of the wait's end and the relock, calibration ramps in all eight pairs, calibrate cleared, lock at 750 MHz with the output on, then a ramp within 0.75% |
 | ramps_400_450 | high | 400/450 ramps both ways with a 4 ns lock window | lock high through every ramp, loss_of_lock clear |
 | ramp_lengths | low | ramps at L = 50 and 25 in turn, then a length whose code would pass 255 | pump on for L cycles with code trim x 25/L, refusal leaves L at 25 |
 | refused_writes | high | targets 17 and 7, ramp length 0, a trim write during a ramp | refused bit set, no register or output changed |
+| aborted_ramp | high | pair 750/800 calibrated, at 800 MHz target 15, control 0x08 ten cycles into the ramp, then 0x09 | n at 15 for 400 cycles after the relock, lock without loss_of_lock or no_band |
+| length_at_ramp_start | high | at 750 MHz target 16, then ramp_length 50 after 0 to 3 idle bus cycles, and back at L = 25 | nothing above 806 MHz with the output on, lock at n = 16, the ramp pump on 25 or 50 cycles at trim x 25/L for the length it ran |
+| clipped_code | low | length 10 with the seeds, trim entries 110, 103 and 102 for pair 750/800, ramps with the output off at a pump that needs code 270, then trim 200 at L = 25 and length 19 on the next bus cycle | length 10 taken, 110, 103 and length 19 refused with nothing changed, 102 taken, eor set with the entry kept at 102 |
+| search_near_reach | high | the band counted coarse at the first step (band 8) or the second (band 4), or band 0 with every other band slow, topping at 860, 870 or 880 MHz, eight tap phases each; faster bands fail the 750/800 bottom check | the band at closure, or no_band, is the one that the band plan's search in whole counts gives at every tap phase |
+| manual_band_busy | high | manual band written 20 cycles into the cold-start search, then set and cleared once locked | refused during the search with control unchanged, lock at 800 MHz in the band the search gives, both writes taken once idle |
 
 Every case whose ramps are checked also reads all eight trim entries before and after each ramp. Only the ramp's own entry may change.
 
@@ -48,6 +55,8 @@ These rules are held on every cycle of every case, and each counts as one check 
 - out_en rises only with lock high in that cycle or the one before
 - rup, rdn and bw_lo stay low for 800 cycles (16 us) after bias_en rises, which covers the ramp pump's start-up with margin
 - the output comes on within 500 ppm of n x 50 MHz, the divider's modulus in that cycle
+- the output is within 394 to 806 MHz on every cycle that it is on, except in trim_pinned, whose ramp pump is a fifth of its LSB so that its ramps miss by design (it reaches 811 MHz)
+- outside a ramp, n equals the sequencer's modulus two cycles earlier, the modulator's latency, with the cycle before that outside the ramp too
 - no output bit is unknown after reset release
 
 A case that fails is printed as `miss: CASE: REASON` and the bench goes on. The last three lines are `failures`, `checks` and `reset_unknowns`. The reset test counts as one check, and as one failure when it reports an unknown output. The bench exits non-zero only when it could not run to its end.
