@@ -16,9 +16,9 @@ two of 8 cycles and then two of the window register W. A count of 8 cycles decid
 clears half the reach at W = 16 by a whole count either way (71 passes and 68 fails for 750/800 at
 g = 6.5%), and a count in between is repeated at once for the same band at W. Band 0 is counted at
 W when every count failed. A last count at 0.28 vdd checks the bottom of the band. The reach and
-bottom limits are those of the band plan in the loop model. The loop is then closed from the preset
-nearest the target, and lock detection counts 64 clean cycles of lwin from closure. The output is
-enabled only from the lock state.
+bottom limits are whole counts, and the band plan in the loop model follows the same search. The
+loop is then closed from the preset nearest the target, and lock detection counts 64 clean cycles
+of lwin from closure. The output is enabled only from the lock state.
 
 A move to an adjacent operating point within the same band is a ramp of L reference cycles through
 the modulator and the ramp pump, in ramp mode (bw_lo). Every other move searches and relocks. Ramps
