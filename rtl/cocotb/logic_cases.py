@@ -684,16 +684,20 @@ async def clipped_code(record):
     record.check(eor, f"{what}: eor never set, entries after each ramp {entries}")
     record.check(max(entries) <= 102, f"{what}: entries after each ramp {entries}, past code 255")
 
-    # a length on the bus cycle right after a trim write is checked against the new entry
+    # a length on the bus cycles right after a trim write is checked against the new entry
     await h.write(RAMP_LENGTH, 25)
     await h.write(TRIM_SELECT, 7)
-    await h.read(STATUS)
-    await h.write(TRIM_CODE, 200)
-    await h.write(RAMP_LENGTH, 19)
-    status = await h.read(STATUS)
-    length = await h.read(RAMP_LENGTH)
-    record.check(status & REFUSED and length == 25,
-                 f"length 19 right after trim 200 (code 263): status {status_text(status)}, ramp_length {length}")
+    for gap in range(3):
+        await h.write(TRIM_CODE, 100)
+        await h.cycles(4)
+        await h.read(STATUS)
+        await h.write(TRIM_CODE, 200)
+        await h.cycles(gap)
+        await h.write(RAMP_LENGTH, 19)
+        status = await h.read(STATUS)
+        length = await h.read(RAMP_LENGTH)
+        record.check(status & REFUSED and length == 25, f"length 19 {gap} cycles after trim 200 (code 263): "
+                     f"status {status_text(status)}, ramp_length {length}")
 
 
 # U6 AND U13: TOPS NEAR THE REACH

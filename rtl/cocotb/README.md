@@ -44,7 +44,7 @@ The low-gain build uses a 2% drift guard because a band of span 1.28, which is w
 | refused_writes | high | targets 17 and 7, ramp length 0, a trim write during a ramp | refused bit set, no register or output changed |
 | aborted_ramp | high | pair 750/800 calibrated, at 800 MHz target 15, control 0x08 ten cycles into the ramp, then 0x09 | n at 15 for 400 cycles after the relock, lock without loss_of_lock or no_band |
 | length_at_ramp_start | high | at 750 MHz target 16, then ramp_length 50 after 0 to 3 idle bus cycles, and back at L = 25 | nothing above 806 MHz with the output on, lock at n = 16, the ramp pump on 25 or 50 cycles at trim x 25/L for the length it ran |
-| clipped_code | low | length 10 with the seeds, trim entries 110, 103 and 102 for pair 750/800, ramps with the output off at a pump that needs code 270, then trim 200 at L = 25 and length 19 on the next bus cycle | length 10 taken, 110, 103 and length 19 refused with nothing changed, 102 taken, eor set with the entry kept at 102 |
+| clipped_code | low | length 10 with the seeds, trim entries 110, 103 and 102 for pair 750/800, ramps with the output off at a pump that needs code 270, then trim 200 at L = 25 and length 19 after 0 to 2 idle bus cycles | length 10 taken, 110, 103 and length 19 refused with nothing changed, 102 taken, eor set with the entry kept at 102 |
 | search_near_reach | high | the band counted coarse at the first step (band 8) or the second (band 4), or band 0 with every other band slow, topping at 860, 870 or 880 MHz, eight tap phases each; faster bands fail the 750/800 bottom check | the band at closure, or no_band, is the one that the band plan's search in whole counts gives at every tap phase |
 | manual_band_busy | high | manual band written 20 cycles into the cold-start search, then set and cleared once locked | refused during the search with control unchanged, lock at 800 MHz in the band the search gives, both writes taken once idle |
 
