@@ -16,9 +16,9 @@ SMOKE_TB  = tb/tb_clodra_logic.sv
 
 .PHONY: sim figures reset smoke lint synth clean
 
-# MODULATOR BENCH
+# MODULATOR BENCH AND RESET TEST
 # The bench always finishes with its summary; a failed check or an unknown output fails sim.
-sim: figures
+sim: figures reset
 	grep -q '^failures = 0$$' $(BUILD)/mash.log
 	grep -q '^reset_unknowns = 0$$' $(BUILD)/mash.log
 
@@ -33,11 +33,13 @@ $(BUILD)/tb_clodra_mash.vvp: $(MASH_RTL) $(MASH_TB)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
 # LOGIC
-# The reset test counts unknown output bits during and after reset; the count is a figure.
+# The reset test stops with a fatal error on any unknown output, so vvp exits non-zero. Its summary
+# is printed first either way, because the logic bench reads the count as a figure.
 reset: $(BUILD)/tb_clodra_reset.vvp
-	$(VVP) -n $< > $(BUILD)/reset.log 2>&1
-	grep '^reset_' $(BUILD)/reset.log
-	grep -q '^reset_unknowns = [0-9]*$$' $(BUILD)/reset.log
+	@status=0; $(VVP) -n $< > $(BUILD)/reset.log 2>&1 || status=$$?; \
+	grep '^reset_\|^unknown\|FATAL' $(BUILD)/reset.log; \
+	grep -q '^reset_unknowns = [0-9]*$$' $(BUILD)/reset.log || exit 1; \
+	exit $$status
 
 $(BUILD)/tb_clodra_reset.vvp: $(LOGIC_RTL) $(RESET_TB)
 	mkdir -p $(BUILD)

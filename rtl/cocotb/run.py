@@ -61,16 +61,21 @@ def tail(path, lines=30):
 # LOGIC BENCH
 
 def reset_test():
-    """reset_unknowns from the logic's own reset test in Icarus."""
+    """reset_unknowns from the logic's own reset test in Icarus.
+
+    The test exits non-zero exactly when an output was unknown, so any other pairing of its
+    exit status and its count means that it did not run to its end.
+    """
     done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "reset"], capture_output=True, text=True)
     found = re.findall(r"^reset_unknowns = (\d+)$", done.stdout, re.M)
-    if done.returncode != 0 and not found:
-        print(done.stdout[-2000:] + done.stderr[-2000:])
-        raise SystemExit("the reset test (make -C rtl reset) failed to run")
     if len(found) != 1:
-        print(done.stdout[-2000:])
-        raise SystemExit("the reset test did not print reset_unknowns once")
-    return int(found[0])
+        print(done.stdout[-2000:] + done.stderr[-2000:])
+        raise SystemExit("the reset test (make -C rtl reset) did not print reset_unknowns once")
+    unknowns = int(found[0])
+    if (done.returncode != 0) != (unknowns > 0):
+        print(done.stdout[-2000:] + done.stderr[-2000:])
+        raise SystemExit(f"the reset test exited with status {done.returncode} and {unknowns} unknown outputs")
+    return unknowns
 
 
 def logic(argv):
