@@ -15,10 +15,8 @@ from model import bandplan  # noqa: E402
 
 TOP = "clodra_tb"
 
-# Each build of the logic runs its own cases. The high-gain build keeps the logic's own drift
-# guard. The low-gain build uses 20 permille, because a band of span 1.28 (K_vco -30%) cannot
-# hold 750/800 MHz with the design guard.
-BUILDS = {"gain_high": round(1000 * bandplan.drift_guard()), "gain_low": 20}
+# Each build of the logic runs its own cases, both with the logic's own drift guard.
+BUILDS = {"gain_high": round(1000 * bandplan.drift_guard()), "gain_low": round(1000 * bandplan.drift_guard())}
 
 
 def build_folder(name):

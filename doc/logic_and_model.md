@@ -86,10 +86,9 @@ are driven at 12 ns for the logic to sample at the next edge.
 | model | block measurements at the corner, then the logic against the model: cold start, every band change, calibration and the 750 to 800 MHz ramp | cold_start, band_change, ramp_error, model_phase_margin, model_ramp_phase_margin |
 | agreement | the same block measurements, then a 400 to 450 MHz step within one band on the corner's whole transistor deck and on the model | model_agreement |
 
-The logic bench's cases, per-cycle rules and two builds are listed in rtl/cocotb/README.md. Its
-low-gain build uses a drift guard of 2% instead of 8%, because a band of span 1.28 (K_vco -30%)
-cannot hold 750/800 MHz with 8%. That is the band plan's coverage problem, which is listed with the
-oscillator's redesign over temperature.
+The logic bench's cases, per-cycle rules and two builds are listed in rtl/cocotb/README.md. Both
+builds use the logic's drift guard. The low-gain build's bands have the smallest measured span
+(1.57) with K_vco at -30% over the range where its ramps run.
 
 ## Results
 

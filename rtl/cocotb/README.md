@@ -18,14 +18,16 @@ Register writes and reads go through the same bus as the product: a write holds 
 
 ## Logic bench
 
-`python3 rtl/cocotb/run.py logic` first runs the logic's reset test (`make -s -C rtl reset`) and then two builds of the logic, each with its own cases. The model uses `nominal_params` at the gain extremes below, with the band tops given by each case (band 0 fastest).
+`python3 rtl/cocotb/run.py logic` first runs the logic's reset test (`make -s -C rtl reset`) and then two builds of the logic, each with its own cases. Both builds take the logic's own drift guard (G_PERMILLE, 65). The model uses typed parameters (`nominal_params`, and `low_gain_params` in logic_cases.py) at the gain extremes below, with the band tops given by each case (band 0 fastest).
 
-| Build | G_PERMILLE | K_vco scale | Ramp LSB scale |
+| Build | K_vco scale | Ramp LSB scale | Band span, 0.28 to 0.67 vdd |
 |---|---|---|---|
-| gain_high | 80 | 1.3 | 1.25 |
-| gain_low | 20 | 0.7 | 0.75 |
+| gain_high | 1.3 | 1.25 | 1.58, exponential bands at K_vco/f = 0.65/V |
+| gain_low | 0.7 | 0.75 | 1.57, the smallest measured span |
 
-The low-gain build uses a 2% drift guard because a band of span 1.28, which is what K_vco -30% gives over 0.28 to 0.67 vdd, cannot hold 750/800 MHz with the 8% guard. The model has no drift in these runs.
+An exponential band of span 1.57 has K_vco/f = 0.64/V, so the low-gain bands are not exponential. They keep K_vco/f at 0.35/V (280 MHz/V at 800 MHz) from 0.32 to 0.67 vdd, where the 750/800 MHz ramps run, and make up the rest of the span between 0.28 and 0.32 vdd. The model has no drift in these runs.
+
+The reset test (rtl/tb/tb_clodra_reset.sv) runs the logic around an ideal ring that follows the band, the presets and the modulus, with lwin clean and pol from an LFSR. It drives bus writes and reads on every cycle, runs past the 800-cycle pump wait into calibration ramps and a band change, asserts reset again between clock edges in mid-run, and then starts the calibration of every pair. Every output bit is sampled on both clock phases of every cycle. The test stops with a fatal error, so vvp and make exit non-zero, when any output bit was unknown or when it never reached ramps after the pump wait. The bench reads reset_unknowns and stops when the exit status and the count disagree.
 
 | Case | Build | What is run | Checked |
 |---|---|---|---|
@@ -40,6 +42,9 @@ The low-gain build uses a 2% drift guard because a band of span 1.28, which is w
 | ramps_400_450 | high | 400/450 ramps both ways with a 4 ns lock window | lock high through every ramp, loss_of_lock clear |
 | ramp_lengths | low | ramps at L = 50 and 25 in turn, then a length whose code would pass 255 | pump on for L cycles with code trim x 25/L, refusal leaves L at 25 |
 | refused_writes | high | targets 17 and 7, ramp length 0, a trim write during a ramp | refused bit set, no register or output changed |
+| loss_of_lock | high | after lock at 800 MHz, fb 10 ns late once, and in a second run the band in use 15% slower | lock falls, loss_of_lock set and held through the relock and cleared by the read that returns it, the output off within 3 cycles of lock falling, then lock and the output on again within 400 cycles |
+| calibration_pinned | high | a move into the untrimmed 750/800 pair with the ramp pump at 0.1 of its LSB | busy clear within 255 ramps of 235 cycles, eor set, entry 255, at most 255 - seed + 1 ramps, the output off through the ramps and for 100 cycles after |
+| window_and_delay | high | window 32 and delay 2, 1 and 0 written, a cold start and a move to 400 MHz searched at W = 32, then 750/800 ramps at each delay | readback, refusal of window 7 and 65 and delay 16, the chosen bands hold their pairs, the bottom count matches W = 32, the pump on 25 cycles and delay cycles later against bw_lo, each ramp within 0.75% plus the delay's share of the slope, nothing above 806 MHz at delay 0 |
 
 Every case whose ramps are checked also reads all eight trim entries before and after each ramp. Only the ramp's own entry may change.
 
