@@ -623,6 +623,8 @@ async def loss_of_lock(record):
         if not record.check(status & LOCK and not status & LOSS_OF_LOCK,
                             f"{what}: before the step status {status_text(status)}"):
             continue
+        # The step moves the ring before the logic can see it, so the output range is not held from here.
+        h.out_range_hz = None
         hit = len(h.trace)
         disturb(h)
         dropped = await h.until(lambda x: not x.pins.lock, 40)
@@ -760,8 +762,10 @@ async def window_and_delay(record):
     # A pump late by d cycles lags the command by at most d cycles of the ramp's slope, so the
     # error limit grows by that much, and the 806 MHz bound holds at delay 0 only.
     offsets = {}
+    full_range = getattr(h, "out_range_hz", None)
     for delay, target in ((2, 15), (2, 16), (1, 15), (1, 16), (0, 15), (0, 16)):
         h.max_out_hz = 806e6 if delay == 0 else None
+        h.out_range_hz = full_range if delay == 0 else None
         await h.write(DELAY, delay)
         origin = h.target
         what = f"delay {delay}, {50 * origin}->{50 * target} MHz"
