@@ -150,6 +150,242 @@ def search_result(h, start):
     return None if k is None else h.trace.pins[k].band
 
 
+# LOW-GAIN BAND TABLES
+# A band of the smallest measured span (1.57, at ss) cannot keep K_vco at -30% over all of
+# 0.28 to 0.67 vdd, since an exponential band of that span has K_vco/f = 0.64/V. These bands
+# keep K_vco/f at 0.35/V from 0.32 to 0.67 vdd, where the 750/800 MHz ramps run, and make up
+# the rest of the span between 0.28 and 0.32 vdd.
+
+LOW_SPAN = 1.57
+LOW_KNEE = 0.32
+LOW_POINTS = (0.15, 0.28, LOW_KNEE, 0.36, 0.67)   # fractions of vdd; 0.28 stays at BOTTOM
+
+
+def low_gain_params(tops, kvco_scale=GAIN["gain_low"][0], ramp_lsb_scale=GAIN["gain_low"][1], span=LOW_SPAN):
+    """Model parameters of the low-gain build: tops at 0.67 vdd and bottoms at 0.28 vdd a span apart."""
+    from model.loop import check_params
+
+    params = nominal_params(kvco_scale, ramp_lsb_scale, band_tops_mhz=tops)
+    vdd = params["vdd"]
+    alpha = 0.5 * kvco_scale
+    tops = np.asarray(tops, float)
+    bottoms = tops / span
+    knee = tops * math.exp(-alpha * (0.67 - LOW_KNEE) * vdd)
+    steep = np.log(knee / bottoms) / ((LOW_KNEE - 0.28) * vdd)
+    columns = []
+    for point in LOW_POINTS:
+        if point >= LOW_KNEE:
+            columns.append(tops * math.exp(alpha * (point - 0.67) * vdd))
+        else:
+            columns.append(bottoms * np.exp(steep * (point - 0.28) * vdd))
+    params["band_vc"] = np.array(LOW_POINTS) * vdd
+    params["band_mhz"] = np.stack(columns, axis=1)
+    return check_params(params)
+
+
+def build_params(build, tops):
+    if build == "gain_low":
+        return low_gain_params(tops)
+    return nominal_params(*GAIN[build], band_tops_mhz=tops)
+
+
+# LOSS OF LOCK
+
+RELOCK_LIMIT = 400            # cycles from a disturbance to lock with the output on again
+
+
+def phase_step(h):
+    """fb delayed by half a reference cycle, 10 ns, far outside the 4 ns window."""
+    h.loop.count_left += h.pins.n / 2
+
+
+def band_step(h):
+    """The band in use runs 15% slower at every vc."""
+    band = h.pins.band
+    h.loop.bands.tables[band] = [0.85 * f for f in h.loop.bands.tables[band]]
+
+
+@case("loss_of_lock", "gain_high")
+async def loss_of_lock(record):
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
+    for what, disturb in (("reference phase step of 10 ns", phase_step), ("band curve step of -15%", band_step)):
+        h = await record.harness(params)
+        if not await cold_start(record, h):
+            continue
+        await h.cycles(40)
+        status = await h.read(STATUS)
+        if not record.check(status & LOCK and not status & LOSS_OF_LOCK,
+                            f"{what}: before the step status {status_text(status)}"):
+            continue
+        # The step moves the ring before the logic can see it, so the output range is not held from here.
+        h.out_range_hz = None
+        hit = len(h.trace)
+        disturb(h)
+        dropped = await h.until(lambda x: not x.pins.lock, 40)
+        if not record.check(dropped, f"{what}: lock still set 40 cycles after the step"):
+            continue
+        fell = len(h.trace) - 1
+
+        # the sticky bit is registered, so it shows one cycle after lock falls
+        await h.cycles(1)
+        status = await h.peek_status()
+        record.check(status & LOSS_OF_LOCK, f"{what}: loss_of_lock clear after lock fell ({status_text(status)})")
+        back = await h.until(lambda x: x.pins.lock and x.sense.out_on and len(x.trace) > fell + 4, RELOCK_LIMIT)
+        record.check(back, f"{what}: no lock with the output on {RELOCK_LIMIT} cycles after lock fell")
+        pins = h.trace.pins
+        off = [k for k in range(fell, len(pins)) if not pins[k].out_en]
+        record.check(off and off[0] <= fell + 3,
+                     f"{what}: output {'off from cycle ' + str(off[0] - fell) if off else 'never off'} after lock fell")
+        if back and off:
+            record.check(len(pins) - 1 > off[-1], f"{what}: output not enabled again after the relock")
+
+        # sticky through the relock, cleared by the read that returns it
+        status = await h.peek_status()
+        record.check(status & LOSS_OF_LOCK, f"{what}: loss_of_lock cleared without a read ({status_text(status)})")
+        status = await h.read(STATUS)
+        record.check(status & LOSS_OF_LOCK, f"{what}: strobed read without loss_of_lock ({status_text(status)})")
+        await h.cycles(2)
+        status = await h.read(STATUS)
+        record.check(not status & LOSS_OF_LOCK and status & LOCK,
+                     f"{what}: after the clearing read status {status_text(status)}")
+        record.check(hit <= fell <= hit + 40, f"{what}: lock fell {fell - hit} cycles after the step")
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+CAL_RAMPS = 255               # calibration ramps a pair at most
+RAMP_CYCLES = 25 + 10         # default length, pump delay and vote tail with margin
+
+
+@case("calibration_pinned", "gain_high")
+async def calibration_pinned(record):
+    # A ramp pump at a tenth of its LSB gives 1.3 uA at code 255, where 750/800 MHz needs 2 uA.
+    params = nominal_params(1.0, 0.1, band_tops_mhz=band_tops())
+    h = await record.harness(params)
+    if not await cold_start(record, h):
+        return
+    await h.write(TRIM_SELECT, 7)
+    seed = await h.read(TRIM_CODE)
+    await h.read(STATUS)
+    start = len(h.trace)
+    await h.write(TARGET, 15)
+
+    # The pinned exit must come within the ramp cap, each ramp within the relock time-out.
+    bound = CAL_RAMPS * (RAMP_CYCLES + TIMEOUT_CYCLES)
+    what = f"calibration of 750/800 MHz from its seed {seed} with a weak ramp pump"
+    status = await settle(h, bound)
+    if not record.check(status is not None, f"{what}: still busy {bound} cycles after the move"):
+        return
+    ended = len(h.trace)
+    runs = ramp_runs(h, start)
+    h.dut._log.info("%s: busy clear after %d ramps, %d cycles", what, len(runs), ended - start)
+    if not record.check(runs, f"{what}: no ramp"):
+        return
+    last = runs[-1][1]
+    entry = await h.read(TRIM_CODE)
+    record.check(status & EOR, f"{what}: exit without eor ({status_text(status)}) after {len(runs)} ramps")
+    record.check(entry == 255, f"{what}: entry {entry} at the exit, not pinned at 255")
+    record.check(len(runs) <= 255 - seed + 2,
+                 f"{what}: {len(runs)} ramps, the pinned exit needs {255 - seed + 1}")
+    record.check(not any(p.out_en for p in h.trace.pins[runs[0][0]:last + 1]),
+                 f"{what}: output on during the calibration ramps")
+    await h.cycles(100)
+    after = [k - last for k in range(last + 1, len(h.trace)) if h.trace.pins[k].out_en]
+    record.check(not after, f"{what}: output on from {after[0] if after else 0} cycles after the last ramp")
+    record.check(not any(p.rup or p.rdn for p in h.trace.pins[ended:]), f"{what}: ramps after the exit")
+
+
+# WINDOW AND DELAY AWAY FROM RESET
+
+def window_count(f_mhz, window):
+    """Count of both tap edges at f/4 over window reference cycles."""
+    return f_mhz * window / 100
+
+
+@case("window_and_delay", "gain_high")
+async def window_and_delay(record):
+    from harness import DELAY
+
+    tops = band_tops()
+    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=tops)
+    bottoms = params["band_mhz"][:, BOTTOM]
+    h = await record.harness(params)
+    h.max_out_hz = 806e6
+
+    # readback and refusals
+    for addr, name, value, refused in ((WINDOW, "window", 32, (7, 65)), (DELAY, "delay", 2, (16,))):
+        await h.write(addr, value)
+        record.check(await h.read(addr) == value, f"{name} {value}: readback differs")
+        for bad in refused:
+            await h.read(STATUS)
+            await h.write(addr, bad)
+            status = await h.read(STATUS)
+            kept = await h.read(addr)
+            record.check(status & REFUSED and kept == value, f"{name} {bad}: status {status_text(status)}, "
+                         f"reads {kept}")
+
+    # searches at W = 32: cold start into 750/800, then a band change into 400/450
+    for target, low in ((16, 15), (8, 8)):
+        what = f"search at W = 32 into {50 * target} MHz"
+        start = len(h.trace)
+        if target == 16:
+            if not await cold_start(record, h):
+                return
+        else:
+            status, start = await move(record, h, target, what)
+            if status is None:
+                return
+            record.check(status & LOCK and h.sense.out_on and not status & NO_BAND,
+                         f"{what}: status {status_text(status)}")
+        band = search_result(h, start)
+        if not record.check(band is not None, f"{what}: loop never closed"):
+            return
+        need_top, need_bottom = pair_needs(low)
+        record.check(tops[band] >= need_top and bottoms[band] <= need_bottom,
+                     f"{what}: band {band} spans {bottoms[band]:.1f} to {tops[band]:.1f} MHz")
+        count = await h.read(COUNT)
+        expected = window_count(bottoms[band], 32)
+        record.check(abs(count - expected) <= 1.5, f"{what}: bottom count {count}, {expected:.1f} at W = 32")
+    record.check(await h.read(WINDOW) == 32, "window changed by the searches")
+
+    # ramps within 750/800 MHz at delays 2, 1 and 0, the first one calibrating the pair
+    for target in (15, 16):
+        status, _ = await move(record, h, target, f"move to {50 * target} MHz")
+        if status is None:
+            return
+    # A pump late by d cycles lags the command by at most d cycles of the ramp's slope, so the
+    # error limit grows by that much, and the 806 MHz bound holds at delay 0 only.
+    offsets = {}
+    full_range = getattr(h, "out_range_hz", None)
+    for delay, target in ((2, 15), (2, 16), (1, 15), (1, 16), (0, 15), (0, 16)):
+        h.max_out_hz = 806e6 if delay == 0 else None
+        h.out_range_hz = full_range if delay == 0 else None
+        await h.write(DELAY, delay)
+        origin = h.target
+        what = f"delay {delay}, {50 * origin}->{50 * target} MHz"
+        record.check(await h.read(DELAY) == delay, f"{what}: readback differs")
+        status, start, _, _ = await checked_ramp(record, h, target, what)
+        if status is None:
+            return
+        record.check(status & LOCK and h.sense.out_on and not status & (EOR | NO_BAND | LOSS_OF_LOCK),
+                     f"{what}: status {status_text(status)}")
+        first, length = ramp_span(h, start)
+        runs = ramp_runs(h, start)
+        if not record.check(first is not None and runs, f"{what}: no ramp with the output on"):
+            continue
+        record.check(length == 25, f"{what}: ramp pump on {length} cycles")
+        offsets.setdefault(delay, []).append(first - runs[-1][0])
+        errors = ramp_errors_pct(h.trace.f_out[first:first + length], F_REF_HZ * origin, F_REF_HZ * target, length)
+        worst = float(np.max(np.abs(errors)))
+        limit = 0.75 + delay * 100 * 50 / 25 / (50 * min(origin, target))
+        record.check(worst <= limit, f"{what}: {worst:.2f}% off the command, limit {limit:.2f}%")
+        h.dut._log.info("%s: worst ramp error %.3f%%", what, worst)
+    if len(offsets) == 3:
+        base = offsets[0][0]
+        record.check(all(o == base + delay for delay, values in offsets.items() for o in values),
+                     f"pump start after bw_lo at each delay {offsets}, delay cycles expected")
+
+
 # R1: TAP STOPPED
 
 @case("tap_stopped", "gain_high")
@@ -554,242 +790,6 @@ async def refused_writes(record):
     await settle(h)
     after = await h.read(TRIM_CODE)
     record.check(abs(after - before) <= 1, f"trim write during a ramp: entry {before} -> {after}")
-
-
-# LOW-GAIN BAND TABLES
-# A band of the smallest measured span (1.57, at ss) cannot keep K_vco at -30% over all of
-# 0.28 to 0.67 vdd, since an exponential band of that span has K_vco/f = 0.64/V. These bands
-# keep K_vco/f at 0.35/V from 0.32 to 0.67 vdd, where the 750/800 MHz ramps run, and make up
-# the rest of the span between 0.28 and 0.32 vdd.
-
-LOW_SPAN = 1.57
-LOW_KNEE = 0.32
-LOW_POINTS = (0.15, 0.28, LOW_KNEE, 0.36, 0.67)   # fractions of vdd; 0.28 stays at BOTTOM
-
-
-def low_gain_params(tops, kvco_scale=GAIN["gain_low"][0], ramp_lsb_scale=GAIN["gain_low"][1], span=LOW_SPAN):
-    """Model parameters of the low-gain build: tops at 0.67 vdd and bottoms at 0.28 vdd a span apart."""
-    from model.loop import check_params
-
-    params = nominal_params(kvco_scale, ramp_lsb_scale, band_tops_mhz=tops)
-    vdd = params["vdd"]
-    alpha = 0.5 * kvco_scale
-    tops = np.asarray(tops, float)
-    bottoms = tops / span
-    knee = tops * math.exp(-alpha * (0.67 - LOW_KNEE) * vdd)
-    steep = np.log(knee / bottoms) / ((LOW_KNEE - 0.28) * vdd)
-    columns = []
-    for point in LOW_POINTS:
-        if point >= LOW_KNEE:
-            columns.append(tops * math.exp(alpha * (point - 0.67) * vdd))
-        else:
-            columns.append(bottoms * np.exp(steep * (point - 0.28) * vdd))
-    params["band_vc"] = np.array(LOW_POINTS) * vdd
-    params["band_mhz"] = np.stack(columns, axis=1)
-    return check_params(params)
-
-
-def build_params(build, tops):
-    if build == "gain_low":
-        return low_gain_params(tops)
-    return nominal_params(*GAIN[build], band_tops_mhz=tops)
-
-
-# LOSS OF LOCK
-
-RELOCK_LIMIT = 400            # cycles from a disturbance to lock with the output on again
-
-
-def phase_step(h):
-    """fb delayed by half a reference cycle, 10 ns, far outside the 4 ns window."""
-    h.loop.count_left += h.pins.n / 2
-
-
-def band_step(h):
-    """The band in use runs 15% slower at every vc."""
-    band = h.pins.band
-    h.loop.bands.tables[band] = [0.85 * f for f in h.loop.bands.tables[band]]
-
-
-@case("loss_of_lock", "gain_high")
-async def loss_of_lock(record):
-    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=band_tops())
-    for what, disturb in (("reference phase step of 10 ns", phase_step), ("band curve step of -15%", band_step)):
-        h = await record.harness(params)
-        if not await cold_start(record, h):
-            continue
-        await h.cycles(40)
-        status = await h.read(STATUS)
-        if not record.check(status & LOCK and not status & LOSS_OF_LOCK,
-                            f"{what}: before the step status {status_text(status)}"):
-            continue
-        # The step moves the ring before the logic can see it, so the output range is not held from here.
-        h.out_range_hz = None
-        hit = len(h.trace)
-        disturb(h)
-        dropped = await h.until(lambda x: not x.pins.lock, 40)
-        if not record.check(dropped, f"{what}: lock still set 40 cycles after the step"):
-            continue
-        fell = len(h.trace) - 1
-
-        # the sticky bit is registered, so it shows one cycle after lock falls
-        await h.cycles(1)
-        status = await h.peek_status()
-        record.check(status & LOSS_OF_LOCK, f"{what}: loss_of_lock clear after lock fell ({status_text(status)})")
-        back = await h.until(lambda x: x.pins.lock and x.sense.out_on and len(x.trace) > fell + 4, RELOCK_LIMIT)
-        record.check(back, f"{what}: no lock with the output on {RELOCK_LIMIT} cycles after lock fell")
-        pins = h.trace.pins
-        off = [k for k in range(fell, len(pins)) if not pins[k].out_en]
-        record.check(off and off[0] <= fell + 3,
-                     f"{what}: output {'off from cycle ' + str(off[0] - fell) if off else 'never off'} after lock fell")
-        if back and off:
-            record.check(len(pins) - 1 > off[-1], f"{what}: output not enabled again after the relock")
-
-        # sticky through the relock, cleared by the read that returns it
-        status = await h.peek_status()
-        record.check(status & LOSS_OF_LOCK, f"{what}: loss_of_lock cleared without a read ({status_text(status)})")
-        status = await h.read(STATUS)
-        record.check(status & LOSS_OF_LOCK, f"{what}: strobed read without loss_of_lock ({status_text(status)})")
-        await h.cycles(2)
-        status = await h.read(STATUS)
-        record.check(not status & LOSS_OF_LOCK and status & LOCK,
-                     f"{what}: after the clearing read status {status_text(status)}")
-        record.check(hit <= fell <= hit + 40, f"{what}: lock fell {fell - hit} cycles after the step")
-
-
-# CALIBRATION THAT CANNOT SUCCEED
-
-CAL_RAMPS = 255               # calibration ramps a pair at most
-RAMP_CYCLES = 25 + 10         # default length, pump delay and vote tail with margin
-
-
-@case("calibration_pinned", "gain_high")
-async def calibration_pinned(record):
-    # A ramp pump at a tenth of its LSB gives 1.3 uA at code 255, where 750/800 MHz needs 2 uA.
-    params = nominal_params(1.0, 0.1, band_tops_mhz=band_tops())
-    h = await record.harness(params)
-    if not await cold_start(record, h):
-        return
-    await h.write(TRIM_SELECT, 7)
-    seed = await h.read(TRIM_CODE)
-    await h.read(STATUS)
-    start = len(h.trace)
-    await h.write(TARGET, 15)
-
-    # The pinned exit must come within the ramp cap, each ramp within the relock time-out.
-    bound = CAL_RAMPS * (RAMP_CYCLES + TIMEOUT_CYCLES)
-    what = f"calibration of 750/800 MHz from its seed {seed} with a weak ramp pump"
-    status = await settle(h, bound)
-    if not record.check(status is not None, f"{what}: still busy {bound} cycles after the move"):
-        return
-    ended = len(h.trace)
-    runs = ramp_runs(h, start)
-    h.dut._log.info("%s: busy clear after %d ramps, %d cycles", what, len(runs), ended - start)
-    if not record.check(runs, f"{what}: no ramp"):
-        return
-    last = runs[-1][1]
-    entry = await h.read(TRIM_CODE)
-    record.check(status & EOR, f"{what}: exit without eor ({status_text(status)}) after {len(runs)} ramps")
-    record.check(entry == 255, f"{what}: entry {entry} at the exit, not pinned at 255")
-    record.check(len(runs) <= 255 - seed + 2,
-                 f"{what}: {len(runs)} ramps, the pinned exit needs {255 - seed + 1}")
-    record.check(not any(p.out_en for p in h.trace.pins[runs[0][0]:last + 1]),
-                 f"{what}: output on during the calibration ramps")
-    await h.cycles(100)
-    after = [k - last for k in range(last + 1, len(h.trace)) if h.trace.pins[k].out_en]
-    record.check(not after, f"{what}: output on from {after[0] if after else 0} cycles after the last ramp")
-    record.check(not any(p.rup or p.rdn for p in h.trace.pins[ended:]), f"{what}: ramps after the exit")
-
-
-# WINDOW AND DELAY AWAY FROM RESET
-
-def window_count(f_mhz, window):
-    """Count of both tap edges at f/4 over window reference cycles."""
-    return f_mhz * window / 100
-
-
-@case("window_and_delay", "gain_high")
-async def window_and_delay(record):
-    from harness import DELAY
-
-    tops = band_tops()
-    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=tops)
-    bottoms = params["band_mhz"][:, BOTTOM]
-    h = await record.harness(params)
-    h.max_out_hz = 806e6
-
-    # readback and refusals
-    for addr, name, value, refused in ((WINDOW, "window", 32, (7, 65)), (DELAY, "delay", 2, (16,))):
-        await h.write(addr, value)
-        record.check(await h.read(addr) == value, f"{name} {value}: readback differs")
-        for bad in refused:
-            await h.read(STATUS)
-            await h.write(addr, bad)
-            status = await h.read(STATUS)
-            kept = await h.read(addr)
-            record.check(status & REFUSED and kept == value, f"{name} {bad}: status {status_text(status)}, "
-                         f"reads {kept}")
-
-    # searches at W = 32: cold start into 750/800, then a band change into 400/450
-    for target, low in ((16, 15), (8, 8)):
-        what = f"search at W = 32 into {50 * target} MHz"
-        start = len(h.trace)
-        if target == 16:
-            if not await cold_start(record, h):
-                return
-        else:
-            status, start = await move(record, h, target, what)
-            if status is None:
-                return
-            record.check(status & LOCK and h.sense.out_on and not status & NO_BAND,
-                         f"{what}: status {status_text(status)}")
-        band = search_result(h, start)
-        if not record.check(band is not None, f"{what}: loop never closed"):
-            return
-        need_top, need_bottom = pair_needs(low)
-        record.check(tops[band] >= need_top and bottoms[band] <= need_bottom,
-                     f"{what}: band {band} spans {bottoms[band]:.1f} to {tops[band]:.1f} MHz")
-        count = await h.read(COUNT)
-        expected = window_count(bottoms[band], 32)
-        record.check(abs(count - expected) <= 1.5, f"{what}: bottom count {count}, {expected:.1f} at W = 32")
-    record.check(await h.read(WINDOW) == 32, "window changed by the searches")
-
-    # ramps within 750/800 MHz at delays 2, 1 and 0, the first one calibrating the pair
-    for target in (15, 16):
-        status, _ = await move(record, h, target, f"move to {50 * target} MHz")
-        if status is None:
-            return
-    # A pump late by d cycles lags the command by at most d cycles of the ramp's slope, so the
-    # error limit grows by that much, and the 806 MHz bound holds at delay 0 only.
-    offsets = {}
-    full_range = getattr(h, "out_range_hz", None)
-    for delay, target in ((2, 15), (2, 16), (1, 15), (1, 16), (0, 15), (0, 16)):
-        h.max_out_hz = 806e6 if delay == 0 else None
-        h.out_range_hz = full_range if delay == 0 else None
-        await h.write(DELAY, delay)
-        origin = h.target
-        what = f"delay {delay}, {50 * origin}->{50 * target} MHz"
-        record.check(await h.read(DELAY) == delay, f"{what}: readback differs")
-        status, start, _, _ = await checked_ramp(record, h, target, what)
-        if status is None:
-            return
-        record.check(status & LOCK and h.sense.out_on and not status & (EOR | NO_BAND | LOSS_OF_LOCK),
-                     f"{what}: status {status_text(status)}")
-        first, length = ramp_span(h, start)
-        runs = ramp_runs(h, start)
-        if not record.check(first is not None and runs, f"{what}: no ramp with the output on"):
-            continue
-        record.check(length == 25, f"{what}: ramp pump on {length} cycles")
-        offsets.setdefault(delay, []).append(first - runs[-1][0])
-        errors = ramp_errors_pct(h.trace.f_out[first:first + length], F_REF_HZ * origin, F_REF_HZ * target, length)
-        worst = float(np.max(np.abs(errors)))
-        limit = 0.75 + delay * 100 * 50 / 25 / (50 * min(origin, target))
-        record.check(worst <= limit, f"{what}: {worst:.2f}% off the command, limit {limit:.2f}%")
-        h.dut._log.info("%s: worst ramp error %.3f%%", what, worst)
-    if len(offsets) == 3:
-        base = offsets[0][0]
-        record.check(all(o == base + delay for delay, values in offsets.items() for o in values),
-                     f"pump start after bw_lo at each delay {offsets}, delay cycles expected")
 
 
 # BENCH

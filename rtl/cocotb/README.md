@@ -41,10 +41,10 @@ The reset test (rtl/tb/tb_clodra_reset.sv) runs the logic around an ideal ring t
 | ramps_after_pump_wait | high | a move to 750 MHz and calibrate written right after the cold-start lock, then 750 to 800 MHz | busy during the wait, the first search inside the wait, the first ramp within 8 cycles of the later of the wait's end and the relock, calibration ramps in all eight pairs, calibrate cleared, lock at 750 MHz with the output on, then a ramp within 0.75% |
 | ramps_400_450 | high | 400/450 ramps both ways with a 4 ns lock window | lock high through every ramp, loss_of_lock clear |
 | ramp_lengths | low | ramps at L = 50 and 25 in turn, then a length whose code would pass 255 | pump on for L cycles with code trim x 25/L, refusal leaves L at 25 |
-| refused_writes | high | targets 17 and 7, ramp length 0, a trim write during a ramp | refused bit set, no register or output changed |
 | loss_of_lock | high | after lock at 800 MHz, fb 10 ns late once, and in a second run the band in use 15% slower | lock falls, loss_of_lock set and held through the relock and cleared by the read that returns it, the output off within 3 cycles of lock falling, then lock and the output on again within 400 cycles |
 | calibration_pinned | high | a move into the untrimmed 750/800 pair with the ramp pump at 0.1 of its LSB | busy clear within 255 ramps of 235 cycles, eor set, entry 255, at most 255 - seed + 1 ramps, the output off through the ramps and for 100 cycles after |
 | window_and_delay | high | window 32 and delay 2, 1 and 0 written, a cold start and a move to 400 MHz searched at W = 32, then 750/800 ramps at each delay | readback, refusal of window 7 and 65 and delay 16, the chosen bands hold their pairs, the bottom count matches W = 32, the pump on 25 cycles and delay cycles later against bw_lo, each ramp within 0.75% plus the delay's share of the slope, nothing above 806 MHz at delay 0 |
+| refused_writes | high | targets 17 and 7, ramp length 0, a trim write during a ramp | refused bit set, no register or output changed |
 
 Every case whose ramps are checked also reads all eight trim entries before and after each ramp. Only the ramp's own entry may change.
 
