@@ -377,7 +377,7 @@ async def window_and_delay(record):
         offsets.setdefault(delay, []).append(first - runs[-1][0])
         errors = ramp_errors_pct(h.trace.f_out[first:first + length], F_REF_HZ * origin, F_REF_HZ * target, length)
         worst = float(np.max(np.abs(errors)))
-        limit = 0.75 + delay * 100 * 50 / 25 / (50 * min(origin, target))
+        limit = 0.75 + delay * 100 / (25 * min(origin, target))
         record.check(worst <= limit, f"{what}: {worst:.2f}% off the command, limit {limit:.2f}%")
         h.dut._log.info("%s: worst ramp error %.3f%%", what, worst)
     if len(offsets) == 3:
