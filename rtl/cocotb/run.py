@@ -15,10 +15,8 @@ from model import bandplan  # noqa: E402
 
 TOP = "clodra_tb"
 
-# Each build of the logic runs its own cases. The high-gain build keeps the logic's own drift
-# guard. The low-gain build uses 20 permille, because a band of span 1.28 (K_vco -30%) cannot
-# hold 750/800 MHz with the design guard.
-BUILDS = {"gain_high": round(1000 * bandplan.drift_guard()), "gain_low": 20}
+# Each build of the logic runs its own cases, both with the logic's own drift guard.
+BUILDS = {"gain_high": round(1000 * bandplan.drift_guard()), "gain_low": round(1000 * bandplan.drift_guard())}
 
 
 def build_folder(name):
@@ -61,16 +59,21 @@ def tail(path, lines=30):
 # LOGIC BENCH
 
 def reset_test():
-    """reset_unknowns from the logic's own reset test in Icarus."""
+    """reset_unknowns from the logic's own reset test in Icarus.
+
+    The test exits non-zero exactly when an output was unknown, so any other pairing of its
+    exit status and its count means that it did not run to its end.
+    """
     done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "reset"], capture_output=True, text=True)
     found = re.findall(r"^reset_unknowns = (\d+)$", done.stdout, re.M)
-    if done.returncode != 0 and not found:
-        print(done.stdout[-2000:] + done.stderr[-2000:])
-        raise SystemExit("the reset test (make -C rtl reset) failed to run")
     if len(found) != 1:
-        print(done.stdout[-2000:])
-        raise SystemExit("the reset test did not print reset_unknowns once")
-    return int(found[0])
+        print(done.stdout[-2000:] + done.stderr[-2000:])
+        raise SystemExit("the reset test (make -C rtl reset) did not print reset_unknowns once")
+    unknowns = int(found[0])
+    if (done.returncode != 0) != (unknowns > 0):
+        print(done.stdout[-2000:] + done.stderr[-2000:])
+        raise SystemExit(f"the reset test exited with status {done.returncode} and {unknowns} unknown outputs")
+    return unknowns
 
 
 def logic(argv):
