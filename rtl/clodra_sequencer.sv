@@ -110,6 +110,7 @@ module clodra_sequencer #(
   assign ramp_go    = ramp_ready && pump_ready;
 
   logic cal_finished, cal_request, pending, failed;
+  logic held_off;   // a calibration ended pinned, output off until the next command
 
   assign cal_finished = (reversals >= 2'd2 || pinned || cal_count >= 8'(CAL_RAMPS - 1))
                      && (cal_all || n_now != cal_origin);
@@ -156,6 +157,7 @@ module clodra_sequencer #(
       cal_end            <= 1'b0;
       calibrate_clear    <= 1'b0;
       no_band_set        <= 1'b0;
+      held_off           <= 1'b0;
     end else begin
       abort           <= 1'b0;
       opening         <= 1'b0;
@@ -168,6 +170,7 @@ module clodra_sequencer #(
       if (timer != '0) timer <= timer - 1'b1;
       if (settle != '0) settle <= settle - 1'b1;
       if (!calibrate) cal_taken <= 1'b0;
+      if (target_written || cal_request) held_off <= 1'b0;
 
       if (!start) begin
         if (state != OFF) abort <= 1'b1;
@@ -299,9 +302,10 @@ module clodra_sequencer #(
             else if (timer == '0) state <= NO_BAND;
           end
 
-          // The output is only enabled with lock, and stays on through a slip.
+          // The output follows lock, so a slip turns it off until the detector counts
+          // its clean cycles again.
           LOCKED: begin
-            out_en <= out_request && (out_en || lock);
+            out_en <= out_request && lock && !held_off;
             if (pending) state <= DECIDE;
           end
 
@@ -329,6 +333,7 @@ module clodra_sequencer #(
               end else if (cal_finished) begin
                 calibrating <= 1'b0;
                 cal_end     <= 1'b1;
+                if (pinned) held_off <= 1'b1;
                 if (cal_all) begin
                   cal_pair <= cal_pair + 1'b1;
                   if (cal_pair == 3'd7) begin

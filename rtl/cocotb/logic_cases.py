@@ -875,7 +875,7 @@ async def length_at_ramp_start(record):
 @case("clipped_code", "gain_low")
 async def clipped_code(record):
     # At this LSB the pair 750/800 needs about code 108 at L = 25, so code 270 at L = 10.
-    params = nominal_params(0.7, 0.53, band_tops_mhz=band_tops())
+    params = low_gain_params(band_tops(), ramp_lsb_scale=0.53)
     h = await record.harness(params)
     if not await cold_start(record, h):
         return

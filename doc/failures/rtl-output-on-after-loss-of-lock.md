@@ -15,4 +15,4 @@ Two misses, one for each disturbance: the output stayed enabled through every di
 In the sequencer's lock state the output enable is `out_request && (out_en || lock)`, so once on it stays on through a slip, and the state never leaves for a relock when lock falls. The tile clock then runs while the loop is outside the 4 ns window.
 
 ## Fix
-Not made here, because the RTL is outside this change. The sequencer must drop out_en when lock falls in the lock state, wait for lock again within the relock time-out and enable the output only from lock, as after a band change. The case stays in as a listed miss until then.
+The lock state now sets the output enable from `out_request && lock`, so the output goes off on the first dirty cycle and comes on again only after the detector has counted its 64 clean cycles. A loop that cannot find its way back keeps the output off, with loss_of_lock set for the register reader. After the change the case passes in both runs (`python3 rtl/cocotb/run.py logic`, 0 failures in 1093 checks).

@@ -10,4 +10,4 @@ The calibration reached its pinned exit within the bound of 255 ramps of 235 cyc
 A calibration that ends because the entry is pinned is treated like one that converged. The lock state enables the output from lock alone and never looks at eor, although the pair's ramps will now fall short by a third.
 
 ## Fix
-Not made here, because the RTL is outside this change. A pinned exit must leave the output off, since the design review (R8) asks that eor be checked before the output is enabled. The case stays in as a listed miss until the sequencer does so.
+A calibration that ends with its entry pinned now sets a hold-off in the sequencer, and the lock state keeps the output off while it is set. The next target write or calibrate command clears it. After the change the case passes (`python3 rtl/cocotb/run.py logic`, 0 failures in 1093 checks).
