@@ -30,8 +30,9 @@ its current (failure note cp_ramp-reference-start).
 | zero count | ring restarted once, then no_band with the output off |
 | every count failed | band 0 counted at W, then the bottom check, no_band if it fails |
 | no lock 200 cycles (4 us) after closure | no_band with the output off |
-| one dirty cycle after lock | lock cleared, sticky loss_of_lock (armed after the first lock of each closure) |
+| one dirty cycle after lock | lock cleared, sticky loss_of_lock (armed after the first lock of each closure), output off until lock is set again |
 | pair used for the first time, or calibrate written | calibration ramps with the output off until the trim code has reversed twice |
+| calibration ends with its entry pinned | eor, output held off until the next target or calibrate write |
 | trim entry pinned at 0 or 255 and pushed further, or raised while the ramp's code is 255 | eor, entry unchanged |
 | start cleared during a ramp | ramp stopped and the modulator cleared |
 
