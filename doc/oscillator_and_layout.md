@@ -88,7 +88,7 @@ low guess of its frequency, read from the zero crossings of p3 - n3. The first b
 at the end of the deck. We run one deck per vc level because a vc step of 0.19 vdd took over 30 ns
 to settle to 0.05% at ss and -40 °C, while a band step settles within 4 ns. After the kick the
 frequency still creeps by up to 0.3% over the next 200 ns at 125 °C with vco_ctrl settled (tt, band 0,
-0.28 vdd), so the repeat of the first band must agree within 0.3%. A window that holds fewer than three
+0.28 vdd, see Not done), so the repeat of the first band must agree within 0.3%. A window that holds fewer than three
 periods or changes by more than 0.2%, or a repeat that moved, runs its deck again with four times the
 settling times, and a second miss ends the bench.
 
@@ -113,7 +113,10 @@ at 125 °C and the ff corner at -40 °C, so their own decks serve one end.
 - Mismatch of the ring and of the CTAT reference was not simulated.
 - The oscillator bench reads its windows between 8 and about 150 ns after the ring starts, where at
   125 °C the frequency can still be up to 0.3% below its value after 200 ns (tt, band 0, 0.28 vdd).
-  The bench prints the largest move of a deck's first band (repeat_moved_pct) but does not correct
-  for it. The cause of the creep was not found.
+  The bench prints the largest move of a deck's first band (repeat_moved_pct, -0.14 to -0.17% in the
+  signoff sim runs named above) but does not correct for it. The creep comes with the switched-off
+  bank capacitors: in 250 ns runs at tt and 125 °C from the kick, band 15 (every switch on) settled
+  within 30 ns, band 7 crept by 0.07% and band 0 by 0.3%. Its mechanism was not analysed, nor its
+  effect on a count that starts soon after a band change.
 - The drift rows were run at the three process corners with their own supply and passives. The
   crossings of doc/crossings.md cover the other combinations once, outside CI.
