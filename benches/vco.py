@@ -46,7 +46,6 @@ RETRY_PERIODS = 5.0
 FAST_BANDS = 8          # bands below this run at STEP_PS, the rest at SLOW_STEP_PS
 STEP_PS = 20.0
 SLOW_STEP_PS = 30.0     # 50 steps a cycle up to 670 MHz
-STEPS_A_CYCLE = 50
 PROCESSES = 2
 
 # The window of a point is sized from a low guess of its frequency, below every corner's, and a
@@ -130,9 +129,9 @@ def schedule(bands, fraction, window_mhz=None, retry=False):
     factor = RETRY_FACTOR if retry else 1
     periods = RETRY_PERIODS if retry else WINDOW_PERIODS
     bands = sorted(bands)
-    order = bands + bands[:1] if len(bands) > 1 else bands
+    steps = bands + bands[:1] if len(bands) > 1 else bands
     segments, t = [], 0.0
-    for index, band in enumerate(order):
+    for index, band in enumerate(steps):
         settle = factor * (START_NS if index == 0 else BAND_SETTLE_NS)
         window = max(WINDOW_NS, periods * 1e3 / window_mhz.get(band, guess_mhz(band, fraction)))
         segments.append(Segment(band, fraction, t + settle, t + settle + window))
@@ -269,11 +268,6 @@ def analyse(path, vdd):
 
     return {"mhz": 1e-6 / period, "duty_pct": 100 * np.mean(highs) / period,
             "osc_mw": power("i(vdd_osc)"), "buf_mw": power("i(vdd_buf)")}
-
-
-def step_for(mhz):
-    """Largest step (ps) for STEPS_A_CYCLE steps a cycle at about mhz, never above 4 x STEP_PS."""
-    return round(min(4 * STEP_PS, max(STEP_PS, 1e6 / (STEPS_A_CYCLE * mhz))), 1)
 
 
 def vc_for(frequencies, vcs, target):

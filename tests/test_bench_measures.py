@@ -475,13 +475,6 @@ def test_tuning_fit_matches_the_points():
     assert lock.tuning_fit(list(freqs), VDD) == pytest.approx([50, 400, 300], rel=1e-9)
 
 
-def test_step_for():
-    assert vco.step_for(1000.0) == pytest.approx(20.0)
-    assert vco.step_for(400.0) == pytest.approx(50.0)
-    assert vco.step_for(100.0) == pytest.approx(80.0)  # capped at four times the base step
-    assert vco.step_for(2000.0) == pytest.approx(20.0)  # never below the base step
-
-
 def test_tuning_table_round_trip(tmp_path):
     vcs = [0.504, 0.846, 1.206]
     curves = {band: [300.0 + band, 400.0 + band, 500.0 + band] for band in vco.BANDS}
