@@ -50,7 +50,7 @@ The eight candidates that led here are in the failure note vco-drift-compensatio
 bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C as well as at the corner's own
 temperature, with the corner's process, supply and passives.
 
-| Figure (oscillator bench, extracted ring, signoff sim of commit 2046655) | tt | ss | ff |
+| Figure (oscillator bench, extracted ring, signoff sim of commit 6407623) | tt | ss | ff |
 |---|---|---|---|
 | largest drift at a point a pair can use (%) | 4.0 | 4.7 | 4.7 |
 | largest drift at any point simulated (%) | 5.6 | 5.3 | 5.3 |
@@ -101,7 +101,7 @@ output buffer on clk for power and duty.
 | CPU seconds of the bench a corner | tt | ss | ff |
 |---|---|---|---|
 | oscillator and drift benches, clean-clone CI run of commit ee244ff | 1018 + 928 | 846 + 788 | 1609 + 1304 |
-| oscillator bench, signoff sim of commit 2046655 at a load of about 10 on 8 cores | 226 | 144 | 187 |
+| oscillator bench, signoff sim of commit 6407623 at a load of 6 to 10 on 8 cores | 212 | 198 | 194 |
 
 The tt corner costs most because its own temperature is neither end of the range. The ss corner runs
 at 125 °C and the ff corner at -40 °C, so their own decks serve one end.
