@@ -16,42 +16,79 @@ EDGE_PS = 100
 LOCK_FRACTION = 0.6      # vint at 800 MHz over vdd, until the oscillator bench gives the curve
 KVCO_MHZ_PER_V = 520.0   # 400 MHz/V + 30%, the architecture's worst corner
 HARMONICS = 10
-BRACKET_PS = 400         # first offsets, either side
-FALSE_POSITIONS = 5
-CONVERGED_PS = 3         # largest gap from the last run to the null, about twice the charge noise
-SEARCH_CYCLES = 6        # charge taken over the last two, as a mismatch sample can take three cycles to settle
-SPUR_CYCLES = 16         # Fourier over the last eight
-MAX_STEP_PS = 100
+MAX_STEP_PS = 250
+GRID_PS = 20             # forced step across each ref edge
+GRID_SPAN_PS = (-100, 500)
+
+# OFFSET LOOP
+START_PS = {"tt": -20.0, "ss": -30.0, "ff": -12.0}   # nulls of the earlier search bench, by process
+# The charge slope is 0.02 to 0.06 fC/ps a cycle at tt and its samples, and the loop rings and
+# settles slowly where gain times slope nears 2.
+LOOP_GAIN_PS_PER_FC = 18.0
+LOOP_FROM_EDGE = 2       # the first two cycles move the replica and dump nodes, and stay out of the loop
+HELD_EDGES = 12
+SETTLED_EDGES = 4        # the null is the mean offset at the last four held edges
+BRACKET_PS = 400         # the offset must stay within this
+CONVERGED_PS = 1         # largest spread of the offset over those edges
+FROZEN_PS = 0.1          # largest offset change from 5 ns after vint is released
+SKEW_SPREAD_PS = 1       # largest change, over the held edges, of the buffered clocks' lead less the offset
+
+# SPUR
+RELEASE_EDGES = 2        # released cycles ahead of the Fourier window
+SPUR_CYCLES = 8
 
 
 # DECK
 
-def clock_source(name, node, delay):
-    high_ns = REF_NS / 2 - EDGE_PS * 1e-3
+def edge_ns(k):
+    return BASE_NS + k * REF_NS
+
+
+def release_ns():
+    return edge_ns(HELD_EDGES) - 1.0
+
+
+def stop_ns():
+    return edge_ns(HELD_EDGES + RELEASE_EDGES + SPUR_CYCLES)
+
+
+def clock_source(name, node, vdd, lead):
+    """A 50% clock with 100 ps linear edges whose first rise starts at BASE_NS - lead.
+
+    lead is a number in seconds or an expression, so that the loop can move fb within one run.
+    """
+    period = REF_NS * 1e-9
+    edge = EDGE_PS * 1e-12
+    x = f"(time - {BASE_NS * 1e-9:.4e} + {lead})"
+    phase = f"({x} - {period:.4e} * floor({x} / {period:.4e}))"
+
+    def ramp(start):
+        return f"min(max(({phase} - {start:.4e}) / {edge:.4e}, 0), 1)"
+
     return [
-        f"V{name} {name}0 0 PULSE(0 {{vdd}} {delay} {EDGE_PS}p {EDGE_PS}p {high_ns:.4f}n {REF_NS:.4f}n)",
+        f"B{name} {name}0 0 V = u({x}) * {vdd:.5f} * ({ramp(0)} - {ramp(period / 2)})",
         f"R{name} {name}0 {name}1 1k",
         f"X{name}1 {name}1 {name}2 vb 0 bench_inv",
         f"X{name}2 {name}2 {node} vb 0 bench_inv wn=1 wp=2",
     ]
 
 
-def search_run(offset):
-    """Control lines for one held run at an offset given as a number or a variable."""
-    stop = BASE_NS + REF_NS * SEARCH_CYCLES
-    return [
-        f"alterparam toff = {offset}",
-        "reset",
-        f"tran 10p {stop}n 0 {MAX_STEP_PS}p",
-        f"meas tran q_end integ i(Vhold) from={stop - 2 * REF_NS - 1.0}n to={stop - 1.0}n",
-        "let t_last = time[length(time) - 1]",
-        f"echo search_point {offset} $&q_end $&t_last",
-    ]
+def grid_source():
+    """Breakpoints at GRID_PS across every ref edge."""
+    points = []
+    for k in range(HELD_EDGES + RELEASE_EDGES + SPUR_CYCLES):
+        for ps in range(GRID_SPAN_PS[0], GRID_SPAN_PS[1] + 1, GRID_PS):
+            points.append(f"{edge_ns(k) + ps * 1e-3:.3f}n {len(points) % 2}")
+    lines = ["Vgrid grid 0 PWL(0 0"]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines[-1] += ")"
+    return lines + ["Rgrid grid 0 1k"]
 
 
-def deck(vdd, data_file):
+def deck(vdd, start_ps, data_file):
     vlock = LOCK_FRACTION * vdd
-    spur_stop = BASE_NS + REF_NS * SPUR_CYCLES
+    gate_ns = edge_ns(LOOP_FROM_EDGE) - REF_NS / 2
     lines = [
         "* PFD and pump bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -62,14 +99,13 @@ def deck(vdd, data_file):
         "XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}",
         ".ends bench_inv",
         "",
-        ".param toff=0 rhold=1m",
         "Vdd vdd 0 {vdd}",
         "Vbench vb 0 {vdd}",
         "",
-        "* reference and feedback, fb leads for toff > 0",
+        "* reference and feedback, fb leads by v(toff) ps",
     ]
-    lines += clock_source("ref", "ref", f"{BASE_NS}n")
-    lines += clock_source("fb", "fb", f"{{{BASE_NS}e-9 - toff}}")
+    lines += clock_source("ref", "ref", vdd, "0")
+    lines += clock_source("fb", "fb", vdd, "v(toff) * 1e-12")
     lines += [
         "",
         "* controls, from sources through 1 kOhm",
@@ -91,126 +127,100 @@ def deck(vdd, data_file):
         "Xpol pol polx vb 0 bench_inv",
         "Xlwin lwin lwinx vb 0 bench_inv",
         "",
-        "* vint held at the lock voltage for the search, released for the spur run",
+        "* vint held at the lock voltage for the offset loop, released for the spur",
         f"Vhold hold 0 {vlock:.5f}",
-        "Rhold hold vint {rhold}",
+        "Shold hold vint held 0 hold_switch",
+        f"Vheld held 0 PWL(0 1 {release_ns():.3f}n 1 {release_ns() + 0.1:.3f}n 0)",
+        ".model hold_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12",
         f".ic v(vint)={vlock:.5f} v(vbuf)={vlock:.5f} v(vc)={vlock:.5f}",
-        ".save v(ref) v(fb) v(vc) v(vint) v(vbuf) i(Vhold)",
         "",
-        "* The tight truncation tolerance goes on an .option line, because reset restores the deck's options",
-        "* and drops any set by option in the control block. Without it the 100 ps step limit shifts the",
-        "* null by about 10 ps.",
+        "* STEP GRID",
+        "* The breakpoints resolve the pump pulses the same way in every cycle. Without them the charge",
+        "* of a cycle wanders by 0.3 fC, which moves the loop by several ps.",
+        *grid_source(),
+        "",
+        "* OFFSET LOOP",
+        "* The held current, through a 1 ns low-pass, is integrated from the third cycle and moves fb's",
+        "* offset. The loop settles where the integral pump's charge over a cycle is zero, and stops",
+        "* when vint is released, since the held current then falls to zero.",
+        "Hsense sense 0 Vhold 1e6",
+        "Rlp sense sensef 1k",
+        "Clp sensef 0 1p",
+        f"Bint 0 charge I = v(sensef) * 1e-6 * (uramp(time - {gate_ns * 1e-9:.4e}) - uramp(time - {(gate_ns + 1) * 1e-9:.4e})) * 1e9",
+        "Cint charge 0 1f",
+        "Rint charge 0 1e14",
+        f"Btoff toff 0 V = {start_ps:.3f} + {LOOP_GAIN_PS_PER_FC} * v(charge)",
+        "",
+        ".save v(ref) v(fb) v(vc) v(vint) v(vbuf) v(toff) i(Vhold)",
+        "",
+        "* The tight truncation tolerance keeps the pulse edges off the step grid of quiet stretches.",
         ".option trtol=1",
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
-        "",
-        "* BRACKET",
-        "* Plain variables carry the search, because vectors stay behind in each tran's plot.",
-        f"set t_lo = -{BRACKET_PS}e-12",
-        *search_run("$t_lo"),
-        'set q_lo = "$&q_end"',
-        'set r_lo = "$&q_end"',
-        f"set t_hi = {BRACKET_PS}e-12",
-        *search_run("$t_hi"),
-        'set q_hi = "$&q_end"',
-        'set r_hi = "$&q_end"',
-        "",
-        "* FALSE POSITION",
-        "* The charge of the end that stays twice running is halved (Illinois), so that both ends move.",
-        "* r_lo and r_hi keep the charges as measured, for the last interpolation.",
-        "set side = 0",
-        f"repeat {FALSE_POSITIONS}",
-        "  let t_new = ($t_lo) - ($q_lo) * (($t_hi) - ($t_lo)) / (($q_hi) - ($q_lo))",
-        '  set t_new = "$&t_new"',
-        *("  " + line for line in search_run("$t_new")),
-        "  if q_end * ($q_lo) > 0",
-        '    set t_lo = "$t_new"',
-        '    set q_lo = "$&q_end"',
-        '    set r_lo = "$&q_end"',
-        "    if $side = -1",
-        "      let q_half = ($q_hi) / 2",
-        '      set q_hi = "$&q_half"',
-        "    end",
-        "    set side = -1",
-        "  else",
-        '    set t_hi = "$t_new"',
-        '    set q_hi = "$&q_end"',
-        '    set r_hi = "$&q_end"',
-        "    if $side = 1",
-        "      let q_half = ($q_lo) / 2",
-        '      set q_lo = "$&q_half"',
-        "    end",
-        "    set side = 1",
-        "  end",
-        "end",
-        "",
-        "* SPUR",
-        "let t_zero = ($t_lo) - ($r_lo) * (($t_hi) - ($t_lo)) / (($r_hi) - ($r_lo))",
-        "echo spur_offset $&t_zero",
-        "alterparam toff = $&t_zero",
-        "alterparam rhold = 1e12",
-        "reset",
-        f"tran 10p {spur_stop}n 0 {MAX_STEP_PS}p",
+        f"tran 10p {stop_ns():.3f}n 0 {MAX_STEP_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_file} v(ref) v(fb) v(vc) v(vint) v(vbuf)",
+        f"wrdata {data_file} v(ref) v(fb) v(vc) v(vint) v(vbuf) v(toff) i(Vhold)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-# SEARCH
+# OFFSET
 
-def search_points(text, stop_s):
-    """(offset, charge) of every held run; each must have reached its stop time."""
-    points = []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] != ["search_point"]:
-            continue
-        try:
-            offset, charge, t_last = (float(word) for word in words[1:])
-        except ValueError:
-            raise SimulationError(f"garbled line: {line}") from None
-        if abs(t_last - stop_s) > 1e-12:
-            raise SimulationError(f"a search run stopped at {t_last * 1e9:.3f} ns")
-        points.append((offset, charge))
-    if len(points) != 2 + FALSE_POSITIONS:
-        raise SimulationError(f"{len(points)} of {2 + FALSE_POSITIONS} search runs finished")
-    return points
+def loop_offsets(wave):
+    """fb lead (s) at each held edge from the loop's first, and at release."""
+    times = [edge_ns(k) for k in range(LOOP_FROM_EDGE, HELD_EDGES)] + [release_ns()]
+    return np.interp(np.array(times) * 1e-9, wave["time"], wave["v(toff)"]) * 1e-12
 
 
-def last_bracket(points):
-    """The latest point on each side of the null, as the search kept them."""
-    (t_lo, q_lo), (t_hi, q_hi) = points[:2]
-    if q_lo * q_hi >= 0:
-        raise SimulationError(f"the {BRACKET_PS} ps bracket does not change the charge's sign")
-    for t, q in points[2:]:
-        if q * q_lo > 0:
-            t_lo, q_lo = t, q
-        else:
-            t_hi, q_hi = t, q
-    return t_lo, q_lo, t_hi, q_hi
+def held_charge(wave, t0, t1):
+    t = wave["time"]
+    span = (t >= t0) & (t <= t1)
+    if np.count_nonzero(span) < 3:
+        raise SimulationError(f"no held current between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    return np.trapezoid(wave["i(Vhold)"][span], t[span])
 
 
-def null_offset(points):
-    """Offset at zero charge, interpolated across the last bracket, which must agree with the last run."""
-    t_lo, q_lo, t_hi, q_hi = last_bracket(points)
-    zero = t_lo - q_lo * (t_hi - t_lo) / (q_hi - q_lo)
-    if abs(zero - points[-1][0]) > CONVERGED_PS * 1e-12:
-        raise SimulationError(f"the search ends {abs(zero - points[-1][0]) * 1e12:.2f} ps from its last run")
-    return zero
+def settled_offset(wave):
+    """Mean offset at the last held edges, once the loop has stopped moving and stayed in range.
+
+    Step noise moves the charge of a cycle by about 0.01 fC, and the loop by a few tenths of a ps
+    from edge to edge, so the mean is taken.
+    """
+    t = wave["time"]
+    toff = wave["v(toff)"] * 1e-12
+    if np.max(np.abs(toff)) > BRACKET_PS * 1e-12:
+        raise SimulationError(f"the offset loop left the {BRACKET_PS} ps range")
+    settled = loop_offsets(wave)[-SETTLED_EDGES - 1:-1]
+    if np.ptp(settled) > CONVERGED_PS * 1e-12:
+        raise SimulationError(f"the offset still moved {np.ptp(settled) * 1e12:.2f} ps over the last "
+                              f"{SETTLED_EDGES} held edges")
+    released = loop_offsets(wave)[-1]
+    drift = np.max(np.abs(toff[t > (release_ns() + 5) * 1e-9] - released))
+    if drift > FROZEN_PS * 1e-12:
+        raise SimulationError(f"the offset moved {drift * 1e12:.3f} ps after vint was released")
+    return np.mean(settled)
 
 
-def spur_offset(text):
-    words = [line.split() for line in text.splitlines() if line.startswith("spur_offset")]
-    try:
-        return float(words[-1][1])
-    except (IndexError, ValueError):
-        raise SimulationError("the spur run's offset is missing or garbled") from None
+def clock_skew(wave, ref, fb):
+    """fb lead at the buffered clocks less the loop's offset, at each held edge from the loop's first.
+
+    The bench's inverters add a skew of their own under mismatch (up to 12 ps in samples 1 to 10), so
+    only its change over the held edges is checked, which shows that the clocks follow the loop.
+    """
+    offsets = loop_offsets(wave)[:-1]
+    skew = []
+    for k, offset in zip(range(LOOP_FROM_EDGE, HELD_EDGES), offsets):
+        nearest = fb[np.argmin(np.abs(fb - ref[k]))]
+        skew.append(ref[k] - nearest - offset)
+    skew = np.array(skew)
+    if np.ptp(skew) > SKEW_SPREAD_PS * 1e-12:
+        raise SimulationError(f"the buffered clocks' lead strays {np.ptp(skew) * 1e12:.2f} ps from the loop's offset")
+    return skew
 
 
 # SPUR
@@ -229,37 +239,38 @@ def harmonics(t, v, t0, cycles, count):
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
+    start_ps = START_PS.get(os.environ.get("SIGNOFF_PROCESS", "tt"), START_PS["tt"])
     work = Path(os.environ["SIGNOFF_DIR"])
     data_file = work / "pump.data"
     if data_file.exists():
         data_file.unlink()
-    # One ngspice run holds the search and the spur run, so that a sample's mismatch stays the same.
-    run = spice.run(deck(vdd, data_file), work, "pump_bench")
-    points = search_points(run.log, (BASE_NS + REF_NS * SEARCH_CYCLES) * 1e-9)
-    zero = null_offset(points)
-    if abs(spur_offset(run.log) - zero) > 0.01e-12:
-        raise SimulationError(f"the spur run was at {spur_offset(run.log) * 1e12:.2f} ps")
+    # One run holds the offset loop and the spur, so that a sample's mismatch stays the same.
+    run = spice.run(deck(vdd, start_ps, data_file), work, "pump_bench")
     wave = spice.table(data_file)
 
     t = wave["time"]
-    if abs(t[-1] - (BASE_NS + REF_NS * SPUR_CYCLES) * 1e-9) > 1e-12:
-        raise SimulationError(f"the spur run stopped at {t[-1] * 1e9:.3f} ns")
+    if abs(t[-1] - stop_ns() * 1e-9) > 1e-12:
+        raise SimulationError(f"the run stopped at {t[-1] * 1e9:.3f} ns")
     ref = crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fb = crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    if len(ref) < SPUR_CYCLES - 1 or len(fb) < SPUR_CYCLES - 1:
-        raise SimulationError("clock edges missing in the spur run")
-    cycles = SPUR_CYCLES // 2
-    t0 = ref[-cycles - 1] - 1e-9
-    amplitude = harmonics(t, wave["v(vc)"], t0, cycles, HARMONICS)
+    edges = HELD_EDGES + RELEASE_EDGES + SPUR_CYCLES
+    if len(ref) != edges or len(fb) < edges - 1:
+        raise SimulationError(f"{len(ref)} ref and {len(fb)} fb edges of {edges}")
+    zero = settled_offset(wave)
+    skew = clock_skew(wave, ref, fb)
+    charge = held_charge(wave, (edge_ns(HELD_EDGES - 2) - 1.0) * 1e-9, release_ns() * 1e-9)
+
+    t0 = ref[HELD_EDGES + RELEASE_EDGES] - 1e-9
+    amplitude = harmonics(t, wave["v(vc)"], t0, SPUR_CYCLES, HARMONICS)
     k = np.arange(1, HARMONICS + 1)
     spur = 20 * np.log10(KVCO_MHZ_PER_V * 1e6 * amplitude / (2 * REF_NS ** -1 * 1e9 * k))
     worst = int(np.argmax(spur))
     drift = (wave["v(vint)"][-1] - np.interp(t0, t, wave["v(vint)"])) * 1e3
 
-    print("# search (fb lead ps, charge fC): "
-          + ", ".join(f"{offset * 1e12:+.2f} {charge * 1e15:+.3f}" for offset, charge in points))
-    t_lo, _, t_hi, _ = last_bracket(points)
-    print(f"# null offset {zero * 1e12:+.2f} ps (fb lead positive), bracket {t_lo * 1e12:.2f} to {t_hi * 1e12:.2f} ps")
+    print(f"# offset loop, fb lead from edge {LOOP_FROM_EDGE} to release (ps): "
+          + " ".join(f"{x * 1e12:+.2f}" for x in loop_offsets(wave)))
+    print(f"# null offset {zero * 1e12:+.2f} ps (fb lead positive), {zero * 1e12 + skew[-1] * 1e12:+.2f} ps at the "
+          f"buffered clocks, held charge over the last two cycles {charge * 1e15:+.4f} fC")
     print(f"# vc ripple by harmonic (mV): {' '.join(f'{x * 1e3:.3f}' for x in amplitude)}")
     print(f"# spur by harmonic (dBc), K_vco {KVCO_MHZ_PER_V:.0f} MHz/V: {' '.join(f'{x:.1f}' for x in spur)}")
     print(f"# vint drift over the Fourier window {drift:+.3f} mV")
