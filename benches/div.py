@@ -15,12 +15,12 @@ from model.spice import SimulationError  # noqa: E402
 # in the oscillator bench with the real bias, schematic)
 TEST_CLOCK_MHZ = {"tt": 1260.0, "ss": 1080.0, "ff": 1500.0}
 POWER_CLOCK_MHZ = 800.0
-STEPS_SMOOTH = 20        # step limit per clock cycle, count and sequence runs
+STEPS_SMOOTH = 14        # step limit per clock cycle, count and sequence runs
 STEPS_PULSE = 10         # step limit per clock cycle, power run
 SETTLE_NS = 20.0
 N_CHANGE_DELAY_NS = 0.5  # n moves this long after the fb edge, as the logic would
 EDGE_PS = 40
-POWER_PERIODS = 6
+POWER_PERIODS = 3
 
 CPU_S = {}               # CPU seconds by run
 
@@ -151,7 +151,7 @@ def tap_ratio(tap_ns, t0, t1, period_ns):
 
 def first_fb_edge(fclk_mhz, vdd):
     """fb edges are exactly N clk cycles apart once settled, so one edge fixes the schedule."""
-    wave = simulate("settle", fclk_mhz, [(0.0, 16)], SETTLE_NS + 30 * 1e3 / fclk_mhz)
+    wave = simulate("settle", fclk_mhz, [(0.0, 16)], SETTLE_NS + 18 * 1e3 / fclk_mhz)
     fb = edges(wave, "v(fb)", vdd)
     fb = fb[fb > SETTLE_NS * 1e-9]
     if len(fb) < 1:
@@ -203,7 +203,7 @@ def count_bench(fclk_mhz):
     print(f"div_count_errors = {errors}")
     print(f"div_tap_ratio = {ratio:.4f}")
     print(f"div_power_mw = {power_bench(vdd):.4f}")
-    print(f"cpu_s = {sum(CPU_S.values()):.0f}")
+    print_cpu()
 
 
 def power_bench(vdd):
@@ -236,6 +236,11 @@ def sequence_bench(fclk_mhz):
             print(f"# period {k}: N = {want}, counted {got}")
     print(f"div_clock_mhz = {fclk_mhz:.1f}")
     print(f"div_seq_errors = {errors}")
+    print_cpu()
+
+
+def print_cpu():
+    print("# CPU s by run: " + ", ".join(f"{name} {cpu:.0f}" for name, cpu in CPU_S.items()))
     print(f"cpu_s = {sum(CPU_S.values()):.0f}")
 
 

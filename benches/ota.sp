@@ -11,14 +11,16 @@ XR1 vout vc 0 sky130_fd_pr__res_high_po w=1 l=23.14
 XC2 vc 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 * OUTPUT CURRENT, OUTPUT HELD AT EACH END OF THE RANGE
-Iib1 vdd ib1 10u
-Iib2 vdd ib2 10u
-Iib3 vdd ib3 10u
-Iib4 vdd ib4 10u
-XS1 vs1 vo1 ib1 vdd 0 ota
-XS2 vs2 vo2 ib2 vdd 0 ota
-XS3 vs3 vo3 ib3 vdd 0 ota
-XS4 vs4 vo4 ib4 vdd 0 ota
+* These copies have their own supply, which is turned off once their currents are read.
+Vcopies vcopies 0 {vdd}
+Iib1 vcopies ib1 10u
+Iib2 vcopies ib2 10u
+Iib3 vcopies ib3 10u
+Iib4 vcopies ib4 10u
+XS1 vs1 vo1 ib1 vcopies 0 ota
+XS2 vs2 vo2 ib2 vcopies 0 ota
+XS3 vs3 vo3 ib3 vcopies 0 ota
+XS4 vs4 vo4 ib4 vcopies 0 ota
 Vo1 vo1 0 {0.28*vdd}
 Vs1 vs1 0 {0.28*vdd+0.1}
 Vo2 vo2 0 {0.67*vdd}
@@ -52,11 +54,16 @@ echo "ota_power_mw = $&ota_power_mw"
 echo "source at 0.28 and 0.67 of vdd: $&src1 $&src2 uA, sink: $&snk1 $&snk2 uA"
 
 * offset over the input range
-dc Vin 0.4 1.35 0.01
+* In the hsa compatibility mode that signoff sets, every point of a dc sweep starts gmin stepping,
+* so the sweep covers the range alone and the current copies are unpowered for it.
+alter Vcopies dc = 0
 let lo = 0.28*$vs
 let hi = 0.67*$vs
+let hi_sweep = hi + 0.01
 set lo_v = $&lo
 set hi_v = $&hi
+set hi_sweep_v = $&hi_sweep
+dc Vin $lo_v $hi_sweep_v 0.01
 let voff = v(vout) - v(vin)
 let off_max = 1e9
 let off_min = 1e9
