@@ -17,11 +17,11 @@ STATIC_CYCLES = 8
 STATIC_CASES = [("lead100p", 0.1), ("lag100p", -0.1), ("lead3n", 3.0), ("lag3n", -3.0),
                 ("lead8n", 8.0), ("lag8n", -8.0)]
 
-# The window sweeps walk the offset by one step a reference cycle, from 3.5 to 6.6 ns, which
-# passes both limits of the window rows by half a ns.
-SWEEP_START_NS = 3.5
+# The window sweeps walk the offset by one step a reference cycle, from 3.2 to 7.0 ns, which
+# takes in the window of every corner and crossing run so far (3.55 to 6.85 ns) with room.
+SWEEP_START_NS = 3.2
 SWEEP_STEP_PS = 100
-SWEEP_CYCLES = 31
+SWEEP_CYCLES = 39
 SAMPLE_BEFORE_NS = 0.5   # pol and lwin are read this long before the next ref edge
 
 
