@@ -28,16 +28,16 @@ TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds
 # BAND AND PRESET
 
 def step_band(bands, guard, vdd):
-    """The band that the search takes for the 400/450 pair, moved up until it holds both ends."""
-    threshold = 1e6 * bandplan.top_threshold(N_TO * F_REF / 1e6, guard)
-    low, high = lock.VC_LO * vdd, lock.VC_HI * vdd
-    for band in sorted(range(16), key=lambda band: bands.frequency(band, high)):
-        if bands.frequency(band, high) < threshold:
-            continue
-        vc = bands.control_for(band, N_FROM * F_REF)
-        if vc is not None and low <= vc and bands.control_for(band, N_TO * F_REF) is not None:
-            return band, vc
-    raise SimulationError("no band holds 400 and 450 MHz")
+    """The band that the search takes for the 400/450 pair, and vc at 400 MHz in it."""
+    top_v = bandplan.TOP_FRACTION * vdd
+    tops = {band: bands.frequency(band, top_v) / 1e6 for band in range(16)}
+    band = model_params.search_band(tops, N_TO * F_REF / 1e6, guard)
+    if band is None:
+        raise SimulationError("the search takes no band for 400/450 MHz")
+    vc = bands.control_for(band, N_FROM * F_REF)
+    if vc is None or bands.control_for(band, N_TO * F_REF) is None:
+        raise SimulationError(f"band {band}, which the search takes, does not hold 400 and 450 MHz")
+    return band, vc
 
 
 def modulus_step(vdd, t_step):
@@ -109,7 +109,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cells = lock.netlist_text(os.environ.get("SIGNOFF_NETLIST"), [])
 
-    params, cpu = model_params.measure_blocks(workdir)
+    params, cpu = model_params.measure_blocks(workdir, pairs=[(N_FROM * F_REF / 1e6, N_TO * F_REF / 1e6)])
     save_params(params, workdir / "params.json")
     loop = Loop(params, temp_c=params["temp_c"])
     band, vc0 = step_band(loop.bands, params["drift_guard"], vdd)
@@ -124,7 +124,8 @@ def main():
 
     print(f"probe_mhz = {f_probe / 1e6:.3f}")
     print(f"vc_trimmed_v = {vc:.4f}")
-    print("# per-cycle MHz from the step: transistors (whole deck, schematic), then the model")
+    print("# per-cycle MHz from the step: transistors (whole deck, extracted ring, schematic of the rest), "
+          "then the model")
     print("# transistors: " + " ".join(f"{f / 1e6:.2f}" for f in freq[first:]))
     print("# model:       " + " ".join(f"{f / 1e6:.2f}" for f in model[first:]))
     print(f"worst_cycle = {worst - first}")

@@ -31,7 +31,7 @@ def figures(params_file, out_file, temp_c):
     try:
         result = json.loads(Path(out_file).read_text())
         return {key: result[key] for key in ("cold_start_us", "band_change_ppm", "band_change_worst",
-                                              "ramp_error_pct", "ramp_errors_pct", "failures")}
+                                              "ramp_error_pct", "ramp_errors_pct", "bands_closed", "failures")}
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         fail(f"unreadable harness result {out_file}: {error}")
 
@@ -54,12 +54,13 @@ def main():
     except (SimulationError, ValueError) as error:
         fail(str(error))
 
-    print(f"# block parameters at {params['corner']} from transistor runs (schematic), in {params_file.name}")
+    print(f"# block parameters at {params['corner']} from block runs (extracted ring, schematic of the rest), "
+          f"in {params_file.name}")
     print("\n".join(lines))
     sys.stdout.flush()
 
     result = figures(params_file, folder / "model_figures.json", params["temp_c"])
-    print("# logic against the model with these parameters")
+    print("# logic (RTL in Icarus) against the model with these parameters")
     show("cold_start_us", result["cold_start_us"], ".3f")
     show("band_change_ppm", result["band_change_ppm"], ".1f")
     print(f"# worst band change: {result['band_change_worst']}")
@@ -67,6 +68,7 @@ def main():
     for pair, error in sorted(result["ramp_errors_pct"].items()):
         low, high = pair.split("/")
         show(f"ramp_error_{low}_{high}_pct", error, ".4f")
+    print(f"# loop closed in bands {' '.join(map(str, result['bands_closed']))}")
     print(f"harness_failures = {len(result['failures'])}")
     for item in result["failures"]:
         print(f"# failure: {item}")

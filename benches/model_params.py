@@ -3,10 +3,12 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.signal import lfilter, lfilter_zi
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -16,18 +18,17 @@ from model import bandplan, loop, measure, spice  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
 VC_POINTS = loop.VC_POINTS
+BAND_POINTS = (0.28, 0.47, 0.67)   # bottom check, middle and top, fractions of vdd
+TOP = BAND_POINTS[-1]
 BANDS = range(16)
-DRIFT_BANDS = (0, 15)
-DRIFT_VC = 0.47
-DRIFT_SEGMENT = (30.0, 20.0)    # ns, long because band 15 runs near 170 MHz at ss and -40 C
-TEMPS_C = (-40.0, 27.0, 125.0)
+NEAR_REACH_MHZ = 25.0           # two coarse counts: bands this near a pair's reach get whole curves too
 PROCESSES = 2
 
 RING_EN_NS = 1.0                # the bias is on from the operating point
 RING_SETTLE_NS = 35.0           # the ring starts about 20 ns after enable at tt
 SEGMENT_NS = 18.0               # one vc point of one band
 WINDOW_NS = 10.0                # frequency is read over the end of each segment
-SLOW_SEGMENT = (26.0, 18.0)     # ns, the slow half of the bank, near 130 MHz at 0.15 vdd at ss
+SLOW_SEGMENT = (26.0, 18.0)     # ns, bands 8 to 15, near 230 MHz at 0.28 vdd at ss
 BAND_STEP_PS = 30.0             # within 0.3% of 10 ps steps up to 1.1 GHz
 
 PUMP_CASES = {"up": (1, 0, 0), "dn": (0, 1, 0), "uplo": (1, 0, 1), "dnlo": (0, 1, 1)}   # up, dn, bw_lo
@@ -36,12 +37,26 @@ PFD_CYCLES = 2
 PRESET_NS = 150.0
 PRESET_ORDER = ("hi", "lo", "mid")
 
+# pulse charge: fb lag (positive) or lead of the PFD's inputs, ns; 2.5 ns is one ring period at 400 MHz
+CHARGE_CASES = {"zero": 0.0, "lag1": 1.25, "lag2": 2.5, "lead2": -2.5}
+CHARGE_VC = 0.47
+CHARGE_CYCLES = 3
+
+# lock window: the offset walks by one step a reference cycle
+WINDOW_START_NS = 3.0
+WINDOW_STEP_PS = 100.0
+WINDOW_CYCLES = 40
+
+# control lag: a kick of vc as the proportional pump gives one, about 2.5 ns of I_P into C2 and then
+# the decay through R1
 LAG_BAND = 8
 LAG_VC = 0.47
-LAG_STEP_V = 0.02
+KICK_V = 0.15
+KICK_RISE_NS = 2.5
+KICK_DECAY_NS = 11.0
 LAG_FIT_NS = 34.0               # the ring is within 0.05% of its final frequency by then
 LAG_STEP_NS = 50.0
-LAG_STOP_NS = 84.0              # over ten time constants after the step at every corner
+LAG_STOP_NS = 84.0              # three decay times after the kick
 LAG_STEP_PS = 20.0
 
 SETUP = """set num_threads=1
@@ -119,7 +134,12 @@ def level_driver(name, node, level, vdd):
 
 # BAND CURVES
 
-def band_schedule(bands, fractions, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
+def segment_of(band):
+    """Segment and window (ns) of one point of a band."""
+    return SLOW_SEGMENT if band >= 8 else (SEGMENT_NS, WINDOW_NS)
+
+
+def band_schedule(bands, fractions):
     """(band, fraction, window start, window stop) of each segment, in seconds.
 
     Every other band runs its vc points downwards, so that a band change leaves vc where it is, because
@@ -128,6 +148,7 @@ def band_schedule(bands, fractions, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
     plan = []
     t = (RING_EN_NS + RING_SETTLE_NS) * 1e-9
     for index, band in enumerate(bands):
+        segment_ns, window_ns = segment_of(band)
         for fraction in (fractions if index % 2 == 0 else fractions[::-1]):
             stop = t + segment_ns * 1e-9
             plan.append((band, fraction, stop - window_ns * 1e-9, stop))
@@ -167,14 +188,14 @@ wrdata {name}.txt v(clk)
 """
 
 
-def band_deck(env, bands, fractions, temp_c, name, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
+def band_deck(env, bands, fractions, name):
     vdd = env["vdd"]
-    plan = band_schedule(bands, fractions, segment_ns, window_ns)
+    plan = band_schedule(bands, fractions)
     edge = 0.2e-9
     vc_points = [(0, plan[0][1] * vdd)]
     bit_points = {k: [(0, vdd * (plan[0][0] >> k & 1))] for k in range(4)}
     for band, fraction, _, stop in plan[1:]:
-        start = stop - segment_ns * 1e-9
+        start = stop - segment_of(band)[0] * 1e-9
         if fraction * vdd != vc_points[-1][1]:
             vc_points += [(start, vc_points[-1][1]), (start + edge, fraction * vdd)]
         for k in range(4):
@@ -182,10 +203,9 @@ def band_deck(env, bands, fractions, temp_c, name, segment_ns=SEGMENT_NS, window
             if level != bit_points[k][-1][1]:
                 bit_points[k] += [(start, bit_points[k][-1][1]), (start + edge, level)]
     stop = plan[-1][3]
-    temp = "" if temp_c is None else f"option temp={temp_c:g}"
     bits = "\n".join(f"Vband{k} band{k} 0 {pwl(bit_points[k])}" for k in range(4))
     return ring_deck(env, f"band curves {name}", pwl(vc_points), bits,
-                     f"{temp}\ntran {BAND_STEP_PS}p {stop:.6g} 0 {BAND_STEP_PS}p", name)
+                     f"tran {BAND_STEP_PS}p {stop:.6g} 0 {BAND_STEP_PS}p", name)
 
 
 def window_frequency(t, clk, vdd, start, stop):
@@ -200,10 +220,10 @@ def window_frequency(t, clk, vdd, start, stop):
     return 1.0 / float(np.mean(periods))
 
 
-def read_bands(folder, name, bands, fractions, vdd, segment_ns=SEGMENT_NS, window_ns=WINDOW_NS):
+def read_bands(folder, name, bands, fractions, vdd):
     data = case_insensitive(spice.table(Path(folder) / f"{name}.txt"))
     t, clk = data["time"], data["v(clk)"]
-    plan = band_schedule(bands, fractions, segment_ns, window_ns)
+    plan = band_schedule(bands, fractions)
     table = {}
     for band, fraction, start, stop in plan:
         try:
@@ -211,6 +231,41 @@ def read_bands(folder, name, bands, fractions, vdd, segment_ns=SEGMENT_NS, windo
         except SimulationError as error:
             raise SimulationError(f"{name}: band {band} at {fraction} vdd: {error}") from None
     return table, data
+
+
+def curve_bands(tops, guard, pairs=bandplan.PAIRS_MHZ):
+    """Bands that get whole curves: the band the search takes for each pair, and every band whose top
+    lies within NEAR_REACH_MHZ of a pair's reach, which a tap phase or the coarse counts may take instead."""
+    chosen = set()
+    for f_lo, f_hi in pairs:
+        band = search_band(tops, f_hi, guard)
+        if band is not None:
+            chosen.add(band)
+        reach = bandplan.top_threshold(f_hi, guard)
+        chosen |= {b for b, top in tops.items() if abs(top - reach) <= NEAR_REACH_MHZ}
+    return sorted(chosen)
+
+
+def search_band(tops, f_hi, guard):
+    return bandplan.searched_band(tops, f_hi, guard)
+
+
+def complete_curves(tops, curves):
+    """A curve at BAND_POINTS for every band, in MHz.
+
+    A band without a measured curve takes the shape of the measured band whose top is nearest to its own,
+    scaled to its own top. The search only counts such a band at its top, so only the top is used.
+    """
+    if not curves:
+        raise SimulationError("no band has a whole curve")
+    table = []
+    for band in BANDS:
+        if band in curves:
+            table.append(list(curves[band]))
+            continue
+        nearest = min(curves, key=lambda b: abs(math.log(curves[b][-1] / tops[band])))
+        table.append([f * tops[band] / curves[nearest][-1] for f in curves[nearest]])
+    return table
 
 
 def ring_delay(data, vdd):
@@ -423,6 +478,138 @@ def read_pfd(folder, name, vdd):
     return float(np.mean(np.r_[up, dn]))
 
 
+def charge_deck(env, name):
+    """The real PFD driving the real pump at offsets of its inputs, both outputs held at CHARGE_VC."""
+    vdd = env["vdd"]
+    period = 1 / lock.F_REF
+    lines = [f"CLODRA model bench: pump charge of short pulses {name}", includes(env), f"Vdd vdd 0 {vdd}",
+             f"Vout out 0 {CHARGE_VC * vdd:.4f}"]
+    for tag, lag_ns in CHARGE_CASES.items():
+        ref_at, fb_at = 2e-9 + max(-lag_ns, 0) * 1e-9, 2e-9 + max(lag_ns, 0) * 1e-9
+        for clock, at in (("ref", ref_at), ("fb", fb_at)):
+            lines += [f"V{clock}{tag} {clock}src_{tag} 0 pulse(0 {vdd} {at:.5g} 100p 100p "
+                      f"{0.5 * period - 100e-12:.4g} {period:.4g})",
+                      lock.buffer_pair(f"{clock}src_{tag}", f"{clock}_{tag}", f"{clock}{tag}")]
+        lines += [bias_with_loads(tag, used=("cp",)),
+                  f"xpfd_{tag} ref_{tag} fb_{tag} vdd up_{tag} upb_{tag} dn_{tag} dnb_{tag} pol_{tag} lwin_{tag} "
+                  "vdd 0 pfd",
+                  f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} 0 vc_{tag} vint_{tag} ib_cp_{tag} vdd 0 cp",
+                  f"Vmc_{tag} out vc_{tag} 0", f"Vmi_{tag} out vint_{tag} 0"]
+    vectors = [f"i(vm{node}_{tag})" for tag in CHARGE_CASES for node in "ci"]
+    lines += [lock.LOCK_INV, f".save {' '.join(vectors)}", ".control", SETUP,
+              f"tran 10p {(CHARGE_CYCLES + 0.1) * period:.5g} 0 20p",
+              f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_charges(data):
+    """Charge (C) that each case's P and I pump drive into their outputs over the last reference cycle.
+
+    The cycle runs from 3 ns before the last reference edge of the run, so that it holds that edge's
+    pulses whole on both sides."""
+    data = case_insensitive(data)
+    t = data["time"]
+    period = 1 / lock.F_REF
+    start = 2e-9 + (CHARGE_CYCLES - 1) * period - 3e-9
+    inside = (t >= start) & (t <= start + period)
+    if t[-1] < start + period or np.count_nonzero(inside) < 100:
+        raise SimulationError("the pulse charge run ends before its last cycle")
+    charges = {}
+    for tag in CHARGE_CASES:
+        for node, pump in (("c", "p"), ("i", "i")):
+            current = data.get(f"i(vm{node}_{tag})")
+            if current is None:
+                raise SimulationError(f"no current i(vm{node}_{tag}) in the pulse charge run")
+            # an ammeter from the output source reads minus what the pump drives into its pin
+            charges[(pump, tag)] = -float(np.trapezoid(current[inside], t[inside]))
+    return charges
+
+
+def dead_times(charges, currents, reset_s):
+    """Dead time of each pump side: the part of a pulse that delivers no charge, in seconds.
+
+    currents maps (pump, side) to the steady current at CHARGE_VC. A pulse of width w beyond the
+    aligned case's reset pulse delivers I (w - loss); the dead time that gives that loss is the reset
+    pulse and the loss together, since the aligned case's own pulse then delivers nothing. A pulse that
+    delivers I w or more has no dead time beyond the reset pulse, which the aligned case cancels."""
+    found, checks = {}, {}
+    for pump in "pi":
+        for side, sign in (("up", 1), ("dn", -1)):
+            current = currents[(pump, side)]
+            for tag, lag_ns in CHARGE_CASES.items():
+                if lag_ns == 0 or (lag_ns > 0) != (sign > 0):
+                    continue
+                width = abs(lag_ns) * 1e-9
+                delivered = sign * (charges[(pump, tag)] - charges[(pump, "zero")])
+                if delivered <= 0:
+                    raise SimulationError(f"{pump} pump {side}: a pulse of {width * 1e9:.2f} ns delivered "
+                                          f"{delivered * 1e15:.1f} fC")
+                loss = width - delivered / current
+                checks[(pump, side, tag)] = max(reset_s + loss, 0.0) if loss > 0 else 0.0
+            widest = max((t for t in CHARGE_CASES if (CHARGE_CASES[t] > 0) == (sign > 0) and CHARGE_CASES[t]),
+                         key=lambda t: abs(CHARGE_CASES[t]))
+            found[f"{pump}_dead_{side}_s"] = checks[(pump, side, widest)]
+    return found, checks
+
+
+def window_deck(env, name):
+    """The PFD with an offset that walks out from WINDOW_START_NS, fb lagging in one case and leading in
+    the other; lwin is read just before each reference edge."""
+    vdd = env["vdd"]
+    period_ns = 1e9 / lock.F_REF
+    step_ns = WINDOW_STEP_PS * 1e-3
+    base = 10.0
+    stop = base + period_ns * (WINDOW_CYCLES + 1) + 2.0
+    cases = {"lag": (base, base + WINDOW_START_NS, period_ns + step_ns),
+             "lead": (base + WINDOW_START_NS, base, period_ns - step_ns)}
+    lines = [f"CLODRA model bench: PFD lock window {name}", includes(env), f"Vdd vdd 0 {vdd}",
+             f"Vsw vsw 0 {0.47 * vdd:.4f}"]
+    for tag, (ref_ns, fb_ns, fb_period_ns) in cases.items():
+        for clock, at, length in (("ref", ref_ns, period_ns), ("fb", fb_ns, fb_period_ns)):
+            lines += [f"V{clock}{tag} {clock}src_{tag} 0 pulse(0 {vdd} {at:.4f}n 100p 100p "
+                      f"{length / 2 - 0.1:.4f}n {length:.4f}n)",
+                      lock.buffer_pair(f"{clock}src_{tag}", f"{clock}_{tag}", f"{clock}{tag}")]
+        lines += [f"xpfd_{tag} ref_{tag} fb_{tag} vdd up_{tag} upb_{tag} dn_{tag} dnb_{tag} pol_{tag} lwin_{tag} "
+                  "vdd 0 pfd",
+                  f"XPU_{tag} vsw up_{tag} vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+                  f"XPUB_{tag} vsw upb_{tag} vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+                  f"XND_{tag} vsw dn_{tag} vsw 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38",
+                  f"XNDB_{tag} vsw dnb_{tag} vsw 0 sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38",
+                  f"Xlw_{tag} lwin_{tag} lwinx_{tag} vdd 0 lock_inv"]
+    vectors = [f"v({n}_{tag})" for tag in cases for n in ("ref", "fb", "lwin")]
+    lines += [lock.LOCK_INV, f".save {' '.join(vectors)}", ".control", SETUP, "option method=trap",
+              f"tran 20p {stop:.3f}n 0 40p", f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_edge(t, ref, fb, lwin, vdd):
+    """Offset (s) midway between the last cycle with lwin low and the first of those with it high.
+
+    Each reference cycle's offset is that of its nearest fb edge; lwin is read 0.5 ns before the
+    next reference edge, where the logic samples it."""
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    if len(ref_edges) < 4 or len(fb_edges) < 4:
+        raise SimulationError("too few clock edges in the window walk")
+    offsets, flags = [], []
+    for k in range(1, len(ref_edges) - 1):
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - ref_edges[k]))]
+        offsets.append(abs(ref_edges[k] - nearest))
+        flags.append(bool(np.interp(ref_edges[k + 1] - 0.5e-9, t, lwin) > vdd / 2))
+    if flags[0] or not flags[-1]:
+        raise SimulationError("the window walk does not cross the lock window")
+    first = flags.index(True)
+    if not all(flags[first:]):
+        raise SimulationError("lwin toggles inside the window walk")
+    return 0.5 * (offsets[first - 1] + offsets[first])
+
+
+def read_window(folder, name, vdd):
+    data = case_insensitive(spice.table(Path(folder) / f"{name}.txt"))
+    return {side: window_edge(data["time"], data[f"v(ref_{side})"], data[f"v(fb_{side})"],
+                              data[f"v(lwin_{side})"], vdd) for side in ("lead", "lag")}
+
+
 def preset_deck(env, name):
     vdd = env["vdd"]
     span = PRESET_NS * 1e-9
@@ -477,110 +664,139 @@ def read_presets(folder, name):
 
 # CONTROL LAG
 
+def kick_wave(t, t_kick, v0, amplitude=KICK_V, rise=KICK_RISE_NS * 1e-9, decay=KICK_DECAY_NS * 1e-9):
+    """vc of the kick: a linear rise over rise, then an exponential decay back to v0."""
+    x = np.asarray(t, float) - t_kick
+    up = np.clip(x / rise, 0.0, 1.0)
+    return v0 + amplitude * np.where(x <= rise, up, np.exp(-(x - rise) / decay))
+
+
 def lag_deck(env, name):
     vdd = env["vdd"]
-    vc = LAG_VC * vdd
-    t_step = LAG_STEP_NS * 1e-9
+    v0 = LAG_VC * vdd
+    t_kick = LAG_STEP_NS * 1e-9
+    times = np.r_[0.0, t_kick, t_kick + KICK_RISE_NS * 1e-9 + np.arange(0, LAG_STOP_NS - LAG_STEP_NS, 0.5) * 1e-9]
     bits = "\n".join(f"Vband{k} band{k} 0 {vdd * (LAG_BAND >> k & 1)}" for k in range(4))
-    step = f"pwl(0 {vc:.5f} {t_step:.5g} {vc:.5f} {t_step + 20e-12:.5g} {vc + LAG_STEP_V:.5f})"
-    return ring_deck(env, f"vc step on the ring {name}", step, bits,
+    return ring_deck(env, f"vc kick on the ring {name}", pwl(zip(times, kick_wave(times, t_kick, v0))), bits,
                      f"tran {LAG_STEP_PS}p {LAG_STOP_NS * 1e-9:.6g} 0 {LAG_STEP_PS}p", name)
 
 
-def lag_cycles(t, t_step, f0, df, tau, delay):
-    """Ring cycles since time zero when f moves by df through a delay and a first-order lag."""
-    x = np.maximum(np.asarray(t, float) - t_step - delay, 0.0)
-    return f0 * t + df * (x + tau * np.expm1(-x / tau))
+def lagged(t, u, tau):
+    """u (sampled at the even times t) through a first-order lag, exact for u linear between samples."""
+    dt = t[1] - t[0]
+    a = math.exp(-dt / tau)
+    b = [1 - tau / dt * (1 - a), tau / dt * (1 - a) - a]
+    out, _ = lfilter(b, [1, -a], u, zi=lfilter_zi(b, [1, -a]) * u[0])
+    return out
 
 
-def fit_lag(edges, t_step):
-    """Frequency before and after, time constant and delay of a step, fitted to the edge times.
+def kick_cycles(t, t_kick, v0, f0, k1, k2, tau, delay):
+    """Ring cycles since t[0] when f = f0 + k1 x + k2 x^2 of x = vf - v0, vf being the kick through the lag."""
+    x = lagged(t, kick_wave(t - delay, t_kick, v0), tau) - v0
+    f = f0 + k1 * x + k2 * x * x
+    return np.r_[0.0, np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))]
 
-    The edge count is the ring phase, so the fit takes each cycle's average frequency exactly.
-    """
+
+def fit_lag(edges, t_kick, v0, grid_s=10e-12):
+    """Frequency, gain, time constant and delay of the ring's answer to the kick, fitted to the edge times.
+
+    The edge count is the ring phase, so the fit takes each cycle's average frequency exactly."""
     edges = np.asarray(edges, float)
-    before, after = edges[edges < t_step], edges[edges > t_step]
+    before, after = edges[edges < t_kick], edges[edges > t_kick]
     if len(before) < 5 or len(after) < 10:
-        raise SimulationError(f"{len(before)} edges before and {len(after)} after the vc step, 5 and 10 needed")
+        raise SimulationError(f"{len(before)} edges before and {len(after)} after the vc kick, 5 and 10 needed")
+    t = np.arange(edges[0], edges[-1] + grid_s, grid_s)
     count = np.arange(len(edges), dtype=float)
     f0 = (len(before) - 1) / (before[-1] - before[0])
-    f1 = 5 / (after[-1] - after[-6])
-    start = [0.0, f0, f1 - f0, 5e-9, 0.0]
-    scale = np.array([1.0, f0, abs(f1 - f0) or f0 * 1e-3, 1e-9, 1e-9])
+    peak = 1 / np.min(np.diff(after[:20]))
+    k1 = (peak - f0) / KICK_V
+    scale = np.array([1.0, f0, abs(k1) or f0, abs(k1) or f0, 1e-9, 1e-9])
 
     def residual(x):
-        phase, f, df, tau, delay = x * scale
-        return lag_cycles(edges, t_step, f, df, tau, delay) + phase - count
+        phase, f, gain, curve, tau, delay = x * scale
+        cycles = kick_cycles(t, t_kick, v0, f, gain, curve, tau, delay)
+        return np.interp(edges, t, cycles) + phase - count
 
-    lower = [-np.inf, 0.0, -np.inf, 0.01, 0.0]
-    upper = [np.inf, np.inf, np.inf, 100.0, 20.0]
-    fit = least_squares(residual, np.array(start) / scale, bounds=(lower, upper), x_scale="jac")
+    start = np.array([0.0, f0, k1, 0.0, 3e-9, 0.5e-9]) / scale
+    lower = [-np.inf, 0.0, -np.inf, -np.inf, 0.05, 0.0]
+    upper = [np.inf, np.inf, np.inf, np.inf, 30.0, 10.0]
+    fit = least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
     if not fit.success:
-        raise SimulationError(f"vc step fit failed: {fit.message}")
-    phase, f, df, tau, delay = fit.x * scale
+        raise SimulationError(f"vc kick fit failed: {fit.message}")
+    phase, f, gain, curve, tau, delay = fit.x * scale
     rms = float(np.sqrt(np.mean(fit.fun ** 2)))
-    return {"f0_hz": f, "df_hz": df, "tau_s": tau, "delay_s": delay, "rms_cycles": rms}
+    return {"f0_hz": f, "gain_hz_v": gain, "curve_hz_v2": curve, "tau_s": tau, "delay_s": delay, "rms_cycles": rms}
 
 
 def read_lag(folder, name, vdd):
     data = case_insensitive(spice.table(Path(folder) / f"{name}.txt"))
     edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
     edges = edges[edges >= LAG_FIT_NS * 1e-9]
-    fit = fit_lag(edges, LAG_STEP_NS * 1e-9)
-    if fit["df_hz"] <= 0:
-        raise SimulationError("the ring slowed down on a rising vc step")
+    fit = fit_lag(edges, LAG_STEP_NS * 1e-9, LAG_VC * vdd)
+    if fit["gain_hz_v"] <= 0:
+        raise SimulationError("the ring slowed down on a rising vc kick")
     return fit
 
 
 # WHOLE MEASUREMENT
 
-def measure_blocks(folder=None, env=None, jobs=PROCESSES):
-    """Measure every block at the corner; returns the model's parameter dict and CPU seconds by deck."""
+def run_decks(decks, folder, pool):
+    """Submit (name, deck) pairs to the pool, each run on its own, so that CPU is counted per run."""
+    return {name: pool.submit(lambda n=name, d=deck: spice.run_many([(n, d)], folder, 1)[n]) for name, deck in decks}
+
+
+def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_MHZ):
+    """Measure every block at the corner once; returns the model's parameter dict and CPU seconds by deck.
+
+    Every band is run at its top for the search, and whole curves only for the bands that the search
+    takes for pairs (see curve_bands)."""
     env = env or corner()
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     vdd = env["vdd"]
+    guard = bandplan.drift_guard()
     codes_ports = ramp_bits(env["netlist"])
-    others = [t for t in TEMPS_C if abs(t - env["temp_c"]) > 1.0][:2]
-    half = len(BANDS) // 2
     ramp_text, codes = ramp_deck(env, "mp_ramp", codes_ports)
-    decks = [
-        ("mp_bands_a", band_deck(env, list(BANDS)[:half], VC_POINTS, None, "mp_bands_a")),
-        ("mp_bands_b", band_deck(env, list(BANDS)[half:], VC_POINTS, None, "mp_bands_b", *SLOW_SEGMENT)),
-        ("mp_pumps", pump_deck(env, "mp_pumps")),
-        ("mp_ramp", ramp_text),
-        ("mp_pfd", pfd_deck(env, "mp_pfd")),
-        ("mp_presets", preset_deck(env, "mp_presets")),
-    ]
-    for index, temp in enumerate(others):
-        tag = f"mp_drift{index}"
-        decks.append((tag, band_deck(env, list(DRIFT_BANDS), (DRIFT_VC,), temp, tag, *DRIFT_SEGMENT)))
-    decks.append(("mp_lag", lag_deck(env, "mp_lag")))
-    runs = spice.run_many(decks, folder, jobs)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        first = run_decks([("mp_tops", band_deck(env, list(BANDS), (TOP,), "mp_tops"))], folder, pool)
+        rest = run_decks([
+            ("mp_lag", lag_deck(env, "mp_lag")),
+            ("mp_charge", charge_deck(env, "mp_charge")),
+            ("mp_window", window_deck(env, "mp_window")),
+            ("mp_pfd", pfd_deck(env, "mp_pfd")),
+            ("mp_ramp", ramp_text),
+            ("mp_pumps", pump_deck(env, "mp_pumps")),
+            ("mp_presets", preset_deck(env, "mp_presets")),
+        ], folder, pool)
+        try:
+            first["mp_tops"].result()
+            top_table, data_tops = read_bands(folder, "mp_tops", list(BANDS), (TOP,), vdd)
+            tops = {band: top_table[(band, TOP)] * 1e-6 for band in BANDS}
+            chosen = curve_bands(tops, guard, pairs)
+            if not chosen:
+                raise SimulationError("no band reaches any pair, so no band curve was run")
+            halves = [chosen[0::2], chosen[1::2]] if len(chosen) > 2 else [chosen]
+            curve_runs = run_decks([(f"mp_bands_{k}", band_deck(env, half, BAND_POINTS[:-1], f"mp_bands_{k}"))
+                                    for k, half in enumerate(halves)], folder, pool)
+            runs = {name: job.result() for name, job in {**first, **rest, **curve_runs}.items()}
+        except BaseException:
+            for job in [*rest.values()]:
+                job.cancel()
+            raise
     cpu = {name: run.cpu_s for name, run in runs.items()}
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_params_s = {sum(cpu.values()):.1f}")
 
     # bands and start
-    table, data_a = read_bands(folder, "mp_bands_a", list(BANDS)[:half], VC_POINTS, vdd)
-    more, _ = read_bands(folder, "mp_bands_b", list(BANDS)[half:], VC_POINTS, vdd, *SLOW_SEGMENT)
-    table.update(more)
-    curves = [[table[(band, f)] * 1e-6 for f in VC_POINTS] for band in BANDS]
-    ring_start = ring_delay(data_a, vdd)
-
-    # temperature drift at mid vc, relative to this corner's own temperature
-    factors = {band: {env["temp_c"]: 1.0} for band in DRIFT_BANDS}
-    for index, temp in enumerate(others):
-        other, _ = read_bands(folder, f"mp_drift{index}", list(DRIFT_BANDS), (DRIFT_VC,), vdd, *DRIFT_SEGMENT)
-        seen = {float(t) for t in re.findall(r"Doing analysis at TEMP = ([-0-9.eE+]+)", runs[f"mp_drift{index}"].log)}
-        if seen != {temp}:
-            raise SimulationError(f"drift run at {sorted(seen)} C, not {temp} C")
-        for band in DRIFT_BANDS:
-            own = np.interp(DRIFT_VC, VC_POINTS, [table[(band, f)] for f in VC_POINTS])
-            factors[band][temp] = other[(band, DRIFT_VC)] / own
-    temps = sorted(factors[DRIFT_BANDS[0]])
-    by_band = np.array([[factors[band][temp] for temp in temps] for band in DRIFT_BANDS])
-    drift = np.array([[np.interp(band, DRIFT_BANDS, by_band[:, k]) for k in range(len(temps))] for band in BANDS])
+    curves = {}
+    for k, half in enumerate(halves):
+        table, _ = read_bands(folder, f"mp_bands_{k}", half, BAND_POINTS[:-1], vdd)
+        for band in half:
+            curves[band] = [table[(band, f)] * 1e-6 for f in BAND_POINTS[:-1]] + [tops[band]]
+    for band, curve in curves.items():
+        if np.any(np.diff(curve) <= 0):
+            raise SimulationError(f"band {band} does not rise with vc: {', '.join(f'{f:.1f}' for f in curve)} MHz")
+    ring_start = ring_delay(data_tops, vdd)
 
     # pumps
     pumps = read_pumps(runs["mp_pumps"].log)
@@ -596,11 +812,16 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
 
     lag = read_lag(folder, "mp_lag", vdd)
 
+    # PFD reset pulse and lock window, and the charge of short pulses
     reset = read_pfd(folder, "mp_pfd", vdd)
+    window = read_window(folder, "mp_window", vdd)
+    at = VC_POINTS.index(CHARGE_VC)
+    steady = {(pump, side): float(pumps[f"{pump}_{side}"][at]) for pump in "pi" for side in ("up", "dn")}
+    dead, dead_checks = dead_times(pulse_charges(spice.table(folder / "mp_charge.txt")), steady, reset)
     levels, tau, offset, bias_start = read_presets(folder, "mp_presets")
 
     params = {
-        "source": f"measured: model bench at corner {env['name']} (schematic, every block on transistors)",
+        "source": f"measured: bench at corner {env['name']} (extracted ring, schematic of the rest)",
         "corner": env["name"],
         "vdd": vdd, "temp_c": env["temp_c"], "f_ref_hz": lock.F_REF,
         **elements,
@@ -608,17 +829,22 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES):
         "p_up_a": pumps["p_up"].tolist(), "p_dn_a": pumps["p_dn"].tolist(),
         "i_up_a": pumps["i_up"].tolist(), "i_dn_a": pumps["i_dn"].tolist(),
         "bw_lo_scale": lo_scale,
-        "reset_s": reset, "lwin_s": 4e-9,
+        "reset_s": reset, "lwin_s": min(window.values()),
+        "lwin_lead_s": window["lead"], "lwin_lag_s": window["lag"],
+        **dead,
+        "dead_checks_s": {f"{pump}_{side}_{tag}": value for (pump, side, tag), value in dead_checks.items()},
         "ota_offset_v": offset, "ota_offset_op_v": offset_op, "ota_gbw_hz": ota_bw,
-        "band_vc": (np.array(VC_POINTS) * vdd).tolist(), "band_mhz": curves,
-        "drift_temps_c": temps, "drift_factor": drift.tolist(),
+        "band_vc": (np.array(BAND_POINTS) * vdd).tolist(), "band_mhz": complete_curves(tops, curves),
+        "band_full": sorted(curves), "band_tops_mhz": [tops[band] for band in BANDS],
         "preset_v": levels, "preset_tau_s": tau,
         "bias_delay_s": bias_start, "ring_delay_s": ring_start,
-        "drift_guard": bandplan.drift_guard(),
+        "drift_guard": guard,
         "vco_tau_s": lag["tau_s"], "vco_delay_s": lag["delay_s"],
-        "vco_step_mhz": lag["df_hz"] / 1e6, "vco_fit_rms_cycles": lag["rms_cycles"],
+        "vco_kick_gain_mhz_v": lag["gain_hz_v"] / 1e6, "vco_fit_rms_cycles": lag["rms_cycles"],
         "ramp_code_bits": len(codes_ports),
-        "notes": "lwin_s is a design value, not measured; drift_guard is the logic's G_PERMILLE",
+        "notes": ("bands outside band_full are measured at their top only and take the shape of the nearest "
+                  "measured band; no drift is measured, so the model holds at this corner's temperature only; "
+                  "drift_guard is the logic's G_PERMILLE"),
         **ramp,
     }
     loop.check_params(params)
@@ -662,7 +888,13 @@ def summary(params):
               f"bias_delay_ns = {params['bias_delay_s'] * 1e9:.1f}",
               f"ring_delay_ns = {params['ring_delay_s'] * 1e9:.2f}",
               f"vco_tau_ns = {params['vco_tau_s'] * 1e9:.2f}",
-              f"vco_delay_ns = {params['vco_delay_s'] * 1e9:.2f}"]
+              f"vco_delay_ns = {params['vco_delay_s'] * 1e9:.2f}",
+              f"lwin_lead_ns = {params['lwin_lead_s'] * 1e9:.3f}",
+              f"lwin_lag_ns = {params['lwin_lag_s'] * 1e9:.3f}"]
+    lines += [f"{key[:-2]}_ps = {params[key] * 1e12:.1f}" for key in loop.DEAD_TIMES]
+    lines += [f"# dead time from a {tag} pulse, {key}: {value * 1e12:.1f} ps"
+              for key, value in params.get("dead_checks_s", {}).items() for tag in [key.rsplit("_", 1)[1]]]
+    lines.append(f"# whole band curves: {' '.join(map(str, params['band_full']))}, the others at their top only")
     first, low = step_overshoot(params, point)
     lines += [f"step_start_ps = {first * 1e12:.1f}", f"step_overshoot_pct = {100 * max(-low, 0) / first:.1f}"]
     for mode, prefix in (("normal", ""), ("ramp", "ramp_")):
@@ -682,7 +914,7 @@ def main():
     except (SimulationError, ValueError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         sys.exit(1)
-    print("# model parameters from block runs on transistors (schematic)")
+    print("# model parameters from block runs (extracted ring, schematic of the rest)")
     print("\n".join(lines))
 
 

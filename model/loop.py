@@ -17,12 +17,12 @@ VC_POINTS = (0.15, 0.28, 0.47, 0.67, 0.85)   # band curve points, fractions of v
 PRESET_LEVELS = {"lo": 0.28, "mid": 0.47, "hi": 0.67}
 H_MAX = 0.5e-9                               # longest integration segment
 TABLE_STEP = 1e-3                            # band table resolution, V
+DEAD_TIMES = ("p_dead_up_s", "p_dead_dn_s", "i_dead_up_s", "i_dead_dn_s")
 
 REQUIRED = {
     "vdd": (), "temp_c": (), "f_ref_hz": (), "r1_ohm": (), "c1_f": (), "c2_f": (),
     "pump_v": (5,), "p_up_a": (5,), "p_dn_a": (5,), "i_up_a": (5,), "i_dn_a": (5,), "bw_lo_scale": (),
     "reset_s": (), "lwin_s": (), "ota_offset_v": (),
-    "band_vc": (5,), "band_mhz": (16, 5), "drift_temps_c": (3,),
     "ramp_zero_up_a": (), "ramp_zero_dn_a": (), "preset_tau_s": (),
     "bias_delay_s": (), "ring_delay_s": (), "drift_guard": (), "vco_tau_s": (), "vco_delay_s": (),
 }
@@ -48,10 +48,38 @@ def check_params(params):
             raise ValueError(f"parameter {key} is not finite")
         checked[key] = value if shape else float(value)
 
-    factor = np.asarray(params.get("drift_factor"), dtype=float)
-    if factor.shape not in ((3,), (16, 3)) or not np.all(np.isfinite(factor)):
-        raise ValueError("parameter drift_factor must hold 3 factors or 3 for each of 16 bands")
-    checked["drift_factor"] = factor
+    try:
+        volts = np.asarray(params.get("band_vc"), dtype=float)
+        curves = np.asarray(params.get("band_mhz"), dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("parameters band_vc and band_mhz must be numeric") from None
+    if volts.ndim != 1 or len(volts) < 3 or curves.shape != (16, len(volts)):
+        raise ValueError("parameter band_mhz must hold 16 curves at the 3 or more points of band_vc")
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(curves)):
+        raise ValueError("parameters band_vc and band_mhz must be finite")
+    checked["band_vc"], checked["band_mhz"] = volts, curves
+
+    # The model bench measures no drift, since its figures are all taken at its own temperature.
+    if params.get("drift_factor") is not None:
+        temps = np.asarray(params.get("drift_temps_c"), dtype=float)
+        factor = np.asarray(params["drift_factor"], dtype=float)
+        if temps.shape != (3,) or factor.shape not in ((3,), (16, 3)) or not np.all(np.isfinite(factor)):
+            raise ValueError("parameter drift_factor must hold 3 factors or 3 for each of 16 bands at drift_temps_c")
+        checked["drift_temps_c"], checked["drift_factor"] = temps, factor
+    else:
+        checked["drift_temps_c"] = checked["drift_factor"] = None
+
+    # lock window on each side and the charge lost at the start of each pump pulse, where measured
+    for side in ("lead", "lag"):
+        checked[f"lwin_{side}_s"] = float(params.get(f"lwin_{side}_s", checked["lwin_s"]))
+    for key in DEAD_TIMES:
+        checked[key] = float(params.get(key, 0.0))
+        if not 0.0 <= checked[key] < 5e-9:
+            raise ValueError(f"parameter {key} must lie from 0 to 5 ns")
+    full = params.get("band_full", list(range(16)))
+    if not isinstance(full, (list, tuple)) or not all(float(b) == int(b) and 0 <= b <= 15 for b in full):
+        raise ValueError("parameter band_full must list bands 0 to 15")
+    checked["band_full"] = sorted({int(b) for b in full})
 
     for side in ("up", "dn"):
         bits = np.asarray(params.get(f"ramp_bits_{side}_a"), dtype=float)
@@ -67,7 +95,7 @@ def check_params(params):
     for key in ("r1_ohm", "c1_f", "c2_f", "vdd", "f_ref_hz", "preset_tau_s"):
         if checked[key] <= 0:
             raise ValueError(f"parameter {key} must be positive")
-    for key in ("vco_tau_s", "vco_delay_s"):
+    for key in ("vco_tau_s", "vco_delay_s", "lwin_lead_s", "lwin_lag_s"):
         if checked[key] < 0:
             raise ValueError(f"parameter {key} must not be negative")
     if np.any(np.diff(checked["band_vc"]) <= 0) or np.any(np.diff(checked["pump_v"]) <= 0):
@@ -184,6 +212,7 @@ class Bands:
             self.tables.append(np.maximum(inside, 0.0).tolist())
         self.temps = params["drift_temps_c"]
         self.factor = params["drift_factor"]
+        self.own_temp = params["temp_c"]
         self.cache = {}
 
     def drift(self, band, temp_c):
@@ -193,6 +222,10 @@ class Bands:
         return self.cache[key]
 
     def _drift(self, band, temp_c):
+        if self.factor is None:
+            if abs(temp_c - self.own_temp) > 0.5:
+                raise ValueError(f"no drift measured, so the bands are known at {self.own_temp:g} C only")
+            return 1.0
         factor = self.factor if self.factor.ndim == 1 else self.factor[band]
         return float(np.interp(temp_c, self.temps, factor))
 
@@ -290,7 +323,7 @@ class Loop:
         self.pending_n = None                     # modulus assumed for an fb edge late in a cycle
         self.up = self.dn = False
         self.reset_at = math.inf
-        self.dn_rise = -math.inf
+        self.up_rise = self.dn_rise = -math.inf
         self.fb_edges = []
 
     # STATE HELPERS
@@ -352,12 +385,17 @@ class Loop:
         else:
             scale = params["bw_lo_scale"] if drive.bw_lo else 1.0
             i_int = i_prop = 0.0
+            # a pulse delivers nothing over its measured dead time
             if self.up:
-                i_int += scale * pump_current(params, "i_up_a", self.vint)
-                i_prop += scale * pump_current(params, "p_up_a", self.vc)
+                if t >= self.up_rise + params["i_dead_up_s"]:
+                    i_int += scale * pump_current(params, "i_up_a", self.vint)
+                if t >= self.up_rise + params["p_dead_up_s"]:
+                    i_prop += scale * pump_current(params, "p_up_a", self.vc)
             if self.dn:
-                i_int -= scale * pump_current(params, "i_dn_a", self.vint)
-                i_prop -= scale * pump_current(params, "p_dn_a", self.vc)
+                if t >= self.dn_rise + params["i_dead_dn_s"]:
+                    i_int -= scale * pump_current(params, "i_dn_a", self.vint)
+                if t >= self.dn_rise + params["p_dead_dn_s"]:
+                    i_prop -= scale * pump_current(params, "p_dn_a", self.vc)
             if drive.rup:
                 i_int += ramp_current(params, "up", drive.code)
             if drive.rdn:
@@ -392,8 +430,10 @@ class Loop:
 
     def _ref_edge(self, t):
         self.ref_pol = self.dn
-        self.ref_dirty = self.dn and t - self.dn_rise >= self.params["lwin_s"]
+        self.ref_dirty = self.dn and t - self.dn_rise >= self.params["lwin_lead_s"]
         if self.drive.pfd_en:
+            if not self.up:
+                self.up_rise = t
             self.up = True
             if self.dn and self.reset_at == math.inf:
                 self.reset_at = t + self.params["reset_s"]
@@ -423,7 +463,7 @@ class Loop:
         t0 = self.t
         t_end = t0 + self.period
         t_drive = t0 + 1e-9
-        t_window = t0 + params["lwin_s"]
+        t_window = t0 + params["lwin_lag_s"]
 
         # late fb edge of the last cycle takes this cycle's modulus
         if self.pending_n is not None:
@@ -468,6 +508,10 @@ class Loop:
                 stops.append(t_window)
             if self.reset_at > t:
                 stops.append(self.reset_at)
+            for on, rise, side in ((self.up, self.up_rise, "up"), (self.dn, self.dn_rise, "dn")):
+                if on:
+                    stops += [rise + params[f"{pump}_dead_{side}_s"] for pump in "pi"
+                              if rise + params[f"{pump}_dead_{side}_s"] > t]
             for ready in (self.bias_ready, self.ring_ready, self.bias_ready + params["ring_delay_s"]):
                 if ready > t:
                     stops.append(ready)

@@ -252,22 +252,33 @@ def test_pump_signs_from_the_ammeters():
 
 
 
-def test_lag_fit_of_a_known_step():
-    f0, df, tau, delay, t_step = 428e6, 6.3e6, 2.5e-9, 0.6e-9, 50e-9
-    t = np.linspace(30e-9, 90e-9, 200001)
-    cycles = model_params.lag_cycles(t, t_step, f0, df, tau, delay)
-    edges = np.interp(np.arange(np.ceil(cycles[0]), cycles[-1]), cycles, t)
-    fit = model_params.fit_lag(edges, t_step)
-    assert fit["f0_hz"] == pytest.approx(f0, rel=1e-4)
-    assert fit["df_hz"] == pytest.approx(df, rel=0.01)
-    assert fit["tau_s"] == pytest.approx(tau, rel=0.05)
-    assert fit["delay_s"] == pytest.approx(delay, abs=0.1e-9)
+def kick_edges(f0, k1, k2, tau, delay, t_kick=50e-9, v0=0.85):
+    t = np.arange(30e-9, 90e-9, 2e-12)
+    cycles = model_params.kick_cycles(t, t_kick, v0, f0, k1, k2, tau, delay)
+    return np.interp(np.arange(1, np.floor(cycles[-1])), cycles, t + 30e-9 - t[0])
 
-    falling = model_params.lag_cycles(t, t_step, f0, -df, tau, delay)
-    edges = np.interp(np.arange(np.ceil(falling[0]), falling[-1]), falling, t)
-    assert model_params.fit_lag(edges, t_step)["df_hz"] == pytest.approx(-df, rel=0.01)
+
+def test_lagged_first_order_step():
+    t = np.arange(0, 20e-9, 10e-12)
+    u = np.where(t >= 1e-9, 1.0, 0.0)
+    out = model_params.lagged(t, u, 2e-9)
+    at = np.searchsorted(t, 3e-9)
+    assert out[at] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert out[0] == 0.0
+
+
+def test_kick_fit_of_a_known_answer():
+    f0, k1, k2, tau, delay = 428e6, 300e6, -150e6, 4.0e-9, 0.6e-9
+    edges = kick_edges(f0, k1, k2, tau, delay)
+    fit = model_params.fit_lag(edges, 50e-9, 0.85)
+    assert fit["f0_hz"] == pytest.approx(f0, rel=1e-4)
+    assert fit["gain_hz_v"] == pytest.approx(k1, rel=0.03)
+    assert fit["tau_s"] == pytest.approx(tau, rel=0.05)
+    assert fit["delay_s"] == pytest.approx(delay, abs=0.15e-9)
+    slow = model_params.fit_lag(kick_edges(f0, k1, k2, 2 * tau, delay), 50e-9, 0.85)
+    assert slow["tau_s"] == pytest.approx(2 * tau, rel=0.05)
     with pytest.raises(SimulationError):
-        model_params.fit_lag(edges[edges < t_step + 10e-9], t_step)
+        model_params.fit_lag(edges[edges < 52e-9], 50e-9, 0.85)
 
 
 def test_bias_delay_of_an_exponential_start():

@@ -93,7 +93,8 @@ async def figure_runs(dut):
     await h.start()
     runs = Runs(h)
     result = {"cold_start_us": None, "cold_start_ppm": None, "band_change_ppm": None, "band_change_worst": None,
-              "ramp_error_pct": None, "ramp_errors_pct": {}, "band_changes_ppm": {}, "failures": runs.failures}
+              "ramp_error_pct": None, "ramp_errors_pct": {}, "band_changes_ppm": {}, "bands_closed": [],
+              "failures": runs.failures}
 
     # COLD START
     await h.write(CONTROL, START | OUTPUT_REQUEST)
@@ -148,6 +149,13 @@ async def figure_runs(dut):
     result["ramp_errors_pct"] = runs.ramps
     if last is None:
         runs.failures.append("750->800 ramp after trim: not run as a ramp")
+
+    # bands outside band_full were measured at their top only, which serves the search's counts alone
+    closed = sorted({pins.band for pins in h.trace.pins if pins.pfd_en})
+    partial = [band for band in closed if band not in params["band_full"]]
+    if partial:
+        runs.failures.append(f"loop closed in band {', '.join(map(str, partial))}, measured at its top only")
+    result["bands_closed"] = closed
     else:
         result["ramp_error_pct"] = last
         if last > RAMP_PCT:
