@@ -18,8 +18,8 @@ from model.spice import SimulationError  # noqa: E402
 
 F_REF = lock.F_REF
 N_FROM, N_TO = 8, 9
-BEFORE_CYCLES = 4        # cycles at 400 MHz after closing, before the step
-AFTER_CYCLES = 10        # the worst cycle is the second or third after the step at every corner
+BEFORE_CYCLES = 3        # cycles at 400 MHz after closing, before the step
+AFTER_CYCLES = 8         # the transistors' overshoot peaks in the seventh or eighth cycle
 PROBE_FROM = 70e-9
 PROBE_STOP = 105e-9
 TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds of phase
@@ -31,7 +31,7 @@ def step_band(bands, guard, vdd):
     """The band that the search takes for the 400/450 pair, and vc at 400 MHz in it."""
     top_v = bandplan.TOP_FRACTION * vdd
     tops = {band: bands.frequency(band, top_v) / 1e6 for band in range(16)}
-    band = model_params.search_band(tops, N_TO * F_REF / 1e6, guard)
+    band = bandplan.searched_band(tops, (N_FROM * F_REF / 1e6, N_TO * F_REF / 1e6), guard)
     if band is None:
         raise SimulationError("the search takes no band for 400/450 MHz")
     vc = bands.control_for(band, N_FROM * F_REF)
@@ -109,7 +109,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cells = lock.netlist_text(os.environ.get("SIGNOFF_NETLIST"), [])
 
-    params, cpu = model_params.measure_blocks(workdir, pairs=[(N_FROM * F_REF / 1e6, N_TO * F_REF / 1e6)])
+    params, cpu = model_params.measure_blocks(workdir, pairs=[(N_FROM * F_REF / 1e6, N_TO * F_REF / 1e6)],
+                                              others=False)
     save_params(params, workdir / "params.json")
     loop = Loop(params, temp_c=params["temp_c"])
     band, vc0 = step_band(loop.bands, params["drift_guard"], vdd)

@@ -21,7 +21,7 @@ VC_POINTS = loop.VC_POINTS
 BAND_POINTS = (0.28, 0.47, 0.67)   # bottom check, middle and top, fractions of vdd
 TOP = BAND_POINTS[-1]
 BANDS = range(16)
-NEAR_REACH_MHZ = 25.0           # two coarse counts: bands this near a pair's reach get whole curves too
+NEAR_REACH_MHZ = 25.0           # two coarse counts, see curve_bands
 PROCESSES = 2
 
 RING_EN_NS = 1.0                # the bias is on from the operating point
@@ -38,14 +38,14 @@ PRESET_NS = 150.0
 PRESET_ORDER = ("hi", "lo", "mid")
 
 # pulse charge: fb lag (positive) or lead of the PFD's inputs, ns; 2.5 ns is one ring period at 400 MHz
-CHARGE_CASES = {"zero": 0.0, "lag1": 1.25, "lag2": 2.5, "lead2": -2.5}
+CHARGE_CASES = {"zero": 0.0, "lag1": 1.25, "lag2": 2.5, "lead1": -1.25, "lead2": -2.5}
 CHARGE_VC = 0.47
-CHARGE_CYCLES = 3
 
 # lock window: the offset walks by one step a reference cycle
-WINDOW_START_NS = 3.0
-WINDOW_STEP_PS = 100.0
-WINDOW_CYCLES = 40
+WINDOW_START_NS = 3.7
+WINDOW_STEP_PS = 200.0
+WINDOW_CYCLES = 14
+WINDOW_MAX_STEP_PS = 50.0
 
 # control lag: a kick of vc as the proportional pump gives one, about 2.5 ns of I_P into C2 and then
 # the decay through R1
@@ -233,21 +233,26 @@ def read_bands(folder, name, bands, fractions, vdd):
     return table, data
 
 
-def curve_bands(tops, guard, pairs=bandplan.PAIRS_MHZ):
-    """Bands that get whole curves: the band the search takes for each pair, and every band whose top
-    lies within NEAR_REACH_MHZ of a pair's reach, which a tap phase or the coarse counts may take instead."""
+def curve_bands(tops, guard, pairs=bandplan.PAIRS_MHZ, others=True):
+    """Bands that get whole curves: the band that the search takes for each pair, and those that it may
+    take at another tap phase or with coarse counts that decide alone.
+
+    A band within NEAR_REACH_MHZ of a pair's reach may pass or fail, so the next faster band is taken
+    too, up to one that clears the reach by NEAR_REACH_MHZ and passes at every phase.
+    """
     chosen = set()
-    for f_lo, f_hi in pairs:
-        band = search_band(tops, f_hi, guard)
+    for pair in pairs:
+        band = bandplan.searched_band(tops, tuple(pair), guard)
         if band is not None:
             chosen.add(band)
-        reach = bandplan.top_threshold(f_hi, guard)
-        chosen |= {b for b, top in tops.items() if abs(top - reach) <= NEAR_REACH_MHZ}
+        if not others:
+            continue
+        reach = bandplan.limits(tuple(pair), guard).reach_mhz
+        for candidate in sorted((b for b in tops if tops[b] >= reach - NEAR_REACH_MHZ / 2), key=tops.get):
+            chosen.add(candidate)
+            if tops[candidate] >= reach + NEAR_REACH_MHZ:
+                break
     return sorted(chosen)
-
-
-def search_band(tops, f_hi, guard):
-    return bandplan.searched_band(tops, f_hi, guard)
 
 
 def complete_curves(tops, curves):
@@ -478,78 +483,107 @@ def read_pfd(folder, name, vdd):
     return float(np.mean(np.r_[up, dn]))
 
 
+def charge_edges():
+    """Reference and fb edge times (s) of the pulse charge run, and each case's cycle as (start, stop).
+
+    The cases follow one another in one PFD and pump, after a first aligned cycle from the operating
+    point. Each cycle runs from 3 ns before its reference edge, so that it holds that edge's pulses whole.
+    """
+    period = 1 / lock.F_REF
+    refs = [2e-9 + k * period for k in range(len(CHARGE_CASES) + 1)]
+    fbs, cycles = [refs[0]], {}
+    for k, (tag, lag_ns) in enumerate(CHARGE_CASES.items(), start=1):
+        fbs.append(refs[k] + lag_ns * 1e-9)
+        cycles[tag] = (refs[k] - 3e-9, refs[k] - 3e-9 + period)
+    return refs, fbs, cycles
+
+
 def charge_deck(env, name):
-    """The real PFD driving the real pump at offsets of its inputs, both outputs held at CHARGE_VC."""
+    """The real PFD driving the real pump through the cases in turn, both outputs held at CHARGE_VC."""
     vdd = env["vdd"]
     period = 1 / lock.F_REF
-    lines = [f"CLODRA model bench: pump charge of short pulses {name}", includes(env), f"Vdd vdd 0 {vdd}",
-             f"Vout out 0 {CHARGE_VC * vdd:.4f}"]
-    for tag, lag_ns in CHARGE_CASES.items():
-        ref_at, fb_at = 2e-9 + max(-lag_ns, 0) * 1e-9, 2e-9 + max(lag_ns, 0) * 1e-9
-        for clock, at in (("ref", ref_at), ("fb", fb_at)):
-            lines += [f"V{clock}{tag} {clock}src_{tag} 0 pulse(0 {vdd} {at:.5g} 100p 100p "
-                      f"{0.5 * period - 100e-12:.4g} {period:.4g})",
-                      lock.buffer_pair(f"{clock}src_{tag}", f"{clock}_{tag}", f"{clock}{tag}")]
-        lines += [bias_with_loads(tag, used=("cp",)),
-                  f"xpfd_{tag} ref_{tag} fb_{tag} vdd up_{tag} upb_{tag} dn_{tag} dnb_{tag} pol_{tag} lwin_{tag} "
-                  "vdd 0 pfd",
-                  f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} 0 vc_{tag} vint_{tag} ib_cp_{tag} vdd 0 cp",
-                  f"Vmc_{tag} out vc_{tag} 0", f"Vmi_{tag} out vint_{tag} 0"]
-    vectors = [f"i(vm{node}_{tag})" for tag in CHARGE_CASES for node in "ci"]
-    lines += [lock.LOCK_INV, f".save {' '.join(vectors)}", ".control", SETUP,
-              f"tran 10p {(CHARGE_CYCLES + 0.1) * period:.5g} 0 20p",
-              f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    refs, fbs, cycles = charge_edges()
+    edge, high = 100e-12, 0.5 * period - 100e-12
+    points = [(0.0, 0.0)]
+    for at in fbs:
+        points += [(at, 0.0), (at + edge, vdd), (at + edge + high, vdd), (at + 2 * edge + high, 0.0)]
+    stop = max(c[1] for c in cycles.values()) + 0.5e-9
+    return f"""CLODRA model bench: pump charge of short pulses {name}
+{includes(env)}
+Vdd vdd 0 {vdd}
+Vout out 0 {CHARGE_VC * vdd:.4f}
+Vref refsrc 0 pulse(0 {vdd} {refs[0]:.4g} 100p 100p {high:.4g} {period:.4g})
+Vfb fbsrc 0 {pwl(points)}
+{lock.buffer_pair("refsrc", "ref", "ref")}
+{lock.buffer_pair("fbsrc", "fb", "fb")}
+{bias_with_loads("q", used=("cp",))}
+xpfd ref fb vdd up upb dn dnb pol lwin vdd 0 pfd
+xcp up upb dn dnb 0 vc vint ib_cp_q vdd 0 cp
+Vmc out vc 0
+Vmi out vint 0
+{lock.LOCK_INV}
+* The tight truncation tolerance resolves the pulses' edges with a 100 ps step limit, as in the pump bench.
+.option trtol=1
+.save i(vmc) i(vmi) v(ref) v(fb)
+.control
+{SETUP}
+tran 10p {stop:.5g} 0 100p
+wrdata {name}.txt i(vmc) i(vmi) v(ref) v(fb)
+.endc
+.end
+"""
 
 
 def pulse_charges(data):
-    """Charge (C) that each case's P and I pump drive into their outputs over the last reference cycle.
-
-    The cycle runs from 3 ns before the last reference edge of the run, so that it holds that edge's
-    pulses whole on both sides."""
+    """Charge (C) that the P and I pumps drive into their outputs over each case's cycle."""
     data = case_insensitive(data)
     t = data["time"]
-    period = 1 / lock.F_REF
-    start = 2e-9 + (CHARGE_CYCLES - 1) * period - 3e-9
-    inside = (t >= start) & (t <= start + period)
-    if t[-1] < start + period or np.count_nonzero(inside) < 100:
-        raise SimulationError("the pulse charge run ends before its last cycle")
+    _, _, cycles = charge_edges()
     charges = {}
-    for tag in CHARGE_CASES:
+    for tag, (start, stop) in cycles.items():
+        inside = (t >= start) & (t <= stop)
+        if t[-1] < stop or np.count_nonzero(inside) < 20:
+            raise SimulationError(f"the pulse charge run ends before the cycle of {tag}")
         for node, pump in (("c", "p"), ("i", "i")):
-            current = data.get(f"i(vm{node}_{tag})")
+            current = data.get(f"i(vm{node})")
             if current is None:
-                raise SimulationError(f"no current i(vm{node}_{tag}) in the pulse charge run")
+                raise SimulationError(f"no current i(vm{node}) in the pulse charge run")
             # an ammeter from the output source reads minus what the pump drives into its pin
             charges[(pump, tag)] = -float(np.trapezoid(current[inside], t[inside]))
     return charges
 
 
-def dead_times(charges, currents, reset_s):
-    """Dead time of each pump side: the part of a pulse that delivers no charge, in seconds.
+def pulse_fit(charges, currents):
+    """Current scale and dead time of each pump side's pulses, against its steady current.
 
-    currents maps (pump, side) to the steady current at CHARGE_VC. A pulse of width w beyond the
-    aligned case's reset pulse delivers I (w - loss); the dead time that gives that loss is the reset
-    pulse and the loss together, since the aligned case's own pulse then delivers nothing. A pulse that
-    delivers I w or more has no dead time beyond the reset pulse, which the aligned case cancels."""
-    found, checks = {}, {}
+    currents maps (pump, side) to the steady current at CHARGE_VC. Beyond the aligned case, a pulse
+    w longer delivers scale I (w - dead), fitted through the two widths of each side; the model's dead
+    time adds the reset pulse to that, since the aligned case's own pulses cancel."""
+    found = {}
     for pump in "pi":
         for side, sign in (("up", 1), ("dn", -1)):
-            current = currents[(pump, side)]
-            for tag, lag_ns in CHARGE_CASES.items():
-                if lag_ns == 0 or (lag_ns > 0) != (sign > 0):
-                    continue
-                width = abs(lag_ns) * 1e-9
-                delivered = sign * (charges[(pump, tag)] - charges[(pump, "zero")])
-                if delivered <= 0:
-                    raise SimulationError(f"{pump} pump {side}: a pulse of {width * 1e9:.2f} ns delivered "
-                                          f"{delivered * 1e15:.1f} fC")
-                loss = width - delivered / current
-                checks[(pump, side, tag)] = max(reset_s + loss, 0.0) if loss > 0 else 0.0
-            widest = max((t for t in CHARGE_CASES if (CHARGE_CASES[t] > 0) == (sign > 0) and CHARGE_CASES[t]),
-                         key=lambda t: abs(CHARGE_CASES[t]))
-            found[f"{pump}_dead_{side}_s"] = checks[(pump, side, widest)]
-    return found, checks
+            points = sorted((abs(lag_ns) * 1e-9, sign * (charges[(pump, tag)] - charges[(pump, "zero")]))
+                            for tag, lag_ns in CHARGE_CASES.items() if lag_ns * sign > 0)
+            if len(points) != 2:
+                raise SimulationError(f"{pump} pump {side}: {len(points)} pulse widths, 2 needed")
+            (w1, q1), (w2, q2) = points
+            slope = (q2 - q1) / (w2 - w1)
+            if q1 <= 0 or slope <= 0:
+                raise SimulationError(f"{pump} pump {side}: pulses of {w1 * 1e9:.2f} and {w2 * 1e9:.2f} ns "
+                                      f"delivered {q1 * 1e15:.1f} and {q2 * 1e15:.1f} fC")
+            found[(pump, side)] = (slope / currents[(pump, side)], w2 - q2 / slope)
+    return found
+
+
+def pulse_params(fit, reset_s):
+    """Model parameters from pulse_fit: a scale on each pump side and a dead time from its rise."""
+    params = {}
+    for (pump, side), (scale, dead) in fit.items():
+        if not 0.3 < scale < 1.5:
+            raise SimulationError(f"{pump} pump {side}: pulses deliver {scale:.2f} of the steady current")
+        params[f"{pump}_pulse_{side}"] = scale
+        params[f"{pump}_dead_{side}_s"] = reset_s + dead if dead > 1e-12 else 0.0
+    return params
 
 
 def window_deck(env, name):
@@ -578,7 +612,8 @@ def window_deck(env, name):
                   f"Xlw_{tag} lwin_{tag} lwinx_{tag} vdd 0 lock_inv"]
     vectors = [f"v({n}_{tag})" for tag in cases for n in ("ref", "fb", "lwin")]
     lines += [lock.LOCK_INV, f".save {' '.join(vectors)}", ".control", SETUP, "option method=trap",
-              f"tran 20p {stop:.3f}n 0 40p", f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
+              f"tran 20p {stop:.3f}n 0 {WINDOW_MAX_STEP_PS:g}p", f"wrdata {name}.txt {' '.join(vectors)}", ".endc",
+              ".end", ""]
     return "\n".join(lines)
 
 
@@ -745,11 +780,11 @@ def run_decks(decks, folder, pool):
     return {name: pool.submit(lambda n=name, d=deck: spice.run_many([(n, d)], folder, 1)[n]) for name, deck in decks}
 
 
-def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_MHZ):
+def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_MHZ, others=True):
     """Measure every block at the corner once; returns the model's parameter dict and CPU seconds by deck.
 
     Every band is run at its top for the search, and whole curves only for the bands that the search
-    takes for pairs (see curve_bands)."""
+    takes for pairs, with those that it may take instead where others is set (see curve_bands)."""
     env = env or corner()
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     vdd = env["vdd"]
@@ -771,7 +806,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
             first["mp_tops"].result()
             top_table, data_tops = read_bands(folder, "mp_tops", list(BANDS), (TOP,), vdd)
             tops = {band: top_table[(band, TOP)] * 1e-6 for band in BANDS}
-            chosen = curve_bands(tops, guard, pairs)
+            chosen = curve_bands(tops, guard, pairs, others)
             if not chosen:
                 raise SimulationError("no band reaches any pair, so no band curve was run")
             halves = [chosen[0::2], chosen[1::2]] if len(chosen) > 2 else [chosen]
@@ -817,7 +852,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
     window = read_window(folder, "mp_window", vdd)
     at = VC_POINTS.index(CHARGE_VC)
     steady = {(pump, side): float(pumps[f"{pump}_{side}"][at]) for pump in "pi" for side in ("up", "dn")}
-    dead, dead_checks = dead_times(pulse_charges(spice.table(folder / "mp_charge.txt")), steady, reset)
+    pulses = pulse_params(pulse_fit(pulse_charges(spice.table(folder / "mp_charge.txt")), steady), reset)
     levels, tau, offset, bias_start = read_presets(folder, "mp_presets")
 
     params = {
@@ -831,8 +866,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
         "bw_lo_scale": lo_scale,
         "reset_s": reset, "lwin_s": min(window.values()),
         "lwin_lead_s": window["lead"], "lwin_lag_s": window["lag"],
-        **dead,
-        "dead_checks_s": {f"{pump}_{side}_{tag}": value for (pump, side, tag), value in dead_checks.items()},
+        **pulses,
         "ota_offset_v": offset, "ota_offset_op_v": offset_op, "ota_gbw_hz": ota_bw,
         "band_vc": (np.array(BAND_POINTS) * vdd).tolist(), "band_mhz": complete_curves(tops, curves),
         "band_full": sorted(curves), "band_tops_mhz": [tops[band] for band in BANDS],
@@ -868,6 +902,7 @@ def summary(params):
              f"kvco_800_mhz_v = {point['kvco'] / 1e6:.1f}",
              f"ip_ua = {point['i_p'] * 1e6:.2f}",
              f"ii_ua = {point['i_i'] * 1e6:.3f}",
+             f"ip_steady_ua = {loop.pump_current(params, 'p_up_a', point['vc']) * 1e6:.2f}",
              f"scale_lo = {params['bw_lo_scale']:.4f}"]
     for pump in ("p", "i"):
         up, dn = np.asarray(params[f"{pump}_up_a"]), np.asarray(params[f"{pump}_dn_a"])
@@ -892,8 +927,7 @@ def summary(params):
               f"lwin_lead_ns = {params['lwin_lead_s'] * 1e9:.3f}",
               f"lwin_lag_ns = {params['lwin_lag_s'] * 1e9:.3f}"]
     lines += [f"{key[:-2]}_ps = {params[key] * 1e12:.1f}" for key in loop.DEAD_TIMES]
-    lines += [f"# dead time from a {tag} pulse, {key}: {value * 1e12:.1f} ps"
-              for key, value in params.get("dead_checks_s", {}).items() for tag in [key.rsplit("_", 1)[1]]]
+    lines += [f"{key} = {params[key]:.4f}" for key in loop.PULSE_SCALES]
     lines.append(f"# whole band curves: {' '.join(map(str, params['band_full']))}, the others at their top only")
     first, low = step_overshoot(params, point)
     lines += [f"step_start_ps = {first * 1e12:.1f}", f"step_overshoot_pct = {100 * max(-low, 0) / first:.1f}"]

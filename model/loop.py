@@ -18,6 +18,7 @@ PRESET_LEVELS = {"lo": 0.28, "mid": 0.47, "hi": 0.67}
 H_MAX = 0.5e-9                               # longest integration segment
 TABLE_STEP = 1e-3                            # band table resolution, V
 DEAD_TIMES = ("p_dead_up_s", "p_dead_dn_s", "i_dead_up_s", "i_dead_dn_s")
+PULSE_SCALES = ("p_pulse_up", "p_pulse_dn", "i_pulse_up", "i_pulse_dn")
 
 REQUIRED = {
     "vdd": (), "temp_c": (), "f_ref_hz": (), "r1_ohm": (), "c1_f": (), "c2_f": (),
@@ -76,6 +77,10 @@ def check_params(params):
         checked[key] = float(params.get(key, 0.0))
         if not 0.0 <= checked[key] < 5e-9:
             raise ValueError(f"parameter {key} must lie from 0 to 5 ns")
+    for key in PULSE_SCALES:
+        checked[key] = float(params.get(key, 1.0))
+        if not 0.0 < checked[key] < 2.0:
+            raise ValueError(f"parameter {key} must lie between 0 and 2")
     full = params.get("band_full", list(range(16)))
     if not isinstance(full, (list, tuple)) or not all(float(b) == int(b) and 0 <= b <= 15 for b in full):
         raise ValueError("parameter band_full must list bands 0 to 15")
@@ -385,17 +390,18 @@ class Loop:
         else:
             scale = params["bw_lo_scale"] if drive.bw_lo else 1.0
             i_int = i_prop = 0.0
-            # a pulse delivers nothing over its measured dead time
+            # A pulse delivers nothing over its measured dead time and then its measured share of the
+            # steady current.
             if self.up:
                 if t >= self.up_rise + params["i_dead_up_s"]:
-                    i_int += scale * pump_current(params, "i_up_a", self.vint)
+                    i_int += scale * params["i_pulse_up"] * pump_current(params, "i_up_a", self.vint)
                 if t >= self.up_rise + params["p_dead_up_s"]:
-                    i_prop += scale * pump_current(params, "p_up_a", self.vc)
+                    i_prop += scale * params["p_pulse_up"] * pump_current(params, "p_up_a", self.vc)
             if self.dn:
                 if t >= self.dn_rise + params["i_dead_dn_s"]:
-                    i_int -= scale * pump_current(params, "i_dn_a", self.vint)
+                    i_int -= scale * params["i_pulse_dn"] * pump_current(params, "i_dn_a", self.vint)
                 if t >= self.dn_rise + params["p_dead_dn_s"]:
-                    i_prop -= scale * pump_current(params, "p_dn_a", self.vc)
+                    i_prop -= scale * params["p_pulse_dn"] * pump_current(params, "p_dn_a", self.vc)
             if drive.rup:
                 i_int += ramp_current(params, "up", drive.code)
             if drive.rdn:
@@ -598,30 +604,30 @@ class Loop:
 # MARGINS
 
 def operating_point(params, f_hz=800e6, n=16):
-    """Band, vc, K_vco (Hz/V) and pump currents where the search would lock at f_hz.
+    """Band, vc, K_vco (Hz/V) and pump currents where the logic locks at f_hz, the top of a pair.
 
-    The band is the slowest whose top at 0.67 vdd clears f_hz by the drift guard and the search spare,
-    or the fastest band where none does.
+    The band is the one that the search takes for the pair at the worst tap phase, from the band tops
+    at 0.67 vdd.
     """
     params = check_params(params)
     bands = Bands(params)
     temp_c = params["temp_c"]
-    guard = params["drift_guard"]
-    threshold = 1e6 * bandplan.top_threshold(f_hz / 1e6, guard)
-    top_v = PRESET_LEVELS["hi"] * params["vdd"]
-    reaching = [band for band in range(16)
-                if bands.frequency(band, top_v, bands.drift(band, temp_c)) >= threshold]
-    tops = {band: bands.frequency(band, top_v, bands.drift(band, temp_c)) for band in range(16)}
-    band = min(reaching, key=tops.get) if reaching else max(range(16), key=tops.get)
+    top_v = bandplan.TOP_FRACTION * params["vdd"]
+    tops = {band: 1e-6 * bands.frequency(band, top_v, bands.drift(band, temp_c)) for band in range(16)}
+    band = bandplan.searched_band(tops, f_hz / 1e6, params["drift_guard"])
+    if band is None:
+        raise ValueError(f"the search takes no band for {f_hz / 1e6:.0f} MHz")
     drift = bands.drift(band, temp_c)
     vc = bands.control_for(band, f_hz, drift)
     if vc is None:
-        raise ValueError(f"no band reaches {f_hz / 1e6:.0f} MHz within 0 to vdd")
+        raise ValueError(f"band {band}, which the search takes, does not reach {f_hz / 1e6:.0f} MHz within 0 to vdd")
     vint = vc - params["ota_offset_v"]
     return {
         "band": band, "vc": vc, "kvco": bands.slope(band, vc, drift), "n": n,
-        "i_p": 0.5 * (pump_current(params, "p_up_a", vc) + pump_current(params, "p_dn_a", vc)),
-        "i_i": 0.5 * (pump_current(params, "i_up_a", vint) + pump_current(params, "i_dn_a", vint)),
+        "i_p": 0.5 * (params["p_pulse_up"] * pump_current(params, "p_up_a", vc)
+                      + params["p_pulse_dn"] * pump_current(params, "p_dn_a", vc)),
+        "i_i": 0.5 * (params["i_pulse_up"] * pump_current(params, "i_up_a", vint)
+                      + params["i_pulse_dn"] * pump_current(params, "i_dn_a", vint)),
     }
 
 
