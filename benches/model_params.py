@@ -554,11 +554,10 @@ def pulse_charges(data):
 
 
 def pulse_fit(charges, currents):
-    """Current scale and dead time of each pump side's pulses, against its steady current.
+    """Current scale and lost charge of each pump side's pulses, against its steady current.
 
     currents maps (pump, side) to the steady current at CHARGE_VC. Beyond the aligned case, a pulse
-    w longer delivers scale I (w - dead), fitted through the two widths of each side; the model's dead
-    time adds the reset pulse to that, since the aligned case's own pulses cancel."""
+    w longer delivers scale I w - lost, fitted through the two widths of each side."""
     found = {}
     for pump in "pi":
         for side, sign in (("up", 1), ("dn", -1)):
@@ -571,18 +570,20 @@ def pulse_fit(charges, currents):
             if q1 <= 0 or slope <= 0:
                 raise SimulationError(f"{pump} pump {side}: pulses of {w1 * 1e9:.2f} and {w2 * 1e9:.2f} ns "
                                       f"delivered {q1 * 1e15:.1f} and {q2 * 1e15:.1f} fC")
-            found[(pump, side)] = (slope / currents[(pump, side)], w2 - q2 / slope)
+            found[(pump, side)] = (slope / currents[(pump, side)], slope * w2 - q2)
     return found
 
 
-def pulse_params(fit, reset_s):
-    """Model parameters from pulse_fit: a scale on each pump side and a dead time from its rise."""
+def pulse_params(fit):
+    """Model parameters from pulse_fit: the scale of each pump side's current in pulses.
+
+    The lost charge is printed but not modelled, because a loss at every pulse would make a dead zone
+    around lock that the fit, taken at 1.25 and 2.5 ns, does not show."""
     params = {}
-    for (pump, side), (scale, dead) in fit.items():
+    for (pump, side), (scale, _) in fit.items():
         if not 0.3 < scale < 1.5:
             raise SimulationError(f"{pump} pump {side}: pulses deliver {scale:.2f} of the steady current")
         params[f"{pump}_pulse_{side}"] = scale
-        params[f"{pump}_dead_{side}_s"] = reset_s + dead if dead > 1e-12 else 0.0
     return params
 
 
@@ -852,7 +853,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
     window = read_window(folder, "mp_window", vdd)
     at = VC_POINTS.index(CHARGE_VC)
     steady = {(pump, side): float(pumps[f"{pump}_{side}"][at]) for pump in "pi" for side in ("up", "dn")}
-    pulses = pulse_params(pulse_fit(pulse_charges(spice.table(folder / "mp_charge.txt")), steady), reset)
+    fit = pulse_fit(pulse_charges(spice.table(folder / "mp_charge.txt")), steady)
     levels, tau, offset, bias_start = read_presets(folder, "mp_presets")
 
     params = {
@@ -866,7 +867,8 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
         "bw_lo_scale": lo_scale,
         "reset_s": reset, "lwin_s": min(window.values()),
         "lwin_lead_s": window["lead"], "lwin_lag_s": window["lag"],
-        **pulses,
+        **pulse_params(fit),
+        "pulse_lost_c": {f"{pump}_{side}": lost for (pump, side), (_, lost) in fit.items()},
         "ota_offset_v": offset, "ota_offset_op_v": offset_op, "ota_gbw_hz": ota_bw,
         "band_vc": (np.array(BAND_POINTS) * vdd).tolist(), "band_mhz": complete_curves(tops, curves),
         "band_full": sorted(curves), "band_tops_mhz": [tops[band] for band in BANDS],
@@ -926,8 +928,8 @@ def summary(params):
               f"vco_delay_ns = {params['vco_delay_s'] * 1e9:.2f}",
               f"lwin_lead_ns = {params['lwin_lead_s'] * 1e9:.3f}",
               f"lwin_lag_ns = {params['lwin_lag_s'] * 1e9:.3f}"]
-    lines += [f"{key[:-2]}_ps = {params[key] * 1e12:.1f}" for key in loop.DEAD_TIMES]
     lines += [f"{key} = {params[key]:.4f}" for key in loop.PULSE_SCALES]
+    lines += [f"{key}_lost_fc = {value * 1e15:.2f}" for key, value in params.get("pulse_lost_c", {}).items()]
     lines.append(f"# whole band curves: {' '.join(map(str, params['band_full']))}, the others at their top only")
     first, low = step_overshoot(params, point)
     lines += [f"step_start_ps = {first * 1e12:.1f}", f"step_overshoot_pct = {100 * max(-low, 0) / first:.1f}"]

@@ -17,7 +17,6 @@ VC_POINTS = (0.15, 0.28, 0.47, 0.67, 0.85)   # band curve points, fractions of v
 PRESET_LEVELS = {"lo": 0.28, "mid": 0.47, "hi": 0.67}
 H_MAX = 0.5e-9                               # longest integration segment
 TABLE_STEP = 1e-3                            # band table resolution, V
-DEAD_TIMES = ("p_dead_up_s", "p_dead_dn_s", "i_dead_up_s", "i_dead_dn_s")
 PULSE_SCALES = ("p_pulse_up", "p_pulse_dn", "i_pulse_up", "i_pulse_dn")
 
 REQUIRED = {
@@ -70,13 +69,9 @@ def check_params(params):
     else:
         checked["drift_temps_c"] = checked["drift_factor"] = None
 
-    # lock window on each side and the charge lost at the start of each pump pulse, where measured
+    # lock window on each side and the pumps' current in pulses against their steady current, where measured
     for side in ("lead", "lag"):
         checked[f"lwin_{side}_s"] = float(params.get(f"lwin_{side}_s", checked["lwin_s"]))
-    for key in DEAD_TIMES:
-        checked[key] = float(params.get(key, 0.0))
-        if not 0.0 <= checked[key] < 5e-9:
-            raise ValueError(f"parameter {key} must lie from 0 to 5 ns")
     for key in PULSE_SCALES:
         checked[key] = float(params.get(key, 1.0))
         if not 0.0 < checked[key] < 2.0:
@@ -328,7 +323,7 @@ class Loop:
         self.pending_n = None                     # modulus assumed for an fb edge late in a cycle
         self.up = self.dn = False
         self.reset_at = math.inf
-        self.up_rise = self.dn_rise = -math.inf
+        self.dn_rise = -math.inf
         self.fb_edges = []
 
     # STATE HELPERS
@@ -390,18 +385,13 @@ class Loop:
         else:
             scale = params["bw_lo_scale"] if drive.bw_lo else 1.0
             i_int = i_prop = 0.0
-            # A pulse delivers nothing over its measured dead time and then its measured share of the
-            # steady current.
+            # pulses deliver the measured share of the steady current
             if self.up:
-                if t >= self.up_rise + params["i_dead_up_s"]:
-                    i_int += scale * params["i_pulse_up"] * pump_current(params, "i_up_a", self.vint)
-                if t >= self.up_rise + params["p_dead_up_s"]:
-                    i_prop += scale * params["p_pulse_up"] * pump_current(params, "p_up_a", self.vc)
+                i_int += scale * params["i_pulse_up"] * pump_current(params, "i_up_a", self.vint)
+                i_prop += scale * params["p_pulse_up"] * pump_current(params, "p_up_a", self.vc)
             if self.dn:
-                if t >= self.dn_rise + params["i_dead_dn_s"]:
-                    i_int -= scale * params["i_pulse_dn"] * pump_current(params, "i_dn_a", self.vint)
-                if t >= self.dn_rise + params["p_dead_dn_s"]:
-                    i_prop -= scale * params["p_pulse_dn"] * pump_current(params, "p_dn_a", self.vc)
+                i_int -= scale * params["i_pulse_dn"] * pump_current(params, "i_dn_a", self.vint)
+                i_prop -= scale * params["p_pulse_dn"] * pump_current(params, "p_dn_a", self.vc)
             if drive.rup:
                 i_int += ramp_current(params, "up", drive.code)
             if drive.rdn:
@@ -438,8 +428,6 @@ class Loop:
         self.ref_pol = self.dn
         self.ref_dirty = self.dn and t - self.dn_rise >= self.params["lwin_lead_s"]
         if self.drive.pfd_en:
-            if not self.up:
-                self.up_rise = t
             self.up = True
             if self.dn and self.reset_at == math.inf:
                 self.reset_at = t + self.params["reset_s"]
@@ -514,10 +502,6 @@ class Loop:
                 stops.append(t_window)
             if self.reset_at > t:
                 stops.append(self.reset_at)
-            for on, rise, side in ((self.up, self.up_rise, "up"), (self.dn, self.dn_rise, "dn")):
-                if on:
-                    stops += [rise + params[f"{pump}_dead_{side}_s"] for pump in "pi"
-                              if rise + params[f"{pump}_dead_{side}_s"] > t]
             for ready in (self.bias_ready, self.ring_ready, self.bias_ready + params["ring_delay_s"]):
                 if ready > t:
                     stops.append(ready)

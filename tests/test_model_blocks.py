@@ -37,23 +37,19 @@ def steady(current=80e-6):
 
 def test_pulses_that_lose_charge_at_their_start():
     fit = model_params.pulse_fit(charges_for(0.5e-9), steady())
-    scale, dead = fit[("p", "up")]
+    scale, lost = fit[("p", "up")]
     assert scale == pytest.approx(1.0, rel=1e-6)
-    assert dead == pytest.approx(0.3e-9, rel=1e-6)
-    params = model_params.pulse_params(fit, RESET)
-    assert params["p_dead_up_s"] == pytest.approx(0.5e-9, rel=1e-6)
-    assert params["i_dead_dn_s"] == pytest.approx(0.5e-9, rel=1e-6)
+    assert lost == pytest.approx(80e-6 * 0.3e-9, rel=1e-6)
+    assert model_params.pulse_params(fit)["i_pulse_dn"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_pulses_below_their_steady_current():
     fit = model_params.pulse_fit(charges_for(0.1e-9, scale=0.8), steady())
-    assert fit[("p", "dn")][0] == pytest.approx(0.8, rel=1e-6)
-    params = model_params.pulse_params(fit, RESET)
-    assert params["i_pulse_up"] == pytest.approx(0.8, rel=1e-6)
-    assert params["p_dead_up_s"] == 0.0
+    assert fit[("p", "dn")] == (pytest.approx(0.8, rel=1e-6), pytest.approx(0.0, abs=1e-20))
+    assert model_params.pulse_params(fit)["i_pulse_up"] == pytest.approx(0.8, rel=1e-6)
     # twice the steady current, as from a swapped ammeter, fails
     with pytest.raises(SimulationError):
-        model_params.pulse_params(model_params.pulse_fit(charges_for(0.0, scale=2.0), steady()), RESET)
+        model_params.pulse_params(model_params.pulse_fit(charges_for(0.0, scale=2.0), steady()))
 
 
 def test_pulse_of_the_wrong_sign_fails():
@@ -174,35 +170,33 @@ def test_operating_point_without_a_band_fails():
 
 # DEAD TIME AND WINDOW IN THE LOOP
 
-def test_pump_delivers_nothing_within_its_dead_time():
+def test_pump_pulses_take_their_measured_share():
     params = dict(nominal_params())
-    params["p_dead_up_s"] = 1e-9
+    params["p_pulse_up"] = 0.8
     loop = Loop(check_params(params))
     loop.start_locked(3, 16)
-    loop.t = 0.0
     loop.drive = Drive(bias_en=True, ring_en=True, pfd_en=True, band=3, n=16)
-    loop.up, loop.up_rise = True, 0.0
-    assert loop._currents(0.5e-9)[1] == 0.0
-    assert loop._currents(1.5e-9)[1] == pytest.approx(80e-6, rel=0.01)
-    assert loop._currents(0.5e-9)[0] == pytest.approx(20e-6, rel=0.01)
+    loop.up = True
+    i_int, i_prop = loop._currents(0.0)
+    assert i_prop == pytest.approx(0.8 * 80e-6, rel=0.01)
+    assert i_int == pytest.approx(20e-6, rel=0.01)
 
 
-@pytest.mark.parametrize("dead", [0.0, 1e-9])
-def test_first_cycle_kick_shrinks_with_the_dead_time(dead):
-    # a lag of 2.5 ns gives an up pulse of about 2.75 ns; a dead time of 1 ns cuts its charge by a third
+def test_first_cycle_kick_follows_the_pulse_share():
+    # the kick of a 2.5 ns lag, less its share of the first cycle's ring phase, scales with the share
     rises = []
-    for value in (0.0, dead):
+    for share in (1.0, 0.5):
         params = dict(nominal_params())
-        params["p_dead_up_s"] = value
+        params["p_pulse_up"] = share
+        params["i_pulse_up"] = params["i_pulse_dn"] = 1e-6
+        params["vco_tau_s"] = 0.0
         loop = Loop(check_params(params))
         loop.start_locked(3, 16, lag_s=2.5e-9)
         f0 = loop.bands.frequency(3, loop.vc)
         rises.append(loop.step(Drive(bias_en=True, ring_en=True, pfd_en=True, out_en=True, band=3, n=16))
                      .f_out_hz - f0)
-    if dead:
-        assert 0.45 < rises[1] / rises[0] < 0.85
-    else:
-        assert rises[1] == rises[0]
+    # the pulse ends earlier in the faster ring, so the ratio falls a little below the share
+    assert rises[1] / rises[0] == pytest.approx(0.47, abs=0.04)
 
 
 def test_lock_window_sides_apart():

@@ -149,6 +149,10 @@ async def figure_runs(dut):
     result["ramp_errors_pct"] = runs.ramps
     if last is None:
         runs.failures.append("750->800 ramp after trim: not run as a ramp")
+    else:
+        result["ramp_error_pct"] = last
+        if last > RAMP_PCT:
+            runs.failures.append(f"750->800 ramp after trim: {last:.3f}% off the command")
 
     # bands outside band_full were measured at their top only, which serves the search's counts alone
     closed = sorted({pins.band for pins in h.trace.pins if pins.pfd_en})
@@ -156,10 +160,6 @@ async def figure_runs(dut):
     if partial:
         runs.failures.append(f"loop closed in band {', '.join(map(str, partial))}, measured at its top only")
     result["bands_closed"] = closed
-    else:
-        result["ramp_error_pct"] = last
-        if last > RAMP_PCT:
-            runs.failures.append(f"750->800 ramp after trim: {last:.3f}% off the command")
     write(result)
 
 
