@@ -81,7 +81,7 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
 
 def model_step(params, band, cycles, first):
     """Per-cycle output frequency of the model from lock at 400 MHz, n to 9 at cycle first."""
-    loop = Loop(params, temp_c=params["temp_c"])
+    loop = Loop(params, temp_c=params["temp_c"], lock_window=False)
     loop.start_locked(band, N_FROM)
     freq = []
     for k in range(cycles):
@@ -110,9 +110,9 @@ def main():
     cells = lock.netlist_text(os.environ.get("SIGNOFF_NETLIST"), [])
 
     params, cpu = model_params.measure_blocks(workdir, pairs=[(N_FROM * F_REF / 1e6, N_TO * F_REF / 1e6)],
-                                              others=False)
+                                              others=False, window=False)
     save_params(params, workdir / "params.json")
-    loop = Loop(params, temp_c=params["temp_c"])
+    loop = Loop(params, temp_c=params["temp_c"], lock_window=False)
     band, vc0 = step_band(loop.bands, params["drift_guard"], vdd)
     slope = loop.bands.slope(band, vc0)
     print(f"band = {band}")

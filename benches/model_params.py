@@ -781,11 +781,12 @@ def run_decks(decks, folder, pool):
     return {name: pool.submit(lambda n=name, d=deck: spice.run_many([(n, d)], folder, 1)[n]) for name, deck in decks}
 
 
-def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_MHZ, others=True):
+def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_MHZ, others=True, window=True):
     """Measure every block at the corner once; returns the model's parameter dict and CPU seconds by deck.
 
     Every band is run at its top for the search, and whole curves only for the bands that the search
-    takes for pairs, with those that it may take instead where others is set (see curve_bands)."""
+    takes for pairs, with those that it may take instead where others is set (see curve_bands). The lock
+    window is left out where window is not set."""
     env = env or corner()
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     vdd = env["vdd"]
@@ -797,7 +798,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
         rest = run_decks([
             ("mp_lag", lag_deck(env, "mp_lag")),
             ("mp_charge", charge_deck(env, "mp_charge")),
-            ("mp_window", window_deck(env, "mp_window")),
+            *([("mp_window", window_deck(env, "mp_window"))] if window else []),
             ("mp_pfd", pfd_deck(env, "mp_pfd")),
             ("mp_ramp", ramp_text),
             ("mp_pumps", pump_deck(env, "mp_pumps")),
@@ -850,7 +851,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
 
     # PFD reset pulse and lock window, and the charge of short pulses
     reset = read_pfd(folder, "mp_pfd", vdd)
-    window = read_window(folder, "mp_window", vdd)
+    edges = read_window(folder, "mp_window", vdd) if window else {"lead": None, "lag": None}
     at = VC_POINTS.index(CHARGE_VC)
     steady = {(pump, side): float(pumps[f"{pump}_{side}"][at]) for pump in "pi" for side in ("up", "dn")}
     fit = pulse_fit(pulse_charges(spice.table(folder / "mp_charge.txt")), steady)
@@ -865,8 +866,8 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
         "p_up_a": pumps["p_up"].tolist(), "p_dn_a": pumps["p_dn"].tolist(),
         "i_up_a": pumps["i_up"].tolist(), "i_dn_a": pumps["i_dn"].tolist(),
         "bw_lo_scale": lo_scale,
-        "reset_s": reset, "lwin_s": min(window.values()),
-        "lwin_lead_s": window["lead"], "lwin_lag_s": window["lag"],
+        "reset_s": reset, "lwin_s": min(edges.values()) if window else None,
+        "lwin_lead_s": edges["lead"], "lwin_lag_s": edges["lag"],
         **pulse_params(fit),
         "pulse_lost_c": {f"{pump}_{side}": lost for (pump, side), (_, lost) in fit.items()},
         "ota_offset_v": offset, "ota_offset_op_v": offset_op, "ota_gbw_hz": ota_bw,

@@ -22,7 +22,7 @@ PULSE_SCALES = ("p_pulse_up", "p_pulse_dn", "i_pulse_up", "i_pulse_dn")
 REQUIRED = {
     "vdd": (), "temp_c": (), "f_ref_hz": (), "r1_ohm": (), "c1_f": (), "c2_f": (),
     "pump_v": (5,), "p_up_a": (5,), "p_dn_a": (5,), "i_up_a": (5,), "i_dn_a": (5,), "bw_lo_scale": (),
-    "reset_s": (), "lwin_s": (), "ota_offset_v": (),
+    "reset_s": (), "ota_offset_v": (),
     "ramp_zero_up_a": (), "ramp_zero_dn_a": (), "preset_tau_s": (),
     "bias_delay_s": (), "ring_delay_s": (), "drift_guard": (), "vco_tau_s": (), "vco_delay_s": (),
 }
@@ -70,8 +70,18 @@ def check_params(params):
         checked["drift_temps_c"] = checked["drift_factor"] = None
 
     # lock window on each side and the pumps' current in pulses against their steady current, where measured
-    for side in ("lead", "lag"):
-        checked[f"lwin_{side}_s"] = float(params.get(f"lwin_{side}_s", checked["lwin_s"]))
+    # The agreement bench measures no lock window, since its step does not read lwin.
+    if params.get("lwin_s") is None:
+        checked["lwin_s"] = checked["lwin_lead_s"] = checked["lwin_lag_s"] = None
+    else:
+        try:
+            checked["lwin_s"] = float(params["lwin_s"])
+            for side in ("lead", "lag"):
+                checked[f"lwin_{side}_s"] = float(params.get(f"lwin_{side}_s", checked["lwin_s"]))
+        except (TypeError, ValueError):
+            raise ValueError("parameters lwin_s, lwin_lead_s and lwin_lag_s must be numbers") from None
+        if not all(0 < checked[f"lwin_{side}_s"] < 20e-9 for side in ("lead", "lag")):
+            raise ValueError("the lock window must lie between 0 and 20 ns")
     for key in PULSE_SCALES:
         checked[key] = float(params.get(key, 1.0))
         if not 0.0 < checked[key] < 2.0:
@@ -95,7 +105,7 @@ def check_params(params):
     for key in ("r1_ohm", "c1_f", "c2_f", "vdd", "f_ref_hz", "preset_tau_s"):
         if checked[key] <= 0:
             raise ValueError(f"parameter {key} must be positive")
-    for key in ("vco_tau_s", "vco_delay_s", "lwin_lead_s", "lwin_lag_s"):
+    for key in ("vco_tau_s", "vco_delay_s"):
         if checked[key] < 0:
             raise ValueError(f"parameter {key} must not be negative")
     if np.any(np.diff(checked["band_vc"]) <= 0) or np.any(np.diff(checked["pump_v"]) <= 0):
@@ -287,7 +297,7 @@ class Drive:
 @dataclass
 class Sense:
     pol: bool
-    lwin: bool
+    lwin: bool | None                             # None where no lock window was measured
     tap_times: list = field(default_factory=list)
     f_out_hz: float = 0.0
     out_on: bool = False
@@ -300,8 +310,11 @@ class Sense:
 # LOOP
 
 class Loop:
-    def __init__(self, params, temp_c=None, seed=1):
+    def __init__(self, params, temp_c=None, seed=1, lock_window=True):
         self.params = check_params(params)
+        self.windowed = self.params["lwin_s"] is not None
+        if lock_window and not self.windowed:
+            raise ValueError("no lock window in the parameters, so lwin cannot be modelled")
         self.bands = Bands(self.params)
         self.temp_c = self.params["temp_c"] if temp_c is None else temp_c   # the bands drift from there
         self.ring_dead = False
@@ -426,7 +439,7 @@ class Loop:
 
     def _ref_edge(self, t):
         self.ref_pol = self.dn
-        self.ref_dirty = self.dn and t - self.dn_rise >= self.params["lwin_lead_s"]
+        self.ref_dirty = self.windowed and self.dn and t - self.dn_rise >= self.params["lwin_lead_s"]
         if self.drive.pfd_en:
             self.up = True
             if self.dn and self.reset_at == math.inf:
@@ -457,7 +470,7 @@ class Loop:
         t0 = self.t
         t_end = t0 + self.period
         t_drive = t0 + 1e-9
-        t_window = t0 + params["lwin_lag_s"]
+        t_window = t0 + params["lwin_lag_s"] if self.windowed else math.inf
 
         # late fb edge of the last cycle takes this cycle's modulus
         if self.pending_n is not None:
@@ -559,7 +572,7 @@ class Loop:
             near = [edge - t0 for edge in self.fb_edges if abs(edge - t0) < 0.5 * self.period]
             if near:
                 phase_error = min(near, key=abs)
-        return Sense(pol=bool(pol), lwin=bool(dirty), tap_times=tap_times,
+        return Sense(pol=bool(pol), lwin=bool(dirty) if self.windowed else None, tap_times=tap_times,
                      f_out_hz=cycles / self.period, out_on=bool(drive.out_en and self.running),
                      phase_error_s=phase_error, vc=self.vc, vint=self.vint, band=drive.band)
 

@@ -212,3 +212,15 @@ def test_lock_window_sides_apart():
     loop = Loop(check_params(params))
     loop.start_locked(3, 16, lag_s=5.0e-9)
     assert loop.step(drive).lwin
+
+
+def test_loop_without_a_lock_window():
+    params = dict(nominal_params())
+    del params["lwin_s"]
+    with pytest.raises(ValueError):
+        Loop(params)
+    loop = Loop(params, lock_window=False)
+    loop.start_locked(3, 16, lag_s=6e-9)
+    sense = loop.step(Drive(bias_en=True, ring_en=True, pfd_en=True, out_en=True, band=3, n=16))
+    assert sense.lwin is None
+    assert sense.f_out_hz > 800e6
