@@ -19,7 +19,7 @@ from model.spice import SimulationError  # noqa: E402
 F_REF = lock.F_REF
 N_FROM, N_TO = 8, 9
 BEFORE_CYCLES = 3        # cycles at 400 MHz after closing, before the step
-AFTER_CYCLES = 8         # the transistors' overshoot peaks in the seventh or eighth cycle
+AFTER_CYCLES = 8         # seven whole cycles from the step, which hold the worst difference at every corner
 PROBE_FROM = 70e-9
 PROBE_STOP = 105e-9
 TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds of phase
