@@ -32,6 +32,9 @@ Agreement bench, worst per-cycle difference over the step size:
 | Corner | Before: CI run of ee244ff | This bench with steady pump currents | This bench | Run |
 |---|---|---|---|---|
 | tt | 13.67% (band 11) | 9.96% | 4.52% (band 11) | agreement bench at tt on commit 4802408 |
+| ss | 14.41% | 10.23% | 11.74% (band 6) | agreement bench at ss on commit 4802408 |
 | ff | 16.07% | 9.05% | 2.96% (band 15) | agreement bench at ff on commit 4802408 |
 
 The middle column is the model alone, run on the parameters and transistor step that the bench saved, with the four pulse scales set to 1. The rest of the change between the first two columns comes from the band curves, which now have three points (0.28, 0.47 and 0.67 vdd) in place of five, and from the lag fitted to the kick. At tt the model's first cycle after the step is now 415.0 MHz against 413.4 MHz on transistors.
+
+At ss the gap is not closed. The pulses there deliver 0.72 to 0.76 of the steady current, and with that the model's first cycle (412.1 MHz) meets the transistors' (411.2 MHz), but from the third cycle on the model runs behind them, and seven cycles after the step it reaches 455.3 MHz where the transistors overshoot to 457.8 MHz. The integral pump at its steady current would give 9.26%, and the control lag left out 13.18%, so neither accounts for the gap, and its cause is still open.
