@@ -64,26 +64,38 @@ module clodra_regs #(
   logic loss_of_lock, no_band, eor, refused;
 
   // WRITE CHECKS
-  // The largest entry times 25 is registered, so the length check is short.
-  logic [12:0] code_need;
-  logic        length_ok;
+  // A length or trim write is refused where an entry scaled by 25/L passes code 255. One
+  // comparison serves both, as the two writes go to different addresses. The largest entry
+  // times 25 is registered, so the length check is short, and a trim write goes into it at
+  // once because the largest entry follows the write two edges later.
+  logic [12:0] code_need, trim_need, need;
+  logic [7:0]  need_entry, length_operand;
+  logic [15:0] code_bound;
+  logic        scale_ok, length_ok;
+
+  assign need_entry = (trim_write && wdata > max_entry) ? wdata : max_entry;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) code_need <= '0;
-    else        code_need <= 13'(max_entry) * 13'd25;
+    else        code_need <= 13'(need_entry) * 13'd25;
   end
 
-  assign length_ok = (wdata >= 8'(MIN_LENGTH)) && (16'(code_need) <= 16'(wdata) * 16'd255);
+  assign trim_need      = 13'(wdata) * 13'd25;
+  assign need           = (addr == A_TRIM) ? trim_need : code_need;
+  assign length_operand = (addr == A_TRIM) ? ramp_length : wdata;
+  assign code_bound     = {length_operand, 8'd0} - 16'(length_operand);
+  assign scale_ok       = 16'(need) <= code_bound;
+  assign length_ok      = wdata >= 8'(MIN_LENGTH) && scale_ok;
 
   logic write_control, write_target, write_length, write_band, write_select, write_window, write_delay;
   logic refuse;
 
-  assign write_control = we && addr == A_CONTROL;
+  assign write_control = we && addr == A_CONTROL && !(busy && wdata[2] != manual_band);
   assign write_target  = we && addr == A_TARGET  && wdata >= 8'd8 && wdata <= 8'd16;
   assign write_length  = we && addr == A_LENGTH  && length_ok;
   assign write_band    = we && addr == A_BAND    && manual_band && !busy && wdata < 8'd16;
   assign write_select  = we && addr == A_SELECT  && wdata < 8'd8;
-  assign trim_write    = we && addr == A_TRIM    && !busy;
+  assign trim_write    = we && addr == A_TRIM    && !busy && scale_ok;
   assign write_window  = we && addr == A_WINDOW  && wdata >= 8'(MIN_WINDOW) && wdata <= 8'(MAX_WINDOW);
   assign write_delay   = we && addr == A_DELAY   && wdata < 8'd16;
 
