@@ -38,7 +38,9 @@ PRESET_NS = 150.0
 PRESET_ORDER = ("hi", "lo", "mid")
 
 # pulse charge: fb lag (positive) or lead of the PFD's inputs, ns; 2.5 ns is one ring period at 400 MHz
-CHARGE_CASES = {"zero": 0.0, "lag1": 1.25, "lag2": 2.5, "lead1": -1.25, "lead2": -2.5}
+# The leads come first, so that no fb pulse runs into the next one.
+CHARGE_CASES = {"zero": 0.0, "lead1": -1.25, "lead2": -2.5, "lead6": -6.0, "lag1": 1.25, "lag2": 2.5, "lag6": 6.0}
+CHARGE_EARLY_NS = 2.5           # pulses take one share of the steady current up to here and another after
 CHARGE_VC = 0.47
 
 # lock window: the offset walks by one step a reference cycle
@@ -487,14 +489,14 @@ def charge_edges():
     """Reference and fb edge times (s) of the pulse charge run, and each case's cycle as (start, stop).
 
     The cases follow one another in one PFD and pump, after a first aligned cycle from the operating
-    point. Each cycle runs from 3 ns before its reference edge, so that it holds that edge's pulses whole.
+    point. Each cycle runs from 7 ns before its reference edge, so that it holds that edge's pulses whole.
     """
     period = 1 / lock.F_REF
     refs = [2e-9 + k * period for k in range(len(CHARGE_CASES) + 1)]
     fbs, cycles = [refs[0]], {}
     for k, (tag, lag_ns) in enumerate(CHARGE_CASES.items(), start=1):
         fbs.append(refs[k] + lag_ns * 1e-9)
-        cycles[tag] = (refs[k] - 3e-9, refs[k] - 3e-9 + period)
+        cycles[tag] = (refs[k] - 7e-9, refs[k] - 7e-9 + period)
     return refs, fbs, cycles
 
 
@@ -554,36 +556,38 @@ def pulse_charges(data):
 
 
 def pulse_fit(charges, currents):
-    """Current scale and lost charge of each pump side's pulses, against its steady current.
+    """Shares of the steady current that each pump side delivers in pulses, early and late.
 
-    currents maps (pump, side) to the steady current at CHARGE_VC. Beyond the aligned case, a pulse
-    w longer delivers scale I w - lost, fitted through the two widths of each side."""
+    currents maps (pump, side) to the steady current at CHARGE_VC. The early share is the charge of a
+    pulse CHARGE_EARLY_NS longer than the aligned case's over the steady current's; the late share
+    that of the widest pulse beyond it. The share of the shortest pulse is returned as a check."""
     found = {}
     for pump in "pi":
         for side, sign in (("up", 1), ("dn", -1)):
-            points = sorted((abs(lag_ns) * 1e-9, sign * (charges[(pump, tag)] - charges[(pump, "zero")]))
-                            for tag, lag_ns in CHARGE_CASES.items() if lag_ns * sign > 0)
-            if len(points) != 2:
-                raise SimulationError(f"{pump} pump {side}: {len(points)} pulse widths, 2 needed")
-            (w1, q1), (w2, q2) = points
-            slope = (q2 - q1) / (w2 - w1)
-            if q1 <= 0 or slope <= 0:
-                raise SimulationError(f"{pump} pump {side}: pulses of {w1 * 1e9:.2f} and {w2 * 1e9:.2f} ns "
-                                      f"delivered {q1 * 1e15:.1f} and {q2 * 1e15:.1f} fC")
-            found[(pump, side)] = (slope / currents[(pump, side)], slope * w2 - q2)
+            points = dict((abs(lag_ns), sign * (charges[(pump, tag)] - charges[(pump, "zero")]))
+                          for tag, lag_ns in CHARGE_CASES.items() if lag_ns * sign > 0)
+            if CHARGE_EARLY_NS not in points or len(points) != 3:
+                raise SimulationError(f"{pump} pump {side}: pulse widths {sorted(points)} ns, three with "
+                                      f"{CHARGE_EARLY_NS} ns among them needed")
+            if min(points.values()) <= 0:
+                raise SimulationError(f"{pump} pump {side}: a pulse delivered no charge")
+            current = currents[(pump, side)]
+            shortest, widest = min(points), max(points)
+            early = points[CHARGE_EARLY_NS] / (current * CHARGE_EARLY_NS * 1e-9)
+            late = (points[widest] - points[CHARGE_EARLY_NS]) / (current * (widest - CHARGE_EARLY_NS) * 1e-9)
+            found[(pump, side)] = (early, late, points[shortest] / (current * shortest * 1e-9))
     return found
 
 
 def pulse_params(fit):
-    """Model parameters from pulse_fit: the scale of each pump side's current in pulses.
-
-    The lost charge is printed but not modelled, because a loss at every pulse would make a dead zone
-    around lock that the fit, taken at 1.25 and 2.5 ns, does not show."""
+    """Model parameters from pulse_fit: the early and late shares of each pump side."""
     params = {}
-    for (pump, side), (scale, _) in fit.items():
-        if not 0.3 < scale < 1.5:
-            raise SimulationError(f"{pump} pump {side}: pulses deliver {scale:.2f} of the steady current")
-        params[f"{pump}_pulse_{side}"] = scale
+    for (pump, side), (early, late, _) in fit.items():
+        for name, share in (("pulse", early), ("pulse_late", late)):
+            if not 0.3 < share < 1.5:
+                raise SimulationError(f"{pump} pump {side}: pulses deliver {share:.2f} of the steady current")
+            params[f"{pump}_{name}_{side}"] = share
+    params["pulse_early_s"] = CHARGE_EARLY_NS * 1e-9
     return params
 
 
@@ -869,7 +873,7 @@ def measure_blocks(folder=None, env=None, jobs=PROCESSES, pairs=bandplan.PAIRS_M
         "reset_s": reset, "lwin_s": min(edges.values()) if window else None,
         "lwin_lead_s": edges["lead"], "lwin_lag_s": edges["lag"],
         **pulse_params(fit),
-        "pulse_lost_c": {f"{pump}_{side}": lost for (pump, side), (_, lost) in fit.items()},
+        "pulse_short_share": {f"{pump}_{side}": short for (pump, side), (_, _, short) in fit.items()},
         "ota_offset_v": offset, "ota_offset_op_v": offset_op, "ota_gbw_hz": ota_bw,
         "band_vc": (np.array(BAND_POINTS) * vdd).tolist(), "band_mhz": complete_curves(tops, curves),
         "band_full": sorted(curves), "band_tops_mhz": [tops[band] for band in BANDS],
@@ -929,8 +933,8 @@ def summary(params):
               f"vco_delay_ns = {params['vco_delay_s'] * 1e9:.2f}",
               f"lwin_lead_ns = {params['lwin_lead_s'] * 1e9:.3f}",
               f"lwin_lag_ns = {params['lwin_lag_s'] * 1e9:.3f}"]
-    lines += [f"{key} = {params[key]:.4f}" for key in loop.PULSE_SCALES]
-    lines += [f"{key}_lost_fc = {value * 1e15:.2f}" for key, value in params.get("pulse_lost_c", {}).items()]
+    lines += [f"{key} = {params[key]:.4f}" for key in loop.PULSE_SCALES + loop.LATE_SCALES]
+    lines += [f"{key}_short_share = {value:.4f}" for key, value in params.get("pulse_short_share", {}).items()]
     lines.append(f"# whole band curves: {' '.join(map(str, params['band_full']))}, the others at their top only")
     first, low = step_overshoot(params, point)
     lines += [f"step_start_ps = {first * 1e12:.1f}", f"step_overshoot_pct = {100 * max(-low, 0) / first:.1f}"]

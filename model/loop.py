@@ -18,6 +18,7 @@ PRESET_LEVELS = {"lo": 0.28, "mid": 0.47, "hi": 0.67}
 H_MAX = 0.5e-9                               # longest integration segment
 TABLE_STEP = 1e-3                            # band table resolution, V
 PULSE_SCALES = ("p_pulse_up", "p_pulse_dn", "i_pulse_up", "i_pulse_dn")
+LATE_SCALES = ("p_pulse_late_up", "p_pulse_late_dn", "i_pulse_late_up", "i_pulse_late_dn")
 
 REQUIRED = {
     "vdd": (), "temp_c": (), "f_ref_hz": (), "r1_ohm": (), "c1_f": (), "c2_f": (),
@@ -82,10 +83,14 @@ def check_params(params):
             raise ValueError("parameters lwin_s, lwin_lead_s and lwin_lag_s must be numbers") from None
         if not all(0 < checked[f"lwin_{side}_s"] < 20e-9 for side in ("lead", "lag")):
             raise ValueError("the lock window must lie between 0 and 20 ns")
-    for key in PULSE_SCALES:
+    for key, late in zip(PULSE_SCALES, LATE_SCALES):
         checked[key] = float(params.get(key, 1.0))
-        if not 0.0 < checked[key] < 2.0:
-            raise ValueError(f"parameter {key} must lie between 0 and 2")
+        checked[late] = float(params.get(late, checked[key]))
+        if not 0.0 < checked[key] < 2.0 or not 0.0 < checked[late] < 2.0:
+            raise ValueError(f"parameters {key} and {late} must lie between 0 and 2")
+    checked["pulse_early_s"] = float(params.get("pulse_early_s", 0.0))
+    if not 0.0 <= checked["pulse_early_s"] < 20e-9:
+        raise ValueError("parameter pulse_early_s must lie from 0 to 20 ns")
     full = params.get("band_full", list(range(16)))
     if not isinstance(full, (list, tuple)) or not all(float(b) == int(b) and 0 <= b <= 15 for b in full):
         raise ValueError("parameter band_full must list bands 0 to 15")
@@ -336,7 +341,7 @@ class Loop:
         self.pending_n = None                     # modulus assumed for an fb edge late in a cycle
         self.up = self.dn = False
         self.reset_at = math.inf
-        self.dn_rise = -math.inf
+        self.up_rise = self.dn_rise = -math.inf
         self.fb_edges = []
 
     # STATE HELPERS
@@ -398,13 +403,15 @@ class Loop:
         else:
             scale = params["bw_lo_scale"] if drive.bw_lo else 1.0
             i_int = i_prop = 0.0
-            # pulses deliver the measured share of the steady current
+            # pulses deliver the measured share of the steady current, early and late
             if self.up:
-                i_int += scale * params["i_pulse_up"] * pump_current(params, "i_up_a", self.vint)
-                i_prop += scale * params["p_pulse_up"] * pump_current(params, "p_up_a", self.vc)
+                late = "late_" if t >= self.up_rise + params["pulse_early_s"] else ""
+                i_int += scale * params[f"i_pulse_{late}up"] * pump_current(params, "i_up_a", self.vint)
+                i_prop += scale * params[f"p_pulse_{late}up"] * pump_current(params, "p_up_a", self.vc)
             if self.dn:
-                i_int -= scale * params["i_pulse_dn"] * pump_current(params, "i_dn_a", self.vint)
-                i_prop -= scale * params["p_pulse_dn"] * pump_current(params, "p_dn_a", self.vc)
+                late = "late_" if t >= self.dn_rise + params["pulse_early_s"] else ""
+                i_int -= scale * params[f"i_pulse_{late}dn"] * pump_current(params, "i_dn_a", self.vint)
+                i_prop -= scale * params[f"p_pulse_{late}dn"] * pump_current(params, "p_dn_a", self.vc)
             if drive.rup:
                 i_int += ramp_current(params, "up", drive.code)
             if drive.rdn:
@@ -441,6 +448,8 @@ class Loop:
         self.ref_pol = self.dn
         self.ref_dirty = self.windowed and self.dn and t - self.dn_rise >= self.params["lwin_lead_s"]
         if self.drive.pfd_en:
+            if not self.up:
+                self.up_rise = t
             self.up = True
             if self.dn and self.reset_at == math.inf:
                 self.reset_at = t + self.params["reset_s"]
@@ -515,6 +524,9 @@ class Loop:
                 stops.append(t_window)
             if self.reset_at > t:
                 stops.append(self.reset_at)
+            for on, rise in ((self.up, self.up_rise), (self.dn, self.dn_rise)):
+                if on and rise + params["pulse_early_s"] > t:
+                    stops.append(rise + params["pulse_early_s"])
             for ready in (self.bias_ready, self.ring_ready, self.bias_ready + params["ring_delay_s"]):
                 if ready > t:
                     stops.append(ready)

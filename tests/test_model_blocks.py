@@ -36,17 +36,21 @@ def steady(current=80e-6):
 
 
 def test_pulses_that_lose_charge_at_their_start():
+    # a pulse w beyond the aligned case delivers I (w + 0.2 ns - 0.5 ns)
     fit = model_params.pulse_fit(charges_for(0.5e-9), steady())
-    scale, lost = fit[("p", "up")]
-    assert scale == pytest.approx(1.0, rel=1e-6)
-    assert lost == pytest.approx(80e-6 * 0.3e-9, rel=1e-6)
-    assert model_params.pulse_params(fit)["i_pulse_dn"] == pytest.approx(1.0, rel=1e-6)
+    early, late, short = fit[("p", "up")]
+    assert early == pytest.approx(2.2 / 2.5, rel=1e-6)
+    assert late == pytest.approx(1.0, rel=1e-6)
+    assert short == pytest.approx(0.95 / 1.25, rel=1e-6)
+    params = model_params.pulse_params(fit)
+    assert params["i_pulse_dn"] == pytest.approx(2.2 / 2.5, rel=1e-6)
+    assert params["i_pulse_late_dn"] == pytest.approx(1.0, rel=1e-6)
+    assert params["pulse_early_s"] == pytest.approx(2.5e-9)
 
 
 def test_pulses_below_their_steady_current():
     fit = model_params.pulse_fit(charges_for(0.1e-9, scale=0.8), steady())
-    assert fit[("p", "dn")] == (pytest.approx(0.8, rel=1e-6), pytest.approx(0.0, abs=1e-20))
-    assert model_params.pulse_params(fit)["i_pulse_up"] == pytest.approx(0.8, rel=1e-6)
+    assert fit[("p", "dn")] == pytest.approx((0.8, 0.8, 0.8), rel=1e-6)
     # twice the steady current, as from a swapped ammeter, fails
     with pytest.raises(SimulationError):
         model_params.pulse_params(model_params.pulse_fit(charges_for(0.0, scale=2.0), steady()))
@@ -54,7 +58,7 @@ def test_pulses_below_their_steady_current():
 
 def test_pulse_of_the_wrong_sign_fails():
     charges = charges_for(0.5e-9)
-    for tag in ("lag1", "lag2"):
+    for tag in ("lag1", "lag2", "lag6"):
         charges[("p", tag)] = -charges[("p", tag)]
     with pytest.raises(SimulationError):
         model_params.pulse_fit(charges, steady())
@@ -172,14 +176,15 @@ def test_operating_point_without_a_band_fails():
 
 def test_pump_pulses_take_their_measured_share():
     params = dict(nominal_params())
-    params["p_pulse_up"] = 0.8
+    params["p_pulse_up"], params["p_pulse_late_up"], params["pulse_early_s"] = 0.8, 0.9, 2.5e-9
     loop = Loop(check_params(params))
     loop.start_locked(3, 16)
     loop.drive = Drive(bias_en=True, ring_en=True, pfd_en=True, band=3, n=16)
-    loop.up = True
-    i_int, i_prop = loop._currents(0.0)
+    loop.up, loop.up_rise = True, 0.0
+    i_int, i_prop = loop._currents(1e-9)
     assert i_prop == pytest.approx(0.8 * 80e-6, rel=0.01)
     assert i_int == pytest.approx(20e-6, rel=0.01)
+    assert loop._currents(3e-9)[1] == pytest.approx(0.9 * 80e-6, rel=0.01)
 
 
 def test_first_cycle_kick_follows_the_pulse_share():
@@ -187,8 +192,8 @@ def test_first_cycle_kick_follows_the_pulse_share():
     rises = []
     for share in (1.0, 0.5):
         params = dict(nominal_params())
-        params["p_pulse_up"] = share
-        params["i_pulse_up"] = params["i_pulse_dn"] = 1e-6
+        params["p_pulse_up"] = params["p_pulse_late_up"] = share
+        params["i_pulse_up"] = params["i_pulse_dn"] = params["i_pulse_late_up"] = params["i_pulse_late_dn"] = 1e-6
         params["vco_tau_s"] = 0.0
         loop = Loop(check_params(params))
         loop.start_locked(3, 16, lag_s=2.5e-9)
