@@ -18,8 +18,8 @@ from model.spice import SimulationError  # noqa: E402
 
 F_REF = lock.F_REF
 N_FROM, N_TO = 8, 9
-BEFORE_CYCLES = 4        # cycles at 400 MHz after closing, before the step
-AFTER_CYCLES = 10        # the worst cycle is the second or third after the step at every corner
+BEFORE_CYCLES = 3        # cycles at 400 MHz after closing, before the step
+AFTER_CYCLES = 8         # seven whole cycles from the step, which hold the worst difference at every corner
 PROBE_FROM = 70e-9
 PROBE_STOP = 105e-9
 TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds of phase
@@ -28,16 +28,16 @@ TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds
 # BAND AND PRESET
 
 def step_band(bands, guard, vdd):
-    """The band that the search takes for the 400/450 pair, moved up until it holds both ends."""
-    threshold = 1e6 * bandplan.top_threshold(N_TO * F_REF / 1e6, guard)
-    low, high = lock.VC_LO * vdd, lock.VC_HI * vdd
-    for band in sorted(range(16), key=lambda band: bands.frequency(band, high)):
-        if bands.frequency(band, high) < threshold:
-            continue
-        vc = bands.control_for(band, N_FROM * F_REF)
-        if vc is not None and low <= vc and bands.control_for(band, N_TO * F_REF) is not None:
-            return band, vc
-    raise SimulationError("no band holds 400 and 450 MHz")
+    """The band that the search takes for the 400/450 pair, and vc at 400 MHz in it."""
+    top_v = bandplan.TOP_FRACTION * vdd
+    tops = {band: bands.frequency(band, top_v) / 1e6 for band in range(16)}
+    band = bandplan.searched_band(tops, (N_FROM * F_REF / 1e6, N_TO * F_REF / 1e6), guard)
+    if band is None:
+        raise SimulationError("the search takes no band for 400/450 MHz")
+    vc = bands.control_for(band, N_FROM * F_REF)
+    if vc is None or bands.control_for(band, N_TO * F_REF) is None:
+        raise SimulationError(f"band {band}, which the search takes, does not hold 400 and 450 MHz")
+    return band, vc
 
 
 def modulus_step(vdd, t_step):
@@ -81,7 +81,7 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
 
 def model_step(params, band, cycles, first):
     """Per-cycle output frequency of the model from lock at 400 MHz, n to 9 at cycle first."""
-    loop = Loop(params, temp_c=params["temp_c"])
+    loop = Loop(params, temp_c=params["temp_c"], lock_window=False)
     loop.start_locked(band, N_FROM)
     freq = []
     for k in range(cycles):
@@ -109,9 +109,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cells = lock.netlist_text(os.environ.get("SIGNOFF_NETLIST"), [])
 
-    params, cpu = model_params.measure_blocks(workdir)
+    params, cpu = model_params.measure_blocks(workdir, pairs=[(N_FROM * F_REF / 1e6, N_TO * F_REF / 1e6)],
+                                              others=False, window=False)
     save_params(params, workdir / "params.json")
-    loop = Loop(params, temp_c=params["temp_c"])
+    loop = Loop(params, temp_c=params["temp_c"], lock_window=False)
     band, vc0 = step_band(loop.bands, params["drift_guard"], vdd)
     slope = loop.bands.slope(band, vc0)
     print(f"band = {band}")
@@ -124,7 +125,8 @@ def main():
 
     print(f"probe_mhz = {f_probe / 1e6:.3f}")
     print(f"vc_trimmed_v = {vc:.4f}")
-    print("# per-cycle MHz from the step: transistors (whole deck, schematic), then the model")
+    print("# per-cycle MHz from the step: transistors (whole deck, extracted ring, schematic of the rest), "
+          "then the model")
     print("# transistors: " + " ".join(f"{f / 1e6:.2f}" for f in freq[first:]))
     print("# model:       " + " ".join(f"{f / 1e6:.2f}" for f in model[first:]))
     print(f"worst_cycle = {worst - first}")

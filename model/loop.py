@@ -17,12 +17,13 @@ VC_POINTS = (0.15, 0.28, 0.47, 0.67, 0.85)   # band curve points, fractions of v
 PRESET_LEVELS = {"lo": 0.28, "mid": 0.47, "hi": 0.67}
 H_MAX = 0.5e-9                               # longest integration segment
 TABLE_STEP = 1e-3                            # band table resolution, V
+PULSE_SCALES = ("p_pulse_up", "p_pulse_dn", "i_pulse_up", "i_pulse_dn")
+LATE_SCALES = ("p_pulse_late_up", "p_pulse_late_dn", "i_pulse_late_up", "i_pulse_late_dn")
 
 REQUIRED = {
     "vdd": (), "temp_c": (), "f_ref_hz": (), "r1_ohm": (), "c1_f": (), "c2_f": (),
     "pump_v": (5,), "p_up_a": (5,), "p_dn_a": (5,), "i_up_a": (5,), "i_dn_a": (5,), "bw_lo_scale": (),
-    "reset_s": (), "lwin_s": (), "ota_offset_v": (),
-    "band_vc": (5,), "band_mhz": (16, 5), "drift_temps_c": (3,),
+    "reset_s": (), "ota_offset_v": (),
     "ramp_zero_up_a": (), "ramp_zero_dn_a": (), "preset_tau_s": (),
     "bias_delay_s": (), "ring_delay_s": (), "drift_guard": (), "vco_tau_s": (), "vco_delay_s": (),
 }
@@ -48,10 +49,52 @@ def check_params(params):
             raise ValueError(f"parameter {key} is not finite")
         checked[key] = value if shape else float(value)
 
-    factor = np.asarray(params.get("drift_factor"), dtype=float)
-    if factor.shape not in ((3,), (16, 3)) or not np.all(np.isfinite(factor)):
-        raise ValueError("parameter drift_factor must hold 3 factors or 3 for each of 16 bands")
-    checked["drift_factor"] = factor
+    try:
+        volts = np.asarray(params.get("band_vc"), dtype=float)
+        curves = np.asarray(params.get("band_mhz"), dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("parameters band_vc and band_mhz must be numeric") from None
+    if volts.ndim != 1 or len(volts) < 3 or curves.shape != (16, len(volts)):
+        raise ValueError("parameter band_mhz must hold 16 curves at the 3 or more points of band_vc")
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(curves)):
+        raise ValueError("parameters band_vc and band_mhz must be finite")
+    checked["band_vc"], checked["band_mhz"] = volts, curves
+
+    # The model bench measures no drift, since its figures are all taken at its own temperature.
+    if params.get("drift_factor") is not None:
+        temps = np.asarray(params.get("drift_temps_c"), dtype=float)
+        factor = np.asarray(params["drift_factor"], dtype=float)
+        if temps.shape != (3,) or factor.shape not in ((3,), (16, 3)) or not np.all(np.isfinite(factor)):
+            raise ValueError("parameter drift_factor must hold 3 factors or 3 for each of 16 bands at drift_temps_c")
+        checked["drift_temps_c"], checked["drift_factor"] = temps, factor
+    else:
+        checked["drift_temps_c"] = checked["drift_factor"] = None
+
+    # lock window on each side and the pumps' current in pulses against their steady current, where measured
+    # The agreement bench measures no lock window, since its step does not read lwin.
+    if params.get("lwin_s") is None:
+        checked["lwin_s"] = checked["lwin_lead_s"] = checked["lwin_lag_s"] = None
+    else:
+        try:
+            checked["lwin_s"] = float(params["lwin_s"])
+            for side in ("lead", "lag"):
+                checked[f"lwin_{side}_s"] = float(params.get(f"lwin_{side}_s", checked["lwin_s"]))
+        except (TypeError, ValueError):
+            raise ValueError("parameters lwin_s, lwin_lead_s and lwin_lag_s must be numbers") from None
+        if not all(0 < checked[f"lwin_{side}_s"] < 20e-9 for side in ("lead", "lag")):
+            raise ValueError("the lock window must lie between 0 and 20 ns")
+    for key, late in zip(PULSE_SCALES, LATE_SCALES):
+        checked[key] = float(params.get(key, 1.0))
+        checked[late] = float(params.get(late, checked[key]))
+        if not 0.0 < checked[key] < 2.0 or not 0.0 < checked[late] < 2.0:
+            raise ValueError(f"parameters {key} and {late} must lie between 0 and 2")
+    checked["pulse_early_s"] = float(params.get("pulse_early_s", 0.0))
+    if not 0.0 <= checked["pulse_early_s"] < 20e-9:
+        raise ValueError("parameter pulse_early_s must lie from 0 to 20 ns")
+    full = params.get("band_full", list(range(16)))
+    if not isinstance(full, (list, tuple)) or not all(float(b) == int(b) and 0 <= b <= 15 for b in full):
+        raise ValueError("parameter band_full must list bands 0 to 15")
+    checked["band_full"] = sorted({int(b) for b in full})
 
     for side in ("up", "dn"):
         bits = np.asarray(params.get(f"ramp_bits_{side}_a"), dtype=float)
@@ -184,6 +227,7 @@ class Bands:
             self.tables.append(np.maximum(inside, 0.0).tolist())
         self.temps = params["drift_temps_c"]
         self.factor = params["drift_factor"]
+        self.own_temp = params["temp_c"]
         self.cache = {}
 
     def drift(self, band, temp_c):
@@ -193,6 +237,10 @@ class Bands:
         return self.cache[key]
 
     def _drift(self, band, temp_c):
+        if self.factor is None:
+            if abs(temp_c - self.own_temp) > 0.5:
+                raise ValueError(f"no drift measured, so the bands are known at {self.own_temp:g} C only")
+            return 1.0
         factor = self.factor if self.factor.ndim == 1 else self.factor[band]
         return float(np.interp(temp_c, self.temps, factor))
 
@@ -254,7 +302,7 @@ class Drive:
 @dataclass
 class Sense:
     pol: bool
-    lwin: bool
+    lwin: bool | None                             # None where no lock window was measured
     tap_times: list = field(default_factory=list)
     f_out_hz: float = 0.0
     out_on: bool = False
@@ -267,8 +315,11 @@ class Sense:
 # LOOP
 
 class Loop:
-    def __init__(self, params, temp_c=None, seed=1):
+    def __init__(self, params, temp_c=None, seed=1, lock_window=True):
         self.params = check_params(params)
+        self.windowed = self.params["lwin_s"] is not None
+        if lock_window and not self.windowed:
+            raise ValueError("no lock window in the parameters, so lwin cannot be modelled")
         self.bands = Bands(self.params)
         self.temp_c = self.params["temp_c"] if temp_c is None else temp_c   # the bands drift from there
         self.ring_dead = False
@@ -290,7 +341,7 @@ class Loop:
         self.pending_n = None                     # modulus assumed for an fb edge late in a cycle
         self.up = self.dn = False
         self.reset_at = math.inf
-        self.dn_rise = -math.inf
+        self.up_rise = self.dn_rise = -math.inf
         self.fb_edges = []
 
     # STATE HELPERS
@@ -352,12 +403,15 @@ class Loop:
         else:
             scale = params["bw_lo_scale"] if drive.bw_lo else 1.0
             i_int = i_prop = 0.0
+            # pulses deliver the measured share of the steady current, early and late
             if self.up:
-                i_int += scale * pump_current(params, "i_up_a", self.vint)
-                i_prop += scale * pump_current(params, "p_up_a", self.vc)
+                late = "late_" if t >= self.up_rise + params["pulse_early_s"] else ""
+                i_int += scale * params[f"i_pulse_{late}up"] * pump_current(params, "i_up_a", self.vint)
+                i_prop += scale * params[f"p_pulse_{late}up"] * pump_current(params, "p_up_a", self.vc)
             if self.dn:
-                i_int -= scale * pump_current(params, "i_dn_a", self.vint)
-                i_prop -= scale * pump_current(params, "p_dn_a", self.vc)
+                late = "late_" if t >= self.dn_rise + params["pulse_early_s"] else ""
+                i_int -= scale * params[f"i_pulse_{late}dn"] * pump_current(params, "i_dn_a", self.vint)
+                i_prop -= scale * params[f"p_pulse_{late}dn"] * pump_current(params, "p_dn_a", self.vc)
             if drive.rup:
                 i_int += ramp_current(params, "up", drive.code)
             if drive.rdn:
@@ -392,8 +446,10 @@ class Loop:
 
     def _ref_edge(self, t):
         self.ref_pol = self.dn
-        self.ref_dirty = self.dn and t - self.dn_rise >= self.params["lwin_s"]
+        self.ref_dirty = self.windowed and self.dn and t - self.dn_rise >= self.params["lwin_lead_s"]
         if self.drive.pfd_en:
+            if not self.up:
+                self.up_rise = t
             self.up = True
             if self.dn and self.reset_at == math.inf:
                 self.reset_at = t + self.params["reset_s"]
@@ -423,7 +479,7 @@ class Loop:
         t0 = self.t
         t_end = t0 + self.period
         t_drive = t0 + 1e-9
-        t_window = t0 + params["lwin_s"]
+        t_window = t0 + params["lwin_lag_s"] if self.windowed else math.inf
 
         # late fb edge of the last cycle takes this cycle's modulus
         if self.pending_n is not None:
@@ -468,6 +524,9 @@ class Loop:
                 stops.append(t_window)
             if self.reset_at > t:
                 stops.append(self.reset_at)
+            for on, rise in ((self.up, self.up_rise), (self.dn, self.dn_rise)):
+                if on and rise + params["pulse_early_s"] > t:
+                    stops.append(rise + params["pulse_early_s"])
             for ready in (self.bias_ready, self.ring_ready, self.bias_ready + params["ring_delay_s"]):
                 if ready > t:
                     stops.append(ready)
@@ -525,7 +584,7 @@ class Loop:
             near = [edge - t0 for edge in self.fb_edges if abs(edge - t0) < 0.5 * self.period]
             if near:
                 phase_error = min(near, key=abs)
-        return Sense(pol=bool(pol), lwin=bool(dirty), tap_times=tap_times,
+        return Sense(pol=bool(pol), lwin=bool(dirty) if self.windowed else None, tap_times=tap_times,
                      f_out_hz=cycles / self.period, out_on=bool(drive.out_en and self.running),
                      phase_error_s=phase_error, vc=self.vc, vint=self.vint, band=drive.band)
 
@@ -554,30 +613,30 @@ class Loop:
 # MARGINS
 
 def operating_point(params, f_hz=800e6, n=16):
-    """Band, vc, K_vco (Hz/V) and pump currents where the search would lock at f_hz.
+    """Band, vc, K_vco (Hz/V) and pump currents where the logic locks at f_hz, the top of a pair.
 
-    The band is the slowest whose top at 0.67 vdd clears f_hz by the drift guard and the search spare,
-    or the fastest band where none does.
+    The band is the one that the search takes for the pair at the worst tap phase, from the band tops
+    at 0.67 vdd.
     """
     params = check_params(params)
     bands = Bands(params)
     temp_c = params["temp_c"]
-    guard = params["drift_guard"]
-    threshold = 1e6 * bandplan.top_threshold(f_hz / 1e6, guard)
-    top_v = PRESET_LEVELS["hi"] * params["vdd"]
-    reaching = [band for band in range(16)
-                if bands.frequency(band, top_v, bands.drift(band, temp_c)) >= threshold]
-    tops = {band: bands.frequency(band, top_v, bands.drift(band, temp_c)) for band in range(16)}
-    band = min(reaching, key=tops.get) if reaching else max(range(16), key=tops.get)
+    top_v = bandplan.TOP_FRACTION * params["vdd"]
+    tops = {band: 1e-6 * bands.frequency(band, top_v, bands.drift(band, temp_c)) for band in range(16)}
+    band = bandplan.searched_band(tops, f_hz / 1e6, params["drift_guard"])
+    if band is None:
+        raise ValueError(f"the search takes no band for {f_hz / 1e6:.0f} MHz")
     drift = bands.drift(band, temp_c)
     vc = bands.control_for(band, f_hz, drift)
     if vc is None:
-        raise ValueError(f"no band reaches {f_hz / 1e6:.0f} MHz within 0 to vdd")
+        raise ValueError(f"band {band}, which the search takes, does not reach {f_hz / 1e6:.0f} MHz within 0 to vdd")
     vint = vc - params["ota_offset_v"]
     return {
         "band": band, "vc": vc, "kvco": bands.slope(band, vc, drift), "n": n,
-        "i_p": 0.5 * (pump_current(params, "p_up_a", vc) + pump_current(params, "p_dn_a", vc)),
-        "i_i": 0.5 * (pump_current(params, "i_up_a", vint) + pump_current(params, "i_dn_a", vint)),
+        "i_p": 0.5 * (params["p_pulse_up"] * pump_current(params, "p_up_a", vc)
+                      + params["p_pulse_dn"] * pump_current(params, "p_dn_a", vc)),
+        "i_i": 0.5 * (params["i_pulse_up"] * pump_current(params, "i_up_a", vint)
+                      + params["i_pulse_dn"] * pump_current(params, "i_dn_a", vint)),
     }
 
 
