@@ -5,32 +5,39 @@ import argparse
 import os
 import re
 import sys
+from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import measure, spice  # noqa: E402
+from model import bandplan, measure, spice  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
 TOP = ROOT / "circuits" / "clodra_analog.spice"
 LEAVES = ["bias", "pfd", "cp", "cp_ramp", "filter", "ota", "vco_ctrl", "ring", "ring_buf", "div", "outbuf"]
+SETTLE_TRANSISTORS = ["bias", "pfd", "cp", "cp_ramp", "filter", "ota"]
 
 F_REF = 50e6
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
-COUNT_MHZ = 6.25
-SPARE_MHZ = 10.0
-VC_LO, VC_MID, VC_HI = 0.28, 0.47, 0.67
+PAIR_MHZ = (750, 800)
+BANDS = range(16)
+VC_LO, VC_MID, VC_HI = bandplan.BOTTOM_FRACTION, 0.47, bandplan.TOP_FRACTION
+TUNE_STOP = 40e-9
+TUNE_FROM = 20e-9
 
 # RUN PLAN
 # A run on transistors from a 1.5 ns error to lock takes 45 to 65 CPU minutes under load, so two runs
 # serve in its place: a settling run with the oscillator and divider behavioural, fitted at this corner,
 # and ten reference cycles on transistors alone, started at the settled lock point.
-T_CLOSE = 70e-9          # bias and ring settle within 50 ns at every corner
-PROBE_STOP = 130e-9
+T_CLOSE = 70e-9          # settling run: bias settles within 50 ns at every corner
+RING_OFF = (0.2e-9, 1e-9)   # ring_en low between these times, after an operating point with the ring on
+PROBE_FROM = 28e-9       # the ring is within 0.1% of its final frequency by then
+PROBE_STOP = 56e-9
+HOLD_STOP = 28e-9        # the hold run closes the loop at its first fb edge after this
 REF_DELAY = 1e-9         # first reference source edge
 START_ERROR = 1.5e-9     # fb lag at the first reference edge of the settling run
 SETTLE_CYCLES = 80
@@ -65,6 +72,28 @@ def netlist_text(netlist_path, behavioural):
     return text + "\n" + "\n".join(chosen)
 
 
+def extracted_cells(text):
+    """Cells whose netlist is a layout extraction, from the comment that signoff writes above each."""
+    return sorted(set(re.findall(r"(?im)^\*\s*(\w+),\s*extracted\b", text)))
+
+
+def held(blocks, extracted, behavioural):
+    """How a run holds its blocks, for its labels."""
+    groups = [("extracted", [b for b in blocks if b in extracted and b not in behavioural]),
+              ("behavioural", [b for b in blocks if b in behavioural])]
+    parts = [f"{', '.join(names)} {state}" for state, names in groups if names]
+    if sum(len(names) for _, names in groups) < len(blocks):
+        parts.append("the rest schematic" if parts else "schematic")
+    return ", ".join(parts)
+
+
+def run_labels(extracted, behavioural):
+    """What the settling and hold runs held."""
+    settle = held(SETTLE_TRANSISTORS, extracted, behavioural)
+    return (f"{', '.join(SETTLE_TRANSISTORS)}: {settle}; oscillator and divider behavioural",
+            held(LEAVES, extracted, behavioural))
+
+
 def modulus_sources(modulus, vdd):
     bits = [(modulus >> k) & 1 for k in (4, 3, 2, 1, 0)]
     return "\n".join(f"Vn{4 - i} n{4 - i} 0 {vdd * b}" for i, b in enumerate(bits))
@@ -83,27 +112,18 @@ def code_sources(band, vdd, modulus=None):
 
 # TUNING AT THIS CORNER
 
-def tuning(header, cells, vdd, workdir, runs, name):
-    """Ring frequency (MHz) for each (band, control fraction) run, through the real bias and buffer."""
-    body = []
-    for index, (band, frac) in enumerate(runs):
-        bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
-        body.append(f"alter vvc dc = {frac * vdd}")
-        for i, b in enumerate(bits):
-            body.append(f"alter vband{3 - i} dc = {vdd * b}")
-        body.append("tran 10p 40n 0 20p")
-        body.append(f"wrdata {name}_{index}.txt v(clk)")
+def tuning(header, cells, vdd, workdir, band, frac, name):
+    """Ring frequency (MHz) of one band at one control fraction, through the real bias and buffer."""
+    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
+    bands = "\n".join(f"Vband{3 - i} band{3 - i} 0 {vdd * b}" for i, b in enumerate(bits))
     deck = f"""CLODRA lock bench: ring tuning at this corner
 .include {header}
 {cells}
 Vdd vdd 0 {vdd}
 Vbias bias_en 0 {vdd}
 Ven en 0 pwl(0 0 1n 0 1.1n {vdd})
-Vvc vc 0 {VC_MID * vdd}
-Vband3 band3 0 0
-Vband2 band2 0 0
-Vband1 band1 0 0
-Vband0 band0 0 0
+Vvc vc 0 {frac * vdd}
+{bands}
 xbias bias_en ib_cp ib_ota ib_ramp ib_vco vdd 0 bias
 xctrl vc en ib_vco vring vdd 0 vco_ctrl
 xring vring en band3 band2 band1 band0 rp3 rp2 rp1 rp0 rn3 rn2 rn1 rn0 0 ring
@@ -113,29 +133,64 @@ Cload_clk clk 0 20f
 .save v(clk)
 .control
 {CONTROL_SETUP}
-{chr(10).join(body)}
+tran 10p {TUNE_STOP} 0 20p
+wrdata {name}.txt v(clk)
 .endc
 .end
 """
     cpu = spice.run(deck, workdir, name).cpu_s
-    freqs = []
-    for index, (band, frac) in enumerate(runs):
-        data = spice.table(Path(workdir) / f"{name}_{index}.txt")
-        edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
-        edges = edges[edges > 20e-9]
-        if len(edges) < 5:
-            raise SimulationError(f"band {band} at {frac} vdd did not oscillate")
-        freqs.append(1e-6 * measure.mean_frequency(edges))
-    return freqs, cpu
+    data = spice.table(Path(workdir) / f"{name}.txt")
+    edges = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+    edges = edges[edges > TUNE_FROM]
+    if len(edges) < 5:
+        raise SimulationError(f"band {band} at {frac} vdd did not oscillate")
+    return 1e-6 * measure.mean_frequency(edges), cpu
 
 
-def choose_band(tops):
-    """Lowest band whose top passes the target by the spare and one count, as the search takes it."""
-    upper = F_TARGET / 1e6 + SPARE_MHZ + COUNT_MHZ
-    reaching = [band for band, top in tops.items() if top >= upper]
-    if not reaching:
-        raise SimulationError("no band reaches the target")
-    return min(reaching, key=lambda band: tops[band])
+class Tuner:
+    """Tuning points run one at a time, when first asked for, in the order asked."""
+
+    def __init__(self, run):
+        self.run = run
+        self.points = {}
+        self.cpu = 0.0
+
+    def __call__(self, band, frac):
+        if (band, frac) not in self.points:
+            mhz, cpu = self.run(band, frac)
+            self.points[(band, frac)] = mhz
+            self.cpu += cpu
+        return self.points[(band, frac)]
+
+    def curve(self, frac):
+        return TunedCurve(self, frac)
+
+
+class TunedCurve(Mapping):
+    """Every band's frequency at one control fraction, each tuned only when the search reads it."""
+
+    def __init__(self, tuner, frac):
+        self.tuner, self.frac = tuner, frac
+
+    def __getitem__(self, band):
+        if band not in BANDS:
+            raise KeyError(band)
+        return self.tuner(band, self.frac)
+
+    def __iter__(self):
+        return iter(BANDS)
+
+    def __len__(self):
+        return len(BANDS)
+
+
+def search_band(tuner, guard):
+    """The band that the search takes for 750/800 MHz at the worst tap phase, with its bottom check."""
+    result = bandplan.search(tuner.curve(bandplan.TOP_FRACTION), PAIR_MHZ, guard,
+                             bottoms=tuner.curve(bandplan.BOTTOM_FRACTION))
+    if not result.found:
+        raise SimulationError(f"the search ends in no_band ({result.reason}); counts {result.counts}")
+    return result
 
 
 def tuning_fit(freqs, vdd):
@@ -176,7 +231,7 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 def pfd_enable(vdd, t_close):
     if t_close is None:
         return "Vpfd pfd_en 0 0"
-    return f"Vpfd pfd_en 0 pwl(0 0 {t_close} 0 {t_close + 200e-12} {vdd})"
+    return f"Vpfd pfd_en 0 pulse(0 {vdd} {t_close} 200p 200p 1 2)"
 
 
 def supplies(vdd, band, t_close, modulus=None):
@@ -197,17 +252,20 @@ def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=N
 .include {TOP}
 {cells}
 {supplies(vdd, band, t_close, modulus)}
-Vring ring_en 0 pwl(0 0 5n 0 6n {vdd})
-Vout out_en 0 pwl(0 0 5n 0 6n {vdd})
+* RING START
+* The operating point is solved with the ring on, where gmin stepping converges at every corner. With it
+* off the stages latch, and at ff gmin and source stepping fail and a transient operating point costs
+* about a minute of CPU. A short low pulse on ring_en then starts the ring from its start device.
+Vring ring_en 0 pwl(0 {vdd} {RING_OFF[0]} {vdd} {RING_OFF[0] + 100e-12} 0 {RING_OFF[1]} 0 {RING_OFF[1] + 100e-12} {vdd})
+Vout out_en 0 pwl(0 0 {RING_OFF[1]} 0 {RING_OFF[1] + 1e-9} {vdd})
 xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code3 code2 code1 code0
 + band3 band2 band1 band0 n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd 0 clodra_analog
 * tile clock load
 Cload clk_out 0 0.5p
 .ic v(xpll.vint)={vint} v(xpll.vbuf)={vbuf} v(xpll.vc)={vbuf}
 * PRESET HOLD
-* With the ring disabled its stages fight in a latch, and at ff the operating point's stepping can fail
-* and fall back to a transient start, which drops the .ic. Switches hold vint and vbuf at their presets
-* through that start and open at 0.5 ns.
+* Should the operating point fail and fall back to a transient start, the .ic is dropped. Switches hold
+* vint and vbuf at their presets through that start and open at 0.5 ns.
 Vpre_int pre_int 0 {vint}
 Vpre_buf pre_buf 0 {vbuf}
 Spre_int xpll.vint pre_int hold 0 preset_hold
@@ -269,26 +327,30 @@ wrdata settle.txt v(ref) v(fb) v(vc) v(vint) v(vbuf)
 
 
 def hold_control(vdd, lag, t_stop, data="hold.txt", tmax="25p"):
-    """Stop before closing, place the reference so that fb lags it by lag, and go on.
+    """Stop at an fb edge, place the reference so that the next fb edge lags it by lag, and go on.
 
-    The next fb edges are extrapolated at the reference period, since the ring was preset to lock.
+    The next fb edge is extrapolated by one reference period, since the ring was preset to lock. The
+    PFD is enabled 1 ns before that reference edge, and the run ends ten reference cycles after it.
     """
     period = 1 / F_REF
-    t_stop_probe = T_CLOSE - 1e-9
-    source_edge = REF_DELAY + period * np.floor((t_stop_probe - 2e-9 - REF_DELAY) / period)
-    return f"""stop when time > {t_stop_probe}
+    source_edge = REF_DELAY + period * np.floor((HOLD_STOP - 2e-9 - REF_DELAY) / period)
+    return f"""stop when time > {HOLD_STOP} when v(fb) < {0.2 * vdd}
 tran 10p {t_stop} 0 {tmax}
+delete all
+stop when v(fb) > {vdd / 2}
+resume
 meas tran fb_last when v(fb)={vdd / 2} rise=last
 meas tran ref_last when v(ref)={vdd / 2} rise=last
 let ref_lag = ref_last - {source_edge}
-let fb_next = fb_last
-while fb_next - {lag} < {T_CLOSE + 0.5e-9}
-  let fb_next = fb_next + {period}
-end
+let fb_next = fb_last + {period}
 let delay = fb_next - {lag} - ref_lag
+let close = delay - 1n
+let t_end = delay + {HOLD_CYCLES * period + 2e-9}
 echo hold_placement $&fb_last $&ref_lag $&fb_next $&delay
 alter @vref[pulse] = [ 0 {vdd} $&delay 100p 100p {0.5 * period - 100e-12} {period} ]
+alter @vpfd[pulse] = [ 0 {vdd} $&close 200p 200p 1 2 ]
 delete all
+stop when time > $&t_end
 resume
 wrdata {data} v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
 
@@ -347,9 +409,9 @@ def residual(offsets, static, cycles=4):
     return abs((offsets[cycles] - static) / first)
 
 
-def hold_figures(data, vdd, static):
+def hold_figures(data, vdd, static, t_close):
     """Count, correction and power of the transistor run started at the lock point."""
-    figures, ref_edges, offsets = loop_figures(data, vdd, T_CLOSE)
+    figures, ref_edges, offsets = loop_figures(data, vdd, t_close)
     t_last = ref_edges[-11]
     fb_edges = edges_of(data, "v(fb)", vdd, ref_edges[0] - 0.5 / F_REF)
     out_edges = edges_of(data, "v(clk_out)", vdd, ref_edges[0] - 0.5 / F_REF)
@@ -379,6 +441,11 @@ def parse_placement(log):
         raise SimulationError(f"garbled placement line: {' '.join(lines[0])}") from None
 
 
+def hold_close(placement):
+    """Time at which the hold run enabled the PFD, 1 ns before its first reference source edge."""
+    return placement[3] - 1e-9
+
+
 # RUNS
 
 def main():
@@ -400,16 +467,24 @@ def main():
     cells = netlist_text(os.environ.get("SIGNOFF_NETLIST"), behavioural)
     if behavioural:
         print(f"note: behavioural blocks: {', '.join(behavioural)}")
+    labels = run_labels(extracted_cells(cells), behavioural)
+    (workdir / "labels.txt").write_text("\n".join(labels) + "\n")
     cpu = {}
 
     # tuning and preset
-    tops, cpu_top = tuning(header, cells, vdd, workdir, [(band, VC_HI) for band in range(16)], "top")
-    band = choose_band(dict(enumerate(tops)))
-    lower, cpu_low = tuning(header, cells, vdd, workdir, [(band, VC_LO), (band, VC_MID)], "curve")
-    freqs = lower + [tops[band]]
+    def run_point(band, frac):
+        return tuning(header, cells, vdd, workdir, band, frac, f"tune_b{band:02d}_{round(frac * 100):02d}")
+
+    tuner = Tuner(run_point)
+    search = search_band(tuner, bandplan.drift_guard())
+    band = search.band
+    freqs = [tuner(band, frac) for frac in (VC_LO, VC_MID, VC_HI)]
     vc0 = control_for_target(freqs, vdd)
-    cpu["tune"] = cpu_top + cpu_low
+    cpu["tune"] = tuner.cpu
+    print(f"# search counts (band, window, count): {search.counts}")
+    print(f"search_band = {search.band}")
     print(f"band = {band}")
+    print(f"tuning_points = {len(tuner.points)}")
     print(f"vc_preset_v = {vc0:.4f}")
 
     # open-loop probe on transistors, which sets the behavioural curve's offset
@@ -421,7 +496,7 @@ def main():
     if preset_error > PRESET_TOLERANCE:
         raise SimulationError(f"the probe started with vint {preset_error * 1e3:.0f} mV off its preset, "
                               "so its operating point did not converge")
-    f_probe = probe_frequency(probe, vdd, T_CLOSE)
+    f_probe = probe_frequency(probe, vdd, PROBE_FROM)
     curve = tuning_fit(freqs, vdd)
     curve[2] += f_probe - np.polyval(curve, vc0)
     print(f"probe_mhz = {f_probe:.3f}")
@@ -437,20 +512,19 @@ def main():
 
     # ten cycles on transistors from the settled point, fb lagging by HOLD_STEP more
     lag = static + HOLD_STEP
-    t_stop = T_CLOSE + 0.5e-9 + (HOLD_CYCLES + 1) / F_REF + 3e-9
-    deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), T_CLOSE, hold_control(vdd, lag, t_stop))
+    t_stop = HOLD_STOP + (HOLD_CYCLES + 3) / F_REF + 3e-9
+    deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), t_stop, hold_control(vdd, lag, t_stop))
     cpu["hold"] = spice.run(deck, workdir, "hold").cpu_s
-    parse_placement((workdir / "hold.log").read_text())
+    t_close = hold_close(parse_placement((workdir / "hold.log").read_text()))
     hold_data = spice.table(workdir / "hold.txt")
-    hold, hold_ref, hold_offsets = hold_figures(hold_data, vdd, static)
+    hold, hold_ref, hold_offsets = hold_figures(hold_data, vdd, static, t_close)
 
-    print("# settling run: bias, pfd, cp, cp_ramp, filter and ota on transistors; oscillator and divider "
-          "behavioural, fitted to this corner's tuning and probe")
+    print(f"# settling run: {labels[0]}, fitted to this corner's tuning and probe")
     print(f"start_phase_ps = {figures['start_phase_ps']:.1f}")
     print(f"drift_ps = {figures['drift_ps']:.2f}")
     print(f"phase_error_ps = {figures['phase_error_ps']:.2f}")
     print(f"settle_vint_v = {vint:.4f}")
-    print("# hold run: every block on transistors, ten reference cycles from the settled point")
+    print(f"# hold run: {labels[1]}, ten reference cycles from the settled point")
     print(f"hold_start_ps = {hold['hold_start_ps']:.1f}")
     print(f"hold_residual = {hold['hold_residual']:.3f}")
     print(f"hold_count_errors = {hold['hold_count_errors']}")
@@ -468,7 +542,7 @@ def main():
                delimiter=",", header="ref_edge_s,offset_s")
 
     if args.plot:
-        plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, Path(args.plot), behavioural)
+        plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, Path(args.plot), labels)
 
 
 def replot(run, folder, vdd):
@@ -476,12 +550,17 @@ def replot(run, folder, vdd):
     os.environ["SIGNOFF_CORNER"] = run.name
     settle = spice.table(run / "settle.txt")
     figures, settle_ref, settle_offsets = loop_figures(settle, vdd, T_CLOSE)
-    hold, hold_ref, hold_offsets = hold_figures(spice.table(run / "hold.txt"), vdd, figures["offset_ps"] * 1e-12)
-    plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, [])
+    t_close = hold_close(parse_placement((run / "hold.log").read_text()))
+    hold, hold_ref, hold_offsets = hold_figures(spice.table(run / "hold.txt"), vdd, figures["offset_ps"] * 1e-12,
+                                                t_close)
+    labels = (run / "labels.txt").read_text().splitlines()
+    if len(labels) != 2:
+        raise SimulationError(f"{run / 'labels.txt'} does not give the settling and hold runs' blocks")
+    plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, labels)
     print(f"drift_ps = {figures['drift_ps']:.2f}, hold_residual = {hold['hold_residual']:.3f}")
 
 
-def plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, behavioural):
+def plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, labels):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -493,15 +572,14 @@ def plot(settle, settle_ref, settle_offsets, hold_ref, hold_offsets, folder, beh
     top.plot(1e6 * settle["time"][keep], settle["v(vint)"][keep], lw=0.8, label="vint")
     top.set_ylabel("V")
     top.legend(loc="best", fontsize=8)
-    top.set_title(f"Settling run, 800 MHz, {corner} (schematic; oscillator and divider behavioural)", fontsize=9)
+    top.set_title(f"Settling run, 800 MHz, {corner}\n({labels[0]})", fontsize=8)
     middle.plot(1e6 * settle_ref, 1e12 * settle_offsets, ".-", ms=2, lw=0.6)
     middle.set_ylabel("fb - ref (ps)")
     middle.set_xlabel("time (us)")
     bottom.plot(1e9 * (hold_ref - hold_ref[0]), 1e12 * hold_offsets, ".-", ms=3, lw=0.6)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time from the first closed reference edge (ns)")
-    source = f"behavioural {' '.join(behavioural)}" if behavioural else "every block on transistors"
-    bottom.set_title(f"Hold run, {corner} ({source})", fontsize=9)
+    bottom.set_title(f"Hold run on transistors, {corner}\n({labels[1]})", fontsize=8)
     fig.tight_layout()
     fig.savefig(folder / f"lock_{corner}.png", dpi=90)
 

@@ -343,16 +343,6 @@ def test_tap_ratio():
 
 # CLOSED LOOP
 
-def test_choose_band_takes_the_lowest_top_that_reaches():
-    tops = {0: 1050.0, 1: 939.0, 2: 846.6, 3: 816.25, 4: 771.9}
-    assert lock.choose_band(tops) == 3
-    reordered = {4 - band: top for band, top in tops.items()}
-    assert lock.choose_band(reordered) == 1
-    assert lock.choose_band({0: 1050.0, 1: 816.24}) == 0
-    with pytest.raises(SimulationError):
-        lock.choose_band({0: 816.24, 1: 700.0})
-
-
 def test_control_for_target():
     volts = np.array([lock.VC_LO, lock.VC_MID, lock.VC_HI]) * VDD
     freqs = 300 + 400 * volts + 50 * volts ** 2
@@ -436,7 +426,7 @@ def test_residual(sign):
 
 def test_hold_figures():
     data = loop_run(300e-12, cycles=16, t_close=lock.T_CLOSE)
-    figures, ref_edges, offsets = lock.hold_figures(data, VDD, 1e-12)
+    figures, ref_edges, offsets = lock.hold_figures(data, VDD, 1e-12, lock.T_CLOSE)
     assert len(ref_edges) == 16
     assert figures["hold_start_ps"] == pytest.approx(299.0, abs=1e-3)
     assert figures["hold_residual"] == pytest.approx((18.75 - 1) / 299, rel=1e-6)
@@ -445,10 +435,10 @@ def test_hold_figures():
     assert figures["power_mw"] == pytest.approx(2.16, rel=1e-3)
     assert figures["f_out_mhz"] == pytest.approx(800.0, rel=1e-3)
     skipped = loop_run(300e-12, cycles=16, t_close=lock.T_CLOSE, clk_skips=[200])
-    assert lock.hold_figures(skipped, VDD, 1e-12)[0]["hold_count_errors"] == 1
+    assert lock.hold_figures(skipped, VDD, 1e-12, lock.T_CLOSE)[0]["hold_count_errors"] == 1
     data["v(clk_out)"] = np.zeros_like(data["time"])
     with pytest.raises(SimulationError, match="no output clock"):
-        lock.hold_figures(data, VDD, 1e-12)
+        lock.hold_figures(data, VDD, 1e-12, lock.T_CLOSE)
 
 
 def test_probe_frequency():

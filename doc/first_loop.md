@@ -32,17 +32,24 @@ every corner), so the lock bench now makes the specification's two runs in its p
 
 | Step | Blocks | What it gives |
 |---|---|---|
-| tuning | bias, vco_ctrl, ring, ring_buf | the lowest band whose top at 0.67·vdd passes 816.25 MHz (the target, 10 MHz of spare and one count), and a quadratic through that band's points at 0.28, 0.47 and 0.67·vdd for the preset |
-| probe | every block, loop open | the output frequency at the preset from 70 to 130 ns, which sets the quadratic's offset |
+| tuning | bias, vco_ctrl, ring, ring_buf | the band that the logic's search takes for 750/800 MHz in whole counts at the worst tap phase, from the tops of only the bands it counts (four or five, in its order) and the chosen band's bottom; then a quadratic through that band's points at 0.28, 0.47 and 0.67·vdd for the preset |
+| probe | every block, loop open | the output frequency at the preset from 28 to 56 ns, which sets the quadratic's offset |
 | settling run | bias, pfd, cp, cp_ramp, filter and ota on transistors; oscillator and divider behavioural, following the fitted quadratic | start_phase_ps, drift_ps and phase_error_ps over 80 reference cycles from 1.5 ns off |
-| hold run | every block | ten reference cycles from the settled vint with fb 300 ps beyond the settled offset: hold_count_errors, hold_residual and power_mw |
+| hold run | every block | ten reference cycles from the settled vint with fb 300 ps beyond the settled offset: hold_start_ps, hold_count_errors, hold_residual and power_mw |
 
-- vint, vbuf and vc start by `.ic`, the filter's presets stay off, and the PFD is held disabled for 70 ns
-  while the bias and the ring settle.
+- The ring's blocks are extracted where signoff/clodra.toml gives a layout (the ring), the rest schematic,
+  and each run's label in the bench's output and plot says so.
+- The bench prints the search's counts, the band it takes and the band that the transistor runs lock in,
+  and fails when the search ends in no_band.
+- vint, vbuf and vc start by `.ic`, and the filter's presets stay off. The transistor decks solve their
+  operating point with the ring on, then hold ring_en low from 0.2 to 1 ns so that the start device starts
+  the ring. The settling run holds the PFD disabled for 70 ns while the bias settles.
 - The settling run's oscillator is held at the target until the loop closes, so its first fb edge lies
   1.5 ns behind the reference edge by construction.
-- The hold run stops at 69 ns, reads the last fb and reference edges, moves the reference source so that
-  fb lags by the settled offset plus 300 ps, and goes on.
+- The hold run stops at its first fb edge after 28 ns, moves the reference source so that the next fb
+  edge, one reference period later, lags it by the settled offset plus 300 ps, enables the PFD 1 ns before
+  that reference edge, and stops ten reference cycles after it. hold_start_ps is that lag measured in the
+  run, beyond the static offset, and two rows hold it within 20% of 300 ps.
 - drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
   phase_error_ps the magnitude of their mean, both from the settling run. hold_count_errors counts fb
   periods without exactly 16 clk_out edges, hold_residual is the part of the 300 ps step left after four
