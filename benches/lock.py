@@ -37,7 +37,7 @@ T_CLOSE = 70e-9          # settling run: bias settles within 50 ns at every corn
 RING_OFF = (0.2e-9, 1e-9)   # ring_en low between these times, after an operating point with the ring on
 PROBE_FROM = 28e-9       # the ring is within 0.1% of its final frequency by then
 PROBE_STOP = 56e-9
-HOLD_STOP = 28e-9        # the hold run closes the loop at its first fb edge after this
+HOLD_STOP = 36e-9        # the hold run closes the loop at its first fb edge after this
 REF_DELAY = 1e-9         # first reference source edge
 START_ERROR = 1.5e-9     # fb lag at the first reference edge of the settling run
 SETTLE_CYCLES = 80
@@ -262,10 +262,9 @@ xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code
 + band3 band2 band1 band0 n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd 0 clodra_analog
 * tile clock load
 Cload clk_out 0 0.5p
-.ic v(xpll.vint)={vint} v(xpll.vbuf)={vbuf} v(xpll.vc)={vbuf}
 * PRESET HOLD
-* Should the operating point fail and fall back to a transient start, the .ic is dropped. Switches hold
-* vint and vbuf at their presets through that start and open at 0.5 ns.
+* Switches hold vint and vbuf at their presets through the operating point and open at 0.5 ns, and vc
+* follows through the filter. An .ic on the same nodes made gmin and source stepping fail at ff.
 Vpre_int pre_int 0 {vint}
 Vpre_buf pre_buf 0 {vbuf}
 Spre_int xpll.vint pre_int hold 0 preset_hold
@@ -329,20 +328,21 @@ wrdata settle.txt v(ref) v(fb) v(vc) v(vint) v(vbuf)
 def hold_control(vdd, lag, t_stop, data="hold.txt", tmax="25p"):
     """Stop at an fb edge, place the reference so that the next fb edge lags it by lag, and go on.
 
-    The next fb edge is extrapolated by one reference period, since the ring was preset to lock. The
-    PFD is enabled 1 ns before that reference edge, and the run ends ten reference cycles after it.
+    The next fb edge is extrapolated by the last fb period before the stop. The PFD is enabled 1 ns
+    before that reference edge, and the run ends ten reference cycles after it.
     """
     period = 1 / F_REF
-    source_edge = REF_DELAY + period * np.floor((HOLD_STOP - 2e-9 - REF_DELAY) / period)
     return f"""stop when time > {HOLD_STOP} when v(fb) < {0.2 * vdd}
 tran 10p {t_stop} 0 {tmax}
 delete all
 stop when v(fb) > {vdd / 2}
 resume
 meas tran fb_last when v(fb)={vdd / 2} rise=last
-meas tran ref_last when v(ref)={vdd / 2} rise=last
-let ref_lag = ref_last - {source_edge}
-let fb_next = fb_last + {period}
+let t_prev = fb_last - {1.25 * period}
+meas tran fb_prev when v(fb)={vdd / 2} rise=1 td=$&t_prev
+meas tran ref_second when v(ref)={vdd / 2} rise=2
+let ref_lag = ref_second - {REF_DELAY + period}
+let fb_next = 2 * fb_last - fb_prev
 let delay = fb_next - {lag} - ref_lag
 let close = delay - 1n
 let t_end = delay + {HOLD_CYCLES * period + 2e-9}
@@ -443,7 +443,13 @@ def parse_placement(log):
 
 def hold_close(placement):
     """Time at which the hold run enabled the PFD, 1 ns before its first reference source edge."""
-    return placement[3] - 1e-9
+    fb_last, _, fb_next, delay = placement
+    if abs((fb_next - fb_last) * F_REF - 1) > 0.02:
+        raise SimulationError(f"the hold run's fb period before closing was {(fb_next - fb_last) * 1e9:.3f} ns")
+    if not fb_last < delay - 1e-9 < fb_next:
+        raise SimulationError(f"the hold run placed its reference at {delay * 1e9:.3f} ns, outside its stop "
+                              f"at {fb_last * 1e9:.3f} ns and the next fb edge at {fb_next * 1e9:.3f} ns")
+    return delay - 1e-9
 
 
 # RUNS

@@ -93,3 +93,16 @@ def test_run_labels_name_the_extracted_ring():
 def test_hold_close_from_the_placement_line():
     placement = lock.parse_placement("hold_placement 3.1E-08 9.7E-11 5.1E-08 5.06E-08\n")
     assert lock.hold_close(placement) == pytest.approx(4.96e-8, rel=1e-9)
+
+
+def test_hold_close_refuses_a_reference_before_the_stop():
+    # A reference lag of a whole period puts the source edge before the fb edge where the run stopped.
+    placement = lock.parse_placement("hold_placement 4.4969E-08 2.0122E-08 6.4969E-08 4.45191E-08\n")
+    with pytest.raises(SimulationError, match="outside its stop"):
+        lock.hold_close(placement)
+
+
+def test_hold_close_refuses_a_wrong_fb_period():
+    placement = lock.parse_placement("hold_placement 3.1E-08 9.7E-11 5.3E-08 5.26E-08\n")
+    with pytest.raises(SimulationError, match="fb period"):
+        lock.hold_close(placement)

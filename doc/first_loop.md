@@ -46,8 +46,8 @@ every corner), so the lock bench now makes the specification's two runs in its p
   the ring. The settling run holds the PFD disabled for 70 ns while the bias settles.
 - The settling run's oscillator is held at the target until the loop closes, so its first fb edge lies
   1.5 ns behind the reference edge by construction.
-- The hold run stops at its first fb edge after 28 ns, moves the reference source so that the next fb
-  edge, one reference period later, lags it by the settled offset plus 300 ps, enables the PFD 1 ns before
+- The hold run stops at its first fb edge after 36 ns, moves the reference source so that the next fb
+  edge, extrapolated by the fb period before the stop, lags it by the settled offset plus 300 ps, enables the PFD 1 ns before
   that reference edge, and stops ten reference cycles after it. hold_start_ps is that lag measured in the
   run, beyond the static offset, and two rows hold it within 20% of 300 ps.
 - drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
