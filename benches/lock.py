@@ -245,8 +245,11 @@ Vbias bias_en 0 {vdd}
 
 
 def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=None):
-    """Every block as in the analog top; start gives vint and vbuf, t_close None keeps the loop open."""
-    vint, vbuf = start
+    """Every block as in the analog top; start gives vint (and vbuf, which the OTA sets from vint).
+
+    t_close None keeps the loop open.
+    """
+    vint = start[0]
     return f"""CLODRA lock bench: every block at 800 MHz
 .include {header}
 .include {TOP}
@@ -263,12 +266,11 @@ xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code
 * tile clock load
 Cload clk_out 0 0.5p
 * PRESET HOLD
-* Switches hold vint and vbuf at their presets through the operating point and open at 0.5 ns, and vc
-* follows through the filter. An .ic on the same nodes made gmin and source stepping fail at ff.
+* A switch holds vint at its preset through the operating point and opens at 0.5 ns, the OTA sets vbuf
+* and vc follows through the filter. An .ic on these nodes, or a second switch that forced vbuf against
+* the OTA, made gmin and source stepping fail at ff.
 Vpre_int pre_int 0 {vint}
-Vpre_buf pre_buf 0 {vbuf}
 Spre_int xpll.vint pre_int hold 0 preset_hold
-Spre_buf xpll.vbuf pre_buf hold 0 preset_hold
 Vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)
 .model preset_hold sw vt=0.5 vh=0.1 ron=10 roff=1e15
 {LOCK_INV}
@@ -326,6 +328,31 @@ wrdata settle.txt v(ref) v(fb) v(vc) v(vint) v(vbuf)
 
 
 def hold_control(vdd, lag, t_stop, data="hold.txt", tmax="25p"):
+    """Stop before closing, place the reference so that fb lags it by lag, and go on.
+
+    The next fb edges are extrapolated at the reference period, since the ring was preset to lock.
+    """
+    period = 1 / F_REF
+    t_stop_probe = T_CLOSE - 1e-9
+    source_edge = REF_DELAY + period * np.floor((t_stop_probe - 2e-9 - REF_DELAY) / period)
+    return f"""stop when time > {t_stop_probe}
+tran 10p {t_stop} 0 {tmax}
+meas tran fb_last when v(fb)={vdd / 2} rise=last
+meas tran ref_last when v(ref)={vdd / 2} rise=last
+let ref_lag = ref_last - {source_edge}
+let fb_next = fb_last
+while fb_next - {lag} < {T_CLOSE + 0.5e-9}
+  let fb_next = fb_next + {period}
+end
+let delay = fb_next - {lag} - ref_lag
+echo hold_placement $&fb_last $&ref_lag $&fb_next $&delay
+alter @vref[pulse] = [ 0 {vdd} $&delay 100p 100p {0.5 * period - 100e-12} {period} ]
+delete all
+resume
+wrdata {data} v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
+
+
+def hold_run_control(vdd, lag, t_stop):
     """Stop at an fb edge, place the reference so that the next fb edge lags it by lag, and go on.
 
     The next fb edge is extrapolated by the last fb period before the stop. The PFD is enabled 1 ns
@@ -333,7 +360,7 @@ def hold_control(vdd, lag, t_stop, data="hold.txt", tmax="25p"):
     """
     period = 1 / F_REF
     return f"""stop when time > {HOLD_STOP} when v(fb) < {0.2 * vdd}
-tran 10p {t_stop} 0 {tmax}
+tran 10p {t_stop} 0 25p
 delete all
 stop when v(fb) > {vdd / 2}
 resume
@@ -352,7 +379,7 @@ alter @vpfd[pulse] = [ 0 {vdd} $&close 200p 200p 1 2 ]
 delete all
 stop when time > $&t_end
 resume
-wrdata {data} v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
+wrdata hold.txt v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
 
 
 # FIGURES
@@ -519,7 +546,7 @@ def main():
     # ten cycles on transistors from the settled point, fb lagging by HOLD_STEP more
     lag = static + HOLD_STEP
     t_stop = HOLD_STOP + (HOLD_CYCLES + 3) / F_REF + 3e-9
-    deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), t_stop, hold_control(vdd, lag, t_stop))
+    deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), t_stop, hold_run_control(vdd, lag, t_stop))
     cpu["hold"] = spice.run(deck, workdir, "hold").cpu_s
     t_close = hold_close(parse_placement((workdir / "hold.log").read_text()))
     hold_data = spice.table(workdir / "hold.txt")
