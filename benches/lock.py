@@ -112,6 +112,12 @@ def code_sources(band, vdd, modulus=None):
 
 # TUNING AT THIS CORNER
 
+def ring_enable(name, node, vdd):
+    """On through the operating point, off from RING_OFF[0] to RING_OFF[1], then on."""
+    (off, on), edge = RING_OFF, 100e-12
+    return f"{name} {node} 0 pwl(0 {vdd} {off} {vdd} {off + edge} 0 {on} 0 {on + edge} {vdd})"
+
+
 def tuning(header, cells, vdd, workdir, band, frac, name):
     """Ring frequency (MHz) of one band at one control fraction, through the real bias and buffer."""
     bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
@@ -121,7 +127,8 @@ def tuning(header, cells, vdd, workdir, band, frac, name):
 {cells}
 Vdd vdd 0 {vdd}
 Vbias bias_en 0 {vdd}
-Ven en 0 pwl(0 0 1n 0 1.1n {vdd})
+* ring started as in the transistor decks, so that vco_ctrl is settled before the ring runs
+{ring_enable('Ven', 'en', vdd)}
 Vvc vc 0 {frac * vdd}
 {bands}
 xbias bias_en ib_cp ib_ota ib_ramp ib_vco vdd 0 bias
@@ -259,7 +266,7 @@ def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=N
 * The operating point is solved with the ring on, where gmin stepping converges at every corner. With it
 * off the stages latch, and at ff gmin and source stepping fail and a transient operating point costs
 * about a minute of CPU. A short low pulse on ring_en then starts the ring from its start device.
-Vring ring_en 0 pwl(0 {vdd} {RING_OFF[0]} {vdd} {RING_OFF[0] + 100e-12} 0 {RING_OFF[1]} 0 {RING_OFF[1] + 100e-12} {vdd})
+{ring_enable('Vring', 'ring_en', vdd)}
 Vout out_en 0 pwl(0 0 {RING_OFF[1]} 0 {RING_OFF[1] + 1e-9} {vdd})
 xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code3 code2 code1 code0
 + band3 band2 band1 band0 n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd 0 clodra_analog
