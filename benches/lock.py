@@ -46,11 +46,15 @@ HOLD_STEP = 300e-12      # fb lag beyond the static offset at the start of the h
 FB_EDGE_GAIN = 100       # tanh gain of the behavioural fb edge, about 70 ps 10-90%
 PRESET_TOLERANCE = 0.01  # V, vint at the start of the probe against its preset
 
+# The band bank leaves a node between each switched-off capacitor and its switch held only by leakage, which
+# made the operating point fail at ff (a singular matrix at rp3) and fall back to a transient start of
+# minutes. A 1 TOhm shunt on every node gives such nodes a DC path.
 CONTROL_SETUP = """set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-option klu"""
+option klu
+option rshunt=1e12"""
 
 
 # NETLIST
