@@ -42,15 +42,17 @@ every corner), so the lock bench now makes the specification's two runs in its p
 - The bench prints the search's counts, the band it takes and the band that the transistor runs lock in,
   and fails when the search ends in no_band.
 - The filter's presets stay off. In the settling run vint, vbuf and vc start by `.ic`, and the PFD is held
-  disabled for 70 ns while the bias settles. The transistor decks hold vint and vbuf at their presets by
-  switches that open at 0.5 ns, solve their operating point with the ring on, and then hold ring_en low
-  from 0.2 to 1 ns so that the start device starts the ring.
+  disabled for 70 ns while the bias settles. The transistor decks hold vint at its preset by a switch that
+  opens at 0.5 ns and leave vbuf to the OTA. The tuning runs and the transistor decks solve their operating
+  point with the ring on and every node shunted by 1 TOhm, and then hold the ring's enable low from 0.2 to
+  1 ns so that the start device starts the ring (see Lock bench: the run at ff passes signoff's 30-minute
+  time-out).
 - The settling run's oscillator is held at the target until the loop closes, so its first fb edge lies
   1.5 ns behind the reference edge by construction.
 - The hold run stops at its first fb edge after 36 ns, moves the reference source so that the next fb
   edge, extrapolated by the fb period before the stop, lags it by the settled offset plus 300 ps, enables
-  the PFD 1 ns before that reference edge, and stops ten reference cycles after it. hold_start_ps is that lag measured in the
-  run, beyond the static offset, and two rows hold it within 20% of 300 ps.
+  the PFD 1 ns before that reference edge, and stops ten reference cycles after it. hold_start_ps is that
+  lag as measured in the run, beyond the static offset, and two rows hold it within 20% of 300 ps.
 - drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
   phase_error_ps the magnitude of their mean, both from the settling run. hold_count_errors counts fb
   periods without exactly 16 clk_out edges, hold_residual is the part of the 300 ps step left after four
