@@ -26,18 +26,18 @@ F_TARGET = N_DIV * F_REF
 PAIR_MHZ = (750, 800)
 BANDS = range(16)
 VC_LO, VC_MID, VC_HI = bandplan.BOTTOM_FRACTION, 0.47, bandplan.TOP_FRACTION
-TUNE_STOP = 40e-9
-TUNE_FROM = 20e-9
+TUNE_STOP = 60e-9
+TUNE_FROM = 40e-9        # at ss the bottom of a slow band is still rising 35 ns after the ring starts
 
 # RUN PLAN
 # A run on transistors from a 1.5 ns error to lock takes 45 to 65 CPU minutes under load, so two runs
 # serve in its place: a settling run with the oscillator and divider behavioural, fitted at this corner,
 # and ten reference cycles on transistors alone, started at the settled lock point.
 T_CLOSE = 70e-9          # settling run: bias settles within 50 ns at every corner
-RING_OFF = (0.2e-9, 1e-9)   # ring_en low between these times, after an operating point with the ring on
-PROBE_FROM = 28e-9       # the ring is within 0.1% of its final frequency by then
-PROBE_STOP = 56e-9
-HOLD_STOP = 36e-9        # the hold run closes the loop at its first fb edge after this
+RING_ON = 1e-9           # ring_en rises here, after an operating point with the ring off
+PROBE_FROM = 32e-9       # the whole deck's ring is within 0.1% of its final frequency by then
+PROBE_STOP = 60e-9
+HOLD_STOP = 44e-9        # the hold run closes the loop at its first fb edge after this
 REF_DELAY = 1e-9         # first reference source edge
 START_ERROR = 1.5e-9     # fb lag at the first reference edge of the settling run
 SETTLE_CYCLES = 80
@@ -46,9 +46,9 @@ HOLD_STEP = 300e-12      # fb lag beyond the static offset at the start of the h
 FB_EDGE_GAIN = 100       # tanh gain of the behavioural fb edge, about 70 ps 10-90%
 PRESET_TOLERANCE = 0.01  # V, vint at the start of the probe against its preset
 
-# The band bank leaves a node between each switched-off capacitor and its switch held only by leakage, which
-# made the operating point fail at ff (a singular matrix at rp3) and fall back to a transient start of
-# minutes. A 1 TOhm shunt on every node gives such nodes a DC path.
+# The band bank leaves a node between each switched-off capacitor and its switch held only by leakage,
+# where the operating point at ff met a singular matrix (rp3). A 1 TOhm shunt on every node gives such
+# nodes a DC path.
 CONTROL_SETUP = """set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -117,9 +117,8 @@ def code_sources(band, vdd, modulus=None):
 # TUNING AT THIS CORNER
 
 def ring_enable(name, node, vdd):
-    """On through the operating point, off from RING_OFF[0] to RING_OFF[1], then on."""
-    (off, on), edge = RING_OFF, 100e-12
-    return f"{name} {node} 0 pwl(0 {vdd} {off} {vdd} {off + edge} 0 {on} 0 {on + edge} {vdd})"
+    """Off through the operating point, on at RING_ON."""
+    return f"{name} {node} 0 pwl(0 0 {RING_ON} 0 {RING_ON + 100e-12} {vdd})"
 
 
 def tuning(header, cells, vdd, workdir, band, frac, name):
@@ -131,7 +130,6 @@ def tuning(header, cells, vdd, workdir, band, frac, name):
 {cells}
 Vdd vdd 0 {vdd}
 Vbias bias_en 0 {vdd}
-* ring started as in the transistor decks, so that vco_ctrl is settled before the ring runs
 {ring_enable('Ven', 'en', vdd)}
 Vvc vc 0 {frac * vdd}
 {bands}
@@ -267,11 +265,10 @@ def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=N
 {cells}
 {supplies(vdd, band, t_close, modulus)}
 * RING START
-* The operating point is solved with the ring on, where gmin stepping converges at every corner. With it
-* off the stages latch, and at ff gmin and source stepping fail and a transient operating point costs
-* about a minute of CPU. A short low pulse on ring_en then starts the ring from its start device.
+* The operating point is solved with the ring off. With the ring on it sits at its balanced point, and
+* where Newton failed there, the transient operating point ran the ring for 10 us (minutes of CPU).
 {ring_enable('Vring', 'ring_en', vdd)}
-Vout out_en 0 pwl(0 0 {RING_OFF[1]} 0 {RING_OFF[1] + 1e-9} {vdd})
+Vout out_en 0 pwl(0 0 {RING_ON} 0 {RING_ON + 1e-9} {vdd})
 xpll ref pfd_en bw_lo pre_lo pre_mid pre_hi rup rdn code7 code6 code5 code4 code3 code2 code1 code0
 + band3 band2 band1 band0 n4 n3 n2 n1 n0 bias_en ring_en out_en clk_out fb tap pol lwin vdd 0 clodra_analog
 * tile clock load
@@ -289,6 +286,9 @@ Vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)
 .save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
 .control
 {CONTROL_SETUP}
+* Gmin and source stepping fail on the whole deck at ff and cost about 20 s there, so a failed Newton
+* goes straight to the transient operating point, which takes about 30 s with the ring off.
+optran 1 0 0 100n 10u 0
 {control}
 .endc
 .end
