@@ -366,8 +366,9 @@ wrdata {data} v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
 def hold_run_control(vdd, lag, t_stop):
     """Stop at an fb edge, place the reference so that the next fb edge lags it by lag, and go on.
 
-    The next fb edge is extrapolated by the last fb period before the stop. The PFD is enabled 1 ns
-    before that reference edge, and the run ends ten reference cycles after it.
+    The next fb edge is extrapolated by the last fb period before the stop, so the run goes on to the
+    next fb edge where the first one after HOLD_STOP has none before it. The PFD is enabled 1 ns before
+    that reference edge, and the run ends ten reference cycles after it.
     """
     period = 1 / F_REF
     return f"""stop when time > {HOLD_STOP} when v(fb) < {0.2 * vdd}
@@ -376,6 +377,17 @@ delete all
 stop when v(fb) > {vdd / 2}
 resume
 meas tran fb_last when v(fb)={vdd / 2} rise=last
+meas tran fb_first when v(fb)={vdd / 2} rise=1
+if fb_first > fb_last - 1n
+  let t_low = fb_last + 1n
+  delete all
+  stop when time > $&t_low when v(fb) < {0.2 * vdd}
+  resume
+  delete all
+  stop when v(fb) > {vdd / 2}
+  resume
+  meas tran fb_last when v(fb)={vdd / 2} rise=last
+end
 let t_prev = fb_last - {1.25 * period}
 meas tran fb_prev when v(fb)={vdd / 2} rise=1 td=$&t_prev
 meas tran ref_second when v(ref)={vdd / 2} rise=2
@@ -556,7 +568,7 @@ def main():
 
     # ten cycles on transistors from the settled point, fb lagging by HOLD_STEP more
     lag = static + HOLD_STEP
-    t_stop = HOLD_STOP + (HOLD_CYCLES + 3) / F_REF + 3e-9
+    t_stop = HOLD_STOP + (HOLD_CYCLES + 4) / F_REF + 3e-9
     deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), t_stop, hold_run_control(vdd, lag, t_stop))
     cpu["hold"] = spice.run(deck, workdir, "hold").cpu_s
     t_close = hold_close(parse_placement((workdir / "hold.log").read_text()))
