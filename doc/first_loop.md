@@ -48,10 +48,11 @@ every corner), so the lock bench now makes the specification's two runs in its p
   passes signoff's 30-minute time-out). Every deck enables the ring at 1 ns.
 - The settling run's oscillator is held at the target until the loop closes, so its first fb edge lies
   1.5 ns behind the reference edge by construction.
-- The hold run stops at its first fb edge after 44 ns, moves the reference source so that the next fb
-  edge, extrapolated by the fb period before the stop, lags it by the settled offset plus 300 ps, enables
-  the PFD 1 ns before that reference edge, and stops ten reference cycles after it. hold_start_ps is that
-  lag as measured in the run, beyond the static offset, and two rows hold it within 20% of 300 ps.
+- The hold run stops at its first fb edge after 44 ns that has another before it (at ss the first fb
+  edge comes at 49 ns). It moves the reference source so that the next fb edge, extrapolated by the fb
+  period before the stop, lags it by the settled offset plus 300 ps, enables the PFD 1 ns before that
+  reference edge, and stops ten reference cycles after it. hold_start_ps is that lag as measured in the
+  run, beyond the static offset, and two rows hold it within 20% of 300 ps.
 - drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
   phase_error_ps the magnitude of their mean, both from the settling run. hold_count_errors counts fb
   periods without exactly 16 clk_out edges, hold_residual is the part of the 300 ps step left after four

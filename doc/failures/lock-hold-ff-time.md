@@ -30,6 +30,6 @@ A cut of the hold run with the ring-on start missed lock_hold_correction at ss (
 - The transistor decks shunt every node by 1 TOhm (`option rshunt`), hold only vint at its preset by a switch and leave vbuf to the OTA, solve their operating point with the ring off and go from a failed Newton straight to the transient operating point (`optran 1 0 0 100n 10u 0`), since gmin and source stepping fail there at ff and cost about 20 s. The ring is enabled at 1 ns.
 - The tuning follows the search itself: four or five tops in its order, the chosen band's bottom and its midpoint, six points in all, each read from 40 to 60 ns.
 - The probe runs 60 ns and measures from 32 ns.
-- The hold run stops at its first fb edge after 44 ns and closes the loop one measured fb period later.
+- The hold run stops at its first fb edge after 44 ns that has another before it, and closes the loop one measured fb period later.
 
 The figures and CPU split of the changed bench at each corner are in the first loop's run-time table.
