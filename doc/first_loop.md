@@ -61,6 +61,23 @@ every corner), so the lock bench now makes the specification's two runs in its p
 
 ## Run time
 
+The bench with the search's band, the six tuning points, the ring-off start and the shortened probe and
+hold run was run by `signoff sim` on the extracted ring at each corner, two corners side by side on this
+8-core machine at a load of 8 to 9 (tt on commit c4f5a1e, ss and ff on bb6a024, whose decks differ from
+c4f5a1e's only where the first fb edge after 44 ns has none before it). CPU seconds:
+
+| Corner | band | tuning | probe | settling run | hold run | total |
+|---|---|---|---|---|---|---|
+| tt | 3 | 47 | 91 | 184 | 312 | 634 |
+| ss | 1 | 49 | 201 | 192 | 428 | 869 |
+| ff | 6 | 70 | 109 | 199 | 472 | 850 |
+
+Every row was met at tt and ff. At ss lock_hold_correction was missed (see Lock bench: the hold run at ss
+starts 1% fast and misses its correction). The same bench of commit 2b1a379 took 1071 CPU seconds at ff
+in the same conditions (tuning 122, probe 270, settling run 169, hold run 510).
+
+The earlier runs below are of the schematic ring.
+
 Each run prints its CPU time, and CI prints them per corner. The table gives the lock bench's CPU seconds
 in two clean-clone CI runs on this 8-core machine, with every bench of the configuration running side by
 side, of commits 91bda1f and 96b9507 (the bench's numerics are the same in both).
