@@ -32,17 +32,27 @@ every corner), so the lock bench now makes the specification's two runs in its p
 
 | Step | Blocks | What it gives |
 |---|---|---|
-| tuning | bias, vco_ctrl, ring, ring_buf | the lowest band whose top at 0.67·vdd passes 816.25 MHz (the target, 10 MHz of spare and one count), and a quadratic through that band's points at 0.28, 0.47 and 0.67·vdd for the preset |
-| probe | every block, loop open | the output frequency at the preset from 70 to 130 ns, which sets the quadratic's offset |
+| tuning | bias, vco_ctrl, ring, ring_buf | the band that the logic's search takes for 750/800 MHz in whole counts at the worst tap phase, from the tops of only the bands it counts (four or five, in its order) and the chosen band's bottom; then a quadratic through that band's points at 0.28, 0.47 and 0.67·vdd for the preset |
+| probe | every block, loop open | the output frequency at the preset from 32 to 60 ns, which sets the quadratic's offset |
 | settling run | bias, pfd, cp, cp_ramp, filter and ota on transistors; oscillator and divider behavioural, following the fitted quadratic | start_phase_ps, drift_ps and phase_error_ps over 80 reference cycles from 1.5 ns off |
-| hold run | every block | ten reference cycles from the settled vint with fb 300 ps beyond the settled offset: hold_count_errors, hold_residual and power_mw |
+| hold run | every block | ten reference cycles from the settled vint with fb 300 ps beyond the settled offset: hold_start_ps, hold_count_errors, hold_residual and power_mw |
 
-- vint, vbuf and vc start by `.ic`, the filter's presets stay off, and the PFD is held disabled for 70 ns
-  while the bias and the ring settle.
+- The ring's blocks are extracted where signoff/clodra.toml gives a layout (the ring), the rest schematic,
+  and each run's label in the bench's output and plot says so.
+- The bench prints the search's counts, the band it takes and the band that the transistor runs lock in,
+  and fails when the search ends in no_band.
+- The filter's presets stay off. In the settling run vint, vbuf and vc start by `.ic`, and the PFD is held
+  disabled for 70 ns while the bias settles. The transistor decks hold vint at its preset by a switch that
+  opens at 0.5 ns and leave vbuf to the OTA, shunt every node by 1 TOhm, and solve their operating point
+  with the ring off, by a transient operating point where Newton fails (see Lock bench: the run at ff
+  passes signoff's 30-minute time-out). Every deck enables the ring at 1 ns.
 - The settling run's oscillator is held at the target until the loop closes, so its first fb edge lies
   1.5 ns behind the reference edge by construction.
-- The hold run stops at 69 ns, reads the last fb and reference edges, moves the reference source so that
-  fb lags by the settled offset plus 300 ps, and goes on.
+- The hold run stops at its first fb edge after 44 ns that has another before it (at ss the first fb
+  edge comes at 49 ns). It moves the reference source so that the next fb edge, extrapolated by the fb
+  period before the stop, lags it by the settled offset plus 300 ps, enables the PFD 1 ns before that
+  reference edge, and stops ten reference cycles after it. hold_start_ps is that lag as measured in the
+  run, beyond the static offset, and two rows hold it within 20% of 300 ps.
 - drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
   phase_error_ps the magnitude of their mean, both from the settling run. hold_count_errors counts fb
   periods without exactly 16 clk_out edges, hold_residual is the part of the 300 ps step left after four
@@ -50,6 +60,23 @@ every corner), so the lock bench now makes the specification's two runs in its p
   driving 0.5 pF.
 
 ## Run time
+
+The bench with the search's band, the six tuning points, the ring-off start and the shortened probe and
+hold run was run by `signoff sim` on the extracted ring at each corner, two corners side by side on this
+8-core machine at a load of 8 to 9 (tt on commit c4f5a1e, ss and ff on bb6a024, whose decks differ from
+c4f5a1e's only where the first fb edge after 44 ns has none before it). CPU seconds:
+
+| Corner | band | tuning | probe | settling run | hold run | total |
+|---|---|---|---|---|---|---|
+| tt | 3 | 47 | 91 | 184 | 312 | 634 |
+| ss | 1 | 49 | 201 | 192 | 428 | 869 |
+| ff | 6 | 70 | 109 | 199 | 472 | 850 |
+
+Every row was met at tt and ff. At ss lock_hold_correction was missed (see Lock bench: the hold run at ss
+starts 1% fast and misses its correction). The same bench of commit 2b1a379 took 1071 CPU seconds at ff
+in the same conditions (tuning 122, probe 270, settling run 169, hold run 510).
+
+The earlier runs below are of the schematic ring.
 
 Each run prints its CPU time, and CI prints them per corner. The table gives the lock bench's CPU seconds
 in two clean-clone CI runs on this 8-core machine, with every bench of the configuration running side by
