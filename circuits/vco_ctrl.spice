@@ -1,5 +1,5 @@
 * Ring current source: degenerated lvt V-I converter plus a CTAT share that cancels the ring's drift
-* Junctions of every device: ad = as = W*0.29, pd = ps = 2*(W+0.29), in um, one finger
+* Junctions of every device: ad = as = W*0.29, pd = ps = 2*(W+0.29), in um, per finger
 .subckt vco_ctrl vc en ib vring vdd vss
 
 * BIAS INPUT
@@ -11,30 +11,38 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * adds 35 to 45 uA as the lvt threshold falls. Both act like a current offset of about 110 uA at every
 * corner, so this share forces the Vgs of a weakly inverted lvt device across a poly resistor and falls
 * by about that much when hot. Vgs and the poly both rise at ss and fall at ff, so the share and its
-* slope stay within about 10% over process. A MOS resistor gave more slope but twice the process spread.
-* The ib copy runs whenever the bias does, so that y is ready when en closes the resistor. A switch that
-* steered the share to vdd while en was low cost Mc2 its headroom at ss and -40 C, and 1% more drift.
-XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; ib copy
+* slope stay within about 10% over process.
+* Mc1 takes a third of the share back through Mpy, so the share biases itself and the noise of ib reaches
+* it only through the small kick from Mpk, which also starts the loop. The share has its own lvt mirror,
+* because a standard PMOS diode left Mc2 and Mv no drain voltage at ss and -40 C.
+* The share runs whenever the bias does, because the self-biased loop takes up to 100 ns to start from
+* the kick alone. With en low its output lifts vring to vdd, where the held ring draws no current.
+XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPY y pq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58        ; feeds Mc1
-XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; wide, weak inversion
-XMC2 sum y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; follower, sum headroom
-XRCP ca cm vss sky130_fd_pr__res_high_po w=0.35 l=7.8                                         ; about 7.1 kOhm
-XMCE cm en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; enable, its mobility adds slope
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  ; loop of Mc1 and Mc2
+XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
+XMPY y s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; share / 3
+XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=39 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, weak inversion
+XMC2 s y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; follower
+XRCP1 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.9                                         ; three in parallel, about 1.5 kOhm
+XRCP2 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.9
+XRCP3 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.9
+XMCE cm vdd vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58       ; always on, its mobility adds slope
+XCY y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                    ; loop of Mc1 and Mc2
+XMDS s s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMOS vring s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=18 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x share
 
 * V-I CONVERTER
-XMV sum vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low VGS for headroom
-XRV sv sr vss sky130_fd_pr__res_high_po w=0.35 l=8 ; about 7.6 kOhm
-XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* OUTPUT MIRROR
-XMD sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for sum headroom
-XMO vring sum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=30 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 x branch
+XMV v vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low VGS for headroom
+XRV1 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75                                     ; three in parallel, about 1.5 kOhm
+XRV2 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
+XRV3 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
+XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMDV v v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x branch
 
 * START TRICKLE
-* With en low every branch is open, so the diode idles near its threshold and the mirror carries no current.
+* With en low every branch is open, so the diodes idle near their threshold and the mirrors carry no current.
 * A weak trickle keeps vring high enough to power the start device of the ring.
 XMTR vring en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; few uA trickle
 
@@ -43,7 +51,8 @@ XCR vring vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * WIRE LOADS
 * Short local nets, about 20 um each; vring runs about 100 um to the ring
-Cwire_sum sum vss 5f
+Cwire_s s vss 5f
+Cwire_v v vss 5f
 Cwire_sv sv vss 3f
 Cwire_y y vss 2f
 Cwire_ca ca vss 3f

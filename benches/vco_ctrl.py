@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Ring current source bench: headroom over the tuning range, and its noise at the 800 MHz point."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import bandplan, measure, spice  # noqa: E402
+
+TARGET_MHZ = 800.0
+SEARCH_BANDS = 8  # the slow half of the bank tops out far below the 800 MHz threshold
+TOP_FRACTION = bandplan.TOP_FRACTION
+TUNE_FRACTIONS = (0.34, 0.40, 0.46, 0.52, 0.58, 0.64, 0.67)
+SWEEP_POINTS = 14
+SWEEP_FRACTIONS = (bandplan.BOTTOM_FRACTION, TOP_FRACTION)
+END_TEMPS = (-40.0, 125.0)
+START_NS = 45.0  # the ring starts 10 to 43 ns after en
+SEGMENT_NS = 14.0
+WINDOW_NS = 9.0
+STEP_PS = 20.0
+OFFSETS_HZ = (1e4, 1e5, 1e6)
+
+# Gates on these nets mark an enable switch or a matching dummy, which sits in triode by design.
+SWITCH_GATES = {"en", "enb", "vdd", "vss"}
+FET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8\S*)", re.I)
+
+
+# NETLIST
+
+def subcircuit(netlist_text, name="vco_ctrl"):
+    """Body lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".subckt") and low.split()[1] == name:
+            inside = True
+            continue
+        if inside and low.startswith(".ends"):
+            return lines
+        if inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    raise ValueError(f"no subcircuit {name} in the netlist")
+
+
+def classify(body):
+    """Transistors of vco_ctrl as (name, model) lists: checked, outputs (drain on vring) and switches."""
+    checked, outputs, switches = [], [], []
+    for line in body:
+        found = FET.match(line)
+        if not found:
+            continue
+        name, drain, gate, _, _, model = found.groups()
+        entry = (name.lower(), model.lower())
+        if gate.lower() in SWITCH_GATES:
+            switches.append(entry)
+        elif drain.lower() == "vring":
+            outputs.append(entry)
+        else:
+            checked.append(entry)
+    if not checked or not outputs:
+        raise ValueError("vco_ctrl holds no transistor to check, or none that drives vring")
+    return checked, outputs, switches
+
+
+def vector(device, parameter):
+    name, model = device
+    return f"@m.xctrl.{name}.m{model}[{parameter}]"
+
+
+# DECKS
+
+def circuit(vdd, ring=True):
+    """Bias and current source; with ring, the ring and its buffer on a probed vring, else vring held."""
+    text = f"""
+Vdd vdd 0 {vdd}
+xbias vdd ib_cp ib_ota ib_ramp ib vdd 0 bias
+XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMramp ib_ramp ib_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+    if not ring:
+        return text + """Vvc vc 0 dc 0 ac 1
+Vring vring 0 0
+Hsense sense 0 Vring 1
+xctrl vc vdd ib vring vdd 0 vco_ctrl
+"""
+    return text + f"""Ven en_src 0 pulse(0 {vdd} 0.5n 100p 100p 1 2)
+Ren en_src en 1k
+xctrl vc en ib vsrc vdd 0 vco_ctrl
+Vprobe vsrc vring 0
+xring vring en band3 band2 band1 band0 p3 p2 p1 p0 n3 n2 n1 n0 0 ring
+xbuf p3 n3 clk clkb vdd 0 ring_buf
+Cwire_clkb clkb 0 5f
+Cload clk 0 10f
+"""
+
+
+def pwl(levels):
+    """PWL text holding each level for one segment, the first for the start-up time, with 50 ps steps."""
+    points, t = [], 0.0
+    for k, level in enumerate(levels):
+        points.append(f"{t:.3f}n {level:.5f}")
+        t += START_NS if k == 0 else SEGMENT_NS
+        points.append(f"{t - 0.05:.3f}n {level:.5f}")
+    return "pwl(" + " ".join(points) + ")", t
+
+
+def tran_deck(vdd, bands, vcs, path, tag):
+    """One run that steps through (band, vc) segments; returns the deck and its stop time (ns)."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    lines = [f"* current source tuning {tag}", f".include {header}", f".include {netlist}", circuit(vdd)]
+    stop = 0.0
+    for bit in range(4):
+        source, stop = pwl([vdd * ((band >> bit) & 1) for band in bands])
+        lines += [f"Vb{bit} b{bit}_src 0 {source}", f"Rb{bit} b{bit}_src band{bit} 1k"]
+    source, stop = pwl(vcs)
+    lines += [f"Vvc vc_src 0 {source}", "Rvc vc_src vc 1k"]
+    lines += [".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP_PS:g}p {stop:.3f}n 0 {STEP_PS:g}p",
+              f"wrdata {path} v(clk) v(vring) i(Vprobe)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(vdd, vc, vring, devices, noise_path, op_path):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    saves = [vector(device, parameter) for device in devices for parameter in ("vds", "vdsat")]
+    return "\n".join([
+        "* current source noise at the 800 MHz point", f".include {header}", f".include {netlist}",
+        circuit(vdd, ring=False), ".control", "set num_threads=1", "set wr_singlescale",
+        "set wr_vecnames", f"alter Vvc dc = {vc:.5f}", f"alter Vring dc = {vring:.5f}",
+        "save all " + " ".join(saves), "op", f"wrdata {op_path} i(Vring) " + " ".join(saves),
+        "noise v(sense) Vvc dec 10 1k 10meg", "setplot noise1",
+        f"wrdata {noise_path} onoise_spectrum", "quit", ".endc", ".end", ""])
+
+
+def sweep_deck(vdd, vring, devices, temps, folder):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    saves = [vector(device, parameter) for device in devices for parameter in ("vds", "vdsat")]
+    low, high = (fraction * vdd for fraction in SWEEP_FRACTIONS)
+    step = (high - low) / (SWEEP_POINTS - 1)
+    lines = ["* current source headroom over vc", f".include {header}", f".include {netlist}",
+             circuit(vdd, ring=False), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"alter Vring dc = {vring:.5f}", "save " + " ".join(saves)]
+    for temp in temps:
+        lines += [f"option temp={temp:g}", f"dc Vvc {low:.5f} {high + step / 2:.5f} {step:.6f}",
+                  f"wrdata {folder / f'sweep_{temp:+.0f}.dat'} " + " ".join(saves), "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# MEASURES
+
+def segment_windows(count):
+    """(start, stop) in seconds of the measuring window at the end of each segment."""
+    ends = START_NS + SEGMENT_NS * np.arange(count)
+    return [((end - WINDOW_NS) * 1e-9, (end - 0.1) * 1e-9) for end in ends]
+
+
+def segments(path, count, vdd):
+    """Frequency (MHz), ring current (A) and vring (V) over the window of each segment."""
+    wave = {name.lower(): vector for name, vector in measure.read_wrdata(path, increasing=False).items()}
+    # ngspice can write a breakpoint of the sources twice
+    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    if np.any(np.diff(wave["time"]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    wave = {name: vector[keep] for name, vector in wave.items()}
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(clk)"], vdd / 2, "rise")
+    results = []
+    for k, (start, stop) in enumerate(segment_windows(count)):
+        edges = rises[(rises >= start) & (rises <= stop)]
+        if len(edges) < 4:
+            raise SystemExit(f"vco_ctrl: segment {k} of {path.name} has {len(edges)} edges")
+        inside = (t >= edges[0]) & (t <= edges[-1])
+        span = t[inside][-1] - t[inside][0]
+        current = np.trapezoid(wave["i(vprobe)"][inside], t[inside]) / span
+        vring = np.trapezoid(wave["v(vring)"][inside], t[inside]) / span
+        results.append((1e-6 * measure.mean_frequency(edges), current, vring))
+    return results
+
+
+def operating_point(points, target_mhz):
+    """vc, current, vring and d f / d I (Hz/A) where the piecewise-linear f(vc) passes the target.
+
+    points are (vc, MHz, A, V) in rising vc; the slope is taken over the segment that holds the target.
+    """
+    points = sorted(points)
+    for low, high in zip(points, points[1:]):
+        if low[1] <= target_mhz <= high[1]:
+            weight = (target_mhz - low[1]) / (high[1] - low[1])
+            vc, _, current, vring = (a + weight * (b - a) for a, b in zip(low, high))
+            if high[2] == low[2]:
+                raise ValueError("the ring current does not change between the segments")
+            return vc, current, vring, 1e6 * (high[1] - low[1]) / (high[2] - low[2])
+    raise ValueError(f"{target_mhz} MHz lies outside {points[0][1]:.1f} to {points[-1][1]:.1f} MHz")
+
+
+def phase_noise_dbc(k_hz_per_a, noise_a, offset_hz):
+    """Single-sideband L(f) in dBc/Hz from a current noise density (A/rtHz, single-sided)."""
+    if k_hz_per_a <= 0 or noise_a <= 0 or offset_hz <= 0:
+        raise ValueError("gain, noise and offset must be positive")
+    return 10 * np.log10((k_hz_per_a * noise_a) ** 2 / (2 * offset_hz ** 2))
+
+
+def density_at(frequency, density, offset_hz):
+    """Noise density at an offset, interpolated in log-log."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if not frequency[0] <= offset_hz <= frequency[-1]:
+        raise ValueError(f"{offset_hz:g} Hz lies outside the noise run")
+    if np.any(density <= 0):
+        raise ValueError("noise density not positive")
+    return 10 ** np.interp(np.log10(offset_hz), np.log10(frequency), np.log10(density))
+
+
+def margins(table, devices):
+    """Smallest |Vds| - |Vdsat| (V) of each device over a table that holds both vectors."""
+    found = {}
+    for device in devices:
+        columns = [vector(device, parameter).lower() for parameter in ("vds", "vdsat")]
+        missing = [column for column in columns if column not in table]
+        if missing:
+            raise ValueError(f"no {' or '.join(missing)} in the run")
+        vds, vdsat = (np.asarray(table[column], float) for column in columns)
+        if len(vds) == 0 or not np.all(np.isfinite(vds)) or not np.all(np.isfinite(vdsat)):
+            raise ValueError(f"{device[0]}: Vds or Vdsat not read")
+        found[device[0]] = float(np.min(np.abs(vds) - np.abs(vdsat)))
+    return found
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    checked, outputs, switches = classify(subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    guard = bandplan.drift_guard()
+    threshold = bandplan.top_threshold(TARGET_MHZ, guard)
+    cpu = 0.0
+
+    # BAND THE SEARCH TAKES
+    top = TOP_FRACTION * vdd
+    bands = list(range(SEARCH_BANDS))
+    runs = spice.run_many([("tops", tran_deck(vdd, bands, [top] * len(bands), folder / "tops.dat", "tops"))],
+                          folder, 1)
+    cpu += runs["tops"].cpu_s
+    tops = {band: mhz for band, (mhz, _, _) in zip(bands, segments(folder / "tops.dat", len(bands), vdd))}
+    if tops[SEARCH_BANDS - 1] >= threshold:
+        raise SystemExit(f"vco_ctrl: band {SEARCH_BANDS - 1} still reaches {threshold:.2f} MHz")
+    band = bandplan.searched_band(tops, TARGET_MHZ, guard)
+    if band is None:
+        raise SystemExit(f"vco_ctrl: no band reaches {threshold:.2f} MHz")
+
+    # 800 MHZ POINT AND RING GAIN
+    vcs = [fraction * vdd for fraction in TUNE_FRACTIONS]
+    runs = spice.run_many([("tune", tran_deck(vdd, [band] * len(vcs), vcs, folder / "tune.dat", "tune"))],
+                          folder, 1)
+    cpu += runs["tune"].cpu_s
+    tuned = segments(folder / "tune.dat", len(vcs), vdd)
+    vc, current, vring, k_ring = operating_point([(v, *point) for v, point in zip(vcs, tuned)], TARGET_MHZ)
+
+    # NOISE AND HEADROOM
+    temps = sorted(set(END_TEMPS) | {temp})
+    decks = [("noise", noise_deck(vdd, vc, vring, checked + outputs, folder / "noise.dat", folder / "op.dat")),
+             ("sweep", sweep_deck(vdd, vring, checked, temps, folder))]
+    runs = spice.run_many(decks, folder, 2)
+    cpu += sum(run.cpu_s for run in runs.values())
+    spectrum = measure.read_wrdata(folder / "noise.dat")
+    frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"]
+    point = {name.lower(): value for name, value in measure.read_wrdata(folder / "op.dat", increasing=False).items()}
+    held = abs(float(point["i(vring)"][0]))
+    if not 0.5 < held / abs(current) < 2:
+        raise SystemExit(f"vco_ctrl: held point gives {held * 1e6:.1f} uA against {abs(current) * 1e6:.1f} uA")
+    output_margin = margins(point, outputs)
+
+    device_margin = {}
+    for t in temps:
+        table = {name.lower(): value
+                 for name, value in measure.read_wrdata(folder / f"sweep_{t:+.0f}.dat", increasing=False).items()}
+        if len(table[vector(checked[0], "vds").lower()]) != SWEEP_POINTS:
+            raise SystemExit(f"vco_ctrl: sweep at {t:g} C has the wrong number of points")
+        for name, value in margins(table, checked).items():
+            device_margin[name] = min(value, device_margin.get(name, np.inf))
+    worst = min(device_margin, key=device_margin.get)
+
+    # FIGURES
+    print(f"# band tops at {TOP_FRACTION} vdd (MHz): " + " ".join(f"{b}:{f:.1f}" for b, f in tops.items()))
+    print(f"# switches left out of the margin: {' '.join(name for name, _ in switches)}")
+    for name, value in sorted(device_margin.items(), key=lambda item: item[1]):
+        print(f"# margin {name} {1e3 * value:.0f} mV")
+    for name, value in output_margin.items():
+        print(f"# output {name} {1e3 * value:.0f} mV at the 800 MHz point")
+    figures = {
+        "band_800": band,
+        "vc_800_v": vc,
+        "ring_current_ua": abs(current) * 1e6,
+        "vring_800_v": vring,
+        "ring_gain_hz_per_a": abs(k_ring),
+        "margin_mv": 1e3 * device_margin[worst],
+        "output_margin_mv": 1e3 * min(output_margin.values()),
+    }
+    print(f"# smallest margin: {worst}")
+    for offset in OFFSETS_HZ:
+        noise = density_at(frequency, density, offset)
+        label = f"{offset / 1e3:g}khz" if offset < 1e6 else f"{offset / 1e6:g}mhz"
+        figures[f"noise_{label}_pa"] = noise * 1e12
+        figures[f"noise_{label}_dbc"] = phase_noise_dbc(abs(k_ring), noise, offset)
+    figures["cpu_s"] = cpu
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()
