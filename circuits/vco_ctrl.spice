@@ -16,7 +16,7 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * it only through the small kick from Mpk, which also starts the loop. The share has its own lvt mirror,
 * because a standard PMOS diode left Mc2 and Mv no drain voltage at ss and -40 C.
 * The share runs whenever the bias does, because the self-biased loop takes up to 100 ns to start from
-* the kick alone. With en low its output lifts vring to vdd, where the held ring draws no current.
+* the kick alone. With en low it flows into the ring, held still by its start device (about 0.5 mA).
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,8 +42,8 @@ XMDV v v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=6 ad=4.35 as=4.35 pd=30.
 XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x branch
 
 * START TRICKLE
-* With en low every branch is open, so the diodes idle near their threshold and the mirrors carry no current.
-* A weak trickle keeps vring high enough to power the start device of the ring.
+* With the bias off every branch is open and the mirrors carry no current. A weak trickle then keeps vring
+* high enough to power the start device of the ring.
 XMTR vring en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; few uA trickle
 
 * SUPPLY FILTER
