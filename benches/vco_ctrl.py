@@ -51,17 +51,23 @@ def subcircuit(netlist_text, name="vco_ctrl"):
 
 
 def classify(body):
-    """Transistors of vco_ctrl as (name, model) lists: checked, outputs (drain on vring) and switches."""
+    """Transistors of vco_ctrl as (name, model) lists: checked, outputs and switches.
+
+    An output drives vring directly or through an enable switch.
+    """
+    devices = [found.groups() for found in map(FET.match, body) if found]
+    switched = {"vring"}
+    for _, drain, gate, source, _, _ in devices:
+        if gate.lower() in SWITCH_GATES and "vring" in (drain.lower(), source.lower()):
+            switched |= {drain.lower(), source.lower()}
     checked, outputs, switches = [], [], []
-    for line in body:
-        found = FET.match(line)
-        if not found:
-            continue
-        name, drain, gate, _, _, model = found.groups()
+    for name, drain, gate, source, _, model in devices:
         entry = (name.lower(), model.lower())
+        if drain.lower() == source.lower():
+            continue  # gate capacitor
         if gate.lower() in SWITCH_GATES:
             switches.append(entry)
-        elif drain.lower() == "vring":
+        elif drain.lower() in switched:
             outputs.append(entry)
         else:
             checked.append(entry)

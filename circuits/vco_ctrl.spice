@@ -16,34 +16,39 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * it only through the small kick from Mpk, which also starts the loop. The share has its own lvt mirror,
 * because a standard PMOS diode left Mc2 and Mv no drain voltage at ss and -40 C.
 * The share runs whenever the bias does, because the self-biased loop takes up to 100 ns to start from
-* the kick alone. With en low it flows into the ring, held still by its start device (about 0.5 mA).
+* the kick alone. Mse keeps it out of the ring while en is low, and costs the output about 20 mV.
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
+XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
 XMPY y s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; share / 3
-XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=39 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, weak inversion
+XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=55 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, weak inversion
 XMC2 s y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; follower
-XRCP1 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.9                                         ; three in parallel, about 1.5 kOhm
-XRCP2 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.9
-XRCP3 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.9
+XRCP1 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.7                                         ; three in parallel, about 1.9 kOhm
+XRCP2 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.7
+XRCP3 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.7
 XMCE cm vdd vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58       ; always on, its mobility adds slope
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                    ; loop of Mc1 and Mc2
+* Mc1 carries about 100 uA, so the loop of Mc1 and Mc2 needs 5 pF on y against the pole of Mc1's gate;
+* with 32 fF the share rang down by a fifth under the ring's ripple at ff.
+XCY vss y vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58         ; gate capacitor
 XMDS s s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMOS vring s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=18 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x share
+XMOS so s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=18 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x share
+XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; about 20 mV at 450 uA
 
 * V-I CONVERTER
 XMV v vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low VGS for headroom
-XRV1 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75                                     ; three in parallel, about 1.5 kOhm
+XRV1 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75                                     ; three in parallel, about 1.9 kOhm
 XRV2 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 XRV3 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMDV v v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x branch
 
-* START TRICKLE
-* With the bias off every branch is open and the mirrors carry no current. A weak trickle then keeps vring
-* high enough to power the start device of the ring.
+* ENABLE AND START TRICKLE
+XMIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* With en low the V-I converter is open and Mse holds the share back, so no mirror feeds the ring.
+* A weak trickle keeps vring high enough to power the start device of the ring.
 XMTR vring en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; few uA trickle
 
 * SUPPLY FILTER
@@ -52,6 +57,7 @@ XCR vring vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * WIRE LOADS
 * Short local nets, about 20 um each; vring runs about 100 um to the ring
 Cwire_s s vss 5f
+Cwire_so so vss 3f
 Cwire_v v vss 5f
 Cwire_sv sv vss 3f
 Cwire_y y vss 2f

@@ -20,6 +20,9 @@ XMV v vc sv vss
 XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15
 XMDV v v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1
 XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12
+XMOS so s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12
+XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
+XCY vss y vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
 XRV sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 .ends vco_ctrl
 """
@@ -37,8 +40,8 @@ def test_classify_splits_checked_outputs_and_switches():
     checked, outputs, switches = vco_ctrl.classify(vco_ctrl.subcircuit(NETLIST))
     assert checked == [("xmb", "sky130_fd_pr__nfet_01v8"), ("xmv", "sky130_fd_pr__nfet_01v8_lvt"),
                        ("xmdv", "sky130_fd_pr__pfet_01v8_lvt")]
-    assert outputs == [("xmov", "sky130_fd_pr__pfet_01v8_lvt")]
-    assert [name for name, _ in switches] == ["xmbe", "xmve"]
+    assert outputs == [("xmov", "sky130_fd_pr__pfet_01v8_lvt"), ("xmos", "sky130_fd_pr__pfet_01v8_lvt")]
+    assert [name for name, _ in switches] == ["xmbe", "xmve", "xmse"]
     assert vco_ctrl.vector(checked[1], "vdsat") == "@m.xctrl.xmv.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
 
 

@@ -7,7 +7,7 @@ The current source bench (benches/vco_ctrl.py) through `signoff sim` at tt, ss a
 | Attempt | Change | Noise at 1 MHz | Source |
 |---|---|---|---|
 | 1 | separate self-biased CTAT and V-I mirrors of lvt PMOS at 3:1, L = 1 um | 25.6 pA/rtHz, -98.1 dBc/Hz at tt | hand .noise, 1.301 V, vc 1.001 V, 6.90e11 Hz/A |
-| 2 (committed) | mirrors at 2:1, CTAT mirror at L = 1.35 um and a quarter less W/L | 20.5, 21.1, 20.5 pA/rtHz; -100.1, -98.2, -101.8 dBc/Hz at tt, ss, ff | bench at each corner |
+| 2 (committed) | mirrors at 2:1, CTAT mirror at L = 1.35 um and a quarter less W/L | 20.6, 21.5, 20.7 pA/rtHz; -100.1, -98.25, -101.8 dBc/Hz at tt, ss, ff | bench at each corner, final design with Mse and the 5 pF on y |
 | 3 | attempt 2 with both mirrors twice as long at the same W/L | 20.4 pA/rtHz, -98.5 dBc/Hz at ss | hand .noise at the bench's ss point (1.24 V, vc 0.953 V, 8.21e11 Hz/A) |
 | 4 | attempt 3 with W/L cut to 0.6 | 18.6 pA/rtHz, -99.3 dBc/Hz at ss | same; the V-I output device has 0.41 V of Vdsat at 125 C and the top of the range, 4 mV short of saturation with vring at 1.3 V |
 | 5 | attempt 3 with W/L cut to 0.8 | 19.6 pA/rtHz, -98.9 dBc/Hz at ss | same; the ring current at ss, -40 C and 0.67 vdd rose 4% above the compensated design, which moves the drift |
@@ -16,7 +16,7 @@ The current source bench (benches/vco_ctrl.py) through `signoff sim` at tt, ss a
 In attempt 2 the diodes of the CTAT and V-I mirrors give 11.5 and 9.9 pA/rtHz at ss, the two output devices 7.2 and 7.1, Mc1 4.6, and the poly resistors most of the rest. Channel thermal noise is 90% or more of each device's share at 1 MHz.
 
 ## Cause
-At 1 MHz the noise is the channel noise of the mirrors, which grows with their gm and, on the diode side, with the mirror ratio. The ratio was cut from 10 to 2, which costs about 0.35 mA of supply against the 2.5 mW power row; a lower gm/Id needs more Vdsat than the output devices have between vring and vdd at ss and 125 C; and a filter on the mirror gate adds its own resistor's noise below its corner, where the loop's jitter band lies. ss needs 17.2 pA/rtHz, because the ring's gain there is 8.21e11 Hz/A against 6.79e11 at tt.
+At 1 MHz the noise is the channel noise of the mirrors, which grows with their gm and, on the diode side, with the mirror ratio. The ratio was cut from 10 to 2, which costs about 0.35 mA of supply against the 2.5 mW power row; a lower gm/Id needs more Vdsat than the output devices have between vring and vdd at ss and 125 C; and a filter on the mirror gate adds its own resistor's noise below its corner, where the loop's jitter band lies. ss needs 17.5 pA/rtHz, because the ring's gain there is 8.06e11 Hz/A against 6.78e11 at tt.
 
 ## Fix
-Not found within the power and headroom rows. Attempt 2 is committed: it meets the row at tt and ff, misses it at ss by 1.8 dB, and keeps the oscillator rows and the headroom row. The row stands in signoff/pending with this note.
+Not found within the power and headroom rows. Attempt 2 is committed: it meets the row at tt and ff, misses it at ss by 1.75 dB, and keeps the oscillator rows and the headroom row. The row stands in signoff/pending with this note.
