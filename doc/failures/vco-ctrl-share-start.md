@@ -10,4 +10,4 @@ The current source bench stopped with "no band reaches 868.25 MHz": the first th
 When en closes the resistor, the loop of Mc1, Mc2 and Mpy starts only from the kick, and 2.8 uA charges the 0.7 pF on y (the wide Mc1's drain and Mc2's gate) slowly until the feedback through Mpy takes over.
 
 ## Fix
-The share's resistor switch now has its gate at vdd, so the share runs whenever the bias does, and the kick was doubled (Mpk m = 2). With bias_en rising at 10 ns the ring current is within 0.7% of its final value 90 ns later at ss and -40 C and settled within 0.2% 20 ns after en (hand transients at tt, ss and ff, -40 and 125 C). With en low the share now flows into the ring, which its start device holds still: an operating point with en low gave vring 0.82 to 1.20 V and 355 to 582 uA at ss and ff, -40 and 125 C. The ring therefore draws about half a milliampere during the sequencer's 1 us bias wait and during a restart.
+The share's resistor switch now has its gate at vdd, so the share runs whenever the bias does, and the kick was doubled (Mpk m = 2). With bias_en rising at 10 ns the ring current is within 0.7% of its final value 90 ns later at ss and -40 C and settled within 0.2% 20 ns after en (hand transients at tt, ss and ff, -40 and 125 C). With en low the share now flows into the ring, which its start device holds still: an operating point with en low gave vring 0.82 to 1.20 V and 355 to 582 uA at ss and ff, -40 and 125 C. That state also made the operating point of the bench's tuning deck at ff fail gmin and source stepping, so the share's output now reaches vring through a PMOS switch (Mse) that opens while en is low, as the V-I converter's does.
