@@ -27,6 +27,8 @@ OFFSETS_HZ = (1e4, 1e5, 1e6)
 
 # Gates on these nets mark an enable switch or a matching dummy, which sits in triode by design.
 SWITCH_GATES = {"en", "enb", "vdd", "vss"}
+# The share's start-up circuit works on this net and idles in triode or off once the share runs.
+START_NETS = {"k"}
 FET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8\S*)", re.I)
 
 
@@ -65,7 +67,7 @@ def classify(body):
         entry = (name.lower(), model.lower())
         if drain.lower() == source.lower():
             continue  # gate capacitor
-        if gate.lower() in SWITCH_GATES:
+        if gate.lower() in SWITCH_GATES or START_NETS & {drain.lower(), gate.lower()}:
             switches.append(entry)
         elif drain.lower() in switched:
             outputs.append(entry)
@@ -298,7 +300,7 @@ def main():
 
     # FIGURES
     print(f"# band tops at {TOP_FRACTION} vdd (MHz): " + " ".join(f"{b}:{f:.1f}" for b, f in tops.items()))
-    print(f"# switches left out of the margin: {' '.join(name for name, _ in switches)}")
+    print(f"# switches and start devices left out of the margin: {' '.join(name for name, _ in switches)}")
     for name, value in sorted(device_margin.items(), key=lambda item: item[1]):
         print(f"# margin {name} {1e3 * value:.0f} mV")
     for name, value in output_margin.items():

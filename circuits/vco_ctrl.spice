@@ -35,6 +35,15 @@ XMDS s s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=9 ad=4.35 as=4.35 pd=
 XMOS so s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=18 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x share
 XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; about 20 mV at 450 uA
 
+* SHARE START
+* The kick alone needs some 400 ns to charge y. While the bias runs and the share does not, Mkd pulls k low
+* and Mst charges y within a few nanoseconds; the share's own copy Msn then lifts k and turns Mst off.
+XMSN k s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1.35 ad=1.31 as=1.31 pd=9.58 ps=9.58       ; share / 30
+XMKD k ib skd vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58               ; ib / 4
+XMKE skd vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKU k vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42           ; holds k high with the bias off
+XMST y k vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * V-I CONVERTER
 XMV v vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low VGS for headroom
 XRV1 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75                                     ; three in parallel, about 1.9 kOhm
@@ -61,6 +70,7 @@ Cwire_so so vss 3f
 Cwire_v v vss 5f
 Cwire_sv sv vss 3f
 Cwire_y y vss 2f
+Cwire_k k vss 1f
 Cwire_ca ca vss 3f
 Cwire_cm cm vss 1f
 Cwire_vring vring vss 20f

@@ -23,6 +23,8 @@ XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12
 XMOS so s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12
 XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
 XCY vss y vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
+XMSN k s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1.35
+XMST y k vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
 XRV sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 .ends vco_ctrl
 """
@@ -41,7 +43,7 @@ def test_classify_splits_checked_outputs_and_switches():
     assert checked == [("xmb", "sky130_fd_pr__nfet_01v8"), ("xmv", "sky130_fd_pr__nfet_01v8_lvt"),
                        ("xmdv", "sky130_fd_pr__pfet_01v8_lvt")]
     assert outputs == [("xmov", "sky130_fd_pr__pfet_01v8_lvt"), ("xmos", "sky130_fd_pr__pfet_01v8_lvt")]
-    assert [name for name, _ in switches] == ["xmbe", "xmve", "xmse"]
+    assert [name for name, _ in switches] == ["xmbe", "xmve", "xmse", "xmsn", "xmst"]
     assert vco_ctrl.vector(checked[1], "vdsat") == "@m.xctrl.xmv.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
 
 

@@ -39,12 +39,12 @@ commit ee244ff). The model's phase margin is 49 to 50° in normal mode and 46 to
 At a fixed current the ring runs faster when hot, because vring falls with the thresholds and the
 swing falls with it. The first loop's V-I converter added to this as the lvt threshold of its input
 device fell. Both act like a current offset of about 110 uA that barely depends on process, so
-vco_ctrl now takes its fixed share from a CTAT reference instead of the bias. A weakly inverted lvt
-device, fed with a copy of ib, sets its Vgs across a poly resistor, and the follower that forces it
-sends Vgs/R into the same mirror as the V-I current. The share falls by about 110 uA from -40 to
-125 °C at every corner, because Vgs and the poly both rise at ss and fall at ff. The V-I resistor went
-from 10.5 to 7.6 kOhm to keep each band's span above 1.55. The copy of ib that feeds the reference runs
-whenever the bias does, so that the ring current settles within 30 ns of en at ss and -40 °C.
+vco_ctrl takes its fixed share from a CTAT reference instead of the bias. A weakly inverted lvt
+device sets its Vgs across a poly resistor, and the follower that forces it sends Vgs/R into the
+share's own mirror. The share falls by about 110 uA from -40 to 125 °C at every corner, because Vgs
+and the poly both rise at ss and fall at ff. The current source section below gives the present
+circuit, which keeps the ring current of the compensated design within about 2% at every corner and
+temperature.
 
 The eight candidates that led here are in the failure note vco-drift-compensation. The oscillator drift
 bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C, with the corner's process, supply and
@@ -61,6 +61,53 @@ The bench simulates every band at 0.67 vdd and, at 0.28 vdd, the bands that a se
 temperature and band 15. Points outside 400 (1 - g) - 16.25 to 800 (1 + g) + 16.25 MHz at both
 temperatures are left out of the first row, since no pair can use them; the second row includes them.
 
+## Current source
+
+vco_ctrl feeds the ring from two mirrors of lvt PMOS, each at 2:1. The CTAT share's follower Mc2 drives
+its own diode, which also returns a third of the share to Mc1 through Mpy, so the share biases itself.
+A quarter of ib (Mpk, about 11 uA) starts the loop and is the only way the bias's noise reaches the share.
+The V-I converter (Mv over three poly resistors) drives the second diode. The share runs whenever the
+bias does and reaches vring through the switch Mse, which opens while en is low. The loop of Mc1 and Mc2
+carries 5 pF on y, since Mc1 runs at about 100 uA.
+
+This replaced a single mirror of standard PMOS at 10:1 whose diode needed 1.19 V of source-gate voltage
+at ss and -40 °C. That left 6 to 26 mV of Vds on Mc2 against 132 to 314 mV of Vdsat, and Mpy left
+saturation above 0.57 vdd (the design review, U8). The 10:1 ratio also multiplied the diode's and the
+resistors' noise by ten, which gave 58 pA/rtHz at 1 MHz (the design review, U12). The attempts and the
+start-up and loop faults met on the way are in the failure notes vco-ctrl-noise, vco-ctrl-share-start
+and vco-ctrl-share-loop.
+
+The current source bench (benches/vco_ctrl.py) measures both concerns at each corner.
+
+- It steps bands 0 to 7 at 0.67 vdd through one transient of bias, vco_ctrl, the extracted ring and its
+  buffer, and takes the band that the search takes for 800 MHz with the drift guard.
+- A second transient steps vc in that band. The vc, ring current and mean vring at 800 MHz are
+  interpolated, and d f / d I comes from the two points around 800 MHz.
+- `.noise` of bias and vco_ctrl with vring held at that mean, with the current into vring as the output
+  and the default solver, gives the current noise. It is converted with
+  L(f) = 10 log10((K_I i_n)^2 / (2 f^2)).
+- DC sweeps of vc over 0.28 to 0.67 vdd at -40 °C, 125 °C and the corner's own temperature read Vds and
+  Vdsat of every device of the share and the V-I converter. Enable switches, matching dummies and gate
+  capacitors are left out. The output devices, which drive vring, are read at the 800 MHz point.
+
+| Figure (current source bench, extracted ring, `signoff sim` of commit {COMMIT}) | tt | ss | ff |
+|---|---|---|---|
+| band and vc at 800 MHz | 3, 0.995 V | 1, 0.957 V | 6, 1.047 V |
+| ring current and vring at 800 MHz | 834 uA, 1.303 V | 665 uA, 1.245 V | 1047 uA, 1.348 V |
+| d f / d I of the ring (Hz/A) | 6.78e11 | 8.06e11 | 5.58e11 |
+| smallest \|Vds\| - \|Vdsat\| over vc and temperature (mV) | 256 (Mdv) | 184 (Mc2) | 179 (Mdv) |
+| same for the output devices at 800 MHz (mV) | 202 | 166 | 251 |
+| current noise at 10 kHz, 100 kHz, 1 MHz (pA/rtHz) | 59.9, 28.2, 20.6 | 53.8, 27.3, 21.5 | 68.9, 30.5, 20.7 |
+| phase noise at 10 kHz, 100 kHz, 1 MHz (dBc/Hz) | -50.8, -77.4, -100.1 | -50.3, -76.2, -98.3 | -51.3, -78.4, -101.8 |
+| CPU of the bench (s) | 38 | 42 | 59 |
+
+The design before this change gave -90.9 dBc/Hz at 1 MHz at tt in the same bench. At 1 MHz the channel
+noise of the two mirrors now dominates, and the row of -100 dBc/Hz is met at tt and ff and missed at ss,
+where the ring's gain is highest. The two mirrors cost about 0.35 mA more supply current than the single
+10:1 mirror.
+
+{OSC}
+
 ## Band plan with the guard
 
 The search's drift guard g must be at least the measured worst drift plus 1%, and we set g = 6.5%
@@ -76,6 +123,6 @@ with the guard. Every such row is in the README's results table.
 
 - The logic bench's low-gain build still runs at g = 2%, because its synthetic band of span 1.28
   (K_vco -30%) cannot hold 750/800 MHz at the design guard. The measured spans are 1.57 to 1.66 (oscillator bench, CI run of commit ee244ff).
-- Mismatch of the ring and of the CTAT reference was not simulated.
+- Mismatch of the ring and of the current source was not simulated.
 - The drift rows were run at the three process corners with their own supply and passives. The
   crossings of doc/crossings.md cover the other combinations once, outside CI.

@@ -11,3 +11,5 @@ In the self-biased share Mc1 carries about a third of the share, roughly 100 uA 
 
 ## Fix
 y now carries a 5 pF gate capacitor, and the start kick from Mpk was doubled to about 11 uA so that y still charges within a few hundred nanoseconds of the bias. In the same hand transient the ring current then holds within 0.1% over four segments (1537.4 to 1538.1 MHz), and the bench at ff takes band 6 again.
+
+The 5 pF then slowed the start: the ring start-up bench at tt, where en rises 100 ns after the bias, read 89.3 ns from en to the third edge (32 ns before), since the kick alone needs about 400 ns to charge y. A start circuit now charges y while the bias runs and the share does not: Mkd, a copy of ib, pulls k low and Mst drives y, until the share's own copy Msn lifts k to within 0.12 V of vdd and Mst carries no current (DC runs at tt, ss and ff, -40 and 125 C). The same bench then read 12.4, 19.4 and 10.7 ns at tt, ss and ff, and 14.6, 26.0 and 6.7 ns from the latched state.
