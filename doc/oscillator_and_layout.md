@@ -68,7 +68,8 @@ its own diode, which also returns a third of the share to Mc1 through Mpy, so th
 A quarter of ib (Mpk, about 11 uA) starts the loop and is the only way the bias's noise reaches the share.
 The V-I converter (Mv over three poly resistors) drives the second diode. The share runs whenever the
 bias does and reaches vring through the switch Mse, which opens while en is low. The loop of Mc1 and Mc2
-carries 5 pF on y, since Mc1 runs at about 100 uA.
+carries 5 pF on y, since Mc1 runs at about 100 uA, and a start circuit (Msn, Mkd, Mst) charges y while
+the bias runs and the share does not.
 
 This replaced a single mirror of standard PMOS at 10:1 whose diode needed 1.19 V of source-gate voltage
 at ss and -40 °C. That left 6 to 26 mV of Vds on Mc2 against 132 to 314 mV of Vdsat, and Mpy left
@@ -87,10 +88,10 @@ The current source bench (benches/vco_ctrl.py) measures both concerns at each co
   and the default solver, gives the current noise. It is converted with
   L(f) = 10 log10((K_I i_n)^2 / (2 f^2)).
 - DC sweeps of vc over 0.28 to 0.67 vdd at -40 °C, 125 °C and the corner's own temperature read Vds and
-  Vdsat of every device of the share and the V-I converter. Enable switches, matching dummies and gate
-  capacitors are left out. The output devices, which drive vring, are read at the 800 MHz point.
+  Vdsat of every device of the share and the V-I converter. Enable switches, matching dummies, the start
+  circuit and gate capacitors are left out. The output devices, which drive vring, are read at the 800 MHz point.
 
-| Figure (current source bench, extracted ring, `signoff sim` of commit {COMMIT}) | tt | ss | ff |
+| Figure (current source bench, extracted ring, `signoff sim` on the circuit of commit 7593627) | tt | ss | ff |
 |---|---|---|---|
 | band and vc at 800 MHz | 3, 0.995 V | 1, 0.957 V | 6, 1.047 V |
 | ring current and vring at 800 MHz | 834 uA, 1.303 V | 665 uA, 1.245 V | 1047 uA, 1.348 V |
@@ -99,14 +100,37 @@ The current source bench (benches/vco_ctrl.py) measures both concerns at each co
 | same for the output devices at 800 MHz (mV) | 202 | 166 | 251 |
 | current noise at 10 kHz, 100 kHz, 1 MHz (pA/rtHz) | 59.9, 28.2, 20.6 | 53.8, 27.3, 21.5 | 68.9, 30.5, 20.7 |
 | phase noise at 10 kHz, 100 kHz, 1 MHz (dBc/Hz) | -50.8, -77.4, -100.1 | -50.3, -76.2, -98.3 | -51.3, -78.4, -101.8 |
-| CPU of the bench (s) | 38 | 42 | 59 |
+| CPU of the bench (s) | 53 | 36 | 58 |
 
-The design before this change gave -90.9 dBc/Hz at 1 MHz at tt in the same bench. At 1 MHz the channel
+The design before this change gave -90.9 dBc/Hz at 1 MHz at tt in the same bench, run by hand on its
+netlist with the tt header of `signoff sim`. At 1 MHz the channel
 noise of the two mirrors now dominates, and the row of -100 dBc/Hz is met at tt and ff and missed at ss,
-where the ring's gain is highest. The two mirrors cost about 0.35 mA more supply current than the single
-10:1 mirror.
+where the ring's gain is highest (failure note vco-ctrl-noise). The two 2:1 mirrors cost supply current:
+the oscillator's power at 800 MHz and tt rose to 2.455 mW (table below).
 
-{OSC}
+The oscillator rows were run on the same circuit by calling the oscillator bench and the drift bench
+directly, with the header and netlists that `signoff sim` writes for each corner. A `signoff sim` of the
+oscillator bench at ss, on the circuit before Mse, had run past its 30-minute wall limit on a busy
+machine. The oscillator's power at tt is 2.455 mW, 2% under its row, against 1.697 mW for the single
+10:1 mirror (CI run of commit ee244ff).
+
+| Row (oscillator bench, extracted ring, circuit of commit 7593627) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band_low (MHz) | ≤ 400 | 254.2 | 196.2 | 331.0 |
+| band_high (MHz) | ≥ 800 | 1270 | 1027 | 1539 |
+| pair_margin (MHz) | ≥ 10 | 68.5 | 63.0 | 69.0 |
+| vco_band_span | ≥ 1.4 | 1.599 | 1.549 | 1.645 |
+| vco_bank_ratio | ≥ 3.6 | 4.995 | 5.235 | 4.649 |
+| vco_band_step | ≤ 1.2 | 1.144 | 1.171 | 1.119 |
+| vco_search_margin (MHz) | ≥ 0 | 46.4 | 20.8 | 26.8 |
+| ring_buf_duty (%) | 47 to 53 | 49.42 | 48.78 | 49.75 |
+| vco_gain at 800 MHz (MHz/V) | 280 to 520 | 481.0 | 471.6 | 477.6 |
+| vco_power (mW) | ≤ 2.5 at tt | 2.455 | 1.849 | 3.231 |
+| ring_buf_power (mW) | ≤ 0.8 at tt | 0.240 | 0.215 | 0.277 |
+| CPU of the bench (s) | | 475 | 382 | 602 |
+
+The ring start-up bench (`signoff sim`) read 12.4, 19.4 and 10.7 ns from en to the third edge and 14.6,
+26.0 and 6.7 ns from the latched state at tt, ss and ff, against 100 ns.
 
 ## Band plan with the guard
 
