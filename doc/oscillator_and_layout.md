@@ -50,12 +50,16 @@ The eight candidates that led here are in the failure note vco-drift-compensatio
 bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C, with the corner's process, supply and
 passives.
 
-| Figure (drift bench, extracted ring, CI run of commit ee244ff) | tt | ss | ff |
+| Figure (drift bench, extracted ring, circuit of commit 7593627, run directly) | tt | ss | ff |
 |---|---|---|---|
-| largest drift at a point a pair can use (%) | 3.7 | 5.1 | 4.2 |
-| largest drift at any point simulated (%) | 5.0 | 5.4 | 5.5 |
-| vc after a search at one end, held at the other (vdd) | 0.46 to 0.58 | 0.41 to 0.57 | 0.39 to 0.57 |
-| smallest bottom-check margin of a searched band, both ends (MHz) | 46 | 22 | 16 |
+| largest drift at a point a pair can use (%) | 3.87 | 3.66 | 3.30 |
+| largest drift at any point simulated (%) | 5.53 | 5.23 | 6.45 |
+| vc after a search at one end, held at the other (vdd) | 0.456 to 0.576 | 0.406 to 0.567 | 0.386 to 0.578 |
+| smallest bottom-check margin of a searched band, both ends (MHz) | 45.0 | 20.8 | 16.3 |
+| margins of the guarded coverage, low and high (MHz) | 101.0, 349.6 | 161.7, 157.7 | 16.3, 570.8 |
+| CPU of the bench (s) | 444 | 382 | 562 |
+
+The CI run of commit ee244ff, with the single 10:1 mirror, gave 3.7, 5.1 and 4.2% in the first row.
 
 The bench simulates every band at 0.67 vdd and, at 0.28 vdd, the bands that a search takes at either
 temperature and band 15. Points outside 400 (1 - g) - 16.25 to 800 (1 + g) + 16.25 MHz at both
@@ -135,8 +139,8 @@ The ring start-up bench (`signoff sim`) read 12.4, 19.4 and 10.7 ns from en to t
 ## Band plan with the guard
 
 The search's drift guard g must be at least the measured worst drift plus 1%, and we set g = 6.5%
-(G_PERMILLE = 65 in the logic) against the 5.1% measured at ss, so the drift row holds the drift to
-5.5%. The benches and the model read it from the logic's parameter. With g, a band holds the pair
+(G_PERMILLE = 65 in the logic) against the 5.1% measured at ss on the single 10:1 mirror, so the drift
+row holds the drift to 5.5%. The present current source drifts by 3.9% at most, so g was left as it is. The benches and the model read it from the logic's parameter. With g, a band holds the pair
 {f_lo, f_hi} if its top at 0.67 vdd is at least f_hi (1 + g) + 16.25 MHz and its bottom at 0.28 vdd is
 at most f_lo (1 - g) - 16.25 MHz. The oscillator bench takes, for every adjacent pair, the band that the
 search would take at the corner's temperature and prints the margin of its bottom check. The drift
