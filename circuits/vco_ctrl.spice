@@ -15,8 +15,8 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * Mc1 takes a third of the share back through Mpy, so the share biases itself and the noise of ib reaches
 * it only through the small kick from Mpk, which also starts the loop. The share has its own lvt mirror,
 * because a standard PMOS diode left Mc2 and Mv no drain voltage at ss and -40 C.
-* The share runs whenever the bias does, because the self-biased loop takes up to 100 ns to start from
-* the kick alone. Mse keeps it out of the ring while en is low, and costs the output about 20 mV.
+* The share runs whenever the bias does, so that it has settled when en rises. Mse keeps it out of the
+* ring while en is low, and costs the output about 20 mV.
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
