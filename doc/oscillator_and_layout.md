@@ -39,34 +39,111 @@ commit ee244ff). The model's phase margin is 49 to 50° in normal mode and 46 to
 At a fixed current the ring runs faster when hot, because vring falls with the thresholds and the
 swing falls with it. The first loop's V-I converter added to this as the lvt threshold of its input
 device fell. Both act like a current offset of about 110 uA that barely depends on process, so
-vco_ctrl now takes its fixed share from a CTAT reference instead of the bias. A weakly inverted lvt
-device, fed with a copy of ib, sets its Vgs across a poly resistor, and the follower that forces it
-sends Vgs/R into the same mirror as the V-I current. The share falls by about 110 uA from -40 to
-125 °C at every corner, because Vgs and the poly both rise at ss and fall at ff. The V-I resistor went
-from 10.5 to 7.6 kOhm to keep each band's span above 1.55. The copy of ib that feeds the reference runs
-whenever the bias does, so that the ring current settles within 30 ns of en at ss and -40 °C.
+vco_ctrl takes its fixed share from a CTAT reference instead of the bias. A weakly inverted lvt
+device sets its Vgs across a poly resistor, and the follower that forces it sends Vgs/R into the
+share's own mirror. The share falls by about 110 uA from -40 to 125 °C at every corner, because Vgs
+and the poly both rise at ss and fall at ff. The current source section below gives the present
+circuit, which keeps the ring current of the compensated design within about 2% at every corner and
+temperature.
 
 The eight candidates that led here are in the failure note vco-drift-compensation. The oscillator
 bench measures every band at 0.28 and 0.67 vdd at -40 and 125 °C as well as at the corner's own
 temperature, with the corner's process, supply and passives.
 
-| Figure (oscillator bench, extracted ring, signoff sim of commit 6407623) | tt | ss | ff |
+| Figure (drift bench, extracted ring, circuit of commit 7593627, run directly) | tt | ss | ff |
 |---|---|---|---|
-| largest drift at a point a pair can use (%) | 4.0 | 4.7 | 4.7 |
-| largest drift at any point simulated (%) | 5.6 | 5.3 | 5.3 |
-| vc after a search at one end, held at the other (vdd) | 0.41 to 0.58 | 0.41 to 0.57 | 0.38 to 0.57 |
-| smallest bottom-check margin of a searched band, both ends (MHz) | 40 | 19 | 13 |
+| largest drift at a point a pair can use (%) | 3.87 | 3.66 | 3.30 |
+| largest drift at any point simulated (%) | 5.53 | 5.23 | 6.45 |
+| vc after a search at one end, held at the other (vdd) | 0.456 to 0.576 | 0.406 to 0.567 | 0.386 to 0.578 |
+| smallest bottom-check margin of a searched band, both ends (MHz) | 45.0 | 20.8 | 16.3 |
+| margins of the guarded coverage, low and high (MHz) | 101.0, 349.6 | 161.7, 157.7 | 16.3, 570.8 |
+| CPU of the bench (s) | 444 | 382 | 562 |
+
+The CI run of commit ee244ff, with the single 10:1 mirror, gave 3.7, 5.1 and 4.2% in the first row.
+
+The oscillator bench of commit 6407623, on the single mirror, gave 4.0, 4.7 and 4.7% in the first row (signoff sim).
 
 The drift rows use every band at 0.67 vdd and, at 0.28 vdd, the bands that a search takes at either
 temperature and band 15. Points outside the lowest bottom limit and the highest reach (356.25 to
 868.75 MHz at g = 6.5%) at both temperatures are left out of the first row, since no pair can use
 them; the second row includes them.
 
+## Current source
+
+vco_ctrl feeds the ring from two mirrors of lvt PMOS, each at 2:1. The CTAT share's follower Mc2 drives
+its own diode, which also returns a third of the share to Mc1 through Mpy, so the share biases itself.
+A quarter of ib (Mpk, about 11 uA) starts the loop and is the only way the bias's noise reaches the share.
+The V-I converter (Mv over three poly resistors) drives the second diode. The share runs whenever the
+bias does and reaches vring through the switch Mse, which opens while en is low. The loop of Mc1 and Mc2
+carries 5 pF on y, since Mc1 runs at about 100 uA, and a start circuit (Msn, Mkd, Mst) charges y while
+the bias runs and the share does not.
+
+This replaced a single mirror of standard PMOS at 10:1 whose diode needed 1.19 V of source-gate voltage
+at ss and -40 °C. That left 6 to 26 mV of Vds on Mc2 against 132 to 314 mV of Vdsat, and Mpy left
+saturation above 0.57 vdd (the design review, U8). The 10:1 ratio also multiplied the diode's and the
+resistors' noise by ten, which gave 58 pA/rtHz at 1 MHz (the design review, U12). The attempts and the
+start-up and loop faults met on the way are in the failure notes vco-ctrl-noise, vco-ctrl-share-start
+and vco-ctrl-share-loop.
+
+The current source bench (benches/vco_ctrl.py) measures both concerns at each corner.
+
+- It steps bands 0 to 7 at 0.67 vdd through one transient of bias, vco_ctrl, the extracted ring and its
+  buffer, and takes the band that the search takes for 800 MHz with the drift guard.
+- A second transient steps vc in that band. The vc, ring current and mean vring at 800 MHz are
+  interpolated, and d f / d I comes from the two points around 800 MHz.
+- `.noise` of bias and vco_ctrl with vring held at that mean, with the current into vring as the output
+  and the default solver, gives the current noise. It is converted with
+  L(f) = 10 log10((K_I i_n)^2 / (2 f^2)).
+- DC sweeps of vc over 0.28 to 0.67 vdd at -40 °C, 125 °C and the corner's own temperature read Vds and
+  Vdsat of every device of the share and the V-I converter. Enable switches, matching dummies, the start
+  circuit and gate capacitors are left out. The output devices, which drive vring, are read at the 800 MHz point.
+
+| Figure (current source bench, extracted ring, `signoff sim` on the circuit of commit 7593627) | tt | ss | ff |
+|---|---|---|---|
+| band and vc at 800 MHz | 3, 0.995 V | 1, 0.957 V | 6, 1.047 V |
+| ring current and vring at 800 MHz | 834 uA, 1.303 V | 665 uA, 1.245 V | 1047 uA, 1.348 V |
+| d f / d I of the ring (Hz/A) | 6.78e11 | 8.06e11 | 5.58e11 |
+| smallest \|Vds\| - \|Vdsat\| over vc and temperature (mV) | 256 (Mdv) | 184 (Mc2) | 179 (Mdv) |
+| same for the output devices at 800 MHz (mV) | 202 | 166 | 251 |
+| current noise at 10 kHz, 100 kHz, 1 MHz (pA/rtHz) | 59.9, 28.2, 20.6 | 53.8, 27.3, 21.5 | 68.9, 30.5, 20.7 |
+| phase noise at 10 kHz, 100 kHz, 1 MHz (dBc/Hz) | -50.8, -77.4, -100.1 | -50.3, -76.2, -98.3 | -51.3, -78.4, -101.8 |
+| CPU of the bench (s) | 53 | 36 | 58 |
+
+The design before this change gave -90.9 dBc/Hz at 1 MHz at tt in the same bench, run by hand on its
+netlist with the tt header of `signoff sim`. At 1 MHz the channel
+noise of the two mirrors now dominates, and the row of -100 dBc/Hz is met at tt and ff and missed at ss,
+where the ring's gain is highest (failure note vco-ctrl-noise). The two 2:1 mirrors cost supply current:
+the oscillator's power at 800 MHz and tt rose to 2.455 mW (table below).
+
+The oscillator rows were run on the same circuit by calling the oscillator bench and the drift bench
+directly, with the header and netlists that `signoff sim` writes for each corner. A `signoff sim` of the
+oscillator bench at ss, on the circuit before Mse, had run past its 30-minute wall limit on a busy
+machine. The oscillator's power at tt is 2.455 mW, 2% under its row, against 1.697 mW for the single
+10:1 mirror (CI run of commit ee244ff).
+
+| Row (oscillator bench, extracted ring, circuit of commit 7593627) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band_low (MHz) | ≤ 400 | 254.2 | 196.2 | 331.0 |
+| band_high (MHz) | ≥ 800 | 1270 | 1027 | 1539 |
+| pair_margin (MHz) | ≥ 10 | 68.5 | 63.0 | 69.0 |
+| vco_band_span | ≥ 1.4 | 1.599 | 1.549 | 1.645 |
+| vco_bank_ratio | ≥ 3.6 | 4.995 | 5.235 | 4.649 |
+| vco_band_step | ≤ 1.2 | 1.144 | 1.171 | 1.119 |
+| vco_search_margin (MHz) | ≥ 0 | 46.4 | 20.8 | 26.8 |
+| ring_buf_duty (%) | 47 to 53 | 49.42 | 48.78 | 49.75 |
+| vco_gain at 800 MHz (MHz/V) | 280 to 520 | 481.0 | 471.6 | 477.6 |
+| vco_power (mW) | ≤ 2.5 at tt | 2.455 | 1.849 | 3.231 |
+| ring_buf_power (mW) | ≤ 0.8 at tt | 0.240 | 0.215 | 0.277 |
+| CPU of the bench (s) | | 475 | 382 | 602 |
+
+The ring start-up bench (`signoff sim`) read 12.4, 19.4 and 10.7 ns from en to the third edge and 14.6,
+26.0 and 6.7 ns from the latched state at tt, ss and ff, against 100 ns.
+
 ## Band plan with the guard
 
 The search's drift guard g must be at least the measured worst drift plus 1%, and we set g = 6.5%
-(G_PERMILLE = 65 in the logic) against the 5.1% measured at ss in the CI run of commit ee244ff, so
-the drift row holds the drift to 5.5%. The benches and the model read it from the logic's parameter. With g, a band holds the pair
+(G_PERMILLE = 65 in the logic) against the 5.1% measured at ss on the single 10:1 mirror, so the drift
+row holds the drift to 5.5%. The present current source drifts by 3.9% at most, so g was left as it is. The benches and the model read it from the logic's parameter. With g, a band holds the pair
 {f_lo, f_hi} if its top at 0.67 vdd is at least f_hi (1 + g) + 16.25 MHz and its bottom at 0.28 vdd is
 at most f_lo (1 - g) - 16.25 MHz. The logic compares counts, so the rows use the limits in whole counts
 at the worst tap phase, which are 0.5 to 4.5 MHz tighter: for 750/800 a top passes surely from
@@ -108,9 +185,7 @@ at 125 °C and the ff corner at -40 °C, so their own decks serve one end.
 
 ## Not done
 
-- The logic bench's low-gain build still runs at g = 2%, because its synthetic band of span 1.28
-  (K_vco -30%) cannot hold 750/800 MHz at the design guard. The measured spans are 1.57 to 1.66 (oscillator bench, CI run of commit ee244ff).
-- Mismatch of the ring and of the CTAT reference was not simulated.
+- Mismatch of the ring and of the current source was not simulated.
 - The oscillator bench reads its windows between 8 and about 150 ns after the ring starts, where at
   125 °C the frequency can still be up to 0.3% below its value after 200 ns (tt, band 0, 0.28 vdd).
   The bench prints the largest move of a deck's first band (repeat_moved_pct, -0.14 to -0.17% in the
