@@ -61,6 +61,21 @@ passives.
 
 The CI run of commit ee244ff, with the single 10:1 mirror, gave 3.7, 5.1 and 4.2% in the first row.
 
+Five fixed-seed mismatch samples of the drift bench at tt (the kit's mismatch parameters, seeds 1 to 5)
+were run once, outside CI, on the circuit of commit 7593627 with
+`signoff sim benches/vco_drift_mismatch.toml vco_drift --corner tt --samples 5 -j 1 --out build/signoff/mismatch`.
+
+| Figure (drift bench, five mismatch samples at tt) | Smallest | Largest | Row |
+|---|---|---|---|
+| largest drift at a point a pair can use (%) | 2.42 | 4.46 | ≤ 5.5 |
+| highest vc that holds a pair after the heat-up or cool-down (vdd) | 0.568 | 0.586 | ≤ 0.67 |
+| lowest vc that holds a pair (vdd) | 0.449 | 0.463 | ≥ 0.28 |
+| smallest bottom-check margin of a searched band (MHz) | 42.4 | 48.9 | ≥ 0 |
+| low and high coverage margins (MHz) | 98.7, 338.7 | 104.3, 357.8 | ≥ 0 |
+
+Every sample meets the drift rows, and the worst, 4.46%, leaves the guard of 6.5% more than 1% in hand.
+One sample's search at 125 °C took band 2 instead of band 3 for 800 MHz.
+
 The bench simulates every band at 0.67 vdd and, at 0.28 vdd, the bands that a search takes at either
 temperature and band 15. Points outside 400 (1 - g) - 16.25 to 800 (1 + g) + 16.25 MHz at both
 temperatures are left out of the first row, since no pair can use them; the second row includes them.
@@ -151,6 +166,7 @@ with the guard. Every such row is in the README's results table.
 
 - The logic bench's low-gain build still runs at g = 2%, because its synthetic band of span 1.28
   (K_vco -30%) cannot hold 750/800 MHz at the design guard. The measured spans are 1.57 to 1.66 (oscillator bench, CI run of commit ee244ff).
-- Mismatch of the ring and of the current source was not simulated.
+- Mismatch was run only on the drift bench, five samples at tt. The current source bench and the
+  oscillator bench were not run under mismatch.
 - The drift rows were run at the three process corners with their own supply and passives. The
   crossings of doc/crossings.md cover the other combinations once, outside CI.
