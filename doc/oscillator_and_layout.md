@@ -63,6 +63,24 @@ The CI run of commit ee244ff, with the single 10:1 mirror, gave 3.7, 5.1 and 4.2
 
 The oscillator bench of commit 6407623, on the single mirror, gave 4.0, 4.7 and 4.7% in the first row (signoff sim).
 
+Five fixed-seed mismatch samples of the drift bench at tt (the kit's mismatch parameters, seeds 1 to 5)
+were run once, outside CI, on the circuit of commit 7593627, with a configuration of their own that
+then named the drift bench. The oscillator bench has since taken in the drift figures, and the
+configuration (benches/vco_mismatch.toml) now runs it with
+`signoff sim benches/vco_mismatch.toml vco --corner tt --samples 5 -j 1 --out build/signoff/mismatch`;
+that form was not run.
+
+| Figure (drift bench, five mismatch samples at tt) | Smallest | Largest | Row |
+|---|---|---|---|
+| largest drift at a point a pair can use (%) | 2.42 | 4.46 | ≤ 5.5 |
+| highest vc that holds a pair after the heat-up or cool-down (vdd) | 0.568 | 0.586 | ≤ 0.67 |
+| lowest vc that holds a pair (vdd) | 0.449 | 0.463 | ≥ 0.28 |
+| smallest bottom-check margin of a searched band (MHz) | 42.4 | 48.9 | ≥ 0 |
+| low and high coverage margins (MHz) | 98.7, 338.7 | 104.3, 357.8 | ≥ 0 |
+
+Every sample meets the drift rows, and the worst, 4.46%, leaves the guard of 6.5% more than 1% in hand.
+One sample's search at 125 °C took band 2 instead of band 3 for 800 MHz.
+
 The drift rows use every band at 0.67 vdd and, at 0.28 vdd, the bands that a search takes at either
 temperature and band 15. Points outside the lowest bottom limit and the highest reach (356.25 to
 868.75 MHz at g = 6.5%) at both temperatures are left out of the first row, since no pair can use
@@ -185,7 +203,8 @@ at 125 °C and the ff corner at -40 °C, so their own decks serve one end.
 
 ## Not done
 
-- Mismatch of the ring and of the current source was not simulated.
+- Mismatch was run only on the drift rows, five samples at tt. The current source bench and the
+  oscillator bench's other rows were not run under mismatch.
 - The oscillator bench reads its windows between 8 and about 150 ns after the ring starts, where at
   125 °C the frequency can still be up to 0.3% below its value after 200 ns (tt, band 0, 0.28 vdd).
   The bench prints the largest move of a deck's first band (repeat_moved_pct, -0.14 to -0.17% in the
