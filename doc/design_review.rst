@@ -272,3 +272,143 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
        the model with those two starting errors overshot 51% at ss and 22% at tt.
      - Model bench rows model_phase_margin (at least 45 degrees) and model_ramp_phase_margin (at
        least 35 degrees) at every corner.
+
+Review of the drawn ring and the logic
+--------------------------------------
+
+U1 to U16 came from reading the design with the drawn ring: the lock bench's decks and tuning runs
+from a clean-clone CI run, the extracted ring's netlist, vco_ctrl with DC, speed and noise runs, and
+the RTL with each logic case tried on a copy in Icarus. U13 to U16 came from working the revised band
+search and CI budget through by calculation. "Logic bench" is the cocotb bench (`rtl` bench); each of
+its new cases was first run on the logic as it stood, and the failing run is in the failure note named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - serious
+     - The lock bench took the slowest band whose top passed 816.25 MHz, the search the slowest whose
+       top reaches the guarded threshold, so at tt the bench locked in band 4 at 0.64 vdd while the
+       search takes band 3.
+     - One function in the loop model's band plan runs the search as the logic does, in whole counts
+       at the worst tap phase with the coarse counts, the recount and band 0 at the fine window. The
+       lock, oscillator, current source, model and agreement benches all take their band from it.
+     - pytest cases that fail on the old thresholds (test_bandplan, test_lock_bench); the lock bench
+       prints the search's counts and fails unless its band is the search's.
+   * - U2
+     - blocking
+     - With the extracted ring the lock bench at ff ran past its 30-minute time-out, the vco bench at
+       ff took 1609 CPU seconds and the signoff run 363 CPU minutes.
+     - The hold run's operating point at ff failed and fell back to a 10 us transient; every node of
+       the transistor decks now has a 1 TOhm shunt and the decks start with the ring off (failure note
+       lock-hold-ff-time). The lock bench tunes only the bands the search counts; the oscillator
+       bench steps every band through one transient per vc level and temperature and takes in the
+       drift bench; the model and agreement benches measure curves only for the bands in use; the
+       pump offset comes from one run that moves fb by a behavioural loop.
+     - CI prints the CPU time of every bench and of the signoff run (results in the README).
+   * - U3
+     - serious
+     - A ramp stopped by start going low left the modulator's first accumulator set, so n dithered by
+       one in about a quarter of later cycles at an integer operating point.
+     - The modulator is cleared on every way out of a ramp.
+     - Logic bench case aborted_ramp and the rule that n equals the sequencer's modulus on every cycle
+       outside a ramp (failure note rtl-aborted-ramp-modulator).
+   * - U4
+     - serious
+     - A ramp_length write on the edge where a ramp starts was taken with the old length's code, and
+       a 750 to 800 MHz ramp reached 819.8 MHz with the output on.
+     - A length write is held off while a ramp start is pending and applies from the next ramp.
+     - Logic bench case length_at_ramp_start and the rule that the output stays within 394 to
+       806 MHz on every cycle it is on (failure note rtl-length-at-ramp-start).
+   * - U5
+     - minor
+     - A length of 10 and a trim entry of 110 were both accepted, and the code clipped at 255 without
+       eor.
+     - A length or trim write whose scaled code passes 255 is refused; a raise that meets a clipped
+       code sets eor.
+     - Logic bench case clipped_code (failure note rtl-clipped-code).
+   * - U6
+     - serious
+     - A coarse count accepted a band only with a whole coarse count to spare, so a band topping at
+       870 MHz for 750/800 was rejected at some tap phases and cold start ended in no_band.
+     - A coarse count decides only when it clears the reach by a whole coarse count either way, and
+       within one count the band is counted again at once at the fine window.
+     - Logic bench case search_near_reach with the tap phase swept (failure note
+       rtl-coarse-count-near-reach).
+   * - U7
+     - minor
+     - Manual band mode written during a search froze the trial band, and the loop closed on it.
+     - A change of manual band mode while busy is refused.
+     - Logic bench case manual_band_busy (failure note rtl-manual-band-while-busy).
+   * - U8
+     - serious
+     - At ss, 1.71 V and -40 °C the CTAT follower had 6 to 26 mV of Vds against 132 to 314 mV of
+       Vdsat, and the V-I mirror left saturation above 0.57 vdd.
+     - vco_ctrl takes its current from two lvt PMOS mirrors at 2:1, with a self-biased CTAT share
+       that runs with the bias and reaches the ring through a switch.
+     - Current source bench row vco_ctrl_headroom (at least 50 mV beyond Vdsat over 0.28 to
+       0.67 vdd at -40 and 125 °C) at every corner; the drift rows with five mismatch samples at tt,
+       once outside CI (oscillator note).
+   * - U9
+     - serious
+     - The logic bench never checked loss of lock, n outside ramps or a pinned calibration's exit,
+       and the reset test stopped before the pump wait and exited 0 on unknowns.
+     - New cases loss_of_lock, calibration_pinned and window_and_delay, and a reset test that runs
+       3521 cycles past the pump wait with bus traffic and a second reset and stops with $fatal on
+       any unknown output. The two cases found that the output stayed on through a slip and came
+       on after a pinned calibration; the output now follows lock and stays off after a pinned exit.
+     - Logic bench (failure notes rtl-output-on-after-loss-of-lock and
+       rtl-output-on-after-pinned-calibration); row logic_reset_unknowns.
+   * - U10
+     - minor
+     - Model parameters were labelled schematic although the model bench ran the extracted ring.
+     - Every bench output, row text and plot of the lock, model and agreement benches says extracted
+       ring, schematic of the rest, and which blocks are behavioural in the settling run.
+     - The README's results table and plot table.
+   * - U11
+     - minor
+     - The hold run's start offset was never checked.
+     - Rows hold_start_low and hold_start_high hold the measured hold_start_ps within 240 to 360 ps.
+     - Lock bench at every corner.
+   * - U12
+     - serious
+     - The ring current carried 58 pA/rtHz at 1 MHz, -91.2 dBc/Hz through the ring's gain, over the
+       ring's whole budget of -94 dBc/Hz.
+     - The two 2:1 mirrors of U8, at L = 1 and 1.35 um, cut it to about 21 pA/rtHz. Six attempts
+       are in the failure note vco-ctrl-noise; ss stays 1.8 dB short, since more current costs the
+       oscillator's power row and longer mirrors cost the output's headroom.
+     - Current source bench row vco_ctrl_noise at every corner; ss is listed (vco_ctrl_noise).
+   * - U13
+     - serious
+     - Band 0, counted at W = 8 when every count failed, read 69 counts for a top of 870 MHz at 40%
+       of tap phases, and cold start ended in no_band.
+     - Band 0 is counted at the fine window.
+     - Logic bench case search_near_reach (failure note rtl-band0-coarse-window).
+   * - U14
+     - serious
+     - Counting the next slower band after a failed bottom check, the first fix proposed for U6,
+       added 0.92 us to a band change.
+     - The ambiguous band is counted again at once (0.36 us), and a recount and a band 0 count cannot
+       both happen in one search.
+     - Model bench row band_change at every corner.
+   * - U15
+     - serious
+     - The plan's thresholds in MHz fall between count steps, 0.5 to 4.5 MHz looser than what a
+       count passes at every tap phase.
+     - Reaches, bottom limits and the oscillator rows in whole counts at the worst tap phase
+       (868.75 and 681.25 MHz for 750/800 at g = 6.5%).
+     - Oscillator bench rows vco_search_margin, vco_search_margin_temp, band_low_guard and
+       band_high_guard; pytest cases in test_bandplan and test_vco_bench.
+   * - U16
+     - serious
+     - CPU caps measured without load did not hold under CI's load, which runs 1.4 to 1.7 times
+       slower.
+     - Caps are judged on CI's own printed CPU, and each costly bench measures once and shares
+       nothing between corners.
+     - CI log (results in the README).
