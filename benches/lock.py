@@ -280,6 +280,11 @@ Cload clk_out 0 0.5p
 Vpre_int pre_int 0 {vint}
 Spre_int xpll.vint pre_int hold 0 preset_hold
 Vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)
+* When ring_en rises, the V-I converter's input device turns on and takes its channel charge from vc,
+* which fell 45 mV and came back through R1 and C2 over some 60 ns (tt). A second switch, open through
+* the operating point, holds vc at the preset from just before ring_en until 3 ns after it.
+Spre_vc xpll.vc pre_int hold_vc 0 preset_hold
+Vhold_vc hold_vc 0 pwl(0 0 {RING_ON - 0.4e-9} 0 {RING_ON - 0.3e-9} 1 {RING_ON + 3e-9} 1 {RING_ON + 3.1e-9} 0)
 .model preset_hold sw vt=0.5 vh=0.1 ron=10 roff=1e15
 {LOCK_INV}
 
