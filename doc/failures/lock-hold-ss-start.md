@@ -19,4 +19,4 @@ With the ring on at the operating point and started from a short low pulse on ri
 Not settled. The whole deck at ss has a node that settles over hundreds of nanoseconds after the ring is enabled from off, so that the ring's frequency in the first 100 ns follows its start more than vint. The tuning deck (bias, vco_ctrl, ring and ring buffer alone) does not show it to the same degree.
 
 ## Fix
-Open. The candidates are a start with vco_ctrl already on (the ring-on operating point, made robust at ff), or a probe and hold run that start later, at the CPU cost of the old bench. lock_hold_correction at ss stays unmet until one of them is run at every corner.
+The cause was vc, pulled low by the V-I converter's turn-on when ring_en rises and slow to return through R1 and C2 (failure note lock-hold-vc-kick). The decks now hold vc at its preset through the ring's enable.
