@@ -35,6 +35,7 @@ TUNE_FROM = 40e-9        # at ss the bottom of a slow band is still rising 35 ns
 # and ten reference cycles on transistors alone, started at the settled lock point.
 T_CLOSE = 70e-9          # settling run: bias settles within 50 ns at every corner
 RING_ON = 1e-9           # ring_en rises here, after an operating point with the ring off
+BANK_OPEN = 0.5e-9       # unused bank switches open here, before the ring starts
 PROBE_FROM = 32e-9       # the whole deck's ring is within 0.1% of its final frequency by then
 PROBE_STOP = 60e-9
 HOLD_STOP = 44e-9        # the hold run closes the loop at its first fb edge after this
@@ -103,10 +104,21 @@ def modulus_sources(modulus, vdd):
     return "\n".join(f"Vn{4 - i} n{4 - i} 0 {vdd * b}" for i, b in enumerate(bits))
 
 
+def band_sources(band, vdd):
+    """Band bits. Every bank switch starts on and the unused ones open before the ring starts.
+
+    A switched-off capacitor leaves a node held only by leakage, and the transient operating point
+    left it at levels that moved the frequency at one vint by 0.9% from deck to deck (tt).
+    """
+    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
+    return "\n".join(f"Vband{3 - i} band{3 - i} 0 {vdd}" if b else
+                     f"Vband{3 - i} band{3 - i} 0 pwl(0 {vdd} {BANK_OPEN} {vdd} {BANK_OPEN + 0.1e-9} 0)"
+                     for i, b in enumerate(bits))
+
+
 def code_sources(band, vdd, modulus=None):
     """Band, modulus and the idle codes; modulus may be source lines of its own."""
-    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
-    lines = [f"Vband{3 - i} band{3 - i} 0 {vdd * b}" for i, b in enumerate(bits)]
+    lines = [band_sources(band, vdd)]
     lines.append(modulus if isinstance(modulus, str) else modulus_sources(modulus or N_DIV, vdd))
     lines += [f"Vcode{k} code{k} 0 0" for k in range(8)]
     lines += ["Vbwlo bw_lo 0 0", "Vprelo pre_lo 0 0", "Vpremid pre_mid 0 0", "Vprehi pre_hi 0 0",
@@ -123,8 +135,7 @@ def ring_enable(name, node, vdd):
 
 def tuning(header, cells, vdd, workdir, band, frac, name):
     """Ring frequency (MHz) of one band at one control fraction, through the real bias and buffer."""
-    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
-    bands = "\n".join(f"Vband{3 - i} band{3 - i} 0 {vdd * b}" for i, b in enumerate(bits))
+    bands = band_sources(band, vdd)
     deck = f"""CLODRA lock bench: ring tuning at this corner
 .include {header}
 {cells}
