@@ -18,15 +18,17 @@ SOURCE = {"schematic": "schematic", "extracted": "extracted", "configured": "log
 # the lock bench's split runs, and the figures that the model makes from block parameters
 SETTLING = "settling run with a behavioural oscillator fitted to it"
 RUN = {"lock.drift_ps": SETTLING, "lock.start_phase_ps": SETTLING, "lock.phase_error_ps": SETTLING, "lock.power_mw": "hold run",
+       "lock.hold_count_errors": "hold run", "lock.hold_residual": "hold run", "lock.hold_start_ps": "hold run",
        "model.cold_start_us": "model", "model.band_change_ppm": "model", "model.ramp_error_pct": "model",
        "model.phase_margin_deg": "model", "model.ramp_phase_margin_deg": "model",
        "agreement.step_error_pct": "whole deck against the model"}
 # benches that hold the drawn ring, which signoff simulates extracted beside the other blocks' schematics
-RING_BENCHES = {"vco", "ring_start", "lock", "model", "agreement"}
+RING_BENCHES = {"vco", "vco_ctrl", "ring_start", "lock", "model", "agreement"}
 RING_SOURCE = "extracted ring, schematic of the rest"
 # the configurations, each with its locked limits and the project's own rows that the table also shows
 CONFIGS = [("clodra", "signoff/clodra.limits.toml",
-            ["signoff/parts/model.toml", "signoff/parts/vco.toml"]),
+            ["signoff/parts/lock.toml", "signoff/parts/model.toml", "signoff/parts/vco.toml",
+             "signoff/parts/vco_ctrl.toml"]),
            ("ring", "signoff/ring.limits.toml", [])]
 
 
