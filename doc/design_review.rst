@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work, by working concrete cases through it on paper. The
 first review gave R1 to R11 and changed the architecture. The second review gave S1 to S6, which
 were then checked against the design by the shortest simulation that shows each, where the part
-exists. A third review, after the first loop closed on transistors, gave T1 to T11. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
+exists. A third review, after the first loop closed on transistors, gave T1 to T11, and a fourth, of the drawn
+ring and the logic, gave U1 to U16. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
 names the row of the pending list that holds it.
 
 First review
