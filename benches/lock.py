@@ -296,7 +296,9 @@ Vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)
 * the operating point, holds vc at the preset from just before ring_en until 3 ns after it.
 Spre_vc xpll.vc pre_int hold_vc 0 preset_hold
 Vhold_vc hold_vc 0 pwl(0 0 {RING_ON - 0.4e-9} 0 {RING_ON - 0.3e-9} 1 {RING_ON + 3e-9} 1 {RING_ON + 3.1e-9} 0)
-.model preset_hold sw vt=0.5 vh=0.1 ron=10 roff=1e15
+* An off resistance of 1e15 made the transient operating point fail at tt in the agreement bench's deck
+* with the vc switch open; 1e12 matches the shunt on every node.
+.model preset_hold sw vt=0.5 vh=0.1 ron=10 roff=1e12
 {LOCK_INV}
 
 .save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
