@@ -510,6 +510,20 @@ async def trim_from_reset_low(record):
     await trim_from_reset(record, "gain_low")
 
 
+async def ramps_until_eor(record, h, pairs_of_ramps, label=""):
+    """Ramps 750/800 MHz both ways until eor is set; eor and pair 7's entry after each ramp, or None."""
+    codes = []
+    for target in (15, 16) * pairs_of_ramps:
+        status, _ = await move(record, h, target, f"{label}move to {50 * target} MHz")
+        if status is None:
+            return None
+        await h.write(TRIM_SELECT, 7)
+        codes.append(await h.read(TRIM_CODE))
+        if status & EOR:
+            return True, codes
+    return False, codes
+
+
 # TRIM PINNED AT 255
 
 @case("trim_pinned", "gain_low")
@@ -523,17 +537,10 @@ async def trim_pinned(record):
     # Start the entry near the top, so that a few ramps reach 255 on the way to 289.
     await h.write(TRIM_SELECT, 7)
     await h.write(TRIM_CODE, 250)
-    eor = False
-    codes = []
-    for target in (15, 16) * 8:
-        status, _ = await move(record, h, target, f"move to {50 * target} MHz")
-        if status is None:
-            return
-        await h.write(TRIM_SELECT, 7)
-        codes.append(await h.read(TRIM_CODE))
-        eor = bool(status & EOR)
-        if eor:
-            break
+    found = await ramps_until_eor(record, h, 8)
+    if found is None:
+        return
+    eor, codes = found
     record.check(eor, f"pair 750/800 needs code 289: eor never set, codes after each ramp {codes}")
     record.check(codes[-1] == 255, f"pair 750/800 needs code 289: trim reads {codes[-1]}")
 
@@ -905,17 +912,10 @@ async def clipped_code(record):
     # Ramps that ask for more than code 255, with the output off because the case is about the
     # trim and a 10-cycle ramp is outside the ramp rows.
     await h.write(CONTROL, START)
-    eor = False
-    entries = []
-    for target in (15, 16) * 3:
-        status, _ = await move(record, h, target, f"length 10, move to {50 * target} MHz")
-        if status is None:
-            return
-        await h.write(TRIM_SELECT, 7)
-        entries.append(await h.read(TRIM_CODE))
-        eor = bool(status & EOR)
-        if eor:
-            break
+    found = await ramps_until_eor(record, h, 3, "length 10, ")
+    if found is None:
+        return
+    eor, entries = found
     what = "pair 750/800 at code 255 (entry 102, length 10) asking for more"
     record.check(eor, f"{what}: eor never set, entries after each ramp {entries}")
     record.check(max(entries) <= 102, f"{what}: entries after each ramp {entries}, past code 255")
