@@ -55,7 +55,7 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
     cpu = {}
     control = f"tran 10p {PROBE_STOP} 0 {TMAX}\nwrdata probe.txt v(clk_out)"
     deck = lock.transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control, N_FROM)
-    cpu["probe"] = spice.run(deck, workdir, "probe").cpu_s
+    cpu["probe"] = lock.run_whole(deck, workdir, "probe")
     f_probe = 1e6 * lock.probe_frequency(spice.table(workdir / "probe.txt"), vdd, PROBE_FROM, needed=10)
     vc = vc0 + (N_FROM * F_REF - f_probe) / slope
 
@@ -65,7 +65,7 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
     control = lock.hold_control(vdd, 0.0, t_stop, "step.txt", TMAX)
     deck = lock.transistor_deck(header, cells, vdd, band, (vc, vc), lock.T_CLOSE, control,
                                 modulus_step(vdd, t_step))
-    cpu["step"] = spice.run(deck, workdir, "step").cpu_s
+    cpu["step"] = lock.run_whole(deck, workdir, "step")
     data = spice.table(workdir / "step.txt")
     ref = lock.edges_of(data, "v(ref)", vdd, lock.T_CLOSE)
     out = lock.edges_of(data, "v(clk_out)", vdd, lock.T_CLOSE - 5e-9)

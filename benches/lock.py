@@ -264,6 +264,29 @@ Vbias bias_en 0 {vdd}
 {code_sources(band, vdd, modulus)}"""
 
 
+# The transient operating point of the whole deck fails now and then on a small change of a preset
+# or a switch (timestep too small at one corner, fine at the next), so a failed one is solved again
+# with Newton tried first.
+OPERATING_POINTS = ["optran 1 0 0 100n 10u 0", "optran 0 0 0 100n 10u 0"]
+
+
+def run_whole(deck, workdir, name):
+    """Run a deck from transistor_deck; CPU seconds of every attempt."""
+    before = os.times()
+    for attempt, line in enumerate(OPERATING_POINTS):
+        try:
+            spice.run(deck.replace(OPERATING_POINTS[0], line), workdir, name)
+            break
+        except SimulationError:
+            log = Path(workdir) / f"{name}.log"
+            if attempt + 1 == len(OPERATING_POINTS) or "Transient op failed" not in log.read_text():
+                raise
+            log.rename(log.with_suffix(f".op{attempt}.log"))
+            print(f"# {name}: transient operating point failed, solved again with Newton first")
+    after = os.times()
+    return after.children_user + after.children_system - before.children_user - before.children_system
+
+
 def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=None):
     """Every block as in the analog top; start gives vint (and vbuf, which the OTA sets from vint).
 
@@ -306,7 +329,7 @@ Vhold_vc hold_vc 0 pwl(0 0 {RING_ON - 0.4e-9} 0 {RING_ON - 0.3e-9} 1 {RING_ON + 
 {CONTROL_SETUP}
 * Gmin and source stepping fail on the whole deck at ff and cost about 20 s there, so a failed Newton
 * goes straight to the transient operating point, which takes about 30 s with the ring off.
-optran 1 0 0 100n 10u 0
+{OPERATING_POINTS[0]}
 {control}
 .endc
 .end
@@ -564,7 +587,7 @@ def main():
     # open-loop probe on transistors, which sets the behavioural curve's offset
     control = f"tran 10p {PROBE_STOP} 0 25p\nwrdata probe.txt v(clk_out) v(xpll.vint)"
     deck = transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control)
-    cpu["probe"] = spice.run(deck, workdir, "probe").cpu_s
+    cpu["probe"] = run_whole(deck, workdir, "probe")
     probe = spice.table(workdir / "probe.txt")
     preset_error = abs(probe["v(xpll.vint)"][0] - vc0)
     if preset_error > PRESET_TOLERANCE:
@@ -588,7 +611,7 @@ def main():
     lag = static + HOLD_STEP
     t_stop = HOLD_STOP + (HOLD_CYCLES + 4) / F_REF + 3e-9
     deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), t_stop, hold_run_control(vdd, lag, t_stop))
-    cpu["hold"] = spice.run(deck, workdir, "hold").cpu_s
+    cpu["hold"] = run_whole(deck, workdir, "hold")
     t_close = hold_close(parse_placement((workdir / "hold.log").read_text()))
     hold_data = spice.table(workdir / "hold.txt")
     hold, hold_ref, hold_offsets = hold_figures(hold_data, vdd, static, t_close)

@@ -106,3 +106,36 @@ def test_hold_close_refuses_a_wrong_fb_period():
     placement = lock.parse_placement("hold_placement 3.1E-08 9.7E-11 5.3E-08 5.26E-08\n")
     with pytest.raises(SimulationError, match="fb period"):
         lock.hold_close(placement)
+
+
+def test_whole_deck_solved_again_after_a_failed_transient_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name, fail_with=["Error: Transient op failed, timestep too small"]):
+        decks.append(deck)
+        if fail_with:
+            (Path(folder) / f"{name}.log").write_text(fail_with.pop())
+            raise SimulationError("op")
+
+    monkeypatch.setattr(lock.spice, "run", fake_run)
+    lock.run_whole(f"x\n{lock.OPERATING_POINTS[0]}\ny", tmp_path, "probe")
+    assert [lock.OPERATING_POINTS[k] in deck for k, deck in enumerate(decks)] == [True, True]
+    assert (tmp_path / "probe.op0.log").is_file()
+
+
+def test_whole_deck_other_failures_and_a_second_failed_op_stop_the_bench(tmp_path, monkeypatch):
+    def broken(deck, folder, name):
+        (Path(folder) / f"{name}.log").write_text("Error: singular matrix")
+        raise SimulationError("broken")
+
+    monkeypatch.setattr(lock.spice, "run", broken)
+    with pytest.raises(SimulationError):
+        lock.run_whole(lock.OPERATING_POINTS[0], tmp_path, "hold")
+
+    def op_fails(deck, folder, name):
+        (Path(folder) / f"{name}.log").write_text("Error: Transient op failed, timestep too small")
+        raise SimulationError("op")
+
+    monkeypatch.setattr(lock.spice, "run", op_fails)
+    with pytest.raises(SimulationError):
+        lock.run_whole(lock.OPERATING_POINTS[0], tmp_path, "hold")
