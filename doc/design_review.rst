@@ -110,8 +110,8 @@ Second review
      - A band chosen at -40 °C with 2% spare can fall about 12% as the die heats, so holding
        800 MHz needs vc near 1.35 V, beyond the range where the pumps match.
      - Budget temperature drift into the band choice, and choose the band that centres the pair.
-     - Bench vco_drift (search at one end of the temperature range, hold at the other) with rows
-       vco_drift_high and vco_drift_low. The case held in a changed form: this ring runs faster hot,
+     - Oscillator bench (search at one end of the temperature range, hold at the other; a bench of
+       its own, vco_drift, until the fourth review) with rows vco_drift_high and vco_drift_low. The case held in a changed form: this ring runs faster hot,
        so the failing direction is a hot search held cold (0.695·vdd at tt for 800 MHz), and at ss
        no band reaches 800 MHz at -40 °C. With the compensated vco_ctrl (T1) both rows are met at
        every corner in the CI run of ee244ff: 0.57 vdd at most and 0.39 vdd at least.
@@ -181,7 +181,7 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
      - Ring current compensated so that a band moves at most g (8%) over temperature, and the
        search keeps g in hand at both ends of the pair.
      - vco_ctrl takes a CTAT share (Vgs over a poly resistor) in place of its fixed share, so the
-       worst drift is 5.1% (ss) and g is 6.5% (G_PERMILLE, 65). Drift bench rows vco_drift_band,
+       worst drift is 5.1% (ss) and g is 6.5% (G_PERMILLE, 65). Rows vco_drift_band,
        vco_drift_high and vco_drift_low, met at every corner on the extracted ring in the CI run of
        ee244ff; logic bench case band_thresholds checks both ends of the search.
    * - T2
