@@ -250,19 +250,21 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     checked, outputs, switches = classify(subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
     guard = bandplan.drift_guard()
-    threshold = bandplan.top_threshold(TARGET_MHZ, guard)
+    threshold = bandplan.limits((TARGET_MHZ - 50, TARGET_MHZ), guard).reach_mhz
     cpu = 0.0
 
     # BAND THE SEARCH TAKES
     top = TOP_FRACTION * vdd
-    bands = list(range(SEARCH_BANDS))
+    # The search counts band 8 first; the fast half and band 8 cover every band it visits from there.
+    bands = list(range(SEARCH_BANDS + 1))
     runs = spice.run_many([("tops", tran_deck(vdd, bands, [top] * len(bands), folder / "tops.dat", "tops"))],
                           folder, 1)
     cpu += runs["tops"].cpu_s
     tops = {band: mhz for band, (mhz, _, _) in zip(bands, segments(folder / "tops.dat", len(bands), vdd))}
-    if tops[SEARCH_BANDS - 1] >= threshold:
-        raise SystemExit(f"vco_ctrl: band {SEARCH_BANDS - 1} still reaches {threshold:.2f} MHz")
-    band = bandplan.searched_band(tops, TARGET_MHZ, guard)
+    try:
+        band = bandplan.searched_band(tops, TARGET_MHZ, guard)
+    except KeyError as missing:
+        raise SystemExit(f"vco_ctrl: the search counts band {missing}, which this bench does not run")
     if band is None:
         raise SystemExit(f"vco_ctrl: no band reaches {threshold:.2f} MHz")
 

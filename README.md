@@ -8,8 +8,9 @@ pump steps the integral capacitor in parallel, so no DAC or adder sits on the co
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID and delay
 tables. The ring oscillator with its band bank is drawn by a short gdstk script, checked by DRC and LVS,
-and every bench that holds the ring, the closed loop included, runs its extraction. Its current source is
-compensated over temperature, so a band searched at one end of -40 to 125 °C holds its pair at the other. The logic is synthesisable SystemVerilog clocked by the reference: a sequencer, a band search by
+and every bench that holds the ring, the closed loop included, runs its extraction. Its current source,
+two low-threshold PMOS mirrors with a self-biased CTAT share, is compensated over temperature, so a band
+searched at one end of -40 to 125 °C holds its pair at the other. The logic is synthesisable SystemVerilog clocked by the reference: a sequencer, a band search by
 frequency count, lock and loss-of-lock detection, a register block, the modulator, the ramp profile and
 slicer, and a sign-LMS trim of the ramp pump's gain. A sampled model of the loop, with parameters measured
 on the blocks at each corner, stands in for the analog side when the logic runs in cocotb, so cold start,
@@ -92,32 +93,30 @@ Where a row's value is the worst of several runs at a corner, the worst is shown
 <!-- end of results -->
 
 The closed loop is judged on the specification's two runs, because a run from a phase error to lock with
-every block on transistors took 45 to 65 CPU minutes a corner. drift_ps, start_phase_ps and phase_error_ps
-come from the settling run, which keeps the bias, PFD, pumps, filter and OTA on transistors and puts a
-behavioural oscillator and divider in place of the rest, fitted to the corner's own tuning curve and to an
-open-loop probe of the whole transistor deck. power_mw and the project's rows lock_hold_count and
-lock_hold_correction come from the hold run, ten reference cycles with every block on transistors from the
-settled point. The note First closed loop (How the run is set up) gives the details.
+every block on transistors took 45 to 65 CPU minutes a corner. The bench locks in the band that the logic's
+search takes, found by the loop model's band plan from the search's own counts at the worst tap phase.
+drift_ps, start_phase_ps and phase_error_ps come from the settling run, which keeps the bias, PFD, pumps,
+filter and OTA on transistors and puts a behavioural oscillator and divider in place of the rest, fitted to
+the corner's own tuning curve and to an open-loop probe of the whole transistor deck. power_mw and the
+project's rows lock_hold_count, lock_hold_correction and the hold_start pair come from the hold run, ten
+reference cycles with every block on transistors from the settled point. The note First closed loop (How
+the run is set up) gives the details.
 
 cold_start, band_change and ramp_error come from the loop model run by the real logic in cocotb, with block
-parameters that the model bench measures on the schematic at the same corner. model_agreement compares
-the model with the corner's whole transistor deck on a 400 to 450 MHz step. The note Logic and loop model
-describes both, and the design review's T11 row explains the phase-margin rows.
+parameters that the model bench measures at the same corner on the extracted ring and the schematics of
+the other blocks, among them the PFD's lock window and the charge of short pump pulses. model_agreement
+compares the model with the corner's whole transistor deck on a 400 to 450 MHz step. The note Logic and
+loop model describes both, and the design review's T11 row explains the phase-margin rows.
 
-The results run did not pass. At ff the lock bench ran past signoff's 30-minute time-out, so the lock
-rows have no value at ff; its probe had found 801.5 MHz at the preset and its settling run had finished.
-A run of the same commit alone also timed out in the hold run, so that bench is over the 25 CPU minutes
-allowed at ff. The signoff run of signoff/clodra.toml took
-3282 s of wall time and 363 CPU minutes, and the whole `.ci/run` 56 minutes, over the 45 that CI allows.
-The vco bench at ff took 1535 CPU seconds, over the 1500 allowed for one transistor run. Both are on the
-pending list. CI prints the CPU time of every bench run that reports it.
+RESULTS_RUN_PARAGRAPH
 
-Rows come from the specification's locked limits, with the model's two phase-margin rows and the
-oscillator's band-plan rows added. The block benches add more rows of the project's own, which the run's
-`build/signoff/clodra/spec/table.md` lists with every corner. Figures marked schematic come from ngspice on
-the hand-written netlists with estimated wire loads. Every bench that holds the ring runs the ring
-extracted from layout/ring.py beside the schematics of the other blocks, and the ring's own row runs on
-the extraction alone.
+Rows come from the specification's locked limits, with the project's rows of the lock bench, the model's
+phase margins, the oscillator's band plan and the current source added. The block benches add more rows
+of the project's own, which the run's `build/signoff/clodra/spec/table.md` lists with every corner.
+Figures marked schematic come from ngspice on the hand-written netlists with estimated wire loads. Every
+bench that holds the ring runs the ring extracted from layout/ring.py beside the schematics of the other
+blocks, and the ring's own row runs on the extraction alone. ramp_error_stretch is a stretch row, printed
+and gating nothing, and it is missed at every corner.
 
 ## Plots
 
