@@ -108,7 +108,11 @@ the other blocks, among them the PFD's lock window and the charge of short pump 
 compares the model with the corner's whole transistor deck on a 400 to 450 MHz step. The note Logic and
 loop model describes both, and the design review's T11 row explains the phase-margin rows.
 
-RESULTS_RUN_PARAGRAPH
+A clean-clone `.ci/run` of commit 024b455 took 1522 s of wall time; its signoff run of
+signoff/clodra.toml took 1488 s and 159 CPU minutes, and the longest bench run was the lock bench at ff
+(965 CPU seconds). That run failed only because the current source bench stopped at every corner on a
+band that it did not run; the bench was mended in the next commit. CI prints the CPU time of every bench
+run that reports it.
 
 Rows come from the specification's locked limits, with the project's rows of the lock bench, the model's
 phase margins, the oscillator's band plan and the current source added. The block benches add more rows
