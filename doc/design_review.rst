@@ -312,7 +312,9 @@ its new cases was first run on the logic as it stood, and the failing run is in 
        bench steps every band through one transient per vc level and temperature and takes in the
        drift bench; the model and agreement benches measure curves only for the bands in use; the
        pump offset comes from one run that moves fb by a behavioural loop.
-     - CI prints the CPU time of every bench and of the signoff run (results in the README).
+     - CI prints the CPU time of every bench and of the signoff run. In the clean-clone CI run of
+       a26bd5c the signoff run took 156 CPU minutes and .ci/run 1426 s; the lock rows are met at
+       every corner, the lock bench at ff taking 917 CPU seconds.
    * - U3
      - serious
      - A ramp stopped by start going low left the modulator's first accumulator set, so n dithered by
@@ -412,4 +414,4 @@ its new cases was first run on the logic as it stood, and the failing run is in 
        slower.
      - Caps are judged on CI's own printed CPU, and each costly bench measures once and shares
        nothing between corners.
-     - CI log (results in the README).
+     - CI log: 156 CPU minutes in the CI run of a26bd5c.
