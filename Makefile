@@ -5,7 +5,7 @@ CORNER ?= tt
 CROSSINGS_JOBS ?= 1
 export TMPDIR ?= /tmp
 
-.PHONY: lock behavioural test rtl sizing layout signoff results bench crossings clean
+.PHONY: lock behavioural test rtl flow sizing layout signoff results bench crossings clean
 
 # main job: closed loop at the typical corner on transistors
 lock: layout
@@ -24,6 +24,10 @@ test: rtl
 
 rtl:
 	$(MAKE) -C rtl sim synth
+
+# logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -67,17 +67,18 @@ module clodra_regs #(
   // A length or trim write is refused where an entry scaled by 25/L passes code 255. One
   // comparison serves both, as the two writes go to different addresses. The largest entry
   // times 25 is registered, so the length check is short, and a trim write goes into it at
-  // once because the largest entry follows the write two edges later.
-  logic [12:0] code_need, trim_need, need;
-  logic [7:0]  need_entry, length_operand;
+  // once because the largest entry follows the write two edges later. The write's product
+  // is chosen after its multiplier, so a bus write passes one multiplier, not two.
+  logic [12:0] code_need, trim_need, entry_need, need;
+  logic [7:0]  length_operand;
   logic [15:0] code_bound;
   logic        scale_ok, length_ok;
 
-  assign need_entry = (trim_write && wdata > max_entry) ? wdata : max_entry;
+  assign entry_need = 13'(max_entry) * 13'd25;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) code_need <= '0;
-    else        code_need <= 13'(need_entry) * 13'd25;
+    else        code_need <= (trim_write && wdata > max_entry) ? trim_need : entry_need;
   end
 
   assign trim_need      = 13'(wdata) * 13'd25;
