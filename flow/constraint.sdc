@@ -47,8 +47,8 @@ set_input_delay -clock clk -max 7.0 [get_ports lwin]
 set_input_delay -clock clk -min 3.0 [get_ports lwin]
 
 # TO THE ANALOG BLOCKS
-# The divider takes n at the feedback edge, which may lead the next reference edge by up to the
-# 6 ns lock window.
+# The modulator changes n at the falling edge, and the divider takes it at the feedback edge, which
+# may lead the next reference edge by up to the 6 ns lock window.
 set_output_delay -clock clk -max 6.0 [get_ports {n[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {n[*]}]
 
