@@ -49,6 +49,7 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(FINAL_SPEF)
 
+check_setup -verbose > $::env(SETUP_REPORT)
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 3 > $::env(PATH_REPORT)
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 3 >> $::env(PATH_REPORT)
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $::env(PATH_REPORT)
@@ -79,6 +80,28 @@ def openroad(script, log, env, cwd):
     tcl = Path(cwd) / (Path(log).stem + ".tcl")
     tcl.write_text(script)
     return run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], log, env, cwd)
+
+
+def slack(text, name, corner):
+    value = figure(text, name, corner)
+    if abs(value) > 1e3:
+        sys.exit(f"flow: {name} at {corner} is {value}, so no path was timed")
+    return value
+
+
+def antenna_violations(text):
+    found = re.findall(r"Found (\d+) net violations", text)
+    returned = figure(text, "antenna_nets", "check_antennas")
+    if len(found) != 1 or int(found[0]) != returned:
+        sys.exit("flow: check_antennas printed no single net count, or one that differs from its result")
+    return int(returned)
+
+
+def power_mw(text):
+    total = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+", text, re.M)
+    if len(total) != 1:
+        sys.exit("flow: no single Total line in report_power")
+    return float(total[0][3]) * 1e3
 
 
 def route_violations(logs, reports):
@@ -126,29 +149,29 @@ def main():
     # FIGURES
     violations = route_violations(logs, reports)
     layout = openroad(LAYOUT_TCL, work / "layout.log", env, work)
-    antennas = figure(layout, "antenna_nets", "check_antennas")
+    antennas = antenna_violations(layout)
     slacks = {}
-    power_mw = None
+    power = None
     for corner, lib in CORNER_LIBS.items():
+        setup_report = work / f"setup_{corner}.rpt"
         env.update(FLOW_CORNER=corner, CORNER_LIB=str(lib), PATH_REPORT=str(work / f"paths_{corner}.rpt"),
-                   CORNER_POWER="1" if corner == POWER_CORNER else "0")
+                   SETUP_REPORT=str(setup_report), CORNER_POWER="1" if corner == POWER_CORNER else "0")
         text = openroad(CORNER_TCL, work / f"timing_{corner}.log", env, work)
-        slacks[corner] = (figure(text, "setup_slack", corner), figure(text, "hold_slack", corner))
+        if not setup_report.exists() or setup_report.read_text().strip():
+            sys.exit(f"flow: check_setup at {corner} is missing or not clean, see {setup_report}")
+        slacks[corner] = (slack(text, "setup_slack", corner), slack(text, "hold_slack", corner))
         if corner == POWER_CORNER:
-            total = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+", text, re.M)
-            if len(total) != 1:
-                sys.exit("flow: no Total line in report_power")
-            power_mw = float(total[0][3]) * 1e3
+            power = power_mw(text)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"route_violations = {violations}")
-    print(f"antenna_violations = {int(antennas)}")
+    print(f"antenna_violations = {antennas}")
     for corner in CORNER_LIBS:
         print(f"setup_slack_{corner}_ns = {slacks[corner][0]:.4f}")
         print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
     print(f"cells = {int(figure(layout, 'cells', 'the cell count'))}")
     print(f"area_um2 = {figure(layout, 'area_um2', 'the cell count'):.1f}")
-    print(f"power_mw = {power_mw:.4f}")
+    print(f"power_mw = {power:.4f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
