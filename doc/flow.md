@@ -65,7 +65,7 @@ reference period, again with no hold check.
 
 ## Results
 
-From `signoff sim signoff/clodra.toml flow` of 2026-12-21 11:36 UTC on commit bcf465c. Every figure comes
+From `signoff sim signoff/clodra.toml flow` of 2026-12-21 11:51 UTC on commit 883d84f. Every figure comes
 from the flow's own extraction of the routed logic.
 
 | Figure | Value | Row |
@@ -79,7 +79,7 @@ from the flow's own extraction of the routed logic.
 | cells | 6450 | |
 | area_um2 | 64441 | |
 | power_mw | 12.95 | |
-| cpu_s | 1798 | |
+| cpu_s | 1747 | |
 
 cells and area_um2 count every standard cell except fill, decap, tap and end cells. The worst setup path at
 the slow corner is the bus read, from addr through the read mux to rdata, and the next are the tap counter's
@@ -92,9 +92,9 @@ activity is propagated through the logic. Of the 12.95 mW, 7.6 mW is combination
 flip-flops and 2.5 mW in the clock tree. The figure is high for a block that is idle between band changes,
 and a figure for a given sequence would need the activity of the logic's bench.
 
-The run took 8 minutes 53 seconds of wall time and 30 CPU minutes on the shared machine, against our aim
-of 10 CPU minutes. Global and detailed routing took 26 of them, of which 11 went to the pin access that each of
-the two steps makes for itself. Two earlier runs failed at the slow corner, and their failure notes are
+The run took 8 minutes 35 seconds of wall time and 29 CPU minutes on the shared machine, against our aim
+of 10 CPU minutes. Global and detailed routing took 25 of them, of which 10 went to the pin access that each of
+the two steps makes for itself. An earlier run of the same flow, on commit bcf465c, gave the same figures. Two earlier runs failed at the slow corner, and their failure notes are
 flow-tap-period and flow-write-check.
 
 doc/plots/logic_layout.png shows the routing layers met1 to met5 of the run's GDS, drawn by
