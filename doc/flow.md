@@ -11,8 +11,8 @@ flow's installation or the source tree.
 - Synthesis reads the RTL with read_slang and runs with SYNTH_ARGS = -noabc, as the flow's own ABC pass
   maps the adders.
 - The floorplan is at 30% utilisation and global placement at a density of 0.45, neither timing nor
-  routability driven. Both cut the run time on this machine, and the repair steps after placement, after
-  the clock tree and after global routing still see every corner.
+  routability driven, with every cell padded by one site. These cut the run time on this machine, and
+  the repair steps after placement, after the clock tree and after global routing still see every corner.
 - Timing is repaired with a setup margin of 0.05 ns and a hold margin of 0.1 ns at both corners
   (CORNERS = slow fast), and the detailed router runs with OR_SEED = 1.
 - NUM_CORES is taken from nproc, and idle OpenMP threads sleep rather than spin (OMP_WAIT_POLICY =
@@ -65,36 +65,38 @@ reference period, again with no hold check.
 
 ## Results
 
-From `signoff sim signoff/clodra.toml flow` of 2026-12-21 11:51 UTC on commit 883d84f. Every figure comes
+From `signoff sim signoff/clodra.toml flow` of 2026-12-21 12:09 UTC on commit 68f0be2. Every figure comes
 from the flow's own extraction of the routed logic.
 
 | Figure | Value | Row |
 |---|---|---|
 | route_violations | 0 | flow_route_violations, met |
 | antenna_violations | 0 | flow_antenna_violations, met |
-| setup_slack_slow_ns | 0.070 | flow_setup_slow, met |
-| hold_slack_slow_ns | 0.357 | flow_hold_slow, met |
-| setup_slack_fast_ns | 1.063 | flow_setup_fast, met |
-| hold_slack_fast_ns | 0.124 | flow_hold_fast, met |
-| cells | 6450 | |
-| area_um2 | 64441 | |
-| power_mw | 12.95 | |
-| cpu_s | 1747 | |
+| setup_slack_slow_ns | 0.071 | flow_setup_slow, met |
+| hold_slack_slow_ns | 0.283 | flow_hold_slow, met |
+| setup_slack_fast_ns | 1.021 | flow_setup_fast, met |
+| hold_slack_fast_ns | 0.127 | flow_hold_fast, met |
+| cells | 6506 | |
+| area_um2 | 65457 | |
+| power_mw | 13.67 | |
+| cpu_s | 1336 | |
 
 cells and area_um2 count every standard cell except fill, decap, tap and end cells. The worst setup path at
-the slow corner is the bus read, from addr through the read mux to rdata, and the next are the tap counter's
-increments (0.16 ns). At the fast corner the worst setup path is the tap counter's (1.06 ns) and the worst
+the slow corner is the bus read, from addr through the read mux to rdata, and the tap counter's increment
+follows with 0.12 ns. At the fast corner the worst setup path is the tap counter's increment and the worst
 hold path its synchroniser.
 
 power_mw is report_power at the fast corner (ff, 1.95 V, -40 °C) with clk at 50 MHz and tap at the fast
 corner's 2.15 ns. It is vectorless: every input toggles at OpenSTA's default activity of 0.1 a cycle, and the
-activity is propagated through the logic. Of the 12.95 mW, 7.6 mW is combinational, 2.9 mW is in the
-flip-flops and 2.5 mW in the clock tree. The figure is high for a block that is idle between band changes,
+activity is propagated through the logic. Of the 13.67 mW, 8.0 mW is combinational, 2.9 mW is in the
+flip-flops and 2.8 mW in the clock tree. The figure is high for a block that is idle between band changes,
 and a figure for a given sequence would need the activity of the logic's bench.
 
-The run took 8 minutes 35 seconds of wall time and 29 CPU minutes on the shared machine, against our aim
-of 10 CPU minutes. Global and detailed routing took 25 of them, of which 10 went to the pin access that each of
-the two steps makes for itself. An earlier run of the same flow, on commit bcf465c, gave the same figures. Two earlier runs failed at the slow corner, and their failure notes are
+The run took 7 minutes 25 seconds of wall time and 22 CPU minutes, with the machine at a load of about 3,
+against our aim of 10 CPU minutes. Global and detailed routing took 18 of them, of which 5 went to the pin
+access that each of the two steps makes for itself. Two runs without the cell padding (commits bcf465c and
+883d84f, at a higher load) met every row with 0.070 ns of setup slack at the slow corner and took 29 and 30
+CPU minutes. The flow's CPU time grows with the machine's load, because its threads wait on each other. Two earlier runs failed at the slow corner, and their failure notes are
 flow-tap-period and flow-write-check.
 
 doc/plots/logic_layout.png shows the routing layers met1 to met5 of the run's GDS, drawn by
