@@ -96,7 +96,7 @@ The run took 7 minutes 25 seconds of wall time and 22 CPU minutes, with the mach
 against our aim of 10 CPU minutes. Global and detailed routing took 18 of them, of which 5 went to the pin
 access that each of the two steps makes for itself. Two runs without the cell padding (commits bcf465c and
 883d84f, at a higher load) met every row with 0.070 ns of setup slack at the slow corner and took 29 and 30
-CPU minutes. The flow's CPU time grows with the machine's load, because its threads wait on each other. Two earlier runs failed at the slow corner, and their failure notes are
+CPU minutes, so the CPU time of one configuration moves with the load of the machine. Two earlier runs failed at the slow corner, and their failure notes are
 flow-tap-period and flow-write-check.
 
 doc/plots/logic_layout.png shows the routing layers met1 to met5 of the run's GDS, drawn by
