@@ -96,8 +96,8 @@ The run took 7 minutes 25 seconds of wall time and 22 CPU minutes, with the mach
 against our aim of 10 CPU minutes. Global and detailed routing took 18 of them, of which 5 went to the pin
 access that each of the two steps makes for itself. Two runs without the cell padding (commits bcf465c and
 883d84f, at a higher load) met every row with 0.070 ns of setup slack at the slow corner and took 29 and 30
-CPU minutes, so the CPU time of one configuration moves with the load of the machine. Two earlier runs failed at the slow corner, and their failure notes are
-flow-tap-period and flow-write-check.
+CPU minutes. We have not separated the padding's share of the saving from the load's. Two earlier runs failed
+at the slow corner, and their failure notes are flow-tap-period and flow-write-check.
 
 doc/plots/logic_layout.png shows the routing layers met1 to met5 of the run's GDS, drawn by
 `klayout -zz -r doc/flow_plot.py -rd gds=FILE` from the GDS under that run's folder.
