@@ -63,12 +63,27 @@ CAUSES = {
         "170.5 uA of source and sink at the crossings and at tt, ss and ff."),
     "ota_sink": "The same starved tail as ota_source, mended with it.",
     "vco_gain_high": (
-        "800 MHz falls in band 1 at slow_cold and band 3 at ff_high_rc, where the gain is highest, because the "
-        "cold bank spans 9:1 against 4.9:1 hot. The oscillator is being redesigned over temperature, and the row "
-        "is listed as pending."),
-    "vco_band_step": (
-        "The same cold bank of 9:1 spreads adjacent bands by up to 1.29. Left to the oscillator redesign over "
-        "temperature, and listed as pending."),
+        "At ff with 1.89 V and -40 C the 800 MHz band is band 2, where vc sits at 0.53 vdd and the gain is "
+        "543 MHz/V. The other three crossings give 389 to 511 MHz/V, and tt, ss and ff give 469 to 480 MHz/V in "
+        "CI. The cause was not traced further, and the loop's margins at this gain were not run in the model. "
+        "The row stays on the pending list with its figure."),
+    "vco_drift_band": (
+        "At ff with 1.89 V and high passives a band's fastest point moves by 7.4% from -40 to 125 C, against "
+        "2.6 to 3.4% at the other crossings and 3.2 to 3.4% at tt, ss and ff in CI. slow_cold has the same high "
+        "passives and drifts 3.35%, so the high supply is the suspect, but the cause was not traced. The band "
+        "searched at either end still holds 400 and 800 MHz at the other (vco_drift_high and vco_drift_low are "
+        "met here), but the drift is above the logic's guard of 6.5%. The failure note vco-crossing-span gives "
+        "the figures. Listed as pending."),
+    "vco_search_margin_temp": (
+        "At ss with low passives and -40 C the bands that the search takes for 400/450 MHz (band 11) and 450/500 "
+        "MHz (band 9) miss their bottom checks by 5.6 and 4.3 MHz, so a search for either pair at that "
+        "temperature ends in no_band with the output off. The spans are 1.45 to 1.48 at this crossing, and the "
+        "bottom check with the 6.5% guard on both ends and one band step of 1.11 needs about 1.46. At 125 C the "
+        "same crossing keeps 10.9 MHz. The failure note vco-crossing-span gives the figures. Listed as pending."),
+    "vco_ctrl_noise": (
+        "The current into the ring carries more noise than -100 dBc/Hz allows at three crossings (-99.15 to "
+        "-99.51 dBc/Hz), as at ss in CI. The row is already pending at ss for the same reason (failure note "
+        "vco-ctrl-noise), and the crossings are added to that row."),
     "bias_vco_tc": (
         "The low resistor corner at 125 C raises the reference current, and the bias block is being redesigned "
         "over temperature. Listed as pending."),
@@ -157,6 +172,16 @@ def misses(row, found):
     return ("min" in row and min(found) < row["min"]) or ("max" in row and max(found) > row["max"])
 
 
+def sources(run):
+    """Which cells ran extracted, read from the netlists that signoff wrote for the run."""
+    extracted = sorted(path.stem for path in (run / "netlists").glob("*.spice") if ".schematic" not in path.name)
+    if not extracted:
+        return "Every figure comes from ngspice on the schematics, since no cell was extracted in this run."
+    names = ", ".join(extracted)
+    return (f"The benches that hold {names} ran {'its' if len(extracted) == 1 else 'their'} extraction beside "
+            "the schematics of the other blocks, and every other bench ran schematics alone.")
+
+
 def write(run, out, config_path=ROOT / CONFIG, stamp_path=ROOT / STAMP):
     config = tomllib.loads(Path(config_path).read_text())
     rows = list(config.get("spec", []))
@@ -174,8 +199,7 @@ def write(run, out, config_path=ROOT / CONFIG, stamp_path=ROOT / STAMP):
     lines = ["# Block benches at the crossings", "", BEGIN, "",
              f"The run behind these tables is `{record['command']}`, the command of `make crossings`, started "
              f"{record['started']} on commit {record['commit']}, {tree}. Its verdict was SIGNOFF "
-             f"{report['verdict']}. Every figure comes from ngspice on the schematics, since no block was "
-             "extracted in this run.",
+             f"{report['verdict']}. {sources(run)}",
              "", "## Corners", "",
              "| Corner | Devices | Supply (V) | Temperature (C) | Resistors and capacitors |",
              "|---|---|---|---|---|"]

@@ -35,7 +35,8 @@ First review
      - Bank of at least 3.6:1 with schematic wire loads, ib_vco within 10% over temperature, and
        a design target of 375 to 825 MHz at every corner.
      - Bench vco rows band_low, band_high, vco_bank_ratio, and bench bias row bias_vco_tc at
-       every corner. Extracted ring and crossings not built yet.
+       every corner, on the extracted ring. At the crossings the bank ratio is 3.88 or more (run of
+       6f5bc11, note Block benches at the crossings).
    * - R3
      - serious
      - With the PFD disabled the lock counter counts clean cycles, so lock is asserted during the
@@ -153,8 +154,8 @@ Second review
      - PFD bench rows pfd_window_min and pfd_window_max at every corner. After two RC delays that
        spread too far over the corners, the window is a gate capacitor charged by a current from a
        reference inside the PFD, 4.45 to 5.65 ns at tt, ss and ff in development runs. At the
-       crossings it leaves the range (6.85 ns at ss, -40 °C and 1.71 V, 3.85 ns at ff, 125 °C and
-       1.71 V, in hand runs of the bench's sweeps), which is listed with the crossings.
+       crossings it left the range, and the present RC delay with a copy of the reference current
+       gives 4.15 to 5.75 ns at the four crossings (run of 6f5bc11).
        The logic bench case ramps_400_450 runs both ramps with a 4 ns window and checks that lock
        holds and loss of lock stays clear.
 
@@ -237,7 +238,10 @@ run: "development run" is `signoff sim` of one bench at one corner on the schema
      - Coverage targets follow from g, on the extracted ring at every corner and crossing.
      - Drift bench rows band_low_guard and band_high_guard on the extracted ring, at -40 and 125 °C
        with each corner's process and supply; the smallest margin is 16 MHz (ff, bottom) in the CI
-       run of ee244ff. The crossings were run before the compensation and not since (listed).
+       run of ee244ff. At the crossings (run of 6f5bc11) both guards hold, but at ss with low
+       passives and -40 °C the searched bands of 400/450 and 450/500 MHz miss their bottom checks by
+       up to 5.6 MHz, and at ff with 1.89 V a band drifts 7.4%; both are listed (failure note
+       vco-crossing-span).
    * - T8
      - serious
      - With every band too slow, band 0 is taken uncounted, vc rails, lock never sets, and the

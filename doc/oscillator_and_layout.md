@@ -213,4 +213,5 @@ at 125 °C and the ff corner at -40 °C, so their own decks serve one end.
   within 30 ns, band 7 crept by 0.07% and band 0 by 0.3%. Its mechanism was not analysed, nor its
   effect on a count that starts soon after a band change.
 - The drift rows were run at the three process corners with their own supply and passives. The
-  crossings of doc/crossings.md cover the other combinations once, outside CI.
+  crossings of doc/crossings.md cover the other combinations once, outside CI, and miss two rows
+  there (failure note vco-crossing-span).
