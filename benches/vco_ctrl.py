@@ -137,7 +137,8 @@ def tran_deck(vdd, bands, vcs, path, tag):
     return "\n".join(lines)
 
 
-def noise_deck(vdd, vc, vring, devices, noise_path, op_path):
+def noise_deck(vdd, vc, vring, devices, noise_path, op_path, stop="10meg", every_device=False):
+    """With every_device, the noise file holds each device's spectrum (V^2/Hz) beside the total."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     saves = [vector(device, parameter) for device in devices for parameter in ("vds", "vdsat")]
     return "\n".join([
@@ -145,8 +146,8 @@ def noise_deck(vdd, vc, vring, devices, noise_path, op_path):
         circuit(vdd, ring=False), ".control", "set num_threads=1", "set wr_singlescale",
         "set wr_vecnames", f"alter Vvc dc = {vc:.5f}", f"alter Vring dc = {vring:.5f}",
         "save all " + " ".join(saves), "op", f"wrdata {op_path} i(Vring) " + " ".join(saves),
-        "noise v(sense) Vvc dec 10 1k 10meg", "setplot noise1",
-        f"wrdata {noise_path} onoise_spectrum", "quit", ".endc", ".end", ""])
+        f"noise v(sense) Vvc dec 10 1k {stop}" + (" 1" if every_device else ""), "setplot noise1",
+        f"wrdata {noise_path} " + ("all" if every_device else "onoise_spectrum"), "quit", ".endc", ".end", ""])
 
 
 def sweep_deck(vdd, vring, devices, temps, folder):

@@ -670,3 +670,24 @@ def margins(params, mode="normal"):
     w = brentq(magnitude, low, high, xtol=1.0)
     phase = math.degrees(np.angle(complex(gain(1j * w)))) - math.degrees(w * lag)
     return w / (2 * math.pi), 180.0 + phase
+
+
+# NOISE
+
+def noise_transfers(point, r1, c1, c2, f_hz, ota_gbw_hz=None, vco_tau_s=0.0, lag_s=0.0):
+    """Transfers into the output phase (rad) at the frequencies f_hz, as complex arrays.
+
+    point gives kvco (Hz/V), n and the pump currents i_p and i_i (A) as they run, so a caller at bw_lo
+    passes them scaled. The loop gain is open_loop's, with lag_s as a pure delay (the PFD's sampling).
+    Keys: gain (open loop), input (rad at the PFD: reference, divider, modulator), ring (rad of the free
+    ring), vc (V at vc with vint held), p_pump (A into vc) and i_pump (A into vint).
+    """
+    s = 2j * np.pi * np.asarray(f_hz, float)
+    buffer = 1 / (1 + s / (2 * np.pi * ota_gbw_hz)) if ota_gbw_hz else 1
+    vco = 2 * np.pi * point["kvco"] / s / (1 + s * vco_tau_s)
+    z_p = r1 / (1 + s * r1 * c2)
+    z_i = buffer / (s * c1 * (1 + s * r1 * c2))
+    gain = vco / (2 * np.pi * point["n"]) * (point["i_p"] * z_p + point["i_i"] * z_i) * np.exp(-s * lag_s)
+    closed = 1 / (1 + gain)
+    return {"gain": gain, "input": point["n"] * gain * closed, "ring": closed, "vc": vco * closed,
+            "p_pump": vco * z_p * closed, "i_pump": vco * z_i * closed}
