@@ -358,7 +358,8 @@ def ring_phase_noise(sensitivity_at_points, totals, flickers, nodes=NODES):
     sensitivity_at_points is the phase shift per charge (rad/C) at the bias points, and totals and
     flickers are the noise current (A^2/Hz, single-sided) into that node at each point, on GRID. White
     noise is weighted by the square of the ISF over the cycle, flicker by the square of the ISF's mean,
-    each with its own level at each point (Hajimiri and Lee, sections IV and V).
+    each with its own level at each point (Hajimiri and Lee, A General Theory of Phase Noise in Electrical
+    Oscillators, the sections on the upconversion of 1/f noise and on cyclostationary noise sources).
     """
     g = np.asarray(sensitivity_at_points, float)[:, None]
     totals, flickers = np.asarray(totals, float), np.asarray(flickers, float)
