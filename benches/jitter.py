@@ -346,8 +346,43 @@ def grouped(frequency, spectra, grid=GRID):
     return {source: tuple(entry) for source, entry in result.items()}
 
 
+def needed(name):
+    """Whether device_spectra reads this column: the totals, each device's total and its flicker."""
+    if name in ("frequency", "onoise_spectrum"):
+        return True
+    if name.startswith("onoise.m."):
+        parts = name.split(".")
+        model = next((k for k, part in enumerate(parts) if part.startswith("msky130")), None)
+        return model is None or parts[model + 1:] in ([], ["1overf"])
+    return name.startswith("onoise_") and not name.endswith("_thermal")
+
+
 def noise_file(path):
-    return device_spectra(spice.table(path))
+    """Device spectra of a noise run's wrdata.
+
+    The kit returns NaN for the channel's thermal part of a fully-on 01v8 switch at ff while its total
+    is finite, so only the columns that are used must be finite.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or any(len(row) != len(lines[0]) for row in lines[1:]):
+        raise SimulationError(f"{path}: empty or ragged")
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise SimulationError(f"{path}: non-numeric value") from None
+    table = {}
+    for k, name in enumerate(name.lower() for name in lines[0]):
+        if not needed(name):
+            continue
+        if not np.all(np.isfinite(data[:, k])):
+            raise SimulationError(f"{path}: {name} is not finite")
+        table[name] = data[:, k]
+    if np.any(np.diff(table.get("frequency", [0, 0])) <= 0):
+        raise SimulationError(f"{path}: frequency not increasing")
+    return device_spectra(table)
 
 
 # PHASE NOISE
@@ -485,6 +520,7 @@ def measure_corner(env):
         ("tops", vco_ctrl.tran_deck(vdd, bands, [top] * len(bands), folder / "tops.dat", "tops")),
         ("pfd", model_params.pfd_deck(env, "pfd")),
         ("pumps", model_params.pump_deck(env, "pumps")),
+        ("charge", model_params.charge_deck(env, "charge")),
     ], folder, PROCESSES)
     cpu.update({name: run.cpu_s for name, run in runs.items()})
     tops = {band: mhz for band, (mhz, _, _) in zip(bands, vco_ctrl.segments(folder / "tops.dat", len(bands), vdd))}
@@ -493,6 +529,10 @@ def measure_corner(env):
         raise SimulationError(f"the search takes no band for {TARGET_HZ / 1e6:.0f} MHz")
     reset = model_params.read_pfd(folder, "pfd", vdd)
     pumps = model_params.read_pumps(runs["pumps"].log)
+    at = loop.VC_POINTS.index(model_params.CHARGE_VC)
+    steady = {(pump, side): float(pumps[f"{pump}_{side}"][at]) for pump in "pi" for side in ("up", "dn")}
+    shares = model_params.pulse_params(model_params.pulse_fit(
+        model_params.pulse_charges(spice.table(folder / "charge.txt")), steady))
 
     # 800 MHZ POINT, RING GAIN AND K_VCO
     vcs = [fraction * vdd for fraction in vco_ctrl.TUNE_FRACTIONS]
@@ -535,7 +575,7 @@ def measure_corner(env):
 
     return {
         "band": band, "vc": vc, "vring": vring, "current": current, "k_ring": k_ring, "kvco": kvco,
-        "reset": reset, "pumps": pumps, "elements": elements, "sensitivity": sensitivity, "period": period,
+        "reset": reset, "pumps": pumps, "shares": shares, "elements": elements, "sensitivity": sensitivity, "period": period,
         "residual": residual, "x": x, "swing": swing, "node_c": node_c, "ring": ring,
         "ctrl": grouped(*noise_file(folder / "ctrl_noise.dat")),
         "pump_vc": grouped(*noise_file(folder / "pump_vc.dat")),
@@ -547,11 +587,15 @@ def measure_corner(env):
 
 def budget(found):
     """Closed-loop L(f) of every source on GRID (linear), the loop point and the ramp's quantization."""
-    pumps, vc = found["pumps"], found["vc"]
+    pumps, shares, vc = found["pumps"], found["shares"], found["vc"]
     volts = np.array(loop.VC_POINTS) * found["vdd"]
-    i_p = 0.5 * (np.interp(vc, volts, pumps["p_uplo"]) + np.interp(vc, volts, pumps["p_dnlo"]))
-    i_i = 0.5 * (np.interp(vc, volts, pumps["i_uplo"]) + np.interp(vc, volts, pumps["i_dnlo"]))
-    point = {"kvco": found["kvco"], "n": N, "i_p": i_p, "i_i": i_i}
+
+    # pump gain at bw_lo, with the share of the steady current that short pulses deliver, as in the model
+    def pump_gain(pump):
+        return 0.5 * sum(shares[f"{pump}_pulse_{side}"] * np.interp(vc, volts, pumps[f"{pump}_{side}lo"])
+                         for side in ("up", "dn"))
+
+    point = {"kvco": found["kvco"], "n": N, "i_p": pump_gain("p"), "i_i": pump_gain("i")}
     elements = found["elements"]
     # The T_ref/2 sampling lag is kept, as in the model's margins; the ring's control lag is not measured.
     transfer = loop.noise_transfers(point, elements["r1_ohm"], elements["c1_f"], elements["c2_f"], GRID,
@@ -609,8 +653,9 @@ def figures(found, levels, ramp, point, transfer, ring_open):
         "vc_800_v": found["vc"],
         "kvco_mhz_per_v": found["kvco"] / 1e6,
         "ring_gain_hz_per_a": found["k_ring"],
-        "ip_lo_ua": point["i_p"] * 1e6,
-        "ii_lo_ua": point["i_i"] * 1e6,
+        "ip_loop_ua": point["i_p"] * 1e6,
+        "ii_loop_ua": point["i_i"] * 1e6,
+        "pulse_share": np.mean([found["shares"][f"{pump}_pulse_{side}"] for pump in "pi" for side in ("up", "dn")]),
         "r1_kohm": found["elements"]["r1_ohm"] / 1e3,
         "c1_pf": found["elements"]["c1_f"] * 1e12,
         "c2_pf": found["elements"]["c2_f"] * 1e12,

@@ -238,3 +238,16 @@ def test_replot_of_a_missing_run_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "jitter.py"), "--replot", str(tmp_path / "tt"),
                            "--plot", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_noise_file_skips_unused_parts_and_fails_on_used(tmp_path):
+    table = noise_table()
+    table["onoise.m.xota.xn1.msky130_fd_pr__nfet_01v8.id"] = table["frequency"] * np.nan
+    path = write_wrdata(tmp_path / "noise.dat", table)
+    frequency, spectra = jitter.noise_file(path)
+    assert set(spectra) == {"xota", "xfilt", "rprelo"}
+    table["onoise.m.xota.xn1.msky130_fd_pr__nfet_01v8.1overf"] = table["frequency"] * np.nan
+    with pytest.raises(SimulationError, match="not finite"):
+        jitter.noise_file(write_wrdata(tmp_path / "bad.dat", table))
+    with pytest.raises(SimulationError):
+        jitter.noise_file(tmp_path / "none.dat")
