@@ -50,6 +50,8 @@ RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "vring")
 # Noise of these instances is counted under these sources; bench loads and drivers are left out.
 GROUPS = {"xring": "ring", "xctrl": "ctrl", "xbias": "bias", "xcp": "pump", "xfilt": "r1", "xota": "ota"}
 SOURCES = ("ring", "ctrl", "bias", "pump", "r1", "ota", "ref", "div", "quant")
+LABELS = {"ring": "ring devices", "ctrl": "vco_ctrl", "bias": "bias", "pump": "pumps", "r1": "R1 and filter",
+          "ota": "OTA", "ref": "reference (assumed)", "div": "divider and PFD (assumed)", "quant": "modulator"}
 
 
 # SHARED PIECES
@@ -493,7 +495,7 @@ def write_plot(path, frequency, levels, corner):
     for name, level in levels.items():
         if name == "total" or np.all(level <= 0):
             continue
-        axes.semilogx(frequency, 10 * np.log10(level), linewidth=0.9, label=name)
+        axes.semilogx(frequency, 10 * np.log10(level), linewidth=0.9, label=LABELS.get(name, name))
     axes.semilogx(frequency, 10 * np.log10(levels["total"]), color="k", linewidth=1.6, label="total")
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
