@@ -205,7 +205,7 @@ def isf_from_run(path, kicks, signs, target_hz):
 def bias_points(data, kicks, period_s, count=BIAS_POINTS):
     """Node voltages and places in the cycle at count points of the last whole cycle before the first kick."""
     reference = edge_series(data)[0]
-    before = reference[reference < kicks[0] - period_s]
+    before = reference[reference < kicks[0] - period_s - KICK_PS * 1e-12]
     if not len(before):
         raise SimulationError("no whole cycle before the first kick")
     start = before[-1]

@@ -49,7 +49,7 @@ corner in about 75 CPU seconds and prints `estimate = 1` beside its figures.
 - Pumps: `.noise` of cp with its real bias at bw_lo, up and dn on as in the reset pulse, vc and vint
   held at the 800 MHz point; noise current into vc (P pump) and into vint (I pump).
 - OTA and R1: `.noise` of the OTA as the follower into the filter, vint held and the presets released;
-  noise at vc. The R1 share holds the whole filter block, of which R1 is nearly all.
+  noise at vc. The R1 share holds the whole filter block, and R1 gives all but a negligible part of it.
 - Bias: its devices' shares in the three runs above, added as powers, so the correlation between its
   outputs is left out.
 - Bench loads and drivers (the diode loads on unused bias outputs, the inverters on the pump and preset
