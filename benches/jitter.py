@@ -36,7 +36,7 @@ MASH_BITS = 16           # the modulator's FRAC_BITS
 KICKS = 48
 KICK_CYCLES = 4          # ring cycles from one kick to the next
 KICK_SKIP = 1.5          # cycles after a kick that the fit leaves out while the amplitude settles
-KICK_C = 2e-15           # about 4% of q_max at tt
+KICK_C = 2e-15           # about 2% of q_max (104 fC at tt)
 KICK_PS = 10.0
 LEAD_NS = 8.0            # the ring runs from a differential .ic with the bias at its operating point
 LEAD_CYCLES = 4
@@ -67,7 +67,8 @@ def band_level(band, bit, vdd):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    # Times are written to 0.01 ps at 300 ns, so that a kick lands where the fit places it.
+    return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
 
 
 # IMPULSE SENSITIVITY RUN

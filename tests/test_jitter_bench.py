@@ -251,3 +251,16 @@ def test_noise_file_skips_unused_parts_and_fails_on_used(tmp_path):
         jitter.noise_file(write_wrdata(tmp_path / "bad.dat", table))
     with pytest.raises(SimulationError):
         jitter.noise_file(tmp_path / "none.dat")
+
+
+def test_kicks_keep_their_charge_in_the_deck():
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    deck, times, signs = jitter.isf_deck(env, 3, 1.0, 1 / F0, "isf.dat")
+    words = next(line for line in deck.splitlines() if line.startswith("Ikick")).split("pwl(")[1].rstrip(")").split()
+    t, i = np.array(words[0::2], float), np.array(words[1::2], float)
+    assert np.all(np.diff(t) > 0)
+    charges = [np.trapezoid(i[(t >= at - 6e-12) & (t <= at + 6e-12)], t[(t >= at - 6e-12) & (t <= at + 6e-12)])
+               for at in times]
+    assert charges == pytest.approx(list(signs * jitter.KICK_C), rel=1e-3)
+    centres = 0.5 * (t[1::4] + t[4::4])
+    assert np.max(np.abs(centres - times)) < 0.01e-12
