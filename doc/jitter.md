@@ -5,7 +5,7 @@ periodic noise analysis and its devices are silent in transient, so we take the 
 charge kicks in one transient, the device noise of every block from `.noise`, and combine them through
 the loop model's transfer functions. No figure here comes from a noiseless run read as random jitter.
 The jitter bench (benches/jitter.py, bench `jitter` in signoff/parts/jitter.toml) does all of this at one
-corner in 71 to 97 CPU seconds and prints `estimate = 1` beside its figures.
+corner in 71 to 125 CPU seconds and prints `estimate = 1` beside its figures.
 
 ## Method
 
@@ -71,8 +71,10 @@ Both assumed figures are printed (`reference_dbc`, `divider_dbc`) and set in the
 ## Results
 
 Runs: `signoff sim signoff/clodra.toml jitter --corner tt`, then ss, then ff, one at a time, on commit
-fef15f5, extracted ring and schematic of the rest. Jitter in ps rms, 10 kHz to 25 MHz at 800 MHz; every
-figure is an estimate.
+9d28f7e, extracted ring and schematic of the rest. Jitter in ps rms, 10 kHz to 25 MHz at 800 MHz; every
+figure is an estimate. The machine's load average was 11 to 12 on 8 cores during these runs, and the
+same bench took 71 to 97 CPU seconds a corner on commit fef15f5 under a lighter load, with the same
+totals to three digits.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
@@ -98,7 +100,7 @@ figure is an estimate.
 | q_max at p0 | 104 fC | 84 fC | 127 fC |
 | Free ring's own L at 1 MHz | -102.9 dBc/Hz | -101.7 dBc/Hz | -102.4 dBc/Hz |
 | Modulator in a ramp (`ramp_quant_ps`) | 22.5 ps | 19.6 ps | 25.3 ps |
-| CPU of the bench's ngspice runs | 74 s | 71 s | 97 s |
+| CPU of the bench's ngspice runs | 105 s | 113 s | 125 s |
 
 doc/plots/phase_noise_ss.png shows each source and the total at ss, the worst corner, drawn by
 `python3 benches/jitter.py --replot FOLDER` from that run's phase_noise.csv.
