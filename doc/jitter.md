@@ -64,7 +64,7 @@ corner in 71 to 125 CPU seconds and prints `estimate = 1` beside its figures.
 | Pump noise while the switches are open | none | the current goes to the dump node; white noise is scaled by the reset pulse over T_ref (0.8 to 1.3%), flicker by its square |
 | Ring outputs | eight nodes alike | p0's ISF and noise for every output; the buffer's load on p3 and n3 is ignored |
 | Modulator at an operating point | zero | the modulator model at frac 0 never moves the modulus |
-| Ring buffer, output buffer | not included | outside the brief of this estimate |
+| Ring buffer, output buffer | not included | their noise was not simulated |
 
 Both assumed figures are printed (`reference_dbc`, `divider_dbc`) and set in the bench beside their use.
 
