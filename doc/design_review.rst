@@ -87,7 +87,8 @@ First review
      - serious
      - Margin and bandwidth spread were understated, so the ring noise budget is too loose.
      - Ring noise at most -94 dBc/Hz at 1 MHz, jitter budgeted at the lowest loop gain.
-     - Jitter estimate, not built yet (clodra:spec:jitter).
+     - Jitter bench row jitter at every corner, integrated at bw_lo, the lowest bandwidth (note Jitter
+       estimate). The estimate is 7.7 to 10.7 ps in the bench's signoff sim runs of 9d28f7e.
    * - R11
      - minor
      - Ramp mode lowers the crossover to 0.5 to 0.8 MHz with 37 to 47 degrees.
