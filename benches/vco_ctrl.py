@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model import bandplan, measure, spice  # noqa: E402
 
 TARGET_MHZ = 800.0
-SEARCH_BANDS = 8  # the slow half of the bank tops out far below the 800 MHz threshold
+SEARCH_BANDS = 8  # bands 0 to 8 are run: the search counts band 8 first, and the slow half tops out far below 800 MHz
 TOP_FRACTION = bandplan.TOP_FRACTION
 TUNE_FRACTIONS = (0.34, 0.40, 0.46, 0.52, 0.58, 0.64, 0.67)
 SWEEP_POINTS = 14
