@@ -123,19 +123,15 @@ def test_whole_deck_solved_again_after_a_failed_transient_operating_point(tmp_pa
     assert (tmp_path / "probe.op0.log").is_file()
 
 
-def test_whole_deck_other_failures_and_a_second_failed_op_stop_the_bench(tmp_path, monkeypatch):
-    def broken(deck, folder, name):
-        (Path(folder) / f"{name}.log").write_text("Error: singular matrix")
-        raise SimulationError("broken")
+def failing_run(log_text):
+    def run(deck, folder, name):
+        (Path(folder) / f"{name}.log").write_text(log_text)
+        raise SimulationError("failed")
+    return run
 
-    monkeypatch.setattr(lock.spice, "run", broken)
-    with pytest.raises(SimulationError):
-        lock.run_whole(lock.OPERATING_POINTS[0], tmp_path, "hold")
 
-    def op_fails(deck, folder, name):
-        (Path(folder) / f"{name}.log").write_text("Error: Transient op failed, timestep too small")
-        raise SimulationError("op")
-
-    monkeypatch.setattr(lock.spice, "run", op_fails)
+@pytest.mark.parametrize("log_text", ["Error: singular matrix", "Error: Transient op failed, timestep too small"])
+def test_whole_deck_other_failures_and_a_second_failed_op_stop_the_bench(tmp_path, monkeypatch, log_text):
+    monkeypatch.setattr(lock.spice, "run", failing_run(log_text))
     with pytest.raises(SimulationError):
         lock.run_whole(lock.OPERATING_POINTS[0], tmp_path, "hold")
