@@ -8,11 +8,10 @@ flow's installation or the source tree.
 
 ## Flow
 
-- Synthesis reads the RTL with read_slang and runs with SYNTH_ARGS = -noabc, as the flow's own ABC pass
-  maps the adders.
+- Synthesis reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang) and runs with SYNTH_ARGS = -noabc.
 - The floorplan is at 30% utilisation and global placement at a density of 0.45, neither timing nor
   routability driven, with every cell padded by one site. These cut the run time on this machine, and
-  the repair steps after placement, after the clock tree and after global routing still see every corner.
+  the repair steps after placement, after the clock tree and after global routing still see both corners.
 - Timing is repaired with a setup margin of 0.05 ns and a hold margin of 0.1 ns at both corners
   (CORNERS = slow fast), and the detailed router runs with OR_SEED = 1.
 - NUM_CORES is taken from nproc, and idle OpenMP threads sleep rather than spin (OMP_WAIT_POLICY =
@@ -89,7 +88,8 @@ hold path its synchroniser.
 power_mw is report_power at the fast corner (ff, 1.95 V, -40 °C) with clk at 50 MHz and tap at the fast
 corner's 2.15 ns. It is vectorless: every input toggles at OpenSTA's default activity of 0.1 a cycle, and the
 activity is propagated through the logic. Of the 13.67 mW, 8.0 mW is combinational, 2.9 mW is in the
-flip-flops and 2.8 mW in the clock tree. The figure is high for a block that is idle between band changes,
+flip-flops and 2.8 mW in the clock tree. With the input activity set to 0.2 on the same database the total
+is 15.17 mW. The figure is high for a block that is idle between band changes,
 and a figure for a given sequence would need the activity of the logic's bench.
 
 The run took 7 minutes 25 seconds of wall time and 22 CPU minutes, with the machine at a load of about 3,
