@@ -15,6 +15,9 @@ frequency count, lock and loss-of-lock detection, a register block, the modulato
 slicer, and a sign-LMS trim of the ramp pump's gain. A sampled model of the loop, with parameters measured
 on the blocks at each corner, stands in for the analog side when the logic runs in cocotb, so cold start,
 band changes and calibrated ramps are run by the real logic.
+The logic goes through the kit's stock OpenROAD flow by one script, and the jitter is estimated from
+the ring's impulse sensitivity and the blocks' device noise through the model. The datasheet,
+doc/datasheet.md, gives the pins, registers, operating modes and every figure with its source.
 
 ## Block diagram
 
@@ -114,6 +117,13 @@ the other blocks, among them the PFD's lock window and the charge of short pump 
 compares the model with the corner's whole transistor deck on a 400 to 450 MHz step. The note Logic and
 loop model describes both, and the design review's T11 row explains the phase-margin rows.
 
+jitter is an estimate, never a transient's edge spread: the jitter bench takes the ring's impulse
+sensitivity from charge kicks in one transient and the device noise of the ring, current source, pumps,
+OTA, R1 and bias from .noise, assumes the reference and divider, and integrates every source through the
+model's transfer functions at bw_lo, the lowest bandwidth (note Jitter estimate). The flow rows come from
+the flow bench, which routes the logic on sky130hd and times it at ss_100C_1v60 and ff_n40C_1v95 with a
+5% derate on the flow's own extraction (note Logic through the OpenROAD flow).
+
 The results run is a clean-clone `.ci/run` of commit a26bd5c, which passed in 1426 s of wall time. Its
 signoff run of signoff/clodra.toml took 1391 s and 156 CPU minutes (383 before the cuts of the fourth
 review), and the longest bench run was the lock bench at ff (917 CPU seconds, of which the hold run took
@@ -135,6 +145,8 @@ and gating nothing, and it is missed at every corner.
 | doc/plots/agreement_tt.png | agreement bench at tt in the results run (`python3 doc/agreement_plot.py` on that run's folder) | extracted ring, schematic of the rest, and model |
 | doc/plots/tuning_tt.png | oscillator bench at tt in the results run, drawn from that run's folder by `python3 benches/vco.py --replot FOLDER` | extracted ring, schematic of the rest |
 | doc/plots/ring_layout.png | the GDS of layout/ring.py, drawn by `python3 doc/layout_plot.py` | layout |
+| doc/plots/phase_noise_ss.png | jitter bench at ss, the worst corner, in its signoff sim run named in the note Jitter estimate, drawn by `python3 benches/jitter.py --replot FOLDER` | extracted ring, schematic of the rest, and model; an estimate |
+| doc/plots/logic_layout.png | the flow bench's GDS of the routed logic, in the run named in the note Logic through the OpenROAD flow, drawn by `klayout -zz -r doc/flow_plot.py -rd gds=FILE` | flow |
 
 ## Getting started
 
@@ -150,7 +162,8 @@ draws the ring (`make layout`, which writes build/layout/ring.gds) and runs the 
 configuration in signoff/. Every bench that holds the ring runs its extraction, so the targets that
 simulate draw the ring first. `make crossings` runs the block benches at the crossings of the supply and
 temperature ranges, outside CI, and writes doc/crossings.md. Other targets: `make bench BENCH=vco CORNER=ss` runs
-one bench at one corner (`model`, `agreement` and `rtl` among them),
+one bench at one corner (`model`, `agreement`, `jitter` and `rtl` among them), `make flow` takes the logic
+through the OpenROAD flow in build/flow,
 `make behavioural` runs the lock bench with every block behavioural, and `make sizing` remakes the sizing tables.
 The behavioural blocks draw no real supply current, so that bench prints no power, and `signoff sim` lists
 the power row as not measured and exits 1.
@@ -164,6 +177,7 @@ the power row as not measured and exits 1.
 | Python 3.11 with numpy, scipy, control, matplotlib, pytest, cocotb | measurement code, the loop model, benches, plots |
 | gdstk | the ring's layout script |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn ring, run by `signoff` |
+| OpenROAD with its stock flow ($FLOW_HOME) | the logic from RTL to a routed block on sky130hd |
 | `signoff` | sign-off of signoff/clodra.toml (the whole IP) and signoff/ring.toml (the drawn ring) |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only
@@ -181,6 +195,7 @@ signoff/pending, which CI prints.
 | model/ | the loop model, measurement code and the one ngspice runner that every bench uses |
 | layout/ | ring.py, the gdstk script that draws the ring with its band bank |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
+| flow/ | the flow script, its configuration and constraints for the logic |
 | crossings/ | the configuration of the block benches at the crossings of the ranges, run outside CI |
-| doc/ | design review, engineering notes (first loop, logic and model, oscillator over temperature and the drawn ring, crossings), failure notes, plots |
+| doc/ | datasheet, design review, engineering notes (first loop, logic and model, oscillator over temperature and the drawn ring, crossings, flow, jitter), failure notes, plots, and the scripts that write the generated tables and plots |
 | tests/ | pytest suite and its cases |

@@ -1,0 +1,257 @@
+# CLODRA clock generator
+
+CLODRA is a per-tile clock generator for SKY130 at 1.8 V ±5% from -40 to 125 °C. A charge-pump PLL
+multiplies a 50 MHz reference by N = 8 to 16, which gives nine operating points from 400 to 800 MHz in
+50 MHz steps, with a loop bandwidth near 2.5 MHz. A move to an adjacent operating point within one band
+is a linear frequency ramp of 25 reference cycles (500 ns) by default. The ramp is made by two-point
+modulation: a MASH 1-1 modulator steps the divider, and a ramp charge pump steps the integral capacitor
+at the same time, with its gain trimmed by sign-LMS on the phase detector's polarity. Every other move
+re-runs the band search and relocks with the output gated off.
+
+The IP is one analog macro of hand-written transistor-level blocks and a digital block of synthesised
+standard cells, clocked by the reference. The tile drives the reference, a reset and an 8-bit register
+bus, and takes the clock and the lock flag.
+
+## Block diagram
+
+```
+ ref ─► pfd ─up/dn─► cp (P:I = 4:1) ──► vc ──┬── C2          ┌─────────────────────┐
+         ▲             │ I path               R1             │ vco_ctrl ─► ring     │
+         │             ▼                      │       vc ───►│ 4 stages, band bank  ├─► ring_buf ─► outbuf ─► clk_out
+         │  cp_ramp ─► vint ── C1             │              └─────────────────────┘       │
+         │                │                   │                                            ▼
+         │                └─► ota (unity) ─► vbuf                            fb ◄── div (four 2/3 cells) ─► tap
+         └──────────────────────────────────────────────────────────────────┘
+ bias ─► ib_cp, ib_ota, ib_ramp, ib_vco
+ logic (ref clock): sequencer, band search, lock detect, registers, MASH 1-1, ramp profile and slicer, gain trim
+```
+
+## Pins
+
+| Pin | Dir | Width | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1 each | 1.8 V ±5% and ground, shared by the analog macro and the logic |
+| ref | in | 1 | 50 MHz reference, CMOS levels; also the logic's clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| addr | in | 4 | register address |
+| wdata | in | 8 | write data, taken on the rising edge of ref with we high |
+| we, re | in | 1 each | write and read strobes, sampled on the rising edge of ref |
+| rdata | out | 8 | read data of addr, combinational |
+| clk_out | out | 1 | the generated clock, 400 to 800 MHz, into up to 0.5 pF; gated without runts while the output is off |
+| lock | out | 1 | lock flag, high while every reference cycle is clean |
+
+The macro and the logic are joined inside the IP by the signals of the analog top (tap, pol, lwin, the
+enables, the presets, rup and rdn, the ramp pump code, the band and the divider modulus). They are listed
+in the note Logic and loop model (Ports).
+
+## Registers
+
+| Address | Register | Access | Reset | Fields and rules |
+|---|---|---|---|---|
+| 0 | control | rw | 0x09 | start (bit 0), calibrate (bit 1), manual band (bit 2), output request (bit 3) |
+| 1 | target | rw | 16 | N, 8 to 16; a write starts the move |
+| 2 | ramp_length | rw | 25 | L in reference cycles; refused below 4, or where the largest trim entry scaled by 25/L passes 255 |
+| 3 | band | rw | 0 | band in use (reads the band in use outside manual band mode); written only in manual band mode and not while busy |
+| 4 | trim_select | rw | 0 | pair 0 (400/450 MHz) to 7 (750/800 MHz) |
+| 5 | trim_code | rw | seeded | the selected pair's ramp pump code; seeded 74, 66, 60, 55, 50, 47, 43, 41 |
+| 6 | window | rw | 16 | W, the length of the search's fine counts, 8 to 64 |
+| 7 | count | r | 0 | last tap count of the search |
+| 8 | status | r | 0 | lock (bit 0), loss_of_lock, no_band, eor, refused, busy, output_on (bit 6) |
+| 9 | delay | rw | 0 | two-point alignment, 0 to 15 reference cycles |
+
+loss_of_lock, no_band, eor and refused are sticky, and a read of status clears them. A write that is out
+of range, a band or trim write while a ramp or search runs, or a change of manual band mode while busy
+sets refused and changes nothing.
+
+## Operating modes
+
+### Cold start
+
+After reset the control register holds start and the output request, so the IP starts without a bus
+write and heads for 800 MHz. The logic enables the bias, waits 1 us, enables the ring and searches the
+band for the 750/800 MHz pair. The search opens the loop, presets the integral node to 0.67 vdd and
+counts the divider tap at N = 16, coarse counts of 8 cycles first and then two of W cycles. A band must
+reach the pair's top with the drift guard g in hand and pass a bottom check at 0.28 vdd. The loop is
+then closed from the preset nearest the target, and lock is declared after 64 clean reference cycles.
+The output is enabled only from lock. The time from reset to lock with the output on is the row
+cold_start below, at most 8 us.
+
+### Ramp
+
+A write of an adjacent target (target = N ± 1) whose pair the present band holds starts a ramp of L
+cycles. The modulator moves the divider along a linear profile, and the ramp pump adds the matching
+charge to C1 at every cycle, so the phase error stays small and lock is held. The loop runs in its
+lower bandwidth (bw_lo) during the ramp. Ramps wait until 16 us after the bias is enabled, because the
+ramp pump's reference needs about 13 us to settle. The frequency error along a 750 to 800 MHz ramp is
+the row ramp_error below, and the bench also prints every other pair.
+
+### Band change
+
+A move to a target that the present band does not hold, or that is not adjacent, turns the output
+off, searches the band for the pair that the move heads into, relocks and turns the output on again.
+The output is within 500 ppm of its target 4 us after the write (row band_change).
+
+### Calibration
+
+A pair used for the first time, or a write of calibrate, runs calibration ramps on that pair (on every
+pair for calibrate) with the output off. The trim moves the pair's code by one LSB a ramp by the sign of
+the phase error over the second half of each ramp, and stops once the code has reversed twice. A code
+pinned at 0 or 255 and pushed further sets eor, and the output is then held off until the next target
+or calibrate write.
+
+### Loss of lock
+
+A single dirty reference cycle after lock clears the lock flag, sets the sticky loss_of_lock bit and
+turns the output off until lock is declared again. A search in which every band fails, a stopped tap or
+no lock within 4 us of closing sets no_band and leaves the output off.
+
+## Specification
+
+Each row is a limit of the specification, or a row the project adds, with its worst value at each
+process corner. A source names what ran: model (the loop model, run by the logic in cocotb, with
+parameters measured at that corner), schematic (ngspice on the hand-written netlists with estimated
+wire loads), extracted (the ring from its layout), or the logic bench and the flow. A row that is
+pending is not met at the corner shown, and the pending list gives its reason.
+
+<!-- datasheet: generated by doc/results.py from the last signoff run; do not edit -->
+From `signoff run signoff/clodra.toml` of 2026-12-21 10:10 UTC on commit a26bd5c, verdict SIGNOFF OPEN.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| band_low | ≤ 400 MHz | 256.9 | 197.3 | 331.2 | extracted ring, schematic of the rest | met |
+| band_high | ≥ 800 MHz | 1268 | 1025 | 1538 | extracted ring, schematic of the rest | met |
+| pair_margin | ≥ 10 MHz | 68.02 | 62.16 | 68.84 | extracted ring, schematic of the rest | met |
+| lock_typical | ≤ 10 ps | 1.75 |  |  | extracted ring, schematic of the rest, settling run with a behavioural oscillator fitted to it | met |
+| lock_corners | ≤ 10 ps | 1.75 | 1.56 | 2.3 | extracted ring, schematic of the rest, settling run with a behavioural oscillator fitted to it | met |
+| lock_start_error | ≥ 1000 ps | 1398 | 1402 | 1405 | extracted ring, schematic of the rest, settling run with a behavioural oscillator fitted to it | met |
+| static_phase_error | ≤ 150 ps | 21.98 | 29.29 | 14.28 | extracted ring, schematic of the rest, settling run with a behavioural oscillator fitted to it | met |
+| power | ≤ 12 mW | 5.551 |  |  | extracted ring, schematic of the rest, hold run | met |
+| reference_spur | ≤ -33 dBc | -75.61 | -77.3 | -75.19 | schematic | met |
+| pump_offset_mismatch | ≤ 150 ps | 38.54 |  |  | schematic | met |
+| jitter | ≤ 15 ps |  |  |  | none | pending, listed |
+| cold_start | ≤ 8 us | 4.515 | 4.655 | 4.675 | extracted ring, schematic of the rest, model | met |
+| ramp_error | ≤ 0.75 % | 0.3606 | 0.38 | 0.3378 | extracted ring, schematic of the rest, model | met |
+| ramp_error_stretch | ≤ 0.3 % | 0.3606 | 0.38 | 0.3378 | extracted ring, schematic of the rest, model | stretch |
+| band_change | ≤ 500 ppm | 0.9 | 7.5 | 0 | extracted ring, schematic of the rest, model | met |
+| model_agreement | ≤ 20 % | 6.04 | 8.28 | 6.37 | extracted ring, schematic of the rest, whole deck against the model | met |
+| logic_failures | ≤ 0 | 0 |  |  | logic bench | met |
+| logic_checks | ≥ 200 | 1093 |  |  | logic bench | met |
+| logic_reset_unknowns | ≤ 0 | 0 |  |  | logic bench | met |
+| flow_route_violations | ≤ 0 |  |  |  | none | pending, listed |
+| flow_antenna_violations | ≤ 0 |  |  |  | none | pending, listed |
+| flow_setup_slow | ≥ 0 ns |  |  |  | none | pending, listed |
+| flow_hold_slow | ≥ 0 ns |  |  |  | none | pending, listed |
+| flow_setup_fast | ≥ 0 ns |  |  |  | none | pending, listed |
+| flow_hold_fast | ≥ 0 ns |  |  |  | none | pending, listed |
+| lock_hold_count | ≤ 0 count | 0 | 0 | 0 | extracted ring, schematic of the rest, hold run | met |
+| lock_hold_correction | ≤ 0.5 | 0.182 | 0.28 | 0.143 | extracted ring, schematic of the rest, hold run | met |
+| hold_start_low | ≥ 240 ps | 296.3 | 289.3 | 302.1 | extracted ring, schematic of the rest, hold run | met |
+| hold_start_high | ≤ 360 ps | 296.3 | 289.3 | 302.1 | extracted ring, schematic of the rest, hold run | met |
+| model_phase_margin | ≥ 45 deg | 55.58 | 56.21 | 53.65 | extracted ring, schematic of the rest, model | met |
+| model_ramp_phase_margin | ≥ 35 deg | 44.99 | 49.67 | 39.81 | extracted ring, schematic of the rest, model | met |
+| vco_band_span | ≥ 1.4 | 1.599 | 1.547 | 1.648 | extracted ring, schematic of the rest | met |
+| vco_bank_ratio | ≥ 3.6 | 4.936 | 5.197 | 4.645 | extracted ring, schematic of the rest | met |
+| vco_band_step | ≤ 1.2 | 1.143 | 1.17 | 1.118 | extracted ring, schematic of the rest | met |
+| vco_search_margin | ≥ 0 MHz | 43.15 | 18.41 | 25.09 | extracted ring, schematic of the rest | met |
+| vco_drift_high | ≤ 0.67 | 0.5764 | 0.569 | 0.5759 | extracted ring, schematic of the rest | met |
+| vco_drift_low | ≥ 0.28 | 0.4548 | 0.4056 | 0.3849 | extracted ring, schematic of the rest | met |
+| vco_drift_band | ≤ 5.5 % | 3.421 | 3.348 | 3.203 | extracted ring, schematic of the rest | met |
+| band_low_guard | ≥ 0 MHz | 98.42 | 159 | 14.11 | extracted ring, schematic of the rest | met |
+| band_high_guard | ≥ 0 MHz | 348.9 | 156.5 | 572.4 | extracted ring, schematic of the rest | met |
+| vco_search_margin_temp | ≥ 0 MHz | 43.1 | 18.41 | 14.11 | extracted ring, schematic of the rest | met |
+| ring_buf_duty_low | ≥ 47 % | 49.48 | 48.84 | 49.82 | extracted ring, schematic of the rest | met |
+| ring_buf_duty_high | ≤ 53 % | 49.48 | 48.84 | 49.82 | extracted ring, schematic of the rest | met |
+| vco_power | ≤ 2.5 mW | 2.457 |  |  | extracted ring, schematic of the rest | met |
+| ring_buf_power | ≤ 0.8 mW | 0.2403 |  |  | extracted ring, schematic of the rest | met |
+| vco_gain_low | ≥ 280 MHz/V | 480.2 | 468.9 | 479.2 | extracted ring, schematic of the rest | met |
+| vco_gain_high | ≤ 520 MHz/V | 480.2 | 468.9 | 479.2 | extracted ring, schematic of the rest | met |
+| ring_start | ≤ 100 ns | 12.45 | 19.4 | 10.73 | extracted ring, schematic of the rest | met |
+| ring_latched_start | ≤ 100 ns | 14.65 | 25.95 | 6.725 | extracted ring, schematic of the rest | met |
+| vco_ctrl_headroom | ≥ 50 mV | 256.2 | 184.4 | 179.1 | extracted ring, schematic of the rest | met |
+| vco_ctrl_noise | ≤ -100 dBc/Hz | -100.1 | -98.25 | -101.8 | extracted ring, schematic of the rest | pending, listed |
+
+From `signoff run signoff/ring.toml` of 2026-12-21 09:48 UTC on commit a26bd5c, verdict SIGNOFF PASS.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| ring_bank_ratio | ≥ 2.6 | 3.063 | 3.298 | 2.807 | layout | met |
+
+Where a row's value is the worst of several runs at a corner, the worst is shown.
+
+### Power by block
+
+| Block | Power at tt, 800 MHz (mW) | Source |
+|---|---|---|
+| bias | 0.123 | schematic, block bench |
+| pfd | 0.062 | schematic, block bench |
+| cp | 0.275 | schematic, block bench |
+| cp_ramp | 0.047 | schematic, block bench |
+| ota | 0.379 | schematic, block bench |
+| vco_ctrl and ring | 2.457 | extracted ring, schematic of the rest |
+| ring_buf | 0.240 | schematic, block bench |
+| div | 0.128 | schematic, block bench |
+| outbuf, 0.5 pF | 1.880 | schematic, block bench |
+| sum of the block benches | 5.591 | |
+| whole analog deck, row power | 5.551 | extracted ring, schematic of the rest, hold run of the lock bench |
+| logic | not in this run | flow |
+
+### Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| bias | 1,046 | estimate, doc/area.py |
+| pfd | 2,090 | estimate, doc/area.py |
+| cp | 3,404 | estimate, doc/area.py |
+| cp_ramp | 41,301 | estimate, doc/area.py |
+| filter | 7,215 | estimate, doc/area.py |
+| ota | 4,271 | estimate, doc/area.py |
+| vco_ctrl | 12,475 | estimate, doc/area.py |
+| ring | 2,540 | layout, signoff run of signoff/ring.toml |
+| ring_buf | 163 | estimate, doc/area.py |
+| div | 1,748 | estimate, doc/area.py |
+| outbuf | 475 | estimate, doc/area.py |
+| logic, standard cells | not in this run | flow |
+
+The estimate takes each device's footprint from its netlist (MOS 2.5x W+1 um by L+1.2 um, MIM 1.3x its plate, poly 2.0x its body). The same rule gives 1,545 um2 for the ring, whose drawn area is 2,540 um2, so the estimates may be low by that ratio. Wiring between the blocks and the macro's supply ring are not included.
+
+### Jitter by source
+
+The jitter bench did not run in this run.
+
+### Open rows
+
+Every row, cell or fault that is not met or not built stands in the pending list, which CI prints. At the run above it held:
+
+| Key | Reason |
+|---|---|
+| clodra:spec:jitter | no jitter estimate yet: the ring's ISF and .noise runs and the model's noise transfer are not built |
+| clodra:spec:flow_route_violations | the OpenROAD flow script for the logic is not built yet |
+| clodra:spec:flow_antenna_violations | the OpenROAD flow script for the logic is not built yet |
+| clodra:spec:flow_setup_slow | the OpenROAD flow script for the logic is not built yet |
+| clodra:spec:flow_hold_slow | the OpenROAD flow script for the logic is not built yet |
+| clodra:spec:flow_setup_fast | the OpenROAD flow script for the logic is not built yet |
+| clodra:spec:flow_hold_fast | the OpenROAD flow script for the logic is not built yet |
+| flow | the logic's OpenROAD flow script is not built yet |
+| jitter_estimate | ISF of the ring, .noise of the pumps, R1 and OTA, and quantization noise through the model: not built yet |
+| datasheet | the datasheet is not written yet |
+| crossings | the block benches ran once at the four crossings (note Block benches at the crossings) on commit 547beab, with the schematic ring and the oscillator before its compensation over temperature; pfd, cp, filter, ota and outbuf were mended there and rerun at the crossings, but the whole set was not rerun on the drawn ring and the present vco_ctrl (two lvt mirrors with a self-biased CTAT share), so the oscillator rows below are those of the old oscillator |
+| crossings:spec:vco_gain_high | K_vco in the 800 MHz band is 722 MHz/V at slow_cold (band 1) and 545 MHz/V at ff_high_rc (band 3), against 391 to 394 at the hot crossings; measured on the oscillator before its compensation over temperature and not rerun on the compensated one |
+| crossings:spec:vco_band_step | adjacent bands step by up to 1.275 at slow_cold and 1.287 at ff_high_rc, with the cold bank at 9:1; measured on the oscillator before its compensation over temperature and not rerun on the compensated one |
+| crossings:spec:bias_vco_tc | 11.07% at ss_low_rc (ss, 125 C, low resistors); the bias block was not changed since, so this stands |
+| crossings:spec:bias_vco_current | 12.67 uA at ss_low_rc, above 12.5 uA, since the low resistor corner raises the reference current; the bias block was not changed since, so this stands |
+| crossings:spec:bias_power | 0.164 mW at ss_low_rc against the 0.15 mW budget that the specification sets at tt, from the same high current; the bias block was not changed since, so this stands |
+| crossings:spec:outbuf_power | 2.055 mW at ff_high_rc (1.89 V, -40 C) against the 2 mW budget that the specification sets at tt only, where the buffer draws 1.880 mW; the crossing judges the tt budget at every corner and the power grows with the supply squared |
+| clodra:spec:vco_ctrl_noise | at ss the current into the ring carries 21.5 pA/rtHz at 1 MHz, -98.25 dBc/Hz through the ring's 8.06e11 Hz/A (current source bench, signoff sim at ss), against -100; tt (-100.1) and ff (-101.8) meet it; six attempts are in the failure note vco-ctrl-noise, and a lower figure needs more supply current than the 2.5 mW power row leaves or more headroom than the output devices have at ss |
+<!-- end of datasheet tables -->
+
+## Plots
+
+| Plot | What it shows | Source |
+|---|---|---|
+| ![tuning](plots/tuning_tt.png) | tuning curves of every band at tt | extracted ring, schematic of the rest |
+| ![lock](plots/lock_tt.png) | lock transient at tt | extracted ring, schematic of the rest |
+| ![agreement](plots/agreement_tt.png) | model against transistors on a 400 to 450 MHz step | extracted ring, schematic of the rest, and model |
+| ![phase noise](plots/phase_noise_ss.png) | phase noise by source at ss, the worst corner, an estimate | extracted ring, schematic of the rest, and model |
+| ![layout](plots/ring_layout.png) | the drawn ring with its band bank | layout |
+
+The run behind each plot is named in the README (Plots).
