@@ -59,11 +59,11 @@ echo "source at 0.28 and 0.67 of vdd: $&src1 $&src2 uA, sink: $&snk1 $&snk2 uA"
 alter Vcopies dc = 0
 let lo = 0.28*$vs
 let hi = 0.67*$vs
-let hi_sweep = hi + 0.01
+let hi_sweep = hi + 0.02
 set lo_v = $&lo
 set hi_v = $&hi
 set hi_sweep_v = $&hi_sweep
-dc Vin $lo_v $hi_sweep_v 0.01
+dc Vin $lo_v $hi_sweep_v 0.02
 let voff = v(vout) - v(vin)
 let off_max = 1e9
 let off_min = 1e9

@@ -30,7 +30,9 @@ XMcpb ib_cpb ib_cpb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XMotab ib_otab ib_otab 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrampb ib_rampb ib_rampb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vvc_b vcb 0 {0.28*vdd}
-Renb enb vddb 1k
+* en falls at 120 ns, once the 100 ns limit has passed, so that the ring stops for the rest of the run
+Venb enb_src 0 pwl(0 {vdd} 120n {vdd} 120.2n 0)
+Renb enb enb_src 1k
 Rbb bands_b vddb 1k
 xctrlb vcb enb ibb vringb vddb 0 vco_ctrl
 xringb vringb enb bands_b bands_b bands_b bands_b p3b p2b p1b p0b n3b n2b n1b n0b 0 ring
@@ -45,7 +47,7 @@ Vhalf half 0 {vdd/2}
 .control
 set num_threads=1
 option method=trap
-tran 20p 300n 0 20p
+tran 20p 260n 0 20p
 
 * power-up: en edge to the third full-swing clock edge
 meas tran en_edge when v(ena)=v(half) rise=1
@@ -56,7 +58,7 @@ print ring_start_ns
 * latched: only a run that really starts in the common-mode state counts
 let latched_split_mv = 1e3*abs(v(p0b)[0] - v(n0b)[0])
 let latched_level_v = v(p0b)[0]
-meas tran clkb_third when v(clkb)=v(half) rise=3
+meas tran clkb_third when v(clkb)=v(half) rise=3 to=120n
 let ring_latched_start_ns = clkb_third*1e9
 if latched_split_mv > 20
   let ring_latched_start_ns = 1e4
