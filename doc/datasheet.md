@@ -78,8 +78,8 @@ cold_start below, at most 8 us.
 
 ### Ramp
 
-A write of an adjacent target (target = N ± 1) whose pair the present band holds starts a ramp of L
-cycles. The modulator moves the divider along a linear profile, and the ramp pump adds the matching
+A write of an adjacent target (N ± 1) starts a ramp of L cycles when the band in use is the band that
+the search took for that pair. The modulator moves the divider along a linear profile, and the ramp pump adds the matching
 charge to C1 at every cycle, so the phase error stays small and lock is held. The loop runs in its
 lower bandwidth (bw_lo) during the ramp. Ramps wait until 16 us after the bias is enabled, because the
 ramp pump's reference needs about 13 us to settle. The frequency error along a 750 to 800 MHz ramp is
