@@ -145,7 +145,10 @@ def power_table(project):
         lines.append(f"| logic | {flow['power_mw']:.3f} | flow, {FLOW_POWER_NOTE} |")
     else:
         lines.append("| logic | not in this run | flow |")
-    return "\n".join(lines)
+    note = ("The power row (at most 12 mW) holds the analog deck. The logic's figure is vectorless, with every "
+            "input toggling at 0.1 a cycle and the tap clock at the fast corner's limit, so it is an upper "
+            "estimate. No activity from the logic bench was run through the flow.")
+    return "\n".join(lines) + "\n\n" + note
 
 
 FLOW_POWER_NOTE = ("vectorless report_power at the fast corner with every input at an activity of 0.1, "
