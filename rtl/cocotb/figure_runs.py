@@ -125,7 +125,8 @@ async def figure_runs(dut):
         await runs.move(target)
 
     # A pair that only saw band changes is reached from above, so that the search takes
-    # its band, and then ramped down and up.
+    # its band, and then ramped down and up. The move from 16 to 15 is adjacent and keeps the
+    # band of 750/800, so a pair still without a ramp is reached by a jump up from two below.
     for low in range(8, 16):
         if pair_name(low, low + 1) in runs.ramps:
             continue
@@ -134,6 +135,10 @@ async def figure_runs(dut):
         for target in (low + 1, low, low + 1):
             if h.target != target:
                 await runs.move(target)
+        if pair_name(low, low + 1) not in runs.ramps and low >= 10:
+            for target in (low - 2, low, low + 1, low):
+                if h.target != target:
+                    await runs.move(target)
         if pair_name(low, low + 1) not in runs.ramps:
             runs.failures.append(f"pair {pair_name(low, low + 1)}: no ramp within one band")
 
