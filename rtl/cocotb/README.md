@@ -72,7 +72,7 @@ A case that fails is printed as `miss: CASE: REASON` and the bench goes on. The 
 1. cold start to 800 MHz, timed from reset release to the first cycle with lock and the output on
 2. calibration of every pair on command, written at once, so its first ramp waits for the end of those 800 cycles
 3. a walk from 800 down to 400 MHz and back, one step at a time, then 800 to 400 and 400 to 800 MHz
-4. for a pair that saw no ramp in the walk, a move from above into the pair and a ramp down and up, and where that still gives no ramp (750 to 700 MHz keeps the band of 750/800), a jump up from two below into the pair and a ramp up and down
+4. for a pair that saw no ramp in the walk, a move from above into the pair and a ramp down and up, and where that still gives no ramp (800 to 750 MHz is a ramp in the band of 750/800), a jump up from two below into the pair and a ramp up and down
 5. 800 to 750 and 750 to 800 MHz, the last being the row's ramp
 
 A move that opens the loop is a band change. Its figure is the mean clk_out frequency over the cycles that start 4 to 5 us after the write edge, with a cycle counted as 0 Hz while the output is off. A ramp's figure is the worst per-cycle error, in % of the commanded frequency, over the L cycles in which the ramp pump runs with the output on. The command over cycle k of the ramp is its mean, f_from + (f_to - f_from)(k + 0.5)/L. A figure that misses its limit is listed in `failures` with the rest still measured. A figure that could not be measured is null.
