@@ -78,17 +78,19 @@ cold_start below, at most 8 us.
 
 ### Ramp
 
-A write of an adjacent target (N ± 1) starts a ramp of L cycles when the band in use is the band that
-the search took for that pair. The modulator moves the divider along a linear profile, and the ramp pump adds the matching
-charge to C1 at every cycle, so the phase error stays small and lock is held. The loop runs in its
+A write of an adjacent target (N ± 1) starts a ramp of L cycles when the band in use is the band
+that the search took for that pair. The modulator moves the divider along a linear profile, and the
+ramp pump adds the matching charge to C1 at every cycle, so the phase error stays small and lock is
+held. The loop runs in its
 lower bandwidth (bw_lo) during the ramp. Ramps wait until 16 us after the bias is enabled, because the
 ramp pump's reference needs about 13 us to settle. The frequency error along a 750 to 800 MHz ramp is
 the row ramp_error below, and the bench also prints every other pair.
 
 ### Band change
 
-A move to a target that the present band does not hold, or that is not adjacent, turns the output
-off, searches the band for the pair that the move heads into, relocks and turns the output on again.
+A move that is not adjacent, or whose pair was searched to another band than the one in use, turns
+the output off, searches the band for the pair that the move heads into, relocks and turns the output
+on again.
 The output is within 500 ppm of its target 4 us after the write (row band_change).
 
 ### Calibration
