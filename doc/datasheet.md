@@ -88,7 +88,7 @@ the row ramp_error below, and the bench also prints every other pair.
 
 ### Band change
 
-A move that is not adjacent, or whose pair was searched to another band than the one in use, turns
+A move that is not adjacent, or whose pair has not been searched to the band in use, turns
 the output off, searches the band for the pair that the move heads into, relocks and turns the output
 on again.
 The output is within 500 ppm of its target 4 us after the write (row band_change).
