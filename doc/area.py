@@ -95,22 +95,24 @@ def estimate(sums):
     return MOS_OVERHEAD * sums["mos"] + CAP_OVERHEAD * sums["cap"] + RES_OVERHEAD * sums["res"]
 
 
+def block_areas(ring_area):
+    """Area of every block (um2), the ring's drawn and the rest by the rule, with the rule's own figures."""
+    cells = parse(sorted((ROOT / "circuits").glob("*.spice")))
+    sums = {block: totals(cells, block) for block in BLOCKS}
+    rows = {block: round(estimate(sums[block])) for block in BLOCKS}
+    ring_rule = rows["ring"]
+    rows["ring"] = round(ring_area)
+    return {"mos_overhead": MOS_OVERHEAD, "cap_overhead": CAP_OVERHEAD, "res_overhead": RES_OVERHEAD,
+            "ring_by_rule_um2": ring_rule, "ring_drawn_um2": rows["ring"], "area_um2": rows,
+            "analog_total_um2": sum(rows.values()),
+            "device_um2": {block: {k: round(v, 1) for k, v in sums[block].items()} for block in BLOCKS}}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ring-area", type=float, required=True, help="drawn ring area in um2, from its signoff run")
     arguments = parser.parse_args()
-    cells = parse(sorted((ROOT / "circuits").glob("*.spice")))
-    sums = {block: totals(cells, block) for block in BLOCKS}
-
-    rows = {block: round(estimate(sums[block])) for block in BLOCKS}
-    ring_rule = rows["ring"]
-    rows["ring"] = round(arguments.ring_area)
-    total = sum(rows.values())
-    print(json.dumps({"mos_overhead": MOS_OVERHEAD, "cap_overhead": CAP_OVERHEAD, "res_overhead": RES_OVERHEAD,
-                      "ring_by_rule_um2": ring_rule, "ring_drawn_um2": rows["ring"], "area_um2": rows,
-                      "analog_total_um2": total,
-                      "device_um2": {block: {k: round(v, 1) for k, v in sums[block].items()} for block in BLOCKS}},
-                     indent=1))
+    print(json.dumps(block_areas(arguments.ring_area), indent=1))
 
 
 if __name__ == "__main__":
