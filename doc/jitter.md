@@ -71,10 +71,11 @@ Both assumed figures are printed (`reference_dbc`, `divider_dbc`) and set in the
 ## Results
 
 Runs: `signoff sim signoff/clodra.toml jitter --corner tt`, then ss, then ff, one at a time, on commit
-9d28f7e, extracted ring and schematic of the rest. Jitter in ps rms, 10 kHz to 25 MHz at 800 MHz; every
-figure is an estimate. The machine's load average was 11 to 12 on 8 cores during these runs, and the
-same bench took 71 to 97 CPU seconds a corner on commit fef15f5 under a lighter load, with the same
-totals to three digits.
+298daca, extracted ring and schematic of the rest. Jitter in ps rms, 10 kHz to 25 MHz at 800 MHz; every
+figure is an estimate. The machine's load average was about 8 to 9 on 8 cores during these runs. Before
+the OTA's NMOS mirrors were made lvt (runs on commit 9d28f7e, and at ss again on 6fbf170) the OTA gave
+5.75, 7.00 and 5.12 ps and the totals were 8.73, 10.69 and 7.74 ps at tt, ss and ff. Every other figure
+in both tables was the same to the digits shown, apart from the CPU time.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
@@ -83,11 +84,11 @@ totals to three digits.
 | Bias (through vco_ctrl, pumps and OTA) | 0.59 | 1.04 | 0.39 |
 | Pumps | 2.00 | 2.48 | 1.61 |
 | R1 and filter | 1.88 | 2.35 | 1.50 |
-| OTA | 5.75 | 7.00 | 5.12 |
+| OTA | 2.72 | 3.74 | 2.10 |
 | Reference (assumed) | 0.66 | 0.61 | 0.73 |
 | Divider and PFD (assumed) | 0.21 | 0.19 | 0.23 |
 | Modulator at an operating point | 0 | 0 | 0 |
-| **Total (`rms_ps`, row jitter, at most 15)** | **8.73** | **10.69** | **7.74** |
+| **Total (`rms_ps`, row jitter, at most 15)** | **7.10** | **8.91** | **6.18** |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -100,20 +101,23 @@ totals to three digits.
 | q_max at p0 | 104 fC | 84 fC | 127 fC |
 | Free ring's own L at 1 MHz | -102.9 dBc/Hz | -101.7 dBc/Hz | -102.4 dBc/Hz |
 | Modulator in a ramp (`ramp_quant_ps`) | 22.5 ps | 19.6 ps | 25.3 ps |
-| CPU of the bench's ngspice runs | 105 s | 113 s | 125 s |
+| CPU of the bench's ngspice runs | 87 s | 91 s | 89 s |
 
 doc/plots/phase_noise_ss.png shows each source and the total at ss, the worst corner, drawn by
-`python3 benches/jitter.py --replot FOLDER` from that run's phase_noise.csv.
+`python3 benches/jitter.py --replot FOLDER` from the phase_noise.csv of the ss run on commit 9d28f7e,
+before the OTA's mirrors were made lvt.
 
 ## Reading the budget
 
-The estimate meets the 15 ps row at every corner, with 4.3 ps in hand at ss. The OTA's output noise at
-vc is the largest share, then the current source and the ring's own devices. At 300 kHz (ff run) 79% of the OTA's noise
-at vc is flicker of the NMOS mirror diode XMNA and 13% that of the output device XON, both at L = 0.15 um,
-and below the R1 C2 pole (about 14 MHz) it reaches vc unfiltered. The loop crossover at bw_lo is 0.72 to 0.89 MHz, well below the
-1.4 MHz that the architecture's budget assumed, so the oscillator's noise is suppressed over less of the
-band than budgeted. A larger bandwidth at bw_lo, a quieter OTA (longer mirror devices), or a quieter
-current source would each cut the total.
+The estimate meets the 15 ps row at every corner, with 6.1 ps in hand at ss. The current source
+vco_ctrl gives the largest share, then the ring's own devices and the OTA. The OTA's noise reaches vc
+unfiltered below the R1 C2 pole (about 14 MHz). With nfet_01v8 mirrors, 70% of it at 316 kHz (ss run on
+6fbf170) was flicker of the NMOS mirror diode XMNA at L = 0.15 um. With lvt mirrors the OTA's devices
+give 24 nV/√Hz at vc at 316 kHz and 22 nV/√Hz at 1 MHz (ss run on 298daca) against 57 and 39 before,
+and the rest is spread over the thermal noise of the input pairs and mirrors and the flicker of the
+PMOS mirrors. The loop crossover at bw_lo is 0.72 to 0.89 MHz, well below the 1.4 MHz that the
+architecture's budget assumed, so the oscillator's noise is suppressed over less of the band than
+budgeted. A larger bandwidth at bw_lo or a quieter current source would each cut the total.
 
 The ISF's mean is about 0.55 of its rms, because the ring's rising edges, pulled up through the starved
 PMOS, are slower and more sensitive than the falling ones (148 against 83 ps from 20 to 80% of the swing
