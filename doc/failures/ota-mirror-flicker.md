@@ -79,3 +79,15 @@ The OTA's own devices give 28.5 nV/√Hz at vc at 100 kHz and 21.2 at 1 MHz in t
 The jitter bench on commit 298daca gives the OTA 2.72, 3.74 and 2.10 ps at tt, ss and ff (5.75, 7.00 and 5.12 ps before), and totals of 7.10, 8.91 and 6.18 ps (8.73, 10.69 and 7.74 ps). No other share moved.
 
 The model bench at ff measured the OTA's bandwidth at 422 MHz (415 MHz before), and its rows were the same to the printed digits before and after: model_phase_margin 53.65 deg, model_ramp_phase_margin 39.81 deg, ramp_error 0.3859%, cold_start 4.675 us and band_change 0 ppm. The model bench was not run at tt or ss, and neither the lock bench nor the agreement bench was run.
+
+## Offset under mismatch
+The offset row is judged without mismatch. To see whether the lvt mirrors changed the spread, we ran the noise deck's circuit with the kit's mismatch models on (MC_MM_SWITCH = 1, seeds 1 to 30) and read vout - vin from operating points at 0.28, 0.47 and 0.67 vdd, at tt and ss.
+
+| Figure | First version, tt | lvt mirrors, tt | First version, ss | lvt mirrors, ss |
+|---|---|---|---|---|
+| Standard deviation at 0.28 vdd (mV) | 29.9 | 26.8 | 32.2 | 27.0 |
+| Standard deviation at 0.47 vdd (mV) | 16.8 | 14.2 | 19.1 | 15.3 |
+| Standard deviation at 0.67 vdd (mV) | 16.3 | 13.7 | 17.0 | 13.5 |
+| Largest magnitude of the 90 offsets (mV) | 72.3 | 72.1 | 78.7 | 71.1 |
+
+The change narrows the spread a little. In both versions the spread is several times the 10 mV of the nominal row, which no bench of the project checks.
