@@ -90,4 +90,4 @@ The offset row is judged without mismatch. To see whether the lvt mirrors change
 | Standard deviation at 0.67 vdd (mV) | 16.3 | 13.7 | 17.0 | 13.5 |
 | Largest magnitude of the 90 offsets (mV) | 72.3 | 72.1 | 78.7 | 71.1 |
 
-The change narrows the spread a little. In both versions the spread is several times the 10 mV of the nominal row, which no bench of the project checks.
+The change narrows the spread a little. In both versions the spread is several times the 10 mV of the nominal row, and no row of the OTA bench bounds it.
