@@ -23,9 +23,26 @@ XL4 d_vco d_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 
 .control
 set num_threads=1
-option method=trap
+* Plain trap leaves an undamped ripple of up to 1% on the meter currents after the en edge, and the 1%
+* settling test reads it as a slow start. A gear run shows none, so xmu damps it.
+option method=trap xmu=0.45
+save all
+save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xms.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xo1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xo1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xo2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xo2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xo3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xo3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xo4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xo4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * CORNER TEMPERATURE
+set corner_temp = $temp
 tran 1n 2u
 meas tran ivco_end avg i(Vm_vco) from=1.8u to=2u
 meas tran icp_end avg i(Vm_cp) from=1.8u to=2u
@@ -85,5 +102,42 @@ let bias_vco_tc_pct = 100*dev_worst/vco_mean
 let bias_start_ns = $start_worst
 echo "bias_vco_tc_pct = $&bias_vco_tc_pct"
 echo "bias_start_ns = $&bias_start_ns"
+
+* HEADROOM
+* Smallest |Vds| - |Vdsat| over the devices that must stay in saturation, at 1.71 and 1.89 V, at the
+* corner's own temperature and then at -40 and 125 C. The enable switches (XE) sit in triode or off by
+* design. The start-up devices (XS) are in triode or off once the core runs, since S2 holds su near vss.
+set margin_worst = 10
+set margin_where = none
+set pass = 0
+foreach t $corner_temp -40 125
+  if ($pass = 0) | ($t <> $corner_temp)
+    set temp = $t
+    foreach v 1.71 1.89
+      alter Vdd dc = $v
+      tran 1n 1u
+      foreach d xm1 xm2 xmc1 xmc2 xmn
+        let headroom = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+        let headroom_end = headroom[length(headroom) - 1]
+        if headroom_end < $margin_worst
+          set margin_worst = $&headroom_end
+          set margin_where = "$d, temp $t, vdd $v"
+        end
+      end
+      foreach d xm3 xm4 xm5 xms xo1 xo2 xo3 xo4
+        let headroom = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+        let headroom_end = headroom[length(headroom) - 1]
+        if headroom_end < $margin_worst
+          set margin_worst = $&headroom_end
+          set margin_where = "$d, temp $t, vdd $v"
+        end
+      end
+    end
+  end
+  set pass = 1
+end
+let margin_mv = $margin_worst*1e3
+echo "smallest headroom: $margin_where"
+echo "margin_mv = $&margin_mv"
 .endc
 .end
