@@ -4,8 +4,8 @@
 * PTAT CORE
 * M1 and M2 run in weak inversion, so the core current is n*Vt*ln(8)/Rs and scales as 1/R like the CTAT share.
 XM1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 0.12 uA/um, weak inversion
-XM2 vgp vgn vsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; K = 8, long against DIBL
-XRS vsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=43.4                                     ; about 1.8 uA at 27 C
+XM2 vgp vgn vsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; K = 8
+XRS vsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=43.4                                     ; about 1.7 uA at 27 C
 XM3 vgn vgp vdds vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; lvt, keeps M2 and M5 out of triode at ss and -40 C
 XM4 vgp vgp vdds vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -21,14 +21,14 @@ XS4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XM5 vb vgp vdds vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; core copy
 XMC1 vb va vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58        ; wide, Vgs below Vt
 XMC2 vsum vb va vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; wide, low Vgs leaves M5 its headroom
-XRC va vss vss sky130_fd_pr__res_high_po w=0.35 l=188                                        ; about 2.7 uA of Vgs/R at 27 C
-XMN vsum vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; PTAT share, 7/8 of M1
-XMS vsum vsum vdds vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, Mc2 keeps 0.2 V beyond Vdsat at ss and -40 C
+XRC va vss vss sky130_fd_pr__res_high_po w=0.35 l=188                                        ; about 2.9 uA of Vgs/R at 27 C
+XMN vsum vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; PTAT share, equal to M1
+XMS vsum vsum vdds vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, Mc2 keeps 0.13 V beyond Vdsat at ss and -40 C
 
 * ENABLE
 * The lvt devices leak tens of nA at ff and 125 C with zero gate drive, so every lvt source sits on a rail
 * that E0 cuts when en is low.
-XE0 vdds enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; about 10 mV drop at 50 uA
+XE0 vdds enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; 20 to 35 mV drop, leaks pA at ff and 125 C
 XE1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XE2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XE3 vgp en vdds vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
