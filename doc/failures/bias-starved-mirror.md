@@ -13,4 +13,4 @@ Long PMOS devices were sized with a threshold of about 0.5 V in mind. With short
 The output current is now the sum of two parts in one PMOS diode: Vgs/Rc from a wide NMOS running near weak inversion on a copy of the core current, with its gate voltage forced across a high-resistance poly resistor by a follower, plus a quarter of the core current. The sum stays within 3.2% at tt, 5.4% at ss and 1.8% at ff. The sum diode and its output mirrors were 16/0.5 um pfet_01v8, meant to keep the follower's drain voltage at ss and -40 C.
 
 ## Correction
-The sizing of the sum diode did not give the follower its headroom. In operating-point runs of that netlist (schematic, the model set that `signoff` includes) at ss, 1.71 V and -40 C, Mc2 had 6.8 to 8.3 mV of Vds against 252 to 263 mV of Vdsat, and the output was set by the supply and Rc. The 5.4% at ss above includes that starved point at -40 C. The note Bias: follower headroom at ss and -40 C gives the runs and the rebuild on lvt mirrors.
+The sizing of the sum diode did not give the follower its headroom. In operating-point runs of that netlist (schematic, the model set that `signoff` includes) at ss, 1.71 V and -40 C, Mc2 had 6.8 to 8.3 mV of Vds against 252 to 263 mV of Vdsat, and the output was set by the supply and Rc. The 5.4% at ss above includes that starved point at -40 C. The note Bias: follower headroom at ss and -40 C, and the rebuild on lvt mirrors gives the runs and the new netlist.
