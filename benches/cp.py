@@ -6,24 +6,28 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bias_feed import bias_with_loads  # noqa: E402
 from model import spice  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
 LOW, HIGH = 0.28, 0.67   # output range over vdd
 POINTS = 40
+CASES = [("upf", 1, 0, 0, "vdd"), ("dnf", 0, 1, 0, "vdd"),        # tag, up, dn, bw_lo, pump supply
+         ("upl", 1, 0, 1, "vdd"), ("dnl", 0, 1, 1, "vdd"), ("idle", 0, 0, 0, "vpow")]
 
 
 # DECK
 
 def instance(tag, up, dn, bw_lo, supply="vdd"):
-    """up, dn, bw_lo: logic levels, each driven from a source through a kit inverter."""
+    """up, dn, bw_lo: logic levels, each driven from a source through a kit inverter; ib from a bias of its own."""
     lines = [f"* {tag}"]
     for name, level, invert in (("up", up, True), ("upb", up, False), ("dn", dn, True),
                                 ("dnb", dn, False), ("bw", bw_lo, True)):
         source = "0" if level == invert else "vb"
         lines.append(f"X{name}_{tag} {source} {name}_{tag} vb 0 bench_inv wn=1 wp=2")
     lines += [
-        f"Iib_{tag} {supply} ib_{tag} 10u",
+        bias_with_loads(tag, used=("cp",)),
+        f"Vmb_{tag} ib_cp_{tag} ib_{tag} 0",
         f"Xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} bw_{tag} vc_{tag} vint_{tag} ib_{tag} {supply} 0 cp",
         f"Vmc_{tag} out vc_{tag} 0",
         f"Vmi_{tag} out vint_{tag} 0",
@@ -50,7 +54,7 @@ def deck(data_file, vdd, cases):
         f"Vout out 0 {0.5 * vdd:.4f}",
         "",
     ]
-    vectors = ["i(Vpow)"]
+    vectors = ["i(Vpow)", "i(Vmb_idle)"]
     for tag, up, dn, bw_lo, supply in cases:
         lines += instance(tag, up, dn, bw_lo, supply)
         vectors += [f"i(Vmc_{tag})", f"i(Vmi_{tag})"]
@@ -78,18 +82,24 @@ def simulate(vdd, cases):
     return spice.table(data_file)
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    cases = [("upf", 1, 0, 0, "vdd"), ("dnf", 0, 1, 0, "vdd"),
-             ("upl", 1, 0, 1, "vdd"), ("dnl", 0, 1, 1, "vdd"), ("idle", 0, 0, 0, "vpow")]
-    wave = simulate(vdd, cases)
+# FIGURES
+
+def figures(wave, vdd):
+    """Figures of the sweep, in print order, and the mismatch of each mode as comment lines."""
+    needed = ["i(Vpow)", "i(Vmb_idle)"] + [f"i(Vm{pin}_{tag}{mode})" for pin in "ci" for tag in ("up", "dn")
+                                          for mode in "fl"]
+    missing = [name for name in needed if name not in wave]
+    if missing:
+        raise SimulationError(f"no {', '.join(missing)} in the sweep")
     vout = wave[list(wave)[0]]
     if len(vout) < POINTS or vout[0] > LOW * vdd + 1e-3 or vout[-1] < HIGH * vdd - 1e-3:
         raise SimulationError("sweep does not span the output range")
+    k = int(np.argmin(np.abs(vout - 0.5 * vdd)))
 
     # an ammeter reads minus the current that the pump drives into its pin
     worst = 0.0
     mid = {}
+    notes = []
     for mode in ("f", "l"):
         up_i = -wave[f"i(Vmi_up{mode})"]
         dn_i = wave[f"i(Vmi_dn{mode})"]
@@ -99,24 +109,37 @@ def main():
             raise SimulationError(f"pump current of the wrong sign in mode {mode}")
         mismatch = 200 * (up_i - dn_i) / (up_i + dn_i)
         worst = max(worst, np.max(np.abs(mismatch)))
-        k = int(np.argmin(np.abs(vout - 0.5 * vdd)))
         mid[mode] = ((up_i[k] + dn_i[k]) / 2 * 1e6, (up_p[k] + dn_p[k]) / 2 * 1e6)
-        print(f"# mode {mode}: I mismatch {mismatch.min():+.2f} to {mismatch.max():+.2f} %, "
-              f"P mismatch {np.max(np.abs(200 * (up_p - dn_p) / (up_p + dn_p))):.2f} %")
+        notes.append(f"# mode {mode}: I mismatch {mismatch.min():+.2f} to {mismatch.max():+.2f} %, "
+                     f"P mismatch {np.max(np.abs(200 * (up_p - dn_p) / (up_p + dn_p))):.2f} %")
 
-    k = int(np.argmin(np.abs(vout - 0.5 * vdd)))
-    power_mw = -wave["i(Vpow)"][k] * vdd * 1e3
+    # The bias sits on vdd, so the reference current that the pump takes from it is added to its power.
+    ib = wave["i(Vmb_idle)"][k]
+    if ib <= 0:
+        raise SimulationError("no bias current into the pump")
     ii, ip = mid["f"]
     ii_lo, ip_lo = mid["l"]
-    print(f"cp_mismatch_pct = {worst:.3f}")
-    print(f"cp_ip_ua = {ip:.2f}")
-    print(f"cp_ii_ua = {ii:.2f}")
-    print(f"cp_ratio = {ip / ii:.3f}")
-    print(f"cp_ip_lo_ua = {ip_lo:.3f}")
-    print(f"cp_ii_lo_ua = {ii_lo:.3f}")
-    print(f"cp_ratio_lo = {ip_lo / ii_lo:.3f}")
-    print(f"cp_scale_lo = {ii / ii_lo:.3f}")
-    print(f"cp_power_mw = {power_mw:.4f}")
+    values = {
+        "cp_ib_ua": ib * 1e6,
+        "cp_mismatch_pct": worst,
+        "cp_ip_ua": ip,
+        "cp_ii_ua": ii,
+        "cp_ratio": ip / ii,
+        "cp_ip_lo_ua": ip_lo,
+        "cp_ii_lo_ua": ii_lo,
+        "cp_ratio_lo": ip_lo / ii_lo,
+        "cp_scale_lo": ii / ii_lo,
+        "cp_power_mw": (-wave["i(Vpow)"][k] + ib) * vdd * 1e3,
+    }
+    return values, notes
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    values, notes = figures(simulate(vdd, CASES), vdd)
+    print("\n".join(notes))
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,14 @@
 cp_ramp current code sweep, up and down at three vint levels, and off-state leakage
 
 * SUPPLIES AND BIAS
-* The block has its own supply so that its power is measured alone.
+* The block has its own supply so that its power is measured alone. Each pump copy takes ib_ramp
+* from a bias block of its own on vdd, whose other outputs go into receiving diodes.
 Vdd vdd 0 {vdd}
 Vdd_dut vdd_dut 0 {vdd}
-Iib_lo vdd ib_lo 10u
-Iib_mid vdd ib_mid 10u
-Iib_hi vdd ib_hi 10u
+Xb_lo ib_lo vdd 0 cp_ramp_bench_bias
+Xb_mid ibs_mid vdd 0 cp_ramp_bench_bias
+Xb_hi ib_hi vdd 0 cp_ramp_bench_bias
+Vib_mid ibs_mid ib_mid 0
 
 * CODE AND DIRECTION DRIVERS
 * One swept source sets the code, and each bit is decoded from it with floor(). The code is rounded
@@ -42,6 +44,13 @@ Vint_lo vint_lo 0 {0.28*vdd}
 Vint_mid vint_mid 0 {0.47*vdd}
 Vint_hi vint_hi 0 {0.67*vdd}
 
+.subckt cp_ramp_bench_bias ib vdd vss
+Xbias vdd ib_cp ib_ota ib ib_vco vdd vss bias
+XLcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLota ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLvco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cp_ramp_bench_bias
+
 .subckt cp_ramp_bench_driver src out vdd vss
 R1 src in 1k
 XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,6 +64,8 @@ set num_threads=1
 op
 let vs = v(vdd)
 set vs = "$&vs"
+let cp_ramp_ib_ua = i(vib_mid)*1e6
+echo "cp_ramp_ib_ua = $&cp_ramp_ib_ua"
 
 * CODE SWEEP
 * Currents are stored as positive numbers: sourced into vint for up, drawn from it for down.

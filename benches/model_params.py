@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 import lock  # noqa: E402
+from bias_feed import bias_with_loads  # noqa: E402
 from model import bandplan, loop, measure, spice  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
@@ -83,18 +84,6 @@ def corner():
 
 def includes(env):
     return f".include {env['header']}\n.include {env['netlist']}"
-
-
-def bias_with_loads(tag, en="vdd", used=()):
-    """The real bias; outputs not in used go into receiving diodes through 0 V ammeters (Vm<out>_<tag>)."""
-    lines = [f"xbias_{tag} {en} ib_cp_{tag} ib_ota_{tag} ib_ramp_{tag} ib_vco_{tag} vdd 0 bias"]
-    for out in ("cp", "ota", "ramp", "vco"):
-        if out in used:
-            continue
-        lines += [f"Vm{out}_{tag} ib_{out}_{tag} d{out}_{tag} 0",
-                  f"XL{out}_{tag} d{out}_{tag} d{out}_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
-                  "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-    return "\n".join(lines)
 
 
 def filter_elements(netlist):

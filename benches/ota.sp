@@ -3,9 +3,20 @@ ota unity-gain buffer bench
 Vdd vdd 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
+* BIAS
+* Every OTA copy takes ib_ota from a bias block of its own, on the supply of its bench section,
+* whose other outputs go into receiving diodes.
+.subckt ota_bench_bias ib vdd vss
+Xbias vdd ib_cp ib ib_ramp ib_vco vdd vss bias
+XLcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLramp ib_ramp ib_ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLvco ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends ota_bench_bias
+
 * BUFFER INTO R1 AND C2
 Vin vin 0 dc {0.47*vdd} ac 1
-Iib vdd ib 10u
+Xb ibs vdd 0 ota_bench_bias
+Vib ibs ib 0
 XDUT vin vout ib vdd_dut 0 ota
 XR1 vout vc 0 sky130_fd_pr__res_high_po w=1 l=23.14
 XC2 vc 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
@@ -13,10 +24,10 @@ XC2 vc 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 * OUTPUT CURRENT, OUTPUT HELD AT EACH END OF THE RANGE
 * These copies have their own supply, which is turned off once their currents are read.
 Vcopies vcopies 0 {vdd}
-Iib1 vcopies ib1 10u
-Iib2 vcopies ib2 10u
-Iib3 vcopies ib3 10u
-Iib4 vcopies ib4 10u
+Xb1 ib1 vcopies 0 ota_bench_bias
+Xb2 ib2 vcopies 0 ota_bench_bias
+Xb3 ib3 vcopies 0 ota_bench_bias
+Xb4 ib4 vcopies 0 ota_bench_bias
 XS1 vs1 vo1 ib1 vcopies 0 ota
 XS2 vs2 vo2 ib2 vcopies 0 ota
 XS3 vs3 vo3 ib3 vcopies 0 ota
@@ -48,6 +59,8 @@ if snk2 < snk1
   let ota_isnk_ua = snk2
 end
 let ota_power_mw = abs(i(Vdut))*vsup*1e3
+let ota_ib_ua = i(Vib)*1e6
+echo "ota_ib_ua = $&ota_ib_ua"
 echo "ota_isrc_ua = $&ota_isrc_ua"
 echo "ota_isnk_ua = $&ota_isnk_ua"
 echo "ota_power_mw = $&ota_power_mw"

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bias_feed import bias_with_loads  # noqa: E402
 from model import spice  # noqa: E402
 from model.measure import crossings  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
@@ -116,9 +117,10 @@ def deck(vdd, start_ps, data_file):
         "Rpmid pre_mid 0 1k",
         "Rphi pre_hi 0 1k",
         "",
-        "* bias currents as the bias block sources them",
-        "Iibcp vdd ibcp 10u",
-        "Iibota vdd ibota 10u",
+        "* BIAS",
+        bias_with_loads("p", used=("cp", "ota")),
+        "Vmbcp ib_cp_p ibcp 0",
+        "Vmbota ib_ota_p ibota 0",
         "",
         "Xpfd ref fb en up upb dn dnb pol lwin vdd 0 pfd",
         "Xcp up upb dn dnb bw_lo vc vint ibcp vdd 0 cp",
@@ -151,7 +153,7 @@ def deck(vdd, start_ps, data_file):
         "Rint charge 0 1e14",
         f"Btoff toff 0 V = {start_ps:.3f} + {LOOP_GAIN_PS_PER_FC} * v(charge)",
         "",
-        ".save v(ref) v(fb) v(vc) v(vint) v(vbuf) v(toff) i(Vhold)",
+        ".save v(ref) v(fb) v(vc) v(vint) v(vbuf) v(toff) i(Vhold) i(Vmbcp) i(Vmbota)",
         "",
         "* The tight truncation tolerance keeps the pulse edges off the step grid of quiet stretches.",
         ".option trtol=1",
@@ -162,7 +164,7 @@ def deck(vdd, start_ps, data_file):
         f"tran 10p {stop_ns():.3f}n 0 {MAX_STEP_PS}p",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_file} v(ref) v(fb) v(vc) v(vint) v(vbuf) v(toff) i(Vhold)",
+        f"wrdata {data_file} v(ref) v(fb) v(vc) v(vint) v(vbuf) v(toff) i(Vhold) i(Vmbcp) i(Vmbota)",
         ".endc",
         ".end",
     ]
@@ -223,6 +225,17 @@ def clock_skew(wave, ref, fb):
     return skew
 
 
+def bias_currents(wave):
+    """Current (uA) that the bias block gives the pump and the OTA at the operating point."""
+    found = {}
+    for block in ("cp", "ota"):
+        current = wave.get(f"i(Vmb{block})")
+        if current is None or len(current) == 0 or not current[0] > 0:
+            raise SimulationError(f"no bias current into {block}")
+        found[block] = current[0] * 1e6
+    return found
+
+
 # SPUR
 
 def harmonics(t, v, t0, cycles, count):
@@ -256,6 +269,7 @@ def main():
     edges = HELD_EDGES + RELEASE_EDGES + SPUR_CYCLES
     if len(ref) != edges or len(fb) < edges - 1:
         raise SimulationError(f"{len(ref)} ref and {len(fb)} fb edges of {edges}")
+    bias_ua = bias_currents(wave)
     zero = settled_offset(wave)
     skew = clock_skew(wave, ref, fb)
     charge = held_charge(wave, (edge_ns(HELD_EDGES - 2) - 1.0) * 1e-9, release_ns() * 1e-9)
@@ -274,6 +288,8 @@ def main():
     print(f"# vc ripple by harmonic (mV): {' '.join(f'{x * 1e3:.3f}' for x in amplitude)}")
     print(f"# spur by harmonic (dBc), K_vco {KVCO_MHZ_PER_V:.0f} MHz/V: {' '.join(f'{x:.1f}' for x in spur)}")
     print(f"# vint drift over the Fourier window {drift:+.3f} mV")
+    print(f"ib_cp_ua = {bias_ua['cp']:.3f}")
+    print(f"ib_ota_ua = {bias_ua['ota']:.3f}")
     print(f"offset_ps = {abs(zero) * 1e12:.2f}")
     print(f"spur_dbc = {spur[worst]:.2f}")
     print(f"spur_harmonic = {worst + 1}")

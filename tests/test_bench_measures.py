@@ -7,6 +7,8 @@ import pytest
 from model import bandplan
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import bias_feed  # noqa: E402
+import cp  # noqa: E402
 import cp_ramp_figures  # noqa: E402
 import div  # noqa: E402
 import lock  # noqa: E402
@@ -140,6 +142,76 @@ def test_outbuf_main_bad_input(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "outbuf_wave.txt", wave)
     with pytest.raises(KeyError):
         outbuf_runts.main()
+
+
+# BIAS FEED
+
+def test_bias_loads_every_output_but_the_used():
+    lines = bias_feed.bias_with_loads("x", used=("cp", "ota")).splitlines()
+    assert lines[0] == "xbias_x vdd ib_cp_x ib_ota_x ib_ramp_x ib_vco_x vdd 0 bias"
+    assert [line.split()[:3] for line in lines[1::2]] == [["Vmramp_x", "ib_ramp_x", "dramp_x"],
+                                                          ["Vmvco_x", "ib_vco_x", "dvco_x"]]
+    assert [line.split()[:4] for line in lines[2::2]] == [["XLramp_x", "dramp_x", "dramp_x", "0"],
+                                                          ["XLvco_x", "dvco_x", "dvco_x", "0"]]
+
+
+def test_bias_enable_and_all_loads():
+    lines = bias_feed.bias_with_loads("s", "bias_en").splitlines()
+    assert lines[0].split()[1] == "bias_en"
+    assert len(lines) == 9
+
+
+def test_bias_rejects_an_unknown_output():
+    with pytest.raises(ValueError, match="vc"):
+        bias_feed.bias_with_loads("x", used=("cp", "vc"))
+
+
+# CHARGE PUMP SWEEP
+
+def pump_sweep(i_full=20e-6, ratio=4.0, scale=4.0, mismatch=(0.01, 0.0), ib=12e-6, supply=150e-6):
+    """Ammeter readings of the pump bench, flat over the sweep; mismatch is (up - dn) / mean by mode."""
+    vout = np.linspace(cp.LOW, cp.HIGH, cp.POINTS + 1) * VDD
+    flat = np.ones_like(vout)
+    wave = {"v(out)": vout, "i(Vpow)": -supply * flat, "i(Vmb_idle)": ib * flat}
+    for mode, integral, share in (("f", i_full, mismatch[0]), ("l", i_full / scale, mismatch[1])):
+        up, dn = integral * (1 + share / 2), integral * (1 - share / 2)
+        wave[f"i(Vmi_up{mode})"] = -up * flat
+        wave[f"i(Vmi_dn{mode})"] = dn * flat
+        wave[f"i(Vmc_up{mode})"] = -ratio * integral * flat
+        wave[f"i(Vmc_dn{mode})"] = ratio * integral * flat
+    return wave
+
+
+def test_pump_figures_of_a_known_sweep():
+    values, notes = cp.figures(pump_sweep(), VDD)
+    assert values["cp_ii_ua"] == pytest.approx(20.0, rel=1e-9)
+    assert values["cp_ip_ua"] == pytest.approx(80.0, rel=1e-9)
+    assert values["cp_ratio"] == pytest.approx(4.0, rel=1e-9)
+    assert values["cp_scale_lo"] == pytest.approx(4.0, rel=1e-9)
+    assert values["cp_mismatch_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert values["cp_ib_ua"] == pytest.approx(12.0, rel=1e-9)
+    # the supply's 150 uA and the bias current into the pump
+    assert values["cp_power_mw"] == pytest.approx(162e-6 * VDD * 1e3, rel=1e-9)
+    assert len(notes) == 2
+
+
+@pytest.mark.parametrize("mismatch", [(0.03, -0.01), (-0.01, 0.03), (0.01, -0.03)])
+def test_pump_mismatch_is_the_worst_mode(mismatch):
+    values, _ = cp.figures(pump_sweep(mismatch=mismatch), VDD)
+    assert values["cp_mismatch_pct"] == pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda wave: wave.pop("i(Vmb_idle)"), "Vmb_idle"),
+    (lambda wave: wave.update({"i(Vmb_idle)": -wave["i(Vmb_idle)"]}), "no bias current"),
+    (lambda wave: wave.update({"i(Vmi_upf)": -wave["i(Vmi_upf)"]}), "wrong sign"),
+    (lambda wave: wave.update({name: column[:20] for name, column in wave.items()}), "span"),
+])
+def test_pump_figures_reject_bad_sweeps(change, message):
+    wave = pump_sweep()
+    change(wave)
+    with pytest.raises(SimulationError, match=message):
+        cp.figures(wave, VDD)
 
 
 # RAMP PUMP CODE SWEEP

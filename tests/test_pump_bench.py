@@ -124,3 +124,21 @@ def test_harmonics_of_a_known_ripple():
     v = 0.9 + 2e-3 * np.sin(2 * np.pi * t / period) + 0.5e-3 * np.cos(6 * np.pi * t / period) + 1e3 * t * 1e-3
     amplitude = pump.harmonics(t, v, 2 * period, 8, 4)
     assert amplitude == pytest.approx([2e-3, 0.0, 0.5e-3, 0.0], abs=2e-5)
+
+
+# BIAS
+
+def test_bias_currents_at_the_operating_point():
+    wave = {"i(Vmbcp)": np.array([9.5e-6, 12e-6]), "i(Vmbota)": np.array([10.5e-6, 1e-6])}
+    assert pump.bias_currents(wave) == pytest.approx({"cp": 9.5, "ota": 10.5}, rel=1e-9)
+
+
+@pytest.mark.parametrize("wave", [
+    {"i(Vmbcp)": np.array([10e-6])},
+    {"i(Vmbcp)": np.array([10e-6]), "i(Vmbota)": np.array([-10e-6])},
+    {"i(Vmbcp)": np.array([np.nan]), "i(Vmbota)": np.array([10e-6])},
+    {"i(Vmbcp)": np.array([]), "i(Vmbota)": np.array([10e-6])},
+])
+def test_bias_currents_missing_or_reversed(wave):
+    with pytest.raises(SimulationError, match="no bias current"):
+        pump.bias_currents(wave)
