@@ -15,11 +15,15 @@ Xblo lo_in pre_lo vdd 0 filter_bench_buffer
 Xbmid mid_in pre_mid vdd 0 filter_bench_buffer
 
 * FILTER UNDER TEST
-* vbuf follows vint through the bench's own copy of the buffer.
+* The OTA drives vbuf from vint as in the loop, with ib_ota from the bias block. Both have their
+* own supply, so that the supply current of the ladder is read alone.
 XDUT vint vbuf vc pre_lo pre_mid pre_hi vdd 0 filter
-Ebuf vbuf 0 vint 0 1
-XLG1 0 vint 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XLG2 0 vint vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Vdd_buf vdd_buf 0 {vdd}
+Xbias vdd_buf ib_cp ib_ota ib_ramp ib_vco vdd_buf 0 bias
+XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLramp ib_ramp ib_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbuf vint vbuf ib_ota vdd_buf 0 ota
 
 * LEAKAGE WITH ALL PRESETS RELEASED
 * vbuf sits 10 mV off vint, the buffer's worst offset.
