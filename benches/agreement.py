@@ -20,8 +20,8 @@ F_REF = lock.F_REF
 N_FROM, N_TO = 8, 9
 BEFORE_CYCLES = 3        # cycles at 400 MHz after closing, before the step
 AFTER_CYCLES = 8         # seven whole cycles from the step, which hold the worst difference at every corner
-PROBE_FROM = 70e-9
-PROBE_STOP = 105e-9
+PROBE_FROM = 40e-9
+PROBE_STOP = 70e-9
 TMAX = "40p"             # per-cycle frequency needs about 0.1%, not picoseconds of phase
 
 

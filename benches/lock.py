@@ -37,8 +37,9 @@ T_CLOSE = 70e-9          # settling run: bias settles within 50 ns at every corn
 RING_ON = 1e-9           # ring_en rises here, after an operating point with the ring off
 BANK_OPEN = 0.5e-9       # unused bank switches open here, before the ring starts
 PROBE_FROM = 32e-9       # the whole deck's ring is within 0.1% of its final frequency by then
-PROBE_STOP = 60e-9
-HOLD_STOP = 44e-9        # the hold run closes the loop at its first fb edge after this
+PROBE_STOP = 50e-9
+HOLD_STOP = 32e-9        # the hold run closes the loop one fb period after its first fb edge after this
+CLOCK_WINDOW = 12e-9     # eight clk_out periods before that fb edge give the fb period
 REF_DELAY = 1e-9         # first reference source edge
 START_ERROR = 1.5e-9     # fb lag at the first reference edge of the settling run
 SETTLE_CYCLES = 80
@@ -407,9 +408,8 @@ wrdata {data} v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)"""
 def hold_run_control(vdd, lag, t_stop):
     """Stop at an fb edge, place the reference so that the next fb edge lags it by lag, and go on.
 
-    The next fb edge is extrapolated by the last fb period before the stop, so the run goes on to the
-    next fb edge where the first one after HOLD_STOP has none before it. The PFD is enabled 1 ns before
-    that reference edge, and the run ends ten reference cycles after it.
+    The next fb edge is extrapolated by sixteen clk_out periods, measured over the eight before the stop.
+    The PFD is enabled 1 ns before that reference edge, and the run ends ten reference cycles after it.
     """
     period = 1 / F_REF
     return f"""stop when time > {HOLD_STOP} when v(fb) < {0.2 * vdd}
@@ -418,22 +418,12 @@ delete all
 stop when v(fb) > {vdd / 2}
 resume
 meas tran fb_last when v(fb)={vdd / 2} rise=last
-meas tran fb_first when v(fb)={vdd / 2} rise=1
-if fb_first > fb_last - 1n
-  let t_low = fb_last + 1n
-  delete all
-  stop when time > $&t_low when v(fb) < {0.2 * vdd}
-  resume
-  delete all
-  stop when v(fb) > {vdd / 2}
-  resume
-  meas tran fb_last when v(fb)={vdd / 2} rise=last
-end
-let t_prev = fb_last - {1.25 * period}
-meas tran fb_prev when v(fb)={vdd / 2} rise=1 td=$&t_prev
+let t_from = fb_last - {CLOCK_WINDOW}
+meas tran clk_first when v(clk_out)={vdd / 2} rise=1 td=$&t_from
+meas tran clk_ninth when v(clk_out)={vdd / 2} rise=9 td=$&t_from
 meas tran ref_second when v(ref)={vdd / 2} rise=2
 let ref_lag = ref_second - {REF_DELAY + period}
-let fb_next = 2 * fb_last - fb_prev
+let fb_next = fb_last + {N_DIV / 8:g} * (clk_ninth - clk_first)
 let delay = fb_next - {lag} - ref_lag
 let close = delay - 1n
 let t_end = delay + {HOLD_CYCLES * period + 2e-9}
@@ -593,7 +583,7 @@ def main():
     if preset_error > PRESET_TOLERANCE:
         raise SimulationError(f"the probe started with vint {preset_error * 1e3:.0f} mV off its preset, "
                               "so its operating point did not converge")
-    f_probe = probe_frequency(probe, vdd, PROBE_FROM)
+    f_probe = probe_frequency(probe, vdd, PROBE_FROM, needed=12)
     curve = tuning_fit(freqs, vdd)
     curve[2] += f_probe - np.polyval(curve, vc0)
     print(f"probe_mhz = {f_probe:.3f}")

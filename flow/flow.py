@@ -15,6 +15,7 @@ HD_LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNER_LIBS = {"slow": HD_LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib",
                "fast": HD_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 POWER_CORNER = "fast"
+THREADS = 2
 
 # Extraction, antennas and cell count on the final database
 LAYOUT_TCL = """
@@ -128,9 +129,11 @@ def main():
     for name in ("config.mk", "constraint.sdc"):
         shutil.copy(SOURCE / name, design / name)
 
-    # Idle OpenMP threads sleep rather than spin, since the machine is shared with the benches.
+    # OpenROAD gets two threads, and idle OpenMP threads sleep rather than spin, because CI runs the flow
+    # beside seven ngspice runs on eight cores and a thread per core starved them.
     env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(FLOW_HOME), CLODRA_ROOT=str(ROOT),
-               NUM_CORES=str(os.cpu_count() or 1), PDK_ROOT=str(PDK_ROOT), OMP_WAIT_POLICY="PASSIVE")
+               NUM_CORES=str(THREADS), OMP_NUM_THREADS=str(THREADS), OMP_WAIT_POLICY="PASSIVE",
+               PDK_ROOT=str(PDK_ROOT))
 
     # STOCK FLOW
     run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={design / 'config.mk'}",

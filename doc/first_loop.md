@@ -33,7 +33,7 @@ every corner), so the lock bench now makes the specification's two runs in its p
 | Step | Blocks | What it gives |
 |---|---|---|
 | tuning | bias, vco_ctrl, ring, ring_buf | the band that the logic's search takes for 750/800 MHz in whole counts at the worst tap phase, from the tops of only the bands it counts (four or five, in its order) and the chosen band's bottom; then a quadratic through that band's points at 0.28, 0.47 and 0.67·vdd for the preset |
-| probe | every block, loop open | the output frequency at the preset from 32 to 60 ns, which sets the quadratic's offset |
+| probe | every block, loop open | the output frequency at the preset from 32 to 50 ns, which sets the quadratic's offset |
 | settling run | bias, pfd, cp, cp_ramp, filter and ota on transistors; oscillator and divider behavioural, following the fitted quadratic | start_phase_ps, drift_ps and phase_error_ps over 80 reference cycles from 1.5 ns off |
 | hold run | every block | ten reference cycles from the settled vint with fb 300 ps beyond the settled offset: hold_start_ps, hold_count_errors, hold_residual and power_mw |
 
@@ -48,10 +48,11 @@ every corner), so the lock bench now makes the specification's two runs in its p
   passes signoff's 30-minute time-out). Every deck enables the ring at 1 ns.
 - The settling run's oscillator is held at the target until the loop closes, so its first fb edge lies
   1.5 ns behind the reference edge by construction.
-- The hold run stops at its first fb edge after 44 ns that has another before it (at ss the first fb
-  edge comes at 49 ns). It moves the reference source so that the next fb edge, extrapolated by the fb
-  period before the stop, lags it by the settled offset plus 300 ps, enables the PFD 1 ns before that
-  reference edge, and stops ten reference cycles after it. hold_start_ps is that lag as measured in the
+- The hold run stops at its first fb edge after 32 ns. It moves the reference source so that the next
+  fb edge, extrapolated by sixteen clk_out periods as measured over the eight before the stop, lags it
+  by the settled offset plus 300 ps, enables the PFD 1 ns before that reference edge, and stops ten
+  reference cycles after it. The ring is within 0.1% of its final frequency about 20 ns after it is
+  enabled, so the measured periods start no earlier than that. hold_start_ps is that lag as measured in the
   run, beyond the static offset, and two rows hold it within 20% of 300 ps.
 - drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
   phase_error_ps the magnitude of their mean, both from the settling run. hold_count_errors counts fb

@@ -14,9 +14,11 @@ flow's installation or the source tree.
   the repair steps after placement, after the clock tree and after global routing still see both corners.
 - Timing is repaired with a setup margin of 0.05 ns and a hold margin of 0.1 ns at both corners
   (CORNERS = slow fast), and the detailed router runs with OR_SEED = 1.
-- NUM_CORES is taken from nproc, and idle OpenMP threads sleep rather than spin (OMP_WAIT_POLICY =
-  PASSIVE), since the machine is shared with the benches. Without it global placement took 560 CPU
-  seconds in place of 12.
+- OpenROAD runs on two threads (NUM_CORES = 2, OMP_NUM_THREADS = 2), and idle OpenMP threads sleep
+  rather than spin (OMP_WAIT_POLICY = PASSIVE), because CI runs the flow beside seven ngspice runs on
+  eight cores. With a thread per core the load in CI stood at 12 to 14 and the benches beside the flow
+  took up to twice their CPU time. Without the passive wait global placement took 560 CPU seconds in
+  place of 12.
 
 After the route the script reads the final database in OpenROAD three times. The first session extracts
 the parasitics with OpenRCX and the platform's rules, runs check_antennas and counts the cells. The second
