@@ -62,6 +62,55 @@ every corner), so the lock bench now makes the specification's two runs in its p
 
 ## Run time
 
+The probe ends at 50 ns, and the hold run closes at the fb edge after its first one past 32 ns, in place
+of 60 ns and the second fb edge past 44 ns. Both changes (commit b23a65a) were run at each corner
+against commit 6fbf170 with the extracted ring, by `signoff sim` or by the bench in its own folder with signoff's ngspice
+start-up file (which gives the same figures). Every figure of the settling and hold runs moved by less
+than our tolerance for a cut: 5 ps on start_phase_ps, drift_ps and phase_error_ps, 10 ps on hold_start_ps,
+0.05 on hold_residual, 0.1% on power_mw and 0.25 MHz on probe_mhz.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| probe_mhz | 802.38 | 802.33 | 802.51 | 802.30 | 801.57 | 801.51 |
+| start_phase_ps | 1398.2 | 1399.5 | 1401.9 | 1406.1 | 1404.8 | 1406.6 |
+| drift_ps | 1.75 | 1.96 | 1.56 | 1.59 | 2.30 | 2.79 |
+| phase_error_ps | 21.98 | 22.03 | 29.29 | 29.17 | 14.28 | 14.00 |
+| settle_vint_v | 0.9967 | 0.9968 | 0.9553 | 0.9557 | 1.0492 | 1.0493 |
+| hold_start_ps | 296.3 | 287.9 | 289.3 | 291.3 | 302.1 | 299.7 |
+| hold_residual | 0.182 | 0.190 | 0.280 | 0.314 | 0.143 | 0.173 |
+| hold_count_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| power_mw | 5.551 | 5.551 | 4.599 | 4.600 | 6.735 | 6.735 |
+| f_out_mhz | 801.31 | 801.29 | 801.35 | 801.38 | 801.36 | 801.36 |
+
+The cut is in the work the transient decks do, so the time points are the fair measure. The tuning runs
+are unchanged, and the settling run changes only through the probe's figure.
+
+| Corner | probe points, before and after | hold run points, before and after | PFD enabled in the hold run (ns), before and after |
+|---|---|---|---|
+| tt | 2526, 2111 | 11748, 11152 | 79.3, 65.1 |
+| ss | 2478, 2069 | 11254, 10931 | 72.6, 64.7 |
+| ff | 2704, 2257 | 12694, 11753 | 81.2, 60.0 |
+
+CPU seconds moved more with the load that other work put on this machine than with the cut. The two ff
+runs side by side at a load of 9 to 14 took 851 and 776 CPU seconds (tuning 93 and 93, probe 154 and
+138, settling run 185 and 188, hold run 419 and 358). Single runs, by `signoff sim` where the table
+does not say otherwise, at a load of about 6 to 10 gave:
+
+| Corner | Run | tuning | probe | settling run | hold run | total |
+|---|---|---|---|---|---|---|
+| tt | 6fbf170 | 37 | 61 | 142 | 195 | 434 |
+| tt | b23a65a, own folder | 34 | 39 | 114 | 203 | 390 |
+| ss | 6fbf170, own folder, load 7 to 11 | 41 | 159 | 140 | 373 | 713 |
+| ss | b23a65a, own folder | 34 | 66 | 119 | 222 | 441 |
+| ff | 6fbf170 | 65 | 96 | 124 | 289 | 574 |
+| ff | b23a65a | 51 | 88 | 130 | 325 | 594 |
+
+The hold run's ten cycles and the settling run's 80 cycles set the bench's cost. A 35 ps step limit in
+the hold run and a 200 or 400 ps limit in the settling run saved little and moved figures (see Lock
+bench: a longer time step in the hold run, and Lock bench: a longer time step in the settling run). A
+shorter transient operating point (1 us in place of 10 us) saved about 7 CPU seconds a deck at ff but
+moved vc at the start by 20 uV, and one of 2 us ran for over two minutes, so the decks keep 10 us.
+
 The bench with the search's band, the six tuning points, the ring-off start and the shortened probe and
 hold run was run by `signoff sim` on the extracted ring at each corner, two corners side by side on this
 8-core machine at a load of 8 to 9 (tt on commit c4f5a1e, ss and ff on bb6a024, whose decks differ from
