@@ -16,9 +16,10 @@ flow's installation or the source tree.
   (CORNERS = slow fast), and the detailed router runs with OR_SEED = 1.
 - OpenROAD runs on two threads (NUM_CORES = 2, OMP_NUM_THREADS = 2), and idle OpenMP threads sleep
   rather than spin (OMP_WAIT_POLICY = PASSIVE), because CI runs the flow beside seven ngspice runs on
-  eight cores. With a thread per core the load in CI stood at 12 to 14 and the benches beside the flow
-  took up to twice their CPU time. Without the passive wait global placement took 560 CPU seconds in
-  place of 12.
+  eight cores. With a thread per core the load in a clean-clone CI run of 6fbf170 stood at 12 to 14,
+  and the lock bench at tt took 948 CPU seconds there against 434 in a `signoff sim` run of the same
+  commit at a load of about 9. Without the passive wait global placement took 560 CPU seconds in place
+  of 12.
 
 After the route the script reads the final database in OpenROAD three times. The first session extracts
 the parasitics with OpenRCX and the platform's rules, runs check_antennas and counts the cells. The second
@@ -100,6 +101,11 @@ access that each of the two steps makes for itself. Two runs without the cell pa
 883d84f, at a higher load) met every row with 0.070 ns of setup slack at the slow corner and took 29 and 30
 CPU minutes. We have not separated the padding's share of the saving from the load's. Two earlier runs failed
 at the slow corner, and their failure notes are flow-tap-period and flow-write-check.
+
+On two threads (commit b23a65a, `python3 flow/flow.py`) the flow gave every figure of the table unchanged
+except cpu_s, which read 1128, and took 18 minutes 5 seconds of wall time. The machine stood at a load of
+7 to 14 through the run, with three lock and agreement bench runs and other work beside it. The clean-clone
+CI run of 6fbf170, on a thread per core, had printed 1680 CPU seconds for the flow.
 
 doc/plots/logic_layout.png shows the routing layers met1 to met5 of the run's GDS, drawn by
 `klayout -zz -r doc/flow_plot.py -rd gds=FILE` from the GDS under that run's folder.
