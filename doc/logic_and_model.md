@@ -132,3 +132,24 @@ model bench measured its parameters in 199 to 281 CPU seconds a corner, and the 
 took 735 to 1121 CPU seconds a corner. An earlier CI run of the same circuits and benches (commit
 b2e2a94) gave the same figures in 263 CPU minutes and about 40 minutes, so the CPU time moves by
 about 8% from run to run on this machine.
+
+The agreement bench's open-loop probe reads the output from 40 to 70 ns and stops at 70 ns, in place of
+70 to 105 ns. In the probe of commit 6fbf170 at ff (band 15) the 400 MHz ring read 0.05 MHz above its 70 to
+105 ns frequency over 40 to 70 ns. The step run still closes at 70 ns, because at 400 MHz the divider
+gives its first fb edge only at about 58 ns (failure note agreement-step-close). Each corner was run on
+commit b23a65a and on 6fbf170 by the bench in its own folder with signoff's ngspice start-up file, at a
+load of 5 to 14 on this machine (extracted ring, schematic of the rest, whole deck against the model):
+
+| Corner | probe_mhz | vc_trimmed_v | worst_cycle | step_error_pct | probe points | CPU s (params, probe, step) |
+|---|---|---|---|---|---|---|
+| tt, 6fbf170 | 399.530 | 0.8115 | 4 | 6.04 | 2878 | 76, 68, 178 |
+| tt, b23a65a | 399.538 | 0.8115 | 5 | 5.98 | 1927 | 76, 62, 177 |
+| ss, 6fbf170 | 398.935 | 0.6933 | 5 | 8.28 | 2780 | 64, 83, 174 |
+| ss, b23a65a | 398.745 | 0.6939 | 5 | 8.24 | 1864 | 73, 117, 217 |
+| ff, 6fbf170 | 398.617 | 0.7527 | 4 | 6.37 | 3066 | 108, 107, 348 |
+| ff, b23a65a | 398.665 | 0.7525 | 4 | 6.23 | 2051 | 149, 86, 281 |
+
+The probe takes a third fewer time points, and step_error_pct moved by 0.14 points at most. At tt the
+differences at the step's fifth and sixth cycles lie within 0.15 MHz of each other, so worst_cycle moved
+from one to the other. The CPU seconds moved more with the load than with the cut: the step run, which
+is unchanged, took 281 and 348 s at ff.
