@@ -51,8 +51,8 @@ every corner), so the lock bench now makes the specification's two runs in its p
 - The hold run stops at its first fb edge after 32 ns. It moves the reference source so that the next
   fb edge, extrapolated by sixteen clk_out periods as measured over the eight before the stop, lags it
   by the settled offset plus 300 ps, enables the PFD 1 ns before that reference edge, and stops ten
-  reference cycles after it. The ring is within 0.1% of its final frequency about 20 ns after it is
-  enabled, so the measured periods start no earlier than that. hold_start_ps is that lag as measured in the
+  reference cycles after it. In the hold runs of commit 6fbf170 the ring came within about 0.1% of its
+  final frequency 20 to 25 ns after it was enabled, and the measured periods start no earlier than 20 ns. hold_start_ps is that lag as measured in the
   run, beyond the static offset, and two rows hold it within 20% of 300 ps.
 - drift_ps is the spread of the reference-to-feedback offset over the last ten reference cycles and
   phase_error_ps the magnitude of their mean, both from the settling run. hold_count_errors counts fb
