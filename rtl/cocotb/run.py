@@ -137,7 +137,8 @@ def figures(argv):
     out.unlink(missing_ok=True)
     folder = out.parent / f"cocotb_{out.stem}"
     log = simulate("figure_runs", folder,
-                   {"CLODRA_PARAMS": str(params_path), "CLODRA_TEMP": repr(temp), "CLODRA_OUT": str(out)})
+                   {"CLODRA_PARAMS": str(params_path), "CLODRA_TEMP": repr(temp), "CLODRA_OUT": str(out)},
+                   {"G_PERMILLE": round(1000 * params["drift_guard"])})
     if not out.is_file():
         print(tail(log))
         raise SystemExit("the figure runs did not finish")
