@@ -178,18 +178,27 @@ Until commit 6fbf170 g was 6.5% against a 5.5% drift row, chosen for the 5.1% th
 mirror drifted at ss. That guard needs a span of 1.47 at a step of 1.05 for 400/450, and in the
 crossings run of commit 6f5bc11 (extracted ring) band 11 at ss_low_rc and -40 °C spans only 361.9 to
 520.8 MHz (1.439). The searches for 400/450 and 450/500 MHz then end in no_band, and
-vco_search_margin_temp reads -5.6 MHz there. At g = 4.5% the same bands give band 12 for 400/450 with
-17.8 MHz of bottom margin (band plan in the loop model, pytest case
-test_logic_guard_holds_the_narrow_cold_bands, with the neighbours at a step of 1.05). The oscillator
-bench was not rerun at that crossing with the new guard. The present current source drifts 3.2 to
-3.4% at tt, ss and ff (clean-clone CI run of commit d8a6aa7), within the 3.5% row, and 7.4% at
-ff_high_rc in the crossings run of commit 6f5bc11, which misses it.
+vco_search_margin_temp reads -5.6 MHz there.
 
 The oscillator bench runs the band search of the loop model's band plan on its measured tops, with
 the coarse counts, the recount and band 0 at the fine window, for every adjacent pair at the corner's
 temperature and at both ends of the range. Each margin is the bottom limit times 6.25 MHz less the
 bottom of the band that the search takes. The coverage rows use the reach of 750/800 and the bottom
 limit of 400/450 in the same way. Every such row is in the README's results table.
+
+The oscillator bench of commit 126f585 at g = 4.5% (`signoff sim`, extracted ring, one run a corner)
+gave the figures below. The search at ss_low_rc now takes band 12 for 400/450 and band 10 for
+450/500 at both ends of the range.
+
+| Figure | tt | ss | ff | slow_cold | fast_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|---|
+| vco_drift_band (%) | 3.62 | 3.35 | 3.20 | 3.35 | 2.63 | 3.06 | 7.40 |
+| vco_search_margin_temp (MHz) | 49.4 | 34.9 | 20.4 | 34.9 | 38.7 | 17.2 | 46.8 |
+| band_low_guard, band_high_guard (MHz) | 104.7, 361.4 | 165.2, 169.0 | 20.4, 584.9 | 165.2, 169.0 | 38.7, 486.2 | 60.6, 315.3 | 137.0, 373.0 |
+
+The drift misses the 3.5% row at tt and at ff_high_rc. At tt the worst point is the bottom of band 8,
+which the search now takes for 500/550 and which rises from 363.9 to 377.1 MHz between -40 and
+125 °C. The current source must be redesigned for the row (failure note rtl-guard-drift-row).
 
 ## How the oscillator bench runs
 

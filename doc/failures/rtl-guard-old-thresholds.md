@@ -32,4 +32,4 @@ The model bench (`signoff sim signoff/clodra.toml model`, extracted ring with th
 The old logic's reach and bottom limit sit one to three counts beyond those of the new guard (139 and 109 against 137 and 112 for 750/800, 80 and 57 against 78 and 58 for 400/450). A band between the two reaches is passed over for a faster one, whose bottom then fails or which the rule at 4.5% does not take.
 
 ## Fix
-G_PERMILLE is 45 in the logic, the search and the cocotb top, the figure runs build the logic at the guard of their parameters, and the pytest case test_logic_guard_holds_the_narrow_cold_bands fails while the logic's parameter is 65. The row vco_drift_band is tightened to 3.5%, since g must be the worst drift plus 1%. The oscillator bench was not rerun with the new guard at any corner or crossing.
+G_PERMILLE is 45 in the logic, the search and the cocotb top, the figure runs build the logic at the guard of their parameters, and the pytest case test_logic_guard_holds_the_narrow_cold_bands fails while the logic's parameter is 65. The row vco_drift_band is tightened to 3.5%, since g must be the worst drift plus 1%. The oscillator bench at the new guard is in the failure note rtl-guard-drift-row.
