@@ -17,7 +17,7 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * it only through the small kick from Mpk, which also starts the loop. The share has its own lvt mirror,
 * because a standard PMOS diode left Mc2 and Mv no drain voltage at ss and -40 C.
 * The share runs whenever the bias does, so that it has settled when en rises. Mse keeps it out of the
-* ring while en is low, and costs the output about 20 mV.
+* ring while en is low, and costs the output about 14 mV.
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,7 +35,7 @@ XMCE cm vdd vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58
 XCY vss y vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58         ; gate capacitor
 XMDS s s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMOS so s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=18 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x share
-XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; about 20 mV at 450 uA
+XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; about 14 mV at 450 uA
 
 * SHARE START
 * The kick alone needs some 400 ns to charge y. While the bias runs and the share does not, Mkd pulls k low
@@ -50,10 +50,10 @@ XMST y k vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMV v vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low VGS for headroom
 * The resistor is a quarter xhigh_po, which falls slightly when hot, so the converter's current rises
 * with temperature about in proportion to itself and the band tops need less of the share than the bottoms.
-XRV1 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.28                                    ; three in parallel, about 1.4 kOhm
-XRV2 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.28
-XRV3 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.28
-XRVX svx sr vss sky130_fd_pr__res_xhigh_po w=2.85 l=0.63                                   ; about 0.5 kOhm, 1.9 kOhm in all
+XRV1 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.33                                    ; three in parallel, about 1.4 kOhm
+XRV2 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.33
+XRV3 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.33
+XRVX svx sr vss sky130_fd_pr__res_xhigh_po w=2.85 l=0.64                                   ; about 0.5 kOhm, 1.9 kOhm in all
 XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMDV v v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x branch

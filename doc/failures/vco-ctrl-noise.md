@@ -7,11 +7,13 @@ The current source bench (benches/vco_ctrl.py) through `signoff sim` at tt, ss a
 | Attempt | Change | Noise at 1 MHz | Source |
 |---|---|---|---|
 | 1 | separate self-biased CTAT and V-I mirrors of lvt PMOS at 3:1, L = 1 um | 25.6 pA/rtHz, -98.1 dBc/Hz at tt | hand .noise, 1.301 V, vc 1.001 V, 6.90e11 Hz/A |
-| 2 (committed) | mirrors at 2:1, CTAT mirror at L = 1.35 um and a quarter less W/L | 20.6, 21.5, 20.7 pA/rtHz; -100.1, -98.25, -101.8 dBc/Hz at tt, ss, ff | bench at each corner, final design with Mse and the 5 pF on y |
+| 2 | mirrors at 2:1, CTAT mirror at L = 1.35 um and a quarter less W/L | 20.6, 21.5, 20.7 pA/rtHz; -100.1, -98.25, -101.8 dBc/Hz at tt, ss, ff | bench at each corner, final design with Mse and the 5 pF on y |
 | 3 | attempt 2 with both mirrors twice as long at the same W/L | 20.4 pA/rtHz, -98.5 dBc/Hz at ss | hand .noise at the bench's ss point (1.24 V, vc 0.953 V, 8.21e11 Hz/A) |
 | 4 | attempt 3 with W/L cut to 0.6 | 18.6 pA/rtHz, -99.3 dBc/Hz at ss | same; the V-I output device has 0.41 V of Vdsat at 125 C and the top of the range, 4 mV short of saturation with vring at 1.3 V |
 | 5 | attempt 3 with W/L cut to 0.8 | 19.6 pA/rtHz, -98.9 dBc/Hz at ss | same; the ring current at ss, -40 C and 0.67 vdd rose 4% above the compensated design, which moves the drift |
 | 6 | CTAT mirror gate filtered by 1 MOhm of poly and 10 pF, shorted while en is low | 28.2 pA/rtHz, -95.7 dBc/Hz at ss, 107 pA/rtHz at 100 kHz | same |
+| 7 | attempt 2 with the share's poly 1.25 times longer, a triode NMOS beside it and a quarter xhigh_po in the V-I resistor (drift design) | 20.60, 21.17, 20.91 pA/rtHz; -99.97, -98.54, -101.6 dBc/Hz at tt, ss, ff | bench at each corner on 03c0fa4; the 800 MHz point at tt moved to vc 1.036 V, where the ring gives 6.89e11 Hz/A against 6.78e11 |
+| 8 | attempt 7 with the V-I mirror at W = 30 um, L = 2 um (same W/L) | 20.08 pA/rtHz, -100.19 dBc/Hz at tt | hand .noise at the bench's tt point of attempt 7; on the oscillator bench the drift at ff rose from 3.41 to 4.08% and K_vco at slow_cold from 519.9 to 539.8 MHz/V, because the output's lower conductance took away part of the tops' tilt, so it was dropped |
 
 In attempt 2 the diodes of the CTAT and V-I mirrors give 11.5 and 9.9 pA/rtHz at ss, the two output devices 7.2 and 7.1, Mc1 4.6, and the poly resistors most of the rest. Channel thermal noise is 90% or more of each device's share at 1 MHz.
 
@@ -19,4 +21,4 @@ In attempt 2 the diodes of the CTAT and V-I mirrors give 11.5 and 9.9 pA/rtHz at
 At 1 MHz the noise is the channel noise of the mirrors, which grows with their gm and, on the diode side, with the mirror ratio. The ratio was cut from 10 to 2, which costs about 0.35 mA of supply against the 2.5 mW power row; a lower gm/Id needs more Vdsat than the output devices have between vring and vdd at ss and 125 C; and a filter on the mirror gate adds its own resistor's noise below its corner, where the loop's jitter band lies. ss needs 17.5 pA/rtHz, because the ring's gain there is 8.06e11 Hz/A against 6.78e11 at tt.
 
 ## Fix
-Not found within the power and headroom rows. Attempt 2 is committed: it meets the row at tt and ff, misses it at ss by 1.75 dB, and keeps the oscillator rows and the headroom row. The row stands in signoff/pending with this note.
+Not found within the power and headroom rows. The design of attempt 7, with the share's switch Mse twice as wide, is committed for the band drift: it misses the row at tt by 0.03 dB and at ss by 1.46 dB, and meets it at ff. Source degeneration of the mirrors, about -99.9 dBc/Hz at ss by estimate with 0.25 V across the resistors, was not tried, because the output mirrors do not have 50 mV beyond Vdsat at ss_low_rc even without it (failure note vco-ctrl-output-headroom). The row stands in signoff/pending with this note.

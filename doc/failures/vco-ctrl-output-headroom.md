@@ -32,4 +32,12 @@ Attempts 1 to 3 are hand transients (one band, 20 ns segments), not bench runs.
 At ss and -40 C the ring needs about 1.5 V of vring for 1 mA, and the low resistor corner raises both the V-I converter and the share by about 15%. No width of PMOS mirror leaves 50 mV beyond Vdsat in the 130 mV that remain at the full current, and every widening raises the mirrors' channel noise, which already sits at the noise row's limit at tt. A lower current at the top does restore the margin, but the share's swing over temperature falls with it, and the drift rises at once, so the share has to keep its swing in absolute terms.
 
 ## Fix
-Not found within vco_ctrl. The margin needs either a ring that runs its top current at a lower vring (its pull-ups), or a top current about 20% lower at ss with low resistors, with a share whose swing over temperature does not fall with its level. Neither attempt is committed, and the row is left on the present design.
+Not found within vco_ctrl. The margin at ss_low_rc needs either a ring that runs its top current at a lower vring (its pull-ups), or a top current about 20% lower there, with a share whose swing over temperature does not fall with its level. Attempts 1 to 3 are not committed.
+
+The drift design (failure note vco-drift-resistor-corner) lowered the share's level, and the share's switch Mse is now twice as wide. The row then reads as below (current source bench; tt, ff, fast_hot and ff_high_rc on 03c0fa4 before the switch was widened, ss and ss_low_rc with it):
+
+| tt | ss | ff | slow_cold | fast_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|
+| 126.8 | 57.9 | 179.7 | 48.4 (before the switch) | 72.0 | -31.5 | 173.6 |
+
+ss_low_rc still misses the row by 82 mV, with Mos at -40 C as the worst device. slow_cold was not run again after the switch was widened; ss shares its process, supply, resistors and end temperatures and gives the same band tops.
