@@ -34,10 +34,10 @@ At ss and -40 C the ring needs about 1.5 V of vring for 1 mA, and the low resist
 ## Fix
 Not found within vco_ctrl. The margin at ss_low_rc needs either a ring that runs its top current at a lower vring (its pull-ups), or a top current about 20% lower there, with a share whose swing over temperature does not fall with its level. Attempts 1 to 3 are not committed.
 
-The drift design (failure note vco-drift-resistor-corner) lowered the share's level, and the share's switch Mse is now twice as wide. The row then reads as below (current source bench; tt, ff, fast_hot and ff_high_rc on 03c0fa4 before the switch was widened, ss and ss_low_rc with it):
+The drift design (failure note vco-drift-resistor-corner) lowered the share's level, and the share's switch Mse is now half as wide again (twice as wide moved the drift at ss_low_rc to 3.52%). The row then reads, in mV:
 
 | tt | ss | ff | slow_cold | fast_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
-| 126.8 | 57.9 | 179.7 | 48.4 (before the switch) | 72.0 | -31.5 | 173.6 |
+| 135.5 | 56.0 | 179.7 | 48.4 | 72.0 | -33.3 | 173.6 |
 
-ss_low_rc still misses the row by 82 mV, with Mos at -40 C as the worst device. slow_cold was not run again after the switch was widened; ss shares its process, supply, resistors and end temperatures and gives the same band tops.
+tt, ss and ss_low_rc come from the current source bench on the committed design (bd47d55), the others from the drift design before the switch was widened (03c0fa4), which gave 48.4 mV at ss as well. slow_cold has the same band tops as ss and gave the same figure in every run, but it was not run on the committed design. ss_low_rc still misses the row by 83 mV, with Mos at -40 C as the worst device.
