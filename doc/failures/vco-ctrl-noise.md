@@ -21,4 +21,4 @@ In attempt 2 the diodes of the CTAT and V-I mirrors give 11.5 and 9.9 pA/rtHz at
 At 1 MHz the noise is the channel noise of the mirrors, which grows with their gm and, on the diode side, with the mirror ratio. The ratio was cut from 10 to 2, which costs about 0.35 mA of supply against the 2.5 mW power row; a lower gm/Id needs more Vdsat than the output devices have between vring and vdd at ss and 125 C; and a filter on the mirror gate adds its own resistor's noise below its corner, where the loop's jitter band lies. ss needs 17.5 pA/rtHz, because the ring's gain there is 8.06e11 Hz/A against 6.78e11 at tt.
 
 ## Fix
-Not found within the power and headroom rows. The design of attempt 7, with the share's switch Mse half as wide again and the V-I resistor 1.3% higher, is committed for the band drift (bd47d55). On the current source bench it gives 20.62 pA/rtHz and -99.90 dBc/Hz at tt and 21.19 pA/rtHz and -98.47 dBc/Hz at ss, so it misses the row at tt by 0.1 dB, where the design before met it by 0.1 dB, and at ss by 1.53 dB; ff was run only on attempt 7 (-101.6 dBc/Hz). Source degeneration of the mirrors, about -99.9 dBc/Hz at ss by estimate with 0.25 V across the resistors, was not tried, because the output mirrors do not have 50 mV beyond Vdsat at ss_low_rc even without it (failure note vco-ctrl-output-headroom). The row stands in signoff/pending with this note.
+Not found within the power and headroom rows. The design of attempt 7, with the share's switch Mse half as wide again and the V-I resistor 1.3% higher, is committed for the band drift (bd47d55). On the current source bench, with g = 4.5% in the working copy of the logic (tt took band 3 at g = 6.5% as well, with the same figure), it gives 20.62 pA/rtHz and -99.90 dBc/Hz at tt and 21.19 pA/rtHz and -98.47 dBc/Hz at ss, so it misses the row at tt by 0.1 dB, where the design before met it by 0.1 dB, and at ss by 1.53 dB, and meets it at ff (-101.6 dBc/Hz). At the crossings it reads -99.12, -99.62, -99.91 and -98.98 dBc/Hz at slow_cold, fast_hot, ss_low_rc and ff_high_rc. Source degeneration of the mirrors, about -99.9 dBc/Hz at ss by estimate with 0.25 V across the resistors, was not tried, because the output mirrors do not have 50 mV beyond Vdsat at ss_low_rc even without it (failure note vco-ctrl-output-headroom). The row stands in signoff/pending with this note.

@@ -38,6 +38,6 @@ The drift design (failure note vco-drift-resistor-corner) lowered the share's le
 
 | tt | ss | ff | slow_cold | fast_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
-| 135.5 | 56.0 | 179.7 | 48.4 | 72.0 | -33.3 | 173.6 |
+| 135.5 | 56.0 | 179.4 | 56.0 | 80.5 | -33.3 | 173.3 |
 
-tt, ss and ss_low_rc come from the current source bench on the committed design (bd47d55), the others from the drift design before the switch was widened (03c0fa4), which gave 48.4 mV at ss as well. slow_cold has the same band tops as ss and gave the same figure in every run, but it was not run on the committed design. ss_low_rc still misses the row by 83 mV, with Mos at -40 C as the worst device.
+Every figure comes from the current source bench on the committed design (bd47d55), which gave 48.4 mV at ss and slow_cold before the switch was widened (03c0fa4). ss_low_rc still misses the row by 83 mV, with Mos at -40 C as the worst device.

@@ -31,17 +31,17 @@ A poly resistor's share falls by an amount that scales as 1/R, so at high R it i
 ## Fix
 The share keeps the triode NMOS of attempt 4 beside a poly 1.25 times its old length, the V-I resistor is 1.93 kOhm at 27 C with a quarter of it xhigh_po (+4.9% from -40 to 125 C), and the share's switch Mse is half as wide again, for the headroom at ss (failure note vco-ctrl-output-headroom). The oscillator bench with g = 4.5% in the working copy of the logic gives:
 
-| | tt | ff | slow_cold | ss_low_rc | ss | fast_hot | ff_high_rc |
+| | tt | ss | ff | slow_cold | fast_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|
-| drift_pct | 2.24 | 3.45 | 2.89 | 3.47 | 2.86 | 1.61 | 2.09 |
-| drift_low_pct | -2.24 | -3.45 | -1.53 | -3.47 | -1.54 | -1.61 | -2.05 |
-| drift_high_pct | 0.54 | 0.05 | 2.89 | 2.62 | 2.86 | 0.87 | 2.09 |
-| K_vco (MHz/V) | 486.4 | 478.1 | 515.6 | 427.0 | 490.5 | 502.4 | 532.7 |
-| band for 800 MHz | 3 | 6 | 1 | 3 | 1 | 4 | 2 |
-| search_margin_temp (MHz) | 66.0 | 35.4 | 46.2 | 21.5 | 45.8 | 56.0 | 55.6 |
+| drift_pct | 2.24 | 2.88 | 3.45 | 2.89 | 1.72 | 3.47 | 2.12 |
+| drift_low_pct | -2.24 | -1.55 | -3.45 | -1.53 | -1.72 | -3.47 | -2.04 |
+| drift_high_pct | 0.54 | 2.88 | 0.05 | 2.89 | 0.69 | 2.62 | 2.12 |
+| K_vco (MHz/V) | 486.4 | 486.8 | 478.1 | 515.6 | 498.9 | 427.0 | 532.8 |
+| band for 800 MHz | 3 | 1 | 6 | 1 | 4 | 3 | 2 |
+| search_margin_temp (MHz) | 66.0 | 46.1 | 35.4 | 46.2 | 56.2 | 21.5 | 55.7 |
 
-tt, ff, slow_cold and ss_low_rc come from the committed design (bd47d55). ss comes from the design with the switch twice as wide and the old V-I resistor, fast_hot from attempt 7 (03c0fa4) and ff_high_rc from the switch twice as wide with the committed V-I resistor; these three were not run again on the committed design. ss and slow_cold share their process, supply, resistors and end temperatures, so their drift is the same.
+Every column comes from the committed design (bd47d55).
 
-The drift is at most 3.5% wherever it was run, with about 0.05 points to spare at ff (tops of bands 7 to 9) and at ss_low_rc (bottoms of bands 3 and 4). K_vco at ff_high_rc stays above 520 MHz/V, and a V-I resistor 6% higher to bring it down cost band 1 at slow_cold (attempt 7). At slow_cold band 1 tops out at 862.3 MHz (125 C) and 862.8 MHz (-40 C), above the 856.25 MHz reach of 750/800 MHz at g = 4.5% but below the 868.75 MHz at g = 6.5%, so the design needs the smaller guard to keep band 1 for 800 MHz at ss.
+The drift is at most 3.5% at every corner and crossing, with about 0.05 points to spare at ff (tops of bands 7 to 9) and at ss_low_rc (bottoms of bands 3 and 4). K_vco at ff_high_rc stays above 520 MHz/V, and a V-I resistor 6% higher to bring it down cost band 1 at slow_cold (attempt 7). At slow_cold band 1 tops out at 862.3 MHz (125 C) and 862.8 MHz (-40 C), above the 856.25 MHz reach of 750/800 MHz at g = 4.5% but below the 868.75 MHz at g = 6.5%, so the design needs the smaller guard to keep band 1 for 800 MHz at ss.
 
 With the logic's guard left at 6.5% the same design was run at ss, slow_cold and ss_low_rc (bd47d55). At ss and slow_cold band 1 misses the 868.75 MHz reach, the search takes band 0 for 800 MHz, and K_vco is 581.9 and 528.2 MHz/V, above the 520 MHz/V row. At ss_low_rc the bottom check of the searched bands keeps 15.3 MHz at the worse end (search_margin_temp), where the design before missed it by 5.6 MHz, and the drift over the points that a pair can use at g = 6.5% is 3.82%. The design must therefore go in together with g = 4.5% in the logic, not before it.
