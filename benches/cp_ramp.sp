@@ -59,10 +59,6 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends cp_ramp_bench_driver
 
-* SOLVER
-* KLU takes a fifth to a third off the CPU of the code sweeps and leaves the currents within 2 fA.
-.option klu
-
 .control
 set num_threads=1
 op
