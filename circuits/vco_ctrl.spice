@@ -20,8 +20,11 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * ring while en is low, and costs the output about 14 mV.
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
+* The kick carries the noise of ib and of the bias core into y, about 4% of the current noise at 1 MHz.
+* Long kick devices and 20 pF on pq put a pole below 1 MHz on that path, with no change at DC.
+XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; low gm, lower pole on pq
+XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
+XCPQ vdd pq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; gate capacitor, about 20 pF
 XMPY y s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; share / 3
 XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=55 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, weak inversion
 XMC2 s y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; follower
@@ -50,10 +53,12 @@ XMST y k vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMV v vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low VGS for headroom
 * The resistor is a quarter xhigh_po, which falls slightly when hot, so the converter's current rises
 * with temperature about in proportion to itself and the band tops need less of the share than the bottoms.
-XRV1 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.33                                    ; three in parallel, about 1.4 kOhm
-XRV2 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.33
-XRV3 sv svx vss sky130_fd_pr__res_high_po w=0.35 l=3.33
-XRVX svx sr vss sky130_fd_pr__res_xhigh_po w=2.85 l=0.64                                   ; about 0.5 kOhm, 1.9 kOhm in all
+* The xhigh_po part sits next to Mv. On the enable side, with en low and the string floating, it made
+* the lock bench's transient operating point crawl for minutes at ff.
+XRVX sv svx vss sky130_fd_pr__res_xhigh_po w=2.85 l=0.64                                   ; about 0.5 kOhm, 1.9 kOhm in all
+XRV1 svx sr vss sky130_fd_pr__res_high_po w=0.35 l=3.33                                    ; three in parallel, about 1.4 kOhm
+XRV2 svx sr vss sky130_fd_pr__res_high_po w=0.35 l=3.33
+XRV3 svx sr vss sky130_fd_pr__res_high_po w=0.35 l=3.33
 XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMDV v v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x branch
