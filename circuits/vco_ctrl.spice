@@ -21,10 +21,12 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The kick carries the noise of ib and of the bias core into y, about 4% of the current noise at 1 MHz.
-* Long kick devices and 20 pF on pq put a pole below 1 MHz on that path, with no change at DC.
+* Long kick devices and 20 pF on pq put a pole below 1 MHz on that path, with no change at DC. The
+* capacitor is an NMOS gate to vss, because a PMOS gate to vdd there stopped the current source
+* bench's tuning run at ss with a time step too small.
 XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; low gm, lower pole on pq
 XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
-XCPQ vdd pq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; gate capacitor, about 20 pF
+XCPQ vss pq vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; gate capacitor, about 20 pF
 XMPY y s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; share / 3
 XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=55 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, weak inversion
 XMC2 s y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; follower

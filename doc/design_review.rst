@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by working concrete cases throug
 first review gave R1 to R11 and changed the architecture. The second review gave S1 to S6, which
 were then checked against the design by the shortest simulation that shows each, where the part
 exists. A third review, after the first loop closed on transistors, gave T1 to T11, and a fourth, of the drawn
-ring and the logic, gave U1 to U16. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
+ring and the logic, gave U1 to U16. A fifth, of the whole IP at the crossings of the specification's
+ranges, gave V1 to V7 on the analog side. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
 names the row of the pending list that holds it.
 
 First review
@@ -420,3 +421,85 @@ its new cases was first run on the logic as it stood, and the failing run is in 
      - Caps are judged on CI's own printed CPU, and each costly bench measures once and shares
        nothing between corners.
      - CI log: 156 CPU minutes in the CI run of a26bd5c.
+
+Review of the whole IP at the crossings
+---------------------------------------
+
+V1 to V7 came from reading the bias, current source, ring and OTA netlists with their crossing figures,
+and from about 25 short runs of bias, vco_ctrl and the extracted ring at ss_low_rc, ff_high_rc and ss.
+The logic and jitter findings of the same review (J and L rows) are taken up with the logic work and
+are not in this table yet. Figures below come from `signoff sim` runs of one bench at one corner on the
+merged design unless a failure note names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - At ss, 1.71 V and -40 C the bias's CTAT follower had 7 to 8 mV of Vds against about 260 mV of
+       Vdsat, so the output became a supply-referenced current: 12.67 uA and an 11.07% spread over
+       temperature at ss_low_rc.
+     - A weak-inversion PTAT core that scales as 1/R like the CTAT share, lvt PMOS mirrors at
+       L = 2 um on a switched rail, and the level centred between the resistor corners (9.68 uA at
+       tt, 8.38 to 11.57 uA over the crossings).
+     - Bias bench row bias_margin (every device that must be saturated, -40 C and 125 C, 1.71 and
+       1.89 V) at every corner and crossing; bias rows at the crossings (failure note
+       bias-follower-headroom).
+   * - V2
+     - serious
+     - At ss_low_rc and -40 C the current source's output mirrors were in triode at the band tops,
+       and the headroom row left them out.
+     - The headroom row now covers every device, the outputs included, at each band's top at -40 C
+       and 125 C with vring set by the running ring. A wider share switch brought ss and slow_cold
+       above 50 mV. ss_low_rc is still short: wider mirrors cost the noise row, and wider ring
+       pull-ups cost the drift at ff or the gain at slow_cold.
+     - Current source bench row vco_ctrl_headroom at every corner; ss_low_rc is listed
+       (crossings:spec:vco_ctrl_headroom; failure notes vco-ctrl-output-headroom and
+       ring-pullup-headroom).
+   * - V3
+     - blocking
+     - At ss_low_rc and -40 C the searches for 400/450 and 450/500 MHz ended in no_band, since
+       band 11's span of 1.439 was short of the 1.473 that g = 6.5% needs.
+     - The drift guard is 4.5% (G_PERMILLE = 45), with vco_drift_band tightened to 3.5% to match.
+       The search now takes band 12 for 400/450 MHz there.
+     - Oscillator bench rows vco_search_margin_temp and vco_drift_band at every corner and crossing;
+       logic bench case narrow_bands and the near-reach tops at the new reach of 856.25 MHz
+       (failure notes rtl-guard-old-thresholds and rtl-guard-drift-row).
+   * - V4
+     - serious
+     - At ff_high_rc the band bottoms drifted up to 7.4% from -40 C to 125 C, because the CTAT
+       share's swing scaled as 1/R_poly while the ring's speed-up does not.
+     - A triode NMOS beside the share's poly gives a part of the swing that does not follow the
+       sheet, and a quarter of the V-I resistor is xhigh_po, which tilts the tops against the
+       bottoms.
+     - vco_drift_band and vco_gain_high at every corner and crossing (failure note
+       vco-drift-resistor-corner); vco_gain_high at ff_high_rc is still listed.
+   * - V5
+     - serious
+     - The pump, ramp pump, OTA and filter benches took their bias from an ideal 10 uA source.
+     - Every block bench takes its bias from the bias block, with the other outputs in receiving
+       diodes. The ramp pump's top three bits are now seven thermometer-coded segments, because the
+       new draw of mismatch samples showed a falling MSB step in about one copy in thirty.
+     - Block rows at every corner and crossing. cp_ramp_power is missed at ff and two crossings with
+       the real bias and is listed (failure notes bench-bias-ramp-pump, cp_ramp-power-bias-spread
+       and cp_ramp-segmented-msb).
+   * - V6
+     - minor
+     - vco_ctrl_noise at ss reads about -98.5 dBc/Hz against -100.
+     - The kick path from ib is filtered by long devices and 20 pF, which brought tt back under the
+       row after the drift design. Degeneration was not tried, since V2 leaves no headroom for it.
+     - Current source bench row vco_ctrl_noise at every corner; ss is listed (failure note
+       vco-ctrl-noise).
+   * - V7
+     - minor
+     - 86% of the OTA's noise was the flicker of its NMOS mirror diode, the largest jitter share.
+     - The NMOS mirrors are lvt at the same sizes (about -10 dB of OTA noise at 100 kHz). Lower
+       gm/ID, as first proposed, missed the sink row at ss.
+     - OTA rows at every corner and crossing; jitter bench by source (failure note
+       ota-mirror-flicker).
