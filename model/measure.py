@@ -26,6 +26,9 @@ def read_wrdata(path, increasing=True):
         raise ValueError(f"{path}: non-numeric value") from None
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value")
+    # ngspice sometimes writes the last time point twice; an exact copy of the row before it is dropped
+    if increasing and len(data) > 2 and np.array_equal(data[-1], data[-2]):
+        data = data[:-1]
     if increasing and np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: {names[0]} not increasing")
     return {name: data[:, k] for k, name in enumerate(names)}

@@ -21,6 +21,13 @@ def test_read_wrdata_ngspice_file():
     assert data["i(V1)"][6] == pytest.approx(7.58119744e-4)
 
 
+def test_read_wrdata_drops_a_repeated_last_row():
+    data = read_wrdata(CASES / "last_row_twice.txt")
+    assert len(data["time"]) == 4
+    assert data["time"][-1] == pytest.approx(3e-9)
+    assert data["v(b)"][-1] == pytest.approx(1.54486342)
+
+
 @pytest.mark.parametrize("name, reason", [
     ("missing.txt", "no such file"),
     ("empty.txt", "no data"),
@@ -29,6 +36,7 @@ def test_read_wrdata_ngspice_file():
     ("ragged.txt", "ragged"),
     ("nan_value.txt", "NaN"),
     ("time_backwards.txt", "time not increasing"),
+    ("last_time_twice_changed.txt", "time not increasing"),
 ])
 def test_read_wrdata_rejects_bad_files(name, reason):
     with pytest.raises(ValueError, match=f"{name}: {reason}"):

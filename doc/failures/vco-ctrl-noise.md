@@ -14,6 +14,8 @@ The current source bench (benches/vco_ctrl.py) through `signoff sim` at tt, ss a
 | 6 | CTAT mirror gate filtered by 1 MOhm of poly and 10 pF, shorted while en is low | 28.2 pA/rtHz, -95.7 dBc/Hz at ss, 107 pA/rtHz at 100 kHz | same |
 | 7 | attempt 2 with the share's poly 1.25 times longer, a triode NMOS beside it and a quarter xhigh_po in the V-I resistor (drift design) | 20.60, 21.17, 20.91 pA/rtHz; -99.97, -98.54, -101.6 dBc/Hz at tt, ss, ff | bench at each corner on 03c0fa4; the 800 MHz point at tt moved to vc 1.036 V, where the ring gives 6.89e11 Hz/A against 6.78e11 |
 | 8 | attempt 7 with the V-I mirror at W = 30 um, L = 2 um (same W/L) | 20.08 pA/rtHz, -100.19 dBc/Hz at tt | hand .noise at the bench's tt point of attempt 7; on the oscillator bench the drift at ff rose from 3.41 to 4.08% and K_vco at slow_cold from 519.9 to 539.8 MHz/V, because the output's lower conductance took away part of the tops' tilt, so it was dropped |
+| 9 | attempt 7 on the new bias block, with the kick devices Mpd and Mpk at L = 4 um and 20 pF of PMOS gate from pq to vdd | 20.22 pA/rtHz, -100.1 dBc/Hz at tt; the tuning run at ss stopped with a time step too small at a vc step, twice | bench at tt and ss on the merged design; a breakdown by `.noise` at tt gave the kick path (ib, the bias core, Mq, Mpd, Mpk) about 4% of the current noise power at 1 MHz |
+| 10 | attempt 9 with the capacitor as 20 pF of NMOS gate from pq to vss | 20.23 and 20.45 pA/rtHz; -100.1 and -98.82 dBc/Hz at tt and ss | bench at tt and ss on commit 7d515e6 |
 
 In attempt 2 the diodes of the CTAT and V-I mirrors give 11.5 and 9.9 pA/rtHz at ss, the two output devices 7.2 and 7.1, Mc1 4.6, and the poly resistors most of the rest. Channel thermal noise is 90% or more of each device's share at 1 MHz.
 
@@ -21,4 +23,14 @@ In attempt 2 the diodes of the CTAT and V-I mirrors give 11.5 and 9.9 pA/rtHz at
 At 1 MHz the noise is the channel noise of the mirrors, which grows with their gm and, on the diode side, with the mirror ratio. The ratio was cut from 10 to 2, which costs about 0.35 mA of supply against the 2.5 mW power row; a lower gm/Id needs more Vdsat than the output devices have between vring and vdd at ss and 125 C; and a filter on the mirror gate adds its own resistor's noise below its corner, where the loop's jitter band lies. ss needs 17.5 pA/rtHz, because the ring's gain there is 8.06e11 Hz/A against 6.78e11 at tt.
 
 ## Fix
-Not found within the power and headroom rows. The design of attempt 7, with the share's switch Mse half as wide again and the V-I resistor 1.3% higher, is committed for the band drift (bd47d55). On the current source bench, with g = 4.5% in the working copy of the logic (tt took band 3 at g = 6.5% as well, with the same figure), it gives 20.62 pA/rtHz and -99.90 dBc/Hz at tt and 21.19 pA/rtHz and -98.47 dBc/Hz at ss, so it misses the row at tt by 0.1 dB, where the design before met it by 0.1 dB, and at ss by 1.53 dB, and meets it at ff (-101.6 dBc/Hz). At the crossings it reads -99.12, -99.62, -99.91 and -98.98 dBc/Hz at slow_cold, fast_hot, ss_low_rc and ff_high_rc. Source degeneration of the mirrors, about -99.9 dBc/Hz at ss by estimate with 0.25 V across the resistors, was not tried, because the output mirrors do not have 50 mV beyond Vdsat at ss_low_rc even without it (failure note vco-ctrl-output-headroom). The row stands in signoff/pending with this note.
+The kick filter of attempt 10 is committed with the drift design (commit 7d515e6). It has no effect at DC, so
+the drift and headroom figures do not move, and it brings tt back to -100.1 dBc/Hz, where the design before
+the drift work stood. ss stays 1.2 dB short and is listed in signoff/pending. Source degeneration of the
+mirrors, about -99.9 dBc/Hz at ss by estimate with 0.25 V across the resistors, was not tried, because the
+output mirrors do not have 50 mV beyond Vdsat at ss_low_rc even without it (failure note
+vco-ctrl-output-headroom).
+
+The drift design alone (attempt 7, with the share's switch Mse half as wide again and the V-I resistor 1.3%
+higher, commit bd47d55 on the old bias) gave 20.62 pA/rtHz and -99.90 dBc/Hz at tt and -98.47 dBc/Hz at ss
+on the current source bench, and -99.12, -99.62, -99.91 and -98.98 dBc/Hz at slow_cold, fast_hot,
+ss_low_rc and ff_high_rc.
