@@ -266,9 +266,11 @@ Vbias bias_en 0 {vdd}
 
 
 # The transient operating point of the whole deck fails now and then on a small change of a preset
-# or a switch (timestep too small at one corner, fine at the next), so a failed one is solved again
-# with Newton tried first.
-OPERATING_POINTS = ["optran 1 0 0 100n 10u 0", "optran 0 0 0 100n 10u 0"]
+# or a switch (timestep too small at one corner, fine at the next), so a failed one is solved again,
+# first straight from the transient operating point with no gmin or source stepping before it, then
+# with Newton tried first. Newton first crawled for over ten CPU minutes in the agreement bench at ff,
+# where the straight attempt took about a minute.
+OPERATING_POINTS = ["optran 1 0 0 100n 10u 0", "optran 1 1 1 100n 10u 0", "optran 0 0 0 100n 10u 0"]
 
 
 def run_whole(deck, workdir, name):
@@ -283,7 +285,7 @@ def run_whole(deck, workdir, name):
             if attempt + 1 == len(OPERATING_POINTS) or "Transient op failed" not in log.read_text():
                 raise
             log.rename(log.with_suffix(f".op{attempt}.log"))
-            print(f"# {name}: transient operating point failed, solved again with Newton first")
+            print(f"# {name}: transient operating point failed, solved again with {OPERATING_POINTS[attempt + 1]}")
     after = os.times()
     return after.children_user + after.children_system - before.children_user - before.children_system
 
