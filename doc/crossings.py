@@ -63,32 +63,45 @@ CAUSES = {
         "170.5 uA of source and sink at the crossings and at tt, ss and ff."),
     "ota_sink": "The same starved tail as ota_source, mended with it.",
     "vco_gain_high": (
-        "At ff with 1.89 V and -40 C the 800 MHz band is band 2, where vc sits at 0.53 vdd and the gain is "
-        "543 MHz/V. The other three crossings give 389 to 511 MHz/V, and tt, ss and ff give 469 to 480 MHz/V in "
-        "CI. The cause was not traced further, and the loop's margins at this gain were not run in the model. "
-        "The row stays on the pending list with its figure."),
+        "At ff with 1.89 V and -40 C the 800 MHz band is band 2, where the gain was 543 MHz/V before the drift "
+        "design and about 533 MHz/V after it. A V-I resistor 6% higher brings it under 520 MHz/V but lets "
+        "slow_cold take band 0 for 800 MHz, where the gain is higher still (failure note "
+        "vco-drift-resistor-corner). The row stays on the pending list with its figure."),
     "vco_drift_band": (
-        "At ff with 1.89 V and high passives a band's fastest point moves by 7.4% from -40 to 125 C, against "
-        "2.6 to 3.4% at the other crossings and 3.2 to 3.4% at tt, ss and ff in CI. slow_cold has the same high "
-        "passives and drifts 3.35%, so the high supply is the suspect, but the cause was not traced. The band "
-        "searched at either end still holds 400 and 800 MHz at the other (vco_drift_high and vco_drift_low are "
-        "met here), but the drift is above the logic's guard of 6.5%. The failure note vco-crossing-span gives "
-        "the figures. Listed as pending."),
+        "At ff with 1.89 V and high passives a band's bottom moved by 7.4% from -40 to 125 C, because the CTAT "
+        "share's swing scaled as 1/R of the poly while the ring's own speed-up does not. A triode NMOS beside "
+        "the share's poly now gives part of the swing that does not follow the sheet, and a quarter of the V-I "
+        "resistor is xhigh_po, which tilts the tops against the bottoms (failure note "
+        "vco-drift-resistor-corner). The row's limit is now 3.5%, since the search's guard is 4.5%."),
     "vco_search_margin_temp": (
-        "At ss with low passives and -40 C the bands that the search takes for 400/450 MHz (band 11) and 450/500 "
-        "MHz (band 9) miss their bottom checks by 5.6 and 4.3 MHz, so a search for either pair at that "
-        "temperature ends in no_band with the output off. The spans are 1.45 to 1.48 at this crossing, and the "
-        "bottom check with the 6.5% guard on both ends and one band step of 1.11 needs about 1.46. At 125 C the "
-        "same crossing keeps 10.9 MHz. The failure note vco-crossing-span gives the figures. Listed as pending."),
+        "At ss with low passives and -40 C the bands that the search took for 400/450 MHz and 450/500 MHz "
+        "missed their bottom checks by 5.6 and 4.3 MHz with the 6.5% guard. The guard is now 4.5%, which the "
+        "drift design allows, and the search takes band 12 for 400/450 MHz there (failure notes "
+        "rtl-guard-old-thresholds and rtl-guard-drift-row)."),
     "vco_ctrl_noise": (
-        "The current into the ring carries more noise than -100 dBc/Hz allows at three crossings (-99.15 to "
-        "-99.51 dBc/Hz), as at ss in CI. The row is already pending at ss for the same reason (failure note "
-        "vco-ctrl-noise), and the crossings are added to that row."),
+        "The current into the ring carries more noise than -100 dBc/Hz allows at the crossings, as at ss in CI. "
+        "The row is pending at ss for the same reason (failure note vco-ctrl-noise), and the crossings are "
+        "added to that row."),
+    "vco_ctrl_headroom": (
+        "The row now covers the output devices at every band's top at -40 and 125 C, with vring as the running "
+        "ring sets it. At ss with low passives and -40 C the ring needs about 1.58 V of vring for its top "
+        "current, so the output mirrors are in triode. Wider mirrors cost the noise row and wider ring pull-ups "
+        "cost the drift at ff or the gain at slow_cold (failure notes vco-ctrl-output-headroom and "
+        "ring-pullup-headroom). Listed as pending."),
+    "cp_ramp_power": (
+        "The ramp pump now takes its reference from the bias block, which gives more than 10 uA at the fast "
+        "and low-resistor crossings. Both DACs draw their full current in the up state, and no pump gain fits "
+        "both the LSB row and this row over the bias spread (failure note cp_ramp-power-bias-spread). Listed "
+        "as pending."),
+    "ota_power": (
+        "The OTA now takes its reference from the bias block, and its power follows that current. The "
+        "specification sets the OTA's power at tt. Listed as pending."),
     "bias_vco_tc": (
-        "The low resistor corner at 125 C raises the reference current, and the bias block is being redesigned "
-        "over temperature. Listed as pending."),
-    "bias_vco_current": "The same high reference current as bias_vco_tc. Listed as pending.",
-    "bias_power": "The same high reference current as bias_vco_tc. Listed as pending.",
+        "At ss with low passives the CTAT follower had no drain voltage at -40 C, so the output became a "
+        "supply-referenced current. The bias now has a weak-inversion PTAT core and lvt mirrors, centred "
+        "between the resistor corners (failure note bias-follower-headroom)."),
+    "bias_vco_current": "The same starved follower as bias_vco_tc, mended with it.",
+    "bias_power": "The same starved follower as bias_vco_tc, mended with it.",
 }
 
 

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module clodra_logic #(
-  parameter int G_PERMILLE     = 45,  // drift guard g
+  parameter int G_PERMILLE     = 65,  // drift guard g
   parameter int DEFAULT_LENGTH = 25,
   parameter int DEFAULT_WINDOW = 16,
   parameter int DEFAULT_DELAY  = 0

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module clodra_search #(
-  parameter int G_PERMILLE    = 45,
+  parameter int G_PERMILLE    = 65,
   parameter int PRESET_WAIT   = 5,   // cycles, 0.1 us
   parameter int COARSE_WINDOW = 8,
   parameter int COUNT_WIDTH   = 10

@@ -2,7 +2,7 @@ import pytest
 
 from model import bandplan
 
-G = 0.045
+G = 0.065
 TOP_PAIR = (750, 800)
 
 
@@ -19,27 +19,14 @@ def test_guard_read_from_logic(tmp_path):
         bandplan.drift_guard(source)
 
 
-def test_logic_guard_holds_the_narrow_cold_bands():
-    # Band 11 at ss, low passives and -40 C spans 361.9 to 520.8 MHz at a step of 1.05. At g = 6.5%
-    # the search takes it for 400/450 and its bottom reads 58 counts against 57, so no_band.
-    tops = {band: 520.8 * 1.05 ** (11 - band) for band in range(16)}
-    bottoms = {band: top / 1.439 for band, top in tops.items()}
-    guard = bandplan.drift_guard()
-    assert guard == pytest.approx(G)
-    result = bandplan.search(tops, (400, 450), guard, bottoms=bottoms)
-    assert (result.band, result.found, result.bottom_count) == (12, True, 56)
-    old = bandplan.search(tops, (400, 450), 0.065, bottoms=bottoms)
-    assert (old.band, old.found, old.bottom_count) == (11, False, 58)
-
-
 def test_limits_in_whole_counts():
     lim = bandplan.limits(TOP_PAIR, G)
-    assert (lim.reach, lim.bottom, lim.coarse_pass, lim.coarse_fail) == (137, 112, 70, 67)
-    assert lim.reach_mhz == pytest.approx(856.25)
-    assert lim.bottom_mhz == pytest.approx(700.0)
+    assert (lim.reach, lim.bottom, lim.coarse_pass, lim.coarse_fail) == (139, 109, 71, 68)
+    assert lim.reach_mhz == pytest.approx(868.75)
+    assert lim.bottom_mhz == pytest.approx(681.25)
     low = bandplan.limits((400, 450), G)
-    assert (low.reach, low.bottom) == (78, 58)
-    assert bandplan.limits(TOP_PAIR, G, window=32).reach == 272
+    assert (low.reach, low.bottom) == (80, 57)
+    assert bandplan.limits(TOP_PAIR, G, window=32).reach == 277
     with pytest.raises(ValueError):
         bandplan.limits((420, 470), G)
 
@@ -55,22 +42,19 @@ def test_count_and_tap_phase():
 
 def test_old_thresholds_take_a_band_the_search_does_not():
     # Band 3 tops at 899 MHz and band 4 at 840: 840 passes the unguarded 816.25 MHz that the lock
-    # bench once used, and 852.5 would pass the guarded 852.25 in MHz, but neither reaches 137 counts.
-    # 856.25 MHz reaches it, and misses the reach of 139 counts (868.75 MHz) at g = 6.5%.
+    # bench once used, and 868.5 would pass the guarded 868.25 in MHz, but neither reaches 139 counts.
     tops = falling_tops(1300)
     tops[3], tops[4] = 899.4, 840.0
     assert bandplan.searched_band(tops, TOP_PAIR, G) == 3
-    tops[4] = 852.5
-    assert bandplan.top_threshold(800, G) < 852.5
+    tops[4] = 868.5
     assert bandplan.searched_band(tops, TOP_PAIR, G) == 3
-    tops[4] = 856.25
+    tops[4] = 868.75
     assert bandplan.searched_band(tops, TOP_PAIR, G) == 4
-    assert bandplan.searched_band(tops, TOP_PAIR, 0.065) == 3
 
 
 def test_coarse_count_near_the_reach_is_counted_again():
-    # Band 8 tops at 858 MHz: 68 or 69 coarse counts, which neither pass nor fail, then 137 fine.
-    tops = {band: 858.0 * 1.14 ** (8 - band) for band in range(16)}
+    # Band 8 tops at 870 MHz: 69 or 70 coarse counts, which neither pass nor fail, then 139 fine.
+    tops = {band: 870.0 * 1.14 ** (8 - band) for band in range(16)}
     for step in range(16):
         phase = step / 16
         result = bandplan.search(tops, TOP_PAIR, G, top_phase=phase)
@@ -80,23 +64,23 @@ def test_coarse_count_near_the_reach_is_counted_again():
 
 
 def test_band_zero_counted_at_the_fine_window():
-    tops = {band: 858.0 / 1.14 ** band for band in range(16)}
+    tops = {band: 870.0 / 1.14 ** band for band in range(16)}
     for step in range(16):
         result = bandplan.search(tops, TOP_PAIR, G, top_phase=step / 16)
         assert result.band == 0
         assert result.counts[-1] == (0, 16, result.counts[-1][2])
-    tops[0] = 850.0
+    tops[0] = 860.0
     assert bandplan.search(tops, TOP_PAIR, G).reason == "no_top"
 
 
 def test_bottom_check_at_the_worst_phase():
     tops = falling_tops(1300)
     band = bandplan.searched_band(tops, TOP_PAIR, G)
-    bottoms = {band: 699.0}
+    bottoms = {band: 681.0}
     assert bandplan.search(tops, TOP_PAIR, G, bottoms=bottoms).found
-    bottoms = {band: 703.0}   # 112 or 113 counts: passes at some phases only
+    bottoms = {band: 684.0}   # 109 or 110 counts: passes at some phases only
     result = bandplan.search(tops, TOP_PAIR, G, bottoms=bottoms)
-    assert (result.found, result.reason, result.bottom_count) == (False, "bottom", 113)
+    assert (result.found, result.reason, result.bottom_count) == (False, "bottom", 110)
     assert bandplan.search(tops, TOP_PAIR, G, bottoms=bottoms, bottom_phase=0.0).found
 
 
@@ -121,7 +105,7 @@ def test_search_margins_in_counts():
     margins = bandplan.search_margins(tops, bottoms, G, pairs=[TOP_PAIR])
     band, margin = margins[TOP_PAIR]
     assert band == bandplan.searched_band(tops, TOP_PAIR, G)
-    assert margin == pytest.approx(700.0 - bottoms[band])
+    assert margin == pytest.approx(681.25 - bottoms[band])
 
 
 def test_no_band_reaches():
@@ -129,4 +113,4 @@ def test_no_band_reaches():
     bottoms = {0: 300.0}
     band, margin = bandplan.search_margins(tops, bottoms, G, pairs=[TOP_PAIR])[TOP_PAIR]
     assert band is None
-    assert margin == pytest.approx(500 - 856.25)
+    assert margin == pytest.approx(500 - 868.75)

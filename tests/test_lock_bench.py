@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lock  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
-GUARD = 0.045
+GUARD = 0.065
 
 
 def ring(tops, span=1.6):
@@ -31,7 +31,7 @@ def test_search_takes_the_band_of_whole_counts_not_the_old_threshold():
     run, calls = ring(TT_TOPS)
     tuner = lock.Tuner(run)
     result = lock.search_band(tuner, GUARD)
-    # 827.3 MHz passed the old 816.25 MHz threshold; in whole counts it reads 132 against 137.
+    # 827.3 MHz passed the old 816.25 MHz threshold; in whole counts it reads 132 against 139.
     assert result.band == 3
     assert [band for band, frac in calls if frac == lock.VC_HI] == [8, 4, 2, 3]
     assert calls[-1] == (3, lock.VC_LO)
@@ -50,14 +50,14 @@ def test_tuner_runs_a_point_once():
 
 
 def test_coarse_recount_and_band_zero():
-    # Band 8 reads 68 coarse counts (recounted at W = 16: 137 passes); no other band is faster than needed.
+    # Band 8 reads 69 coarse counts (recounted at W = 16: 139 passes); no other band is faster than needed.
     tops = {band: 400.0 for band in range(16)}
-    tops[8] = 858.0
+    tops[8] = 870.0
     run, calls = ring(tops)
     assert lock.search_band(lock.Tuner(run), GUARD).band == 8
     assert [band for band, frac in calls] == [8, 12, 10, 9, 8]
     # Every count fails, so band 0 is counted at the fine window.
-    tops = {band: 850.0 - band for band in range(16)}
+    tops = {band: 860.0 - band for band in range(16)}
     tops[0] = 880.0
     run, calls = ring(tops)
     assert lock.search_band(lock.Tuner(run), GUARD).band == 0
@@ -65,7 +65,7 @@ def test_coarse_recount_and_band_zero():
 
 
 def test_search_failures_stop_the_bench():
-    run, _ = ring(TT_TOPS, span=1.1)  # band 3's bottom at 818 MHz: over the 700 MHz limit
+    run, _ = ring(TT_TOPS, span=1.1)  # band 3's bottom at 818 MHz: over the 681.25 MHz limit
     with pytest.raises(SimulationError, match="bottom"):
         lock.search_band(lock.Tuner(run), GUARD)
     run, _ = ring({band: 700.0 for band in range(16)})

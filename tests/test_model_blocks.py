@@ -11,7 +11,7 @@ from model import bandplan  # noqa: E402
 from model.loop import Drive, Loop, check_params, nominal_params, operating_point  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
-GUARD = 0.045
+GUARD = 0.065
 RESET = 0.2e-9
 PERIOD = 20e-9
 
@@ -147,20 +147,20 @@ def params_with_tops(tops):
 
 
 def test_operating_point_follows_the_search_in_whole_counts():
-    # 852.5 MHz clears the old threshold in MHz (852.25) but reads 136 counts, one short of the reach
+    # 868.5 MHz clears the old threshold in MHz (868.25) but reads 138 counts, one short of the reach
     tops = np.geomspace(960.0, 470.0, 16)
-    tops[3], tops[2] = 852.5, 905.0
+    tops[3], tops[2] = 868.5, 905.0
     point = operating_point(params_with_tops(tops))
     assert point["band"] == 2
     assert point["band"] == bandplan.searched_band(tops_of(tops), (750, 800), GUARD)
-    tops[3] = 857.0
+    tops[3] = 869.0
     assert operating_point(params_with_tops(tops))["band"] == 3
 
 
 def test_step_band_follows_the_search_in_whole_counts():
-    # 487 MHz clears the old threshold in MHz (486.5) but not the reach of 78 counts (487.5 MHz)
+    # 497 MHz clears the old threshold in MHz (495.5) but not the reach of 80 counts (500 MHz)
     tops = np.geomspace(960.0, 470.0, 16)
-    tops[14], tops[15] = 520.0, 487.0
+    tops[14], tops[15] = 520.0, 497.0
     bands = Loop(params_with_tops(tops)).bands
     band, vc = agreement.step_band(bands, GUARD, 1.8)
     assert band == 14

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import vco  # noqa: E402
 
 VDD = 1.8
-GUARD = 0.045
+GUARD = 0.065
 
 
 def ring_wave(t, mhz):
@@ -138,16 +138,16 @@ def bank(top_0=1100.0, span=1.6):
 
 
 def test_search_margin_from_the_bottom_limit_in_counts():
-    # A 700/750 band with its bottom at 651 MHz passes the plan's 652.25 MHz threshold but reads one
-    # count over the limit of 104 (650 MHz) at the worst tap phase.
+    # A 750/800 band with its bottom at 684 MHz passes the plan's 685 MHz threshold but reads one count
+    # over the limit of 109 (681.25 MHz) at the worst tap phase.
     tops, bottoms = bank()
-    band = bandplan.searched_band(tops, (700, 750), GUARD)
-    bottoms[band] = 651.0
+    band = bandplan.searched_band(tops, (750, 800), GUARD)
+    bottoms[band] = 684.0
     figures = vco.search_figures(tops, bottoms, GUARD)
-    assert bandplan.bottom_threshold(700, GUARD) - 651.0 > 0
-    assert figures["search_band_700_750"] == band
-    assert figures["search_margin_700_750_mhz"] == pytest.approx(104 * 6.25 - 651.0)
-    assert figures["search_margin_mhz"] <= 104 * 6.25 - 651.0
+    assert bandplan.bottom_threshold(750, GUARD) - 684.0 > 0
+    assert figures["search_band_750_800"] == band
+    assert figures["search_margin_750_800_mhz"] == pytest.approx(109 * 6.25 - 684.0)
+    assert figures["search_margin_mhz"] <= 109 * 6.25 - 684.0
 
 
 def test_drift_figures():
@@ -159,7 +159,7 @@ def test_drift_figures():
     assert figures["drift_pct"] == pytest.approx(4.0, rel=1e-9)
     assert figures["drift_low_pct"] == pytest.approx(4.0, rel=1e-9)
     reach = bandplan.limits((750, 800), GUARD).reach_mhz
-    assert reach == pytest.approx(856.25)
+    assert reach == pytest.approx(868.75)
     assert figures["guard_high_margin_mhz"] == pytest.approx(1100.0 - reach)
     bottom = bandplan.limits((400, 450), GUARD).bottom_mhz
     assert figures["guard_low_margin_mhz"] == pytest.approx(bottom - hot_bottoms[15])

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module clodra_tb #(
-  parameter int G_PERMILLE = 45
+  parameter int G_PERMILLE = 80
 ) ();
 
   localparam int SLOTS = 16;  // tap toggles a reference cycle

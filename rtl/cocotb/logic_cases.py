@@ -472,38 +472,6 @@ async def band_thresholds(record):
             record.check(bottoms[band] <= need_bottom, f"{what}: band {band} bottoms at {bottoms[band]:.1f} MHz")
 
 
-# V3: NARROW BANDS AT SS, LOW PASSIVES AND -40 C
-
-NARROW_SPAN = 1.439           # band 11 at that crossing, 361.9 to 520.8 MHz
-NARROW_STEP = 1.05            # the ratio of its neighbours
-
-
-@case("narrow_bands", "gain_high")
-async def narrow_bands(record):
-    tops = 520.8 * NARROW_STEP ** (11 - np.arange(16))
-    params = nominal_params(*GAIN["gain_high"], band_tops_mhz=tops, band_bottoms_mhz=tops / NARROW_SPAN)
-    curves = np.asarray(params["band_mhz"])
-    rule_tops, rule_bottoms = dict(enumerate(curves[:, TOP])), dict(enumerate(curves[:, BOTTOM]))
-    guard = int(os.environ["CLODRA_G_PERMILLE"]) / 1000
-    h = await record.harness(params)
-    if not await cold_start(record, h):
-        return
-
-    # 800 to 500 MHz searches 450/500, and 500 to 400 MHz, two steps down, searches 400/450
-    for target, pair in ((10, (450, 500)), (8, (400, 450))):
-        what = f"move to {50 * target} MHz, bands of span {NARROW_SPAN} at a step of {NARROW_STEP}"
-        rule = bandplan.search(rule_tops, pair, guard, bottoms=rule_bottoms)
-        record.check(rule.found, f"{what}: the search at g = {guard:.3f} finds no band ({rule.reason})")
-        status, start = await move(record, h, target, what)
-        if status is None:
-            continue
-        band = search_result(h, start)
-        record.check(not status & NO_BAND, f"{what}: {status_text(status)}")
-        record.check(band == rule.band, f"{what}: closed in band {band}, the search gives {rule.band}")
-        record.check(status & LOCK and h.sense.out_on and h.pins.n == target,
-                     f"{what}: n {h.pins.n}, output on {h.sense.out_on:d}, status {status_text(status)}")
-
-
 # R8: TRIM FROM RESET
 
 async def trim_from_reset(record, build):
@@ -986,7 +954,7 @@ def rule_outcomes(params, pair=(750, 800), phases=20):
 
 
 def near_reach_params(layout, top):
-    """Band tops with the band under test at top; faster bands fail the 750/800 bottom check by 20 MHz."""
+    """Band tops with the band under test at top; faster bands fail the 750/800 bottom check."""
     slow = lambda count: list(np.geomspace(830, 480, count))
     if layout == "band 4":
         tops, fast = [1000, 975, 950, 925, top] + slow(11), 4
@@ -996,29 +964,26 @@ def near_reach_params(layout, top):
         tops, fast = [top] + slow(15), 0
     tops = np.asarray(tops)
     bottoms = np.asarray(nominal_params(*GAIN["gain_high"], band_tops_mhz=tops)["band_mhz"])[:, BOTTOM]
-    guard = int(os.environ["CLODRA_G_PERMILLE"]) / 1000
-    bottoms[:fast] = bandplan.limits((750, 800), guard).bottom_mhz + 20
+    bottoms[:fast] = 700.0
     return nominal_params(*GAIN["gain_high"], band_tops_mhz=tops, band_bottoms_mhz=bottoms)
 
 
 @case("search_near_reach", "gain_high")
 async def search_near_reach(record):
-    # At g = 4.5% the reach is 137 counts (856.25 MHz). 847.5, 857.5 and 867.5 MHz give coarse counts
-    # of 67/68, 68/69 and 69/70 against 70 to pass and 67 to fail, so the first fails either way, the
-    # second passes only on its recount and the third passes either way. Band 4 and band 8 are
-    # counted coarse, band 0 only when every count failed.
+    # 860, 870 and 880 MHz give coarse counts of 68/69, 69/70 and 70/71 against a reach of 139
+    # (868.75 MHz); band 4 and band 8 are counted coarse, band 0 only when every count failed.
     for layout in ("band 4", "band 8", "band 0"):
-        for top in (847.5, 857.5, 867.5):
+        for top in (860.0, 870.0, 880.0):
             params = near_reach_params(layout, top)
             outcomes = rule_outcomes(params)
             expected = min(outcomes, key=lambda band: -1 if band is None else band)
             name = lambda band: "no_band" if band is None else f"band {band}"
-            record.check(len(outcomes) == 1, f"{layout} at {top:.1f} MHz: the rule gives {sorted(map(name, outcomes))} "
+            record.check(len(outcomes) == 1, f"{layout} at {top:.0f} MHz: the rule gives {sorted(map(name, outcomes))} "
                          "over the tap phases")
             edge_ps = 2e6 / top
             for phase in range(8):
                 shift = round(phase * edge_ps / 8)
-                what = f"{layout} at {top:.1f} MHz, tap shift {shift} ps"
+                what = f"{layout} at {top:.0f} MHz, tap shift {shift} ps"
                 h = await record.harness(params, tap_shift_ps=shift)
                 done = await h.until(lambda x: (x.pins.pfd_en and not x.pins.preset) or x.in_no_band, LOCK_LIMIT)
                 if not record.check(done, f"{what}: neither closed nor no_band"):

@@ -71,7 +71,7 @@ After reset the control register holds start and the output request, so the IP s
 write and heads for 800 MHz. The logic enables the bias, waits 1 us, enables the ring and searches the
 band for the 750/800 MHz pair. The search opens the loop, presets the integral node to 0.67 vdd and
 counts the divider tap at N = 16, coarse counts of 8 cycles first and then two of W cycles. A band must
-reach the pair's top with the drift guard g (4.5%) in hand and pass a bottom check at 0.28 vdd. The loop is
+reach the pair's top with the drift guard g in hand and pass a bottom check at 0.28 vdd. The loop is
 then closed from the preset nearest the target, and lock is declared after 64 clean reference cycles.
 The output is enabled only from lock. The time from reset to lock with the output on is the row
 cold_start below, at most 8 us.

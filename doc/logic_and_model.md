@@ -13,11 +13,11 @@ bus write. The sequencer enables the bias and waits 1 us, enables the ring, and 
 for the pair that the move heads into (750/800 MHz at a cold start). The search opens the loop,
 presets vint to 0.67 vdd, sets the divider to 16 and counts both edges of the tap over four windows,
 two of 8 cycles and then two of the window register W. A count of 8 cycles decides only when it
-clears half the reach at W = 16 by a whole count either way (70 passes and 67 fails for 750/800 at
-the drift guard g = 4.5%), and a count in between is repeated at once for the same band at W. Band 0
-is counted at W when every count failed. A last count at 0.28 vdd checks the bottom of the band. The
-reach and bottom limits are whole counts, and the band plan in the loop model follows the same search.
-The loop is then closed from the preset nearest the target, and lock detection counts 64 clean cycles
+clears half the reach at W = 16 by a whole count either way (71 passes and 68 fails for 750/800 at
+g = 6.5%), and a count in between is repeated at once for the same band at W. Band 0 is counted at
+W when every count failed. A last count at 0.28 vdd checks the bottom of the band. The reach and
+bottom limits are whole counts, and the band plan in the loop model follows the same search. The
+loop is then closed from the preset nearest the target, and lock detection counts 64 clean cycles
 of lwin from closure. The output is enabled only from the lock state.
 
 A move to an adjacent operating point within the same band is a ramp of L reference cycles through
@@ -92,8 +92,8 @@ are driven at 12 ns for the logic to sample at the next edge.
 | agreement | the same block measurements, then a 400 to 450 MHz step within one band on the corner's whole transistor deck and on the model | model_agreement |
 
 The logic bench's cases, per-cycle rules and two builds are listed in rtl/cocotb/README.md. Both
-builds, and the model bench's run of the logic, use the logic's drift guard. The low-gain build's
-bands have the smallest measured span (1.57) with K_vco at -30% over the range where its ramps run.
+builds use the logic's drift guard. The low-gain build's bands have the smallest measured span
+(1.57) with K_vco at -30% over the range where its ramps run.
 
 ## Results
 

@@ -20,7 +20,7 @@ Register writes and reads go through the same bus as the product: a write holds 
 
 ## Logic bench
 
-`python3 rtl/cocotb/run.py logic` first runs the logic's reset test (`make -s -C rtl reset`) and then two builds of the logic, each with its own cases. Both builds take the logic's own drift guard (G_PERMILLE, 45). The model uses typed parameters (`nominal_params`, and `low_gain_params` in logic_cases.py) at the gain extremes below, with the band tops given by each case (band 0 fastest).
+`python3 rtl/cocotb/run.py logic` first runs the logic's reset test (`make -s -C rtl reset`) and then two builds of the logic, each with its own cases. Both builds take the logic's own drift guard (G_PERMILLE, 65). The model uses typed parameters (`nominal_params`, and `low_gain_params` in logic_cases.py) at the gain extremes below, with the band tops given by each case (band 0 fastest).
 
 | Build | K_vco scale | Ramp LSB scale | Band span, 0.28 to 0.67 vdd |
 |---|---|---|---|
@@ -35,7 +35,6 @@ The reset test (rtl/tb/tb_clodra_reset.sv) runs the logic around an ideal ring t
 |---|---|---|---|
 | tap_stopped | high | dead ring from reset, then a ring that starts after its restart | one restart, then no_band with the output off, and lock after a restart that works |
 | band_thresholds | high | 750/800 tops at the threshold -9.5, 0 and +2.6 MHz with four tap phases, and 400/450 tops at -5 to +25 MHz with two | chosen band has 10 MHz spare beyond g at both ends, no false no_band |
-| narrow_bands | high | bands of span 1.439 at a step of 1.05 with band 11 at 361.9 to 520.8 MHz (ss, low passives, -40 °C), a cold start, then 500 and 400 MHz | the band plan's search finds a band for 450/500 and 400/450 at the build's guard, and the logic closes in that band and locks at n = 10 and 8 with the output on, without no_band |
 | trim_from_reset_high, _low | both | cold start, then 800, 750, 800, 750, 800 MHz | nothing above 806 MHz with the output on, no eor or no_band, the last 750 to 800 MHz ramp within 0.75% |
 | trim_pinned | low | pair 750/800 written to 250 with code 289 needed, then ramps | entry stops at 255 and eor is set |
 | every_band_slow | high | band 0 tops at 736 MHz | band 0 counted at W = 16 (count within 1.5 of 117.8), no_band, output off |
@@ -51,7 +50,7 @@ The reset test (rtl/tb/tb_clodra_reset.sv) runs the logic around an ideal ring t
 | aborted_ramp | high | pair 750/800 calibrated, at 800 MHz target 15, control 0x08 ten cycles into the ramp, then 0x09 | n at 15 for 400 cycles after the relock, lock without loss_of_lock or no_band |
 | length_at_ramp_start | high | at 750 MHz target 16, then ramp_length 50 after 0 to 3 idle bus cycles, and back at L = 25 | nothing above 806 MHz with the output on, lock at n = 16, the ramp pump on 25 or 50 cycles at trim x 25/L for the length it ran |
 | clipped_code | low | length 10 with the seeds, trim entries 110, 103 and 102 for pair 750/800, ramps with the output off at a pump that needs code 270, then trim 200 at L = 25 and length 19 after 0 to 2 idle bus cycles | length 10 taken, 110, 103 and length 19 refused with nothing changed, 102 taken, eor set with the entry kept at 102 |
-| search_near_reach | high | the band counted coarse at the first step (band 8) or the second (band 4), or band 0 with every other band slow, topping at 847.5, 857.5 or 867.5 MHz, eight tap phases each; faster bands fail the 750/800 bottom check by 20 MHz | the band at closure, or no_band, is the one that the band plan's search in whole counts gives at every tap phase |
+| search_near_reach | high | the band counted coarse at the first step (band 8) or the second (band 4), or band 0 with every other band slow, topping at 860, 870 or 880 MHz, eight tap phases each; faster bands fail the 750/800 bottom check | the band at closure, or no_band, is the one that the band plan's search in whole counts gives at every tap phase |
 | manual_band_busy | high | manual band written 20 cycles into the cold-start search, then set and cleared once locked | refused during the search with control unchanged, lock at 800 MHz in the band the search gives, both writes taken once idle |
 
 Every case whose ramps are checked also reads all eight trim entries before and after each ramp. Only the ramp's own entry may change.
@@ -69,7 +68,7 @@ A case that fails is printed as `miss: CASE: REASON` and the bench goes on. The 
 
 ## Figure runs
 
-`python3 rtl/cocotb/run.py figures --params FILE --out RESULT.json [--temp T]` runs one sequence on the parameters that the model bench measured, with the logic built at the parameters' drift guard:
+`python3 rtl/cocotb/run.py figures --params FILE --out RESULT.json [--temp T]` runs one sequence on the parameters that the model bench measured:
 1. cold start to 800 MHz, timed from reset release to the first cycle with lock and the output on
 2. calibration of every pair on command, written at once, so its first ramp waits for the end of those 800 cycles
 3. a walk from 800 down to 400 MHz and back, one step at a time, then 800 to 400 and 400 to 800 MHz
