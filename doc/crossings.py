@@ -63,31 +63,25 @@ CAUSES = {
         "170.5 uA of source and sink at the crossings and at tt, ss and ff."),
     "ota_sink": "The same starved tail as ota_source, mended with it.",
     "vco_gain_high": (
-        "At ff with 1.89 V and -40 C the 800 MHz band is band 2, where the gain was 543 MHz/V before the drift "
-        "design and about 533 MHz/V after it. A V-I resistor 6% higher brings it under 520 MHz/V but lets "
-        "slow_cold take band 0 for 800 MHz, where the gain is higher still (failure note "
-        "vco-drift-resistor-corner). The row stays on the pending list with its figure."),
+        "At ff with 1.89 V and -40 C the 800 MHz band is band 2, where vc sits at 0.53 vdd and the gain is "
+        "543 MHz/V. A drift design of the current source brought it to 533 MHz/V and was taken back (failure "
+        "note vco-drift-share-state), and a V-I resistor 6% higher lets slow_cold take band 0 for 800 MHz. "
+        "The row stays on the pending list with its figure."),
     "vco_drift_band": (
-        "At ff with 1.89 V and high passives a band's bottom moved by 7.4% from -40 to 125 C, because the CTAT "
-        "share's swing scaled as 1/R of the poly while the ring's own speed-up does not. A triode NMOS beside "
-        "the share's poly now gives part of the swing that does not follow the sheet, and a quarter of the V-I "
-        "resistor is xhigh_po, which tilts the tops against the bottoms (failure note "
-        "vco-drift-resistor-corner). The row's limit is now 3.5%, since the search's guard is 4.5%."),
+        "At ff with 1.89 V and high passives a band's bottom moves by 7.4% from -40 to 125 C, because the CTAT "
+        "share's swing scales as 1/R of the poly while the ring's own speed-up does not. A triode NMOS beside "
+        "the share's poly with a quarter of the V-I resistor in xhigh_po held the drift within 3.5% everywhere, "
+        "but the share then settled in a wrong state in the whole deck, so it was taken back (failure notes "
+        "vco-drift-resistor-corner and vco-drift-share-state). Listed as pending."),
     "vco_search_margin_temp": (
-        "At ss with low passives and -40 C the bands that the search took for 400/450 MHz and 450/500 MHz "
-        "missed their bottom checks by 5.6 and 4.3 MHz with the 6.5% guard. The guard is now 4.5%, which the "
-        "drift design allows, and the search takes band 12 for 400/450 MHz there (failure notes "
-        "rtl-guard-old-thresholds and rtl-guard-drift-row)."),
+        "At ss with low passives and -40 C the bands that the search takes for 400/450 MHz (band 11) and 450/500 "
+        "MHz (band 9) miss their bottom checks by 5.6 and 4.3 MHz, so a search for either pair at that "
+        "temperature ends in no_band with the output off. A guard of 4.5% clears it but needs the drift design, "
+        "which was taken back (failure notes vco-crossing-span and rtl-guard-drift-row). Listed as pending."),
     "vco_ctrl_noise": (
         "The current into the ring carries more noise than -100 dBc/Hz allows at the crossings, as at ss in CI. "
         "The row is pending at ss for the same reason (failure note vco-ctrl-noise), and the crossings are "
         "added to that row."),
-    "vco_ctrl_headroom": (
-        "The row now covers the output devices at every band's top at -40 and 125 C, with vring as the running "
-        "ring sets it. At ss with low passives and -40 C the ring needs about 1.58 V of vring for its top "
-        "current, so the output mirrors are in triode. Wider mirrors cost the noise row and wider ring pull-ups "
-        "cost the drift at ff or the gain at slow_cold (failure notes vco-ctrl-output-headroom and "
-        "ring-pullup-headroom). Listed as pending."),
     "cp_ramp_power": (
         "The ramp pump now takes its reference from the bias block, which gives more than 10 uA at the fast "
         "and low-resistor crossings. Both DACs draw their full current in the up state, and no pump gain fits "

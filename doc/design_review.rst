@@ -455,31 +455,30 @@ merged design unless a failure note names another run.
      - serious
      - At ss_low_rc and -40 C the current source's output mirrors were in triode at the band tops,
        and the headroom row left them out.
-     - The headroom row now covers every device, the outputs included, at each band's top at -40 C
-       and 125 C with vring set by the running ring. A wider share switch brought ss and slow_cold
-       above 50 mV. ss_low_rc is still short: wider mirrors cost the noise row, and wider ring
-       pull-ups cost the drift at ff or the gain at slow_cold.
-     - Current source bench row vco_ctrl_headroom at every corner; ss_low_rc is listed
-       (crossings:spec:vco_ctrl_headroom; failure notes vco-ctrl-output-headroom and
-       ring-pullup-headroom).
+     - Not fixed. A row over every device at each band's top, with vring set by the running ring,
+       was built and read -33 to -59 mV at ss_low_rc. Wider mirrors cost the noise row, and wider ring
+       pull-ups cost the drift at ff or the gain at slow_cold. The extended row was taken back with
+       the drift design (V4).
+     - Failure notes vco-ctrl-output-headroom and ring-pullup-headroom; the current source bench's
+       row vco_ctrl_headroom still leaves the output devices out.
    * - V3
      - blocking
-     - At ss_low_rc and -40 C the searches for 400/450 and 450/500 MHz ended in no_band, since
-       band 11's span of 1.439 was short of the 1.473 that g = 6.5% needs.
-     - The drift guard is 4.5% (G_PERMILLE = 45), with vco_drift_band tightened to 3.5% to match.
-       The search now takes band 12 for 400/450 MHz there.
-     - Oscillator bench rows vco_search_margin_temp and vco_drift_band at every corner and crossing;
-       logic bench case narrow_bands and the near-reach tops at the new reach of 856.25 MHz
-       (failure notes rtl-guard-old-thresholds and rtl-guard-drift-row).
+     - At ss_low_rc and -40 C the searches for 400/450 and 450/500 MHz end in no_band, since band
+       11's span of 1.439 is short of the 1.473 that g = 6.5% needs.
+     - Not fixed. A guard of 4.5% cleared it (17.2 to 21.5 MHz of margin) with the logic's cases and
+       tests moved to it, but it needs the drift design of V4, so both were taken back.
+     - Listed (crossings:spec:vco_search_margin_temp); failure notes rtl-guard-old-thresholds,
+       rtl-guard-drift-row and vco-drift-share-state.
    * - V4
      - serious
-     - At ff_high_rc the band bottoms drifted up to 7.4% from -40 C to 125 C, because the CTAT
-       share's swing scaled as 1/R_poly while the ring's speed-up does not.
-     - A triode NMOS beside the share's poly gives a part of the swing that does not follow the
-       sheet, and a quarter of the V-I resistor is xhigh_po, which tilts the tops against the
-       bottoms.
-     - vco_drift_band and vco_gain_high at every corner and crossing (failure note
-       vco-drift-resistor-corner); vco_gain_high at ff_high_rc is still listed.
+     - At ff_high_rc the band bottoms drift up to 7.4% from -40 C to 125 C, because the CTAT share's
+       swing scales as 1/R_poly while the ring's speed-up does not.
+     - Not fixed. A triode NMOS beside the share's poly and a quarter of the V-I resistor in
+       xhigh_po held the drift within 3.5% at every corner and crossing, but the share then settled
+       in a wrong state in the operating point of the whole deck (810 MHz in the 400 MHz band at ss),
+       so it was taken back.
+     - Listed (crossings:spec:vco_drift_band and vco_gain_high); failure notes
+       vco-drift-resistor-corner and vco-drift-share-state.
    * - V5
      - serious
      - The pump, ramp pump, OTA and filter benches took their bias from an ideal 10 uA source.
@@ -491,9 +490,10 @@ merged design unless a failure note names another run.
        and cp_ramp-segmented-msb).
    * - V6
      - minor
-     - vco_ctrl_noise at ss reads about -98.5 dBc/Hz against -100.
-     - The kick path from ib is filtered by long devices and 20 pF, which brought tt back under the
-       row after the drift design. Degeneration was not tried, since V2 leaves no headroom for it.
+     - vco_ctrl_noise at ss reads about -98.2 dBc/Hz against -100.
+     - Not fixed. A filter on the kick path from ib (long devices and 20 pF) cut the noise at tt by
+       about 2% on the drift design and left with it. Degeneration was not tried, since V2 leaves no
+       headroom for it.
      - Current source bench row vco_ctrl_noise at every corner; ss is listed (failure note
        vco-ctrl-noise).
    * - V7

@@ -31,3 +31,6 @@ point took tiny steps through the whole 10 us. The cause inside the resistor mod
 The xhigh_po part sits next to Mv (commit 16b8649). The series string is the same. The current source bench at tt
 gave the same headroom (135.6 mV) before and after the move. The lock bench was then run at tt, ss and ff
 on the final design.
+
+## Taken back
+The drift design, and with it the xhigh_po part, was taken back (commit b8dc046, failure note vco-drift-share-state).

@@ -22,3 +22,6 @@ The drift row reads the bottoms at 0.28 vdd of the bands that the search takes, 
 
 ## Fix
 Not fixed here. The row needs the current source redesigned for at most 3.5% of drift at every corner and crossing. Until then vco_drift_band misses at tt by 0.12% on the present circuit. The searched bands still hold 400 and 800 MHz at the other end of the range at tt (vc from 0.455 to 0.576 vdd after the heat-up or cool-down).
+
+## Taken back
+The guard of 4.5% and the 3.5% row were taken back (commit b8dc046), because the current source design that the smaller guard needs settled in a wrong state in the agreement bench (failure note vco-drift-share-state). The logic is again at g = 6.5%.

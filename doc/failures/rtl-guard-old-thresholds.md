@@ -33,3 +33,6 @@ The old logic's reach and bottom limit sit one to three counts beyond those of t
 
 ## Fix
 G_PERMILLE is 45 in the logic, the search and the cocotb top, the figure runs build the logic at the guard of their parameters, and the pytest case test_logic_guard_holds_the_narrow_cold_bands fails while the logic's parameter is 65. The row vco_drift_band is tightened to 3.5%, since g must be the worst drift plus 1%. The oscillator bench at the new guard is in the failure note rtl-guard-drift-row.
+
+## Taken back
+The guard of 4.5% and these cases were taken back (commit b8dc046) with the current source design that they need (failure note vco-drift-share-state). The logic and its cases are again at g = 6.5%.

@@ -23,14 +23,12 @@ In attempt 2 the diodes of the CTAT and V-I mirrors give 11.5 and 9.9 pA/rtHz at
 At 1 MHz the noise is the channel noise of the mirrors, which grows with their gm and, on the diode side, with the mirror ratio. The ratio was cut from 10 to 2, which costs about 0.35 mA of supply against the 2.5 mW power row; a lower gm/Id needs more Vdsat than the output devices have between vring and vdd at ss and 125 C; and a filter on the mirror gate adds its own resistor's noise below its corner, where the loop's jitter band lies. ss needs 17.5 pA/rtHz, because the ring's gain there is 8.06e11 Hz/A against 6.78e11 at tt.
 
 ## Fix
-The kick filter of attempt 10 is committed with the drift design (commit 7d515e6). It has no effect at DC, so
-the drift and headroom figures do not move, and it brings tt back to -100.1 dBc/Hz, where the design before
-the drift work stood. ss stays 1.2 dB short and is listed in signoff/pending. Source degeneration of the
-mirrors, about -99.9 dBc/Hz at ss by estimate with 0.25 V across the resistors, was not tried, because the
-output mirrors do not have 50 mV beyond Vdsat at ss_low_rc even without it (failure note
+None kept. Attempts 7 to 10 were made on the drift design, which was taken back with its kick filter
+(commit b8dc046, failure note vco-drift-share-state). The current source is again the design of attempt 2.
+On the new bias block the current source bench gave -100.1 dBc/Hz at tt, -98.2 at ss and -101.8 at ff
+(commit bdc01c4 of the bias work). ss stays listed in signoff/pending. The kick filter alone (long kick
+devices and an NMOS gate capacitor on pq) has no effect at DC and cut the current noise at tt by about 2%,
+so it can return with a current source whose share has a single state. Source degeneration of the mirrors,
+about -99.9 dBc/Hz at ss by estimate with 0.25 V across the resistors, was not tried, because the output
+mirrors do not have 50 mV beyond Vdsat at ss_low_rc even without it (failure note
 vco-ctrl-output-headroom).
-
-The drift design alone (attempt 7, with the share's switch Mse half as wide again and the V-I resistor 1.3%
-higher, commit bd47d55 on the old bias) gave 20.62 pA/rtHz and -99.90 dBc/Hz at tt and -98.47 dBc/Hz at ss
-on the current source bench, and -99.12, -99.62, -99.91 and -98.98 dBc/Hz at slow_cold, fast_hot,
-ss_low_rc and ff_high_rc.

@@ -41,3 +41,6 @@ The drift design (failure note vco-drift-resistor-corner) lowered the share's le
 | 135.5 | 56.0 | 179.4 | 56.0 | 80.5 | -33.3 | 173.3 |
 
 Every figure comes from the current source bench on the committed design (bd47d55), which gave 48.4 mV at ss and slow_cold before the switch was widened (03c0fa4). ss_low_rc still misses the row by 83 mV, with Mos at -40 C as the worst device.
+
+## Taken back
+The extended headroom row and the drift design were taken back with it (commit b8dc046, failure note vco-drift-share-state), so the current source bench's row is again the one that leaves the output devices out. The figures above stand as the record of the attempts.

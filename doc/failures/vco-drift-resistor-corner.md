@@ -45,3 +45,6 @@ Every column comes from the committed design (bd47d55).
 The drift is at most 3.5% at every corner and crossing, with about 0.05 points to spare at ff (tops of bands 7 to 9) and at ss_low_rc (bottoms of bands 3 and 4). K_vco at ff_high_rc stays above 520 MHz/V, and a V-I resistor 6% higher to bring it down cost band 1 at slow_cold (attempt 7). At slow_cold band 1 tops out at 862.3 MHz (125 C) and 862.8 MHz (-40 C), above the 856.25 MHz reach of 750/800 MHz at g = 4.5% but below the 868.75 MHz at g = 6.5%, so the design needs the smaller guard to keep band 1 for 800 MHz at ss.
 
 With the logic's guard left at 6.5% the same design was run at ss, slow_cold and ss_low_rc (bd47d55). At ss and slow_cold band 1 misses the 868.75 MHz reach, the search takes band 0 for 800 MHz, and K_vco is 581.9 and 528.2 MHz/V, above the 520 MHz/V row. At ss_low_rc the bottom check of the searched bands keeps 15.3 MHz at the worse end (search_margin_temp), where the design before missed it by 5.6 MHz, and the drift over the points that a pair can use at g = 6.5% is 3.82%. The design must therefore go in together with g = 4.5% in the logic, not before it.
+
+## Taken back
+The design of this note was taken back (commit b8dc046), because its share settled in a wrong state in the agreement bench's whole deck (failure note vco-drift-share-state). The figures above are those of the design while it stood.
