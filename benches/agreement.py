@@ -55,7 +55,8 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
     cpu = {}
     control = f"tran 10p {PROBE_STOP} 0 {TMAX}\nwrdata probe.txt v(clk_out)"
     deck = lock.transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control, N_FROM)
-    cpu["probe"] = lock.run_whole(deck, workdir, "probe")
+    points = {}
+    cpu["probe"], points["probe"] = lock.run_whole(deck, workdir, "probe")
     f_probe = 1e6 * lock.probe_frequency(spice.table(workdir / "probe.txt"), vdd, PROBE_FROM, needed=10)
     vc = vc0 + (N_FROM * F_REF - f_probe) / slope
 
@@ -65,7 +66,7 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
     control = lock.hold_control(vdd, 0.0, t_stop, "step.txt", TMAX)
     deck = lock.transistor_deck(header, cells, vdd, band, (vc, vc), lock.T_CLOSE, control,
                                 modulus_step(vdd, t_step))
-    cpu["step"] = lock.run_whole(deck, workdir, "step")
+    cpu["step"], points["step"] = lock.run_whole(deck, workdir, "step")
     data = spice.table(workdir / "step.txt")
     ref = lock.edges_of(data, "v(ref)", vdd, lock.T_CLOSE)
     out = lock.edges_of(data, "v(clk_out)", vdd, lock.T_CLOSE - 5e-9)
@@ -74,7 +75,7 @@ def transistor_step(header, cells, vdd, band, vc0, slope, workdir):
     first = int(np.searchsorted(ref, t_step))
     if len(freq) < first + AFTER_CYCLES - 1:
         raise SimulationError(f"{len(freq)} reference cycles in the step run, {first + AFTER_CYCLES - 1} needed")
-    return freq, first, f_probe, vc, cpu
+    return freq, first, f_probe, vc, cpu, points
 
 
 # MODEL RUN
@@ -118,7 +119,7 @@ def main():
     print(f"band = {band}")
     print(f"vc_preset_v = {vc0:.4f}")
 
-    freq, first, f_probe, vc, runs = transistor_step(header, cells, vdd, band, vc0, slope, workdir)
+    freq, first, f_probe, vc, runs, points = transistor_step(header, cells, vdd, band, vc0, slope, workdir)
     cpu.update(runs)
     model = model_step(params, band, len(freq), first)
     error, worst = step_error(freq, model, first, (N_TO - N_FROM) * F_REF)
@@ -131,6 +132,7 @@ def main():
     print("# model:       " + " ".join(f"{f / 1e6:.2f}" for f in model[first:]))
     print(f"worst_cycle = {worst - first}")
     print(f"step_error_pct = {error:.2f}")
+    lock.print_operating_points(points)
     for run, seconds in cpu.items():
         print(f"cpu_{run}_s = {seconds:.0f}")
     print(f"cpu_s = {sum(cpu.values()):.0f}")

@@ -274,7 +274,7 @@ OPERATING_POINTS = ["optran 1 0 0 100n 10u 0", "optran 1 1 1 100n 10u 0", "optra
 
 
 def run_whole(deck, workdir, name):
-    """Run a deck from transistor_deck; CPU seconds of every attempt."""
+    """Run a deck from transistor_deck; CPU seconds of every attempt, and its operating point's figures."""
     before = os.times()
     for attempt, line in enumerate(OPERATING_POINTS):
         try:
@@ -287,7 +287,68 @@ def run_whole(deck, workdir, name):
             log.rename(log.with_suffix(f".op{attempt}.log"))
             print(f"# {name}: transient operating point failed, solved again with {OPERATING_POINTS[attempt + 1]}")
     after = os.times()
-    return after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return cpu, operating_point(workdir, name)
+
+
+# OPERATING POINT CHECK
+# The operating point of the whole deck, with the ring off, once settled with the current source's
+# resistor string tens of volts outside the rails and 9 mA through it. The first time point of every
+# run that solves it is kept, and the current source's nodes there are checked against the rails.
+OP_DATA = "op_nodes.txt"
+
+
+def subckt_nodes(text, name):
+    """Ports and inner nodes of one subcircuit of a netlist."""
+    ports, inner, inside = [], set(), False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].upper() in "XM":
+            positional = [word for word in words[1:] if "=" not in word]
+            inner.update(positional[:-1])
+        elif inside and words[0][0].upper() in "CR":
+            inner.update(words[1:3])
+    if not ports:
+        raise SimulationError(f"no subcircuit {name} in the deck's cells")
+    return ports, sorted(inner - set(ports))
+
+
+def current_source_probes(cells):
+    """Vectors of vring and the current source's inner nodes in the whole deck."""
+    _, inner = subckt_nodes(cells, "vco_ctrl")
+    return ["v(xpll.vring)"] + [f"v(xpll.xctrl.{node})" for node in inner]
+
+
+def operating_point(workdir, name):
+    """Supply current (mA) and the worst excursion (mV) of a current source node beyond a rail.
+
+    The first row of the run's probe file is the operating point.
+    """
+    path = Path(workdir) / OP_DATA
+    kept = path.with_name(f"{name}_op.txt")
+    path.replace(kept)
+    data = {key.lower(): vector for key, vector in spice.table(kept).items()}
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    probes = [key for key in data if key.startswith("v(")]
+    excursion = {probe: max(data[probe][0] - vdd, -data[probe][0]) for probe in probes}
+    worst = max(excursion, key=excursion.get)
+    return {"supply_ma": 1e3 * abs(data["i(vdd)"][0]), "rail_mv": 1e3 * excursion[worst], "node": worst}
+
+
+def print_operating_points(points):
+    """Figures of the operating points of the whole-deck runs, worst over the runs."""
+    for name, point in points.items():
+        print(f"# {name} operating point: {point['supply_ma']:.3f} mA, worst node {point['node']} "
+              f"{point['rail_mv']:.1f} mV beyond a rail")
+    print(f"op_supply_ma = {max(point['supply_ma'] for point in points.values()):.3f}")
+    print(f"op_rail_mv = {max(point['rail_mv'] for point in points.values()):.1f}")
 
 
 def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=None):
@@ -296,6 +357,7 @@ def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=N
     t_close None keeps the loop open.
     """
     vint = start[0]
+    probes = current_source_probes(cells)
     return f"""CLODRA lock bench: every block at 800 MHz
 .include {header}
 .include {TOP}
@@ -328,12 +390,14 @@ Vhold_vc hold_vc 0 pwl(0 0 {RING_ON - 0.4e-9} 0 {RING_ON - 0.3e-9} 1 {RING_ON + 
 {LOCK_INV}
 
 .save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vc) v(xpll.vint)
+.save {" ".join(probes)}
 .control
 {CONTROL_SETUP}
 * Gmin and source stepping fail on the whole deck at ff and cost about 20 s there, so a failed Newton
 * goes straight to the transient operating point, which takes about 30 s with the ring off.
 {OPERATING_POINTS[0]}
 {control}
+wrdata {OP_DATA} i(vdd) {" ".join(probes)}
 .endc
 .end
 """
@@ -558,7 +622,7 @@ def main():
         print(f"note: behavioural blocks: {', '.join(behavioural)}")
     labels = run_labels(extracted_cells(cells), behavioural)
     (workdir / "labels.txt").write_text("\n".join(labels) + "\n")
-    cpu = {}
+    cpu, points = {}, {}
 
     # tuning and preset
     def run_point(band, frac):
@@ -579,7 +643,7 @@ def main():
     # open-loop probe on transistors, which sets the behavioural curve's offset
     control = f"tran 10p {PROBE_STOP} 0 25p\nwrdata probe.txt v(clk_out) v(xpll.vint)"
     deck = transistor_deck(header, cells, vdd, band, (vc0, vc0), None, control)
-    cpu["probe"] = run_whole(deck, workdir, "probe")
+    cpu["probe"], points["probe"] = run_whole(deck, workdir, "probe")
     probe = spice.table(workdir / "probe.txt")
     preset_error = abs(probe["v(xpll.vint)"][0] - vc0)
     if preset_error > PRESET_TOLERANCE:
@@ -603,7 +667,7 @@ def main():
     lag = static + HOLD_STEP
     t_stop = HOLD_STOP + (HOLD_CYCLES + 4) / F_REF + 3e-9
     deck = transistor_deck(header, cells, vdd, band, (vint, vbuf), t_stop, hold_run_control(vdd, lag, t_stop))
-    cpu["hold"] = run_whole(deck, workdir, "hold")
+    cpu["hold"], points["hold"] = run_whole(deck, workdir, "hold")
     t_close = hold_close(parse_placement((workdir / "hold.log").read_text()))
     hold_data = spice.table(workdir / "hold.txt")
     hold, hold_ref, hold_offsets = hold_figures(hold_data, vdd, static, t_close)
@@ -624,6 +688,7 @@ def main():
     else:
         print(f"power_mw = {hold['power_mw']:.3f}")
     print(f"f_out_mhz = {hold['f_out_mhz']:.3f}")
+    print_operating_points(points)
     for run, seconds in cpu.items():
         print(f"cpu_{run}_s = {seconds:.0f}")
     print(f"cpu_s = {sum(cpu.values()):.0f}")

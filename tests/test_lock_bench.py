@@ -108,19 +108,57 @@ def test_hold_close_refuses_a_wrong_fb_period():
         lock.hold_close(placement)
 
 
+OP_TABLE = """time i(vdd) v(xpll.vring) v(xpll.xctrl.sv) v(xpll.xctrl.y)
+0 -6.5e-4 0.51 {sv} 0.98
+1e-11 -6.6e-4 0.52 0.60 0.98
+"""
+
+
 def test_whole_deck_solved_again_after_a_failed_transient_operating_point(tmp_path, monkeypatch):
     decks = []
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
     def fake_run(deck, folder, name, fail_with=["Error: Transient op failed, timestep too small"]):
         decks.append(deck)
         if fail_with:
             (Path(folder) / f"{name}.log").write_text(fail_with.pop())
             raise SimulationError("op")
+        (Path(folder) / lock.OP_DATA).write_text(OP_TABLE.format(sv=0.61))
 
     monkeypatch.setattr(lock.spice, "run", fake_run)
-    lock.run_whole(f"x\n{lock.OPERATING_POINTS[0]}\ny", tmp_path, "probe")
+    _, point = lock.run_whole(f"x\n{lock.OPERATING_POINTS[0]}\ny", tmp_path, "probe")
     assert [lock.OPERATING_POINTS[k] in deck for k, deck in enumerate(decks)] == [True, True]
     assert (tmp_path / "probe.op0.log").is_file()
+    assert (tmp_path / "probe_op.txt").is_file()
+    assert point["supply_ma"] == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("sv, node, excursion", [(94.1, "v(xpll.xctrl.sv)", 92300), (-0.68, "v(xpll.xctrl.sv)", 680),
+                                                 (0.61, "v(xpll.vring)", -510)])
+def test_operating_point_reads_the_first_row_against_the_rails(tmp_path, monkeypatch, sv, node, excursion):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / lock.OP_DATA).write_text(OP_TABLE.format(sv=sv))
+    point = lock.operating_point(tmp_path, "hold")
+    assert point["node"] == node
+    assert point["rail_mv"] == pytest.approx(excursion)
+
+
+def test_current_source_probes_name_the_inner_nodes_of_the_deck_cells():
+    cells = """.subckt other a b
+R1 a n1 1k
+.ends other
+.subckt vco_ctrl vc en ib vring vdd vss
+XMV v vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=6 ; comment sr
+XRV1 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
+* XMX q q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15
+Cwire_v v vss 5f
+.ends vco_ctrl
+"""
+    assert lock.current_source_probes(cells) == ["v(xpll.vring)", "v(xpll.xctrl.sr)", "v(xpll.xctrl.sv)",
+                                                 "v(xpll.xctrl.v)"]
+    with pytest.raises(SimulationError, match="no subcircuit"):
+        lock.current_source_probes(".subckt other a b\n.ends other\n")
 
 
 def failing_run(log_text):

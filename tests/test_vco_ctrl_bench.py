@@ -135,3 +135,72 @@ def test_segments_read_each_window(tmp_path):
     path.write_text("time v(clk)\n0 0\n1e-9 garbled\n")
     with pytest.raises(ValueError):
         vco_ctrl.segments(path, 1, 1.8)
+
+
+# BAND TOPS
+
+def held_table(vds_a, vdsat_a, vds_b, vdsat_b, current):
+    return {"i(vring)": [current],
+            "@m.xctrl.xma.mnfet[vds]": [vds_a], "@m.xctrl.xma.mnfet[vdsat]": [vdsat_a],
+            "@m.xctrl.xmb.mpfet[vds]": [vds_b], "@m.xctrl.xmb.mpfet[vdsat]": [vdsat_b]}
+
+
+def test_worst_margins_name_the_point_of_each_device():
+    devices = [("xma", "nfet"), ("xmb", "pfet")]
+    cold = held_table(0.40, 0.10, -0.12, -0.20, -1.1e-3)
+    hot = held_table(0.20, 0.15, -0.30, -0.18, -0.9e-3)
+    for order in ([((-40.0, 11), cold), ((125.0, 3), hot)], [((125.0, 3), hot), ((-40.0, 11), cold)]):
+        found, where = vco_ctrl.worst_margins(dict(order), devices)
+        assert found["xma"] == pytest.approx(0.05)
+        assert where["xma"] == (125.0, 3)
+        assert found["xmb"] == pytest.approx(-0.08)
+        assert where["xmb"] == (-40.0, 11)
+    with pytest.raises(ValueError, match="no band top"):
+        vco_ctrl.worst_margins({}, devices)
+
+
+def test_current_ratios_compare_the_held_and_running_currents():
+    tables = {(-40.0, 11): held_table(0.4, 0.1, -0.4, -0.1, -1.0e-3), (125.0, 0): held_table(0.4, 0.1, -0.4, -0.1, -4e-4)}
+    heads = {(-40.0, 11): (520.0, -5e-4, 1.49), (125.0, 0): (1100.0, -8e-4, 1.3)}
+    ratios = vco_ctrl.current_ratios(tables, heads)
+    assert ratios[(-40.0, 11)] == pytest.approx(2.0)
+    assert ratios[(125.0, 0)] == pytest.approx(0.5)
+    with pytest.raises(ValueError, match="no ring current"):
+        vco_ctrl.current_ratios(tables, {**heads, (125.0, 0): (1100.0, 0.0, 1.3)})
+
+
+def test_check_temperature_wants_exactly_the_end_temperatures():
+    log = "Doing analysis at TEMP = -40.000000\nDoing analysis at TEMP = 125.000000\n"
+    vco_ctrl.check_temperature("heads", log, -40.0, 125.0)
+    with pytest.raises(SystemExit, match="not"):
+        vco_ctrl.check_temperature("heads", log, -40.0)
+    with pytest.raises(SystemExit, match="not"):
+        vco_ctrl.check_temperature("heads", "no analysis", 27.0)
+
+
+def test_heads_deck_holds_each_band_top_at_its_temperature(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = vco_ctrl.heads_deck(1.71, {(125.0, 2): 1.3, (-40.0, 11): 1.49431}, [("xmov", "pfet")], tmp_path)
+    lines = deck.splitlines()
+    assert f"alter Vvc dc = {0.67 * 1.71:.5f}" in lines
+    cold = lines.index("option temp=-40")
+    assert lines[cold + 1] == "alter Vring dc = 1.49431"
+    assert str(tmp_path / "heads_-40_11.dat") in lines[cold + 3]
+    hot = lines.index("option temp=125")
+    assert hot > cold and lines[hot + 1] == "alter Vring dc = 1.30000"
+    assert "@m.xctrl.xmov.mpfet[vdsat]" in lines[hot + 3]
+
+
+def test_segments_read_a_slow_band_over_fewer_edges(tmp_path):
+    segment, window = vco_ctrl.HEAD_SEGMENT_NS, vco_ctrl.HEAD_WINDOW_NS
+    t = np.arange(0, vco_ctrl.START_NS + segment, 0.005) * 1e-9
+    clk = np.where(np.sin(2 * np.pi * 250e6 * t) > 0, 1.8, 0.0)
+    vring = 1.5 + 0.05 * np.sin(2 * np.pi * 250e6 * t)
+    path = write_wrdata(tmp_path / "slow.dat", {"time": t, "v(clk)": clk, "v(vring)": vring,
+                                                 "i(Vprobe)": np.full_like(t, -1.1e-3)})
+    found = vco_ctrl.segments(path, 2, 1.8, segment, window, vco_ctrl.HEAD_EDGES)
+    assert found[1][0] == pytest.approx(250, rel=2e-3)
+    assert found[1][2] == pytest.approx(1.5, abs=1e-3)
+    with pytest.raises(SystemExit, match="edges"):
+        vco_ctrl.segments(path, 2, 1.8)

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""Operating point of the whole transistor deck with the ring off, at three band and preset points."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import lock  # noqa: E402
+from model import bandplan  # noqa: E402
+
+# fastest band at the top preset, the middle, and the slowest at the bottom
+POINTS = [(0, bandplan.TOP_FRACTION), (8, 0.47), (15, bandplan.BOTTOM_FRACTION)]
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = lock.netlist_text(os.environ.get("SIGNOFF_NETLIST"), [])
+    cpu, points = {}, {}
+    for band, fraction in POINTS:
+        name = f"op_b{band:02d}"
+        deck = lock.transistor_deck(header, cells, vdd, band, (fraction * vdd, fraction * vdd), None, "op")
+        cpu[name], points[name] = lock.run_whole(deck, workdir, name)
+    lock.print_operating_points(points)
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
+
+
+if __name__ == "__main__":
+    main()

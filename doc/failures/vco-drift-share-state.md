@@ -21,12 +21,18 @@ The lock bench at tt, ss and ff and the current source and oscillator benches, w
 the bias and not from an operating point of the whole deck, met their rows on the same design.
 
 ## Cause
-The share's loop of Mc1 and Mc2, with the triode NMOS beside its poly, has more than one state that the
-operating point can land in, and the transient operating point of the whole deck found a wrong one. With
-the kick filter it settled with about 9 mA through the share. The states were not traced device by device.
+The share was not the cause. A sweep made for the design review, with the share's loop broken at
+Mc2's gate and the bias feeding ib, found one state besides the zero state that the kick removes, at
+ss, ss_low_rc and tt, on this design and on the one before it; it was not rerun here. The wrong state
+was in the V-I converter. With en low, Mve was
+open and the resistor string carried no current, so nothing set its voltage. The kit's xhigh_po model
+turns negative beyond about 4.9 V across the quarter part, and the same review's cut-down probe deck
+settled with svx at -17.1 V, sr at +94.1 V and about 9 mA through the part. The repairs tried here are
+in the failure note vco-xhigh-po-string.
 
 ## Fix
 The current source went back to its design before the drift work, and the search's guard back to 6.5%
-(commit b8dc046), since the 4.5% guard needs the drift design. The drift design stays as a candidate. It
-needs a share whose loop has a single state, shown by an operating point of the whole deck at every corner
-before a merge, and then the agreement bench at every corner.
+(commit b8dc046). The drift design's share then came back with a V-I resistor of high_po only and a
+PMOS that ties the string to vdd while en is low, and the lock and agreement benches check the
+current source's nodes at every whole-deck operating point (failure notes vco-xhigh-po-string and
+vco-drift-mended-guard).
