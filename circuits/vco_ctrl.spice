@@ -23,9 +23,10 @@ XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * The kick carries the noise of ib and of the bias core into y, about 4% of the current noise at 1 MHz.
 * Long kick devices and 20 pF on pq put a pole below 1 MHz on that path, with no change at DC. The
 * capacitor is an NMOS gate to vss, because a PMOS gate to vdd there stopped the current source
-* bench's tuning run at ss with a time step too small.
-XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; low gm, lower pole on pq
-XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
+* bench's tuning run at ss with a time step too small. At W = 4 um the diode left Mq 43 mV of
+* headroom at ss_low_rc, and an lvt pair cost 1.6 dB of noise at ss.
+XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58            ; low gm, lower pole on pq
+XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58        ; start kick
 XCPQ vss pq vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; gate capacitor, about 20 pF
 XMPY y s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; share / 3
 XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=55 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, weak inversion
@@ -52,14 +53,16 @@ XMKU k vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps
 XMST y k vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * V-I CONVERTER
-* Mvt ties the string to vdd while en is low, because a floating string let the whole deck's operating
-* point settle with the string above vdd.
+* Mvt ties the string and Mvh the mirror's gate to vdd while en is low. A floating string let the whole
+* deck's operating point settle with the string above vdd, and with the string tied, leakage through Mv
+* lifted v 14 mV over vdd at ss_low_rc.
 XMV v vc sv vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low VGS for headroom
 XRV1 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75                                     ; three in parallel, about 1.9 kOhm
 XRV2 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 XRV3 sv sr vss sky130_fd_pr__res_high_po w=0.35 l=4.75
 XMVE sr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMVT sr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVH v en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDV v v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMOV vring v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x branch
 

@@ -17,6 +17,8 @@ DC sweep of vc from 0.4 to 1.3 V on the bias block and vco_ctrl with vring held 
 | enable moved to Mv's gate (transmission gate and pull-down), string tied to vss | DC sweep of vc | normal up to vc = 0.8 V, then sv = 7021 V and svx = -15 V from vc = 0.9 V on |
 | enable moved to Mv's gate, the string all high_po | DC sweep, probe `op` | normal over the sweep, string at vss in the `op` |
 | Mve at the foot, string all high_po, a PMOS tie to vdd while en is low | probe `op` | string at vdd, supply 0.714 mA |
+| the same | deck_op bench at ss_low_rc | v, the mirror's gate, 6.2 and 14.1 mV over vdd in bands 0 and 8 |
+| the same with a second PMOS tying v to vdd while en is low | deck_op bench at ss_low_rc | no node beyond a rail, supply 0.87 to 0.91 mA |
 
 ## Cause
 The kit's xhigh_po model bends its body resistance by a fitted square root of the voltage across it,
@@ -28,8 +30,9 @@ point. A string that floats while en is low, as the one with Mve at its foot did
 voltage at all, so the operating point placed it where the solver left it.
 
 ## Fix
-The V-I resistor is high_po only, as before the drift work, and Mvt ties the string to vdd while en is
-low. The share keeps the drift design's triode NMOS and the kick filter. The xhigh_po part's slope is
+The V-I resistor is high_po only, as before the drift work. Mvt ties the string and Mvh the mirror's
+gate to vdd while en is low, since with the string tied the leakage of Mv (lvt, 120 um wide) lifted v
+over vdd. The share keeps the drift design's triode NMOS and the kick filter. The xhigh_po part's slope is
 not replaced. The lock and agreement benches now print the supply current and the worst node of the
 current source beyond a rail at every whole-deck operating point, with rows on both, and the crossings
 run the same check on a bench of their own (deck_op).
