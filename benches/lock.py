@@ -348,7 +348,8 @@ def print_operating_points(points):
         print(f"# {name} operating point: {point['supply_ma']:.3f} mA, worst node {point['node']} "
               f"{point['rail_mv']:.1f} mV beyond a rail")
     print(f"op_supply_ma = {max(point['supply_ma'] for point in points.values()):.3f}")
-    print(f"op_rail_mv = {max(point['rail_mv'] for point in points.values()):.1f}")
+    # a node at a rail can read -0.0
+    print(f"op_rail_mv = {round(max(point['rail_mv'] for point in points.values()), 1) + 0.0:.1f}")
 
 
 def transistor_deck(header, cells, vdd, band, start, t_close, control, modulus=None):

@@ -96,6 +96,18 @@ bias does and reaches vring through the switch Mse, which opens while en is low.
 carries 5 pF on y, since Mc1 runs at about 100 uA, and a start circuit (Msn, Mkd, Mst) charges y while
 the bias runs and the share does not.
 
+The share's poly has a long NMOS in triode beside it (Mcg). The poly's part of the share's fall scales
+as 1/R over the resistor corners and the NMOS's part does not, so the share swings less with the poly
+sheet, and the NMOS adds swing at ff and 1.89 V, where the ring's slow points speed up most when hot.
+The kick from ib passes a long PMOS mirror with 20 pF on its gate, a pole below 1 MHz for the bias's
+noise. While en is low, Mve opens the V-I resistor's foot and two small PMOS switches tie the resistor
+(Mvt) and the mirror's gate (Mvh) to vdd, so that no node of the converter floats. An earlier form of
+this design put a quarter of the V-I resistor in xhigh_po, whose kit model turns negative beyond about
+4.9 V across the part, and the whole deck's operating point settled with tens of volts across it
+(failure notes vco-drift-share-state and vco-xhigh-po-string). The lock and agreement benches print the
+supply current and the worst node of the current source beyond a rail at each whole-deck operating
+point, with rows on both, and the crossings run the same check on the deck_op bench.
+
 This replaced a single mirror of standard PMOS at 10:1 whose diode needed 1.19 V of source-gate voltage
 at ss and -40 °C. That left 6 to 26 mV of Vds on Mc2 against 132 to 314 mV of Vdsat, and Mpy left
 saturation above 0.57 vdd (the design review, U8). The 10:1 ratio also multiplied the diode's and the
@@ -115,6 +127,9 @@ The current source bench (benches/vco_ctrl.py) measures both concerns at each co
 - DC sweeps of vc over 0.28 to 0.67 vdd at -40 °C, 125 °C and the corner's own temperature read Vds and
   Vdsat of every device of the share and the V-I converter. Enable switches, matching dummies, the start
   circuit and gate capacitors are left out. The output devices, which drive vring, are read at the 800 MHz point.
+- Two transients step all sixteen bands at 0.67 vdd at -40 and 125 °C and read the running ring's
+  current and mean vring. Operating points with vring held there read every device, the output mirrors
+  included, for the row vco_ctrl_top_headroom.
 
 | Figure (current source bench, extracted ring, `signoff sim` on the circuit of commit 7593627) | tt | ss | ff |
 |---|---|---|---|
