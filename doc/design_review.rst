@@ -6,7 +6,7 @@ first review gave R1 to R11 and changed the architecture. The second review gave
 were then checked against the design by the shortest simulation that shows each, where the part
 exists. A third review, after the first loop closed on transistors, gave T1 to T11, and a fourth, of the drawn
 ring and the logic, gave U1 to U16. A fifth, of the whole IP at the crossings of the specification's
-ranges, gave V1 to V7 on the analog side. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
+ranges, gave V1 to V7 on the analog side, and V8 came from tracing one of its failures. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
 names the row of the pending list that holds it.
 
 First review
@@ -455,30 +455,32 @@ merged design unless a failure note names another run.
      - serious
      - At ss_low_rc and -40 C the current source's output mirrors were in triode at the band tops,
        and the headroom row left them out.
-     - Not fixed. A row over every device at each band's top, with vring set by the running ring,
-       was built and read -33 to -59 mV at ss_low_rc. Wider mirrors cost the noise row, and wider ring
-       pull-ups cost the drift at ff or the gain at slow_cold. The extended row was taken back with
-       the drift design (V4).
-     - Failure notes vco-ctrl-output-headroom and ring-pullup-headroom; the current source bench's
-       row vco_ctrl_headroom still leaves the output devices out.
+     - Not fixed. The row over every device at each band's top, with vring set by the running ring,
+       is back as a row of its own (vco_ctrl_top_headroom) and is met at tt, ss and ff and at three
+       crossings. At ss_low_rc it reads -36.3 mV (Mos at -40 C). Wider mirrors cost the noise row,
+       wider ring pull-ups the drift or the gain, and a fixed copy of ib taken off the share's diode
+       moves 800 MHz at slow_cold into band 0 at every size.
+     - Current source bench row vco_ctrl_top_headroom at every corner and crossing; ss_low_rc is
+       listed (failure notes vco-ctrl-output-headroom and ring-pullup-headroom).
    * - V3
      - blocking
      - At ss_low_rc and -40 C the searches for 400/450 and 450/500 MHz end in no_band, since band
        11's span of 1.439 is short of the 1.473 that g = 6.5% needs.
-     - Not fixed. A guard of 4.5% cleared it (17.2 to 21.5 MHz of margin) with the logic's cases and
-       tests moved to it, but it needs the drift design of V4, so both were taken back.
-     - Listed (crossings:spec:vco_search_margin_temp); failure notes rtl-guard-old-thresholds,
-       rtl-guard-drift-row and vco-drift-share-state.
+     - The drift design's share (a triode NMOS beside its poly) with a V-I resistor of high_po only
+       widens the slow bands there, so the 6.5% guard holds them (15.0 MHz of margin at ss_low_rc).
+       The 4.5% guard needs a drift of 3.5%, which this design misses at ff (4.58%) and ss_low_rc
+       (3.64%), so the guard stays at 6.5%.
+     - Oscillator bench rows vco_search_margin_temp and band_low_guard at every corner and crossing
+       (failure notes vco-drift-mended-guard and rtl-guard-drift-row).
    * - V4
      - serious
      - At ff_high_rc the band bottoms drift up to 7.4% from -40 C to 125 C, because the CTAT share's
        swing scales as 1/R_poly while the ring's speed-up does not.
-     - Not fixed. A triode NMOS beside the share's poly and a quarter of the V-I resistor in
-       xhigh_po held the drift within 3.5% at every corner and crossing, but the share then settled
-       in a wrong state in the operating point of the whole deck (810 MHz in the 400 MHz band at ss),
-       so it was taken back.
-     - Listed (crossings:spec:vco_drift_band and vco_gain_high); failure notes
-       vco-drift-resistor-corner and vco-drift-share-state.
+     - A triode NMOS beside the share's poly, whose part of the swing does not scale with the poly.
+       The drift is at most 4.58% (ff) over tt, ss, ff and the crossings, 3.01% at ff_high_rc. K_vco
+       in the 800 MHz band still reads over 520 MHz/V at ff_high_rc and slow_cold.
+     - Oscillator bench row vco_drift_band at every corner and crossing; vco_gain_high at the
+       crossings is listed (failure notes vco-drift-resistor-corner and vco-drift-mended-guard).
    * - V5
      - serious
      - The pump, ramp pump, OTA and filter benches took their bias from an ideal 10 uA source.
@@ -491,9 +493,10 @@ merged design unless a failure note names another run.
    * - V6
      - minor
      - vco_ctrl_noise at ss reads about -98.2 dBc/Hz against -100.
-     - Not fixed. A filter on the kick path from ib (long devices and 20 pF) cut the noise at tt by
-       about 2% on the drift design and left with it. Degeneration was not tried, since V2 leaves no
-       headroom for it.
+     - Not fixed. The filter on the kick path from ib (long devices and 20 pF) is back with the drift
+       design and holds tt at -100.04 dBc/Hz. At ss the search now takes band 0 for 800 MHz, where
+       the ring's d f / d I is 9.9e11 Hz/A, and the row reads -97.2 dBc/Hz. Degeneration was not
+       tried, since V2 leaves no headroom for it.
      - Current source bench row vco_ctrl_noise at every corner; ss is listed (failure note
        vco-ctrl-noise).
    * - V7
@@ -503,3 +506,15 @@ merged design unless a failure note names another run.
        gm/ID, as first proposed, missed the sink row at ss.
      - OTA rows at every corner and crossing; jitter bench by source (failure note
        ota-mirror-flicker).
+   * - V8
+     - blocking
+     - With en low the V-I resistor's string carried no current and floated. On the drift design
+       with a quarter of the string in xhigh_po, whose kit model turns negative beyond about 4.9 V,
+       the agreement bench's whole-deck operating point at ss settled with 111 V across that part and
+       9 mA through it, and the probe ran at 810 MHz in the 400 MHz band.
+     - The string is high_po only, and two PMOS switches tie it and the mirror's gate to vdd while
+       en is low. Clamp diodes on the xhigh_po part broke the operating point of the model bench, and
+       moving the enable to Mv's gate left a DC sweep that jumped to 7 kV.
+     - Rows lock_op_rails, lock_op_supply, agreement_op_rails and agreement_op_supply at tt, ss and
+       ff, and deck_op at the crossings (failure notes vco-drift-share-state and
+       vco-xhigh-po-string).
