@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Operating point of the whole transistor deck with the ring off, at three band and preset points."""
+"""Operating point of the whole transistor deck with the ring off, at two band and preset points."""
 
 import os
 import sys
@@ -11,8 +11,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lock  # noqa: E402
 from model import bandplan  # noqa: E402
 
-# fastest band at the top preset, the middle, and the slowest at the bottom
-POINTS = [(0, bandplan.TOP_FRACTION), (8, 0.47), (15, bandplan.BOTTOM_FRACTION)]
+# The fastest band at the top preset and the middle band at mid-range. Band 15 at the bottom preset
+# was dropped after its transient operating point at ff_high_rc ran past 25 CPU minutes.
+POINTS = [(0, bandplan.TOP_FRACTION), (8, 0.47)]
 
 
 def main():

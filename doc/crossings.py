@@ -63,25 +63,21 @@ CAUSES = {
         "170.5 uA of source and sink at the crossings and at tt, ss and ff."),
     "ota_sink": "The same starved tail as ota_source, mended with it.",
     "vco_gain_high": (
-        "At ff with 1.89 V and -40 C the 800 MHz band is band 2, where vc sits at 0.53 vdd and the gain is "
-        "543 MHz/V. A drift design of the current source brought it to 533 MHz/V and was taken back (failure "
-        "note vco-drift-share-state), and a V-I resistor 6% higher lets slow_cold take band 0 for 800 MHz. "
-        "The row stays on the pending list with its figure."),
-    "vco_drift_band": (
-        "At ff with 1.89 V and high passives a band's bottom moves by 7.4% from -40 to 125 C, because the CTAT "
-        "share's swing scales as 1/R of the poly while the ring's own speed-up does not. A triode NMOS beside "
-        "the share's poly with a quarter of the V-I resistor in xhigh_po held the drift within 3.5% everywhere, "
-        "but the share then settled in a wrong state in the whole deck, so it was taken back (failure notes "
-        "vco-drift-resistor-corner and vco-drift-share-state). Listed as pending."),
-    "vco_search_margin_temp": (
-        "At ss with low passives and -40 C the bands that the search takes for 400/450 MHz (band 11) and 450/500 "
-        "MHz (band 9) miss their bottom checks by 5.6 and 4.3 MHz, so a search for either pair at that "
-        "temperature ends in no_band with the output off. A guard of 4.5% clears it but needs the drift design, "
-        "which was taken back (failure notes vco-crossing-span and rtl-guard-drift-row). Listed as pending."),
+        "K_vco in the 800 MHz band reads over 520 MHz/V at ff_high_rc and slow_cold, where the search takes "
+        "band 2 and band 1 at vc near 0.53 vdd. The drift design's share raised the gain at slow_cold. A V-I "
+        "resistor 4% higher moves 800 MHz at slow_cold into band 0 at 610 MHz/V, and a fixed copy of ib taken "
+        "off the share does the same at every size (failure notes vco-drift-mended-guard and "
+        "vco-ctrl-output-headroom). The row stays on the pending list with its figures."),
     "vco_ctrl_noise": (
         "The current into the ring carries more noise than -100 dBc/Hz allows at the crossings, as at ss in CI. "
         "The row is pending at ss for the same reason (failure note vco-ctrl-noise), and the crossings are "
         "added to that row."),
+    "vco_ctrl_top_headroom": (
+        "At ss with low resistors and -40 C the ring needs about 1.5 V of vring at the top of band 0, and the "
+        "share's output Mos has less than its Vdsat between vring and vdd. Wider mirrors cost the noise row, "
+        "wider ring pull-ups the drift or the gain, and a fixed part taken off the share moves 800 MHz at "
+        "slow_cold into band 0 (failure notes vco-ctrl-output-headroom and ring-pullup-headroom). Listed as "
+        "pending."),
     "cp_ramp_power": (
         "The ramp pump now takes its reference from the bias block, which gives more than 10 uA at the fast "
         "and low-resistor crossings. Both DACs draw their full current in the up state, and no pump gain fits "
