@@ -29,6 +29,13 @@ PFD_WINDOW = (
     "ss_low_rc short. The delay is now an RC from the driven input with a copy of the multiplier's "
     "current alongside (failure note PFD: lock window at the crossings). The PFD bench then gave 4.15 to "
     "5.85 ns over the four crossings and tt, ss and ff.")
+DECK_OP = (
+    "The first form of the deck_op bench also solved band 15 at 0.28 vdd, whose transient operating point at "
+    "ff_high_rc ran past 25 CPU minutes and was stopped, so signoff took no value from the bench at any "
+    "crossing. The bench now solves band 0 at 0.67 vdd and band 8 at 0.47 vdd (failure note "
+    "deck-op-slow-band). Run on its own at the four crossings after this run, it found no node of the "
+    "current source beyond a rail and drew 0.688, 0.921, 0.903 and 0.767 mA at slow_cold, fast_hot, "
+    "ss_low_rc and ff_high_rc.")
 CAUSES = {
     "pfd_window_min": PFD_WINDOW,
     "pfd_window_max": PFD_WINDOW,
@@ -72,6 +79,8 @@ CAUSES = {
         "The current into the ring carries more noise than -100 dBc/Hz allows at the crossings, as at ss in CI. "
         "The row is pending at ss for the same reason (failure note vco-ctrl-noise), and the crossings are "
         "added to that row."),
+    "deck_op_rails": DECK_OP,
+    "deck_op_supply": DECK_OP,
     "vco_ctrl_top_headroom": (
         "At ss with low resistors and -40 C the ring needs about 1.5 V of vring at the top of band 0, and the "
         "share's output Mos has less than its Vdsat between vring and vdd. Wider mirrors cost the noise row, "

@@ -396,10 +396,10 @@ The current into the ring carries more noise than -100 dBc/Hz allows at the cros
 
 The row asks ≤ 10 mV and got nothing at slow_cold, nothing at fast_hot, nothing at ss_low_rc, nothing at ff_high_rc. signoff said: 1 of 4 runs gave no value: at ff_high_rc, the command of bench deck_op exited with 1: model.spice.SimulationError: op_b15: ngspice exited with -15, see /work/main/build/signoff/crossings/spec/deck_op/ff_high_rc/op_b15.log; see build/signoff/crossings/spec/deck_op/ff_high_rc/command.log.
 
-The cause has not been found yet.
+The first form of the deck_op bench also solved band 15 at 0.28 vdd, whose transient operating point at ff_high_rc ran past 25 CPU minutes and was stopped, so signoff took no value from the bench at any crossing. The bench now solves band 0 at 0.67 vdd and band 8 at 0.47 vdd (failure note deck-op-slow-band). Run on its own at the four crossings after this run, it found no node of the current source beyond a rail and drew 0.688, 0.921, 0.903 and 0.767 mA at slow_cold, fast_hot, ss_low_rc and ff_high_rc.
 
 ### deck_op_supply
 
 The row asks ≤ 1.5 mA and got nothing at slow_cold, nothing at fast_hot, nothing at ss_low_rc, nothing at ff_high_rc. signoff said: 1 of 4 runs gave no value: at ff_high_rc, the command of bench deck_op exited with 1: model.spice.SimulationError: op_b15: ngspice exited with -15, see /work/main/build/signoff/crossings/spec/deck_op/ff_high_rc/op_b15.log; see build/signoff/crossings/spec/deck_op/ff_high_rc/command.log.
 
-The cause has not been found yet.
+The first form of the deck_op bench also solved band 15 at 0.28 vdd, whose transient operating point at ff_high_rc ran past 25 CPU minutes and was stopped, so signoff took no value from the bench at any crossing. The bench now solves band 0 at 0.67 vdd and band 8 at 0.47 vdd (failure note deck-op-slow-band). Run on its own at the four crossings after this run, it found no node of the current source beyond a rail and drew 0.688, 0.921, 0.903 and 0.767 mA at slow_cold, fast_hot, ss_low_rc and ff_high_rc.
