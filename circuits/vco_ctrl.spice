@@ -8,40 +8,32 @@ XMBE sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * CTAT SHARE
 * At a fixed current the ring runs faster when hot, by 4 to 40% over -40 to 125 C, and the V-I converter
-* adds 35 to 45 uA as the lvt threshold falls. This share forces the Vgs of a weakly inverted lvt device
-* across a poly resistor and, in parallel, a long NMOS in triode, and falls by about that much when hot.
-* The poly's part of the fall scales as 1/R over the resistor corners and the NMOS's part does not, so the
-* share swings less with the poly sheet than a poly resistor alone. The NMOS swings more at ff and at
-* 1.89 V, where the ring's low-current points speed up most when hot.
+* adds 35 to 45 uA as the lvt threshold falls. Both act like a current offset of about 110 uA at every
+* corner, so this share forces the Vgs of a weakly inverted lvt device across a poly resistor and falls
+* by about that much when hot. Vgs and the poly both rise at ss and fall at ff, so the share and its
+* slope stay within about 10% over process.
 * Mc1 takes a third of the share back through Mpy, so the share biases itself and the noise of ib reaches
 * it only through the small kick from Mpk, which also starts the loop. The share has its own lvt mirror,
 * because a standard PMOS diode left Mc2 and Mv no drain voltage at ss and -40 C.
 * The share runs whenever the bias does, so that it has settled when en rises. Mse keeps it out of the
-* ring while en is low, and costs the output about 14 mV.
+* ring while en is low, and costs the output about 20 mV.
 XMQ pq ib sq vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; ib / 4
 XMQE sq vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The kick carries the noise of ib and of the bias core into y, about 4% of the current noise at 1 MHz.
-* Long kick devices and 20 pF on pq put a pole below 1 MHz on that path, with no change at DC. The
-* capacitor is an NMOS gate to vss, because a PMOS gate to vdd there stopped the current source
-* bench's tuning run at ss with a time step too small. At W = 4 um the diode left Mq 43 mV of
-* headroom at ss_low_rc, and an lvt pair cost 1.6 dB of noise at ss.
-XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58            ; low gm, lower pole on pq
-XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58        ; start kick
-XCPQ vss pq vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; gate capacitor, about 20 pF
+XMPD pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPK y pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; start kick
 XMPY y s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; share / 3
 XMC1 y ca vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=55 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide, weak inversion
 XMC2 s y ca vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; follower
-XRCP1 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=5.9                                          ; three in parallel, about 2.3 kOhm
-XRCP2 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=5.9
-XRCP3 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=5.9
-XMCG ca vdd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78        ; triode, a quarter of the swing
+XRCP1 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.7                                         ; three in parallel, about 1.9 kOhm
+XRCP2 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.7
+XRCP3 ca cm vss sky130_fd_pr__res_high_po w=0.35 l=4.7
 XMCE cm vdd vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58       ; always on, its mobility adds slope
 * Mc1 carries about 100 uA, so the loop of Mc1 and Mc2 needs 5 pF on y against the pole of Mc1's gate;
 * with 32 fF the share rang down by a fifth under the ring's ripple at ff.
 XCY vss y vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58         ; gate capacitor
 XMDS s s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=9 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMOS so s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.35 m=18 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2 x share
-XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; about 14 mV at 450 uA
+XMSE so enb vring vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; about 20 mV at 450 uA
 
 * SHARE START
 * The kick alone needs some 400 ns to charge y. While the bias runs and the share does not, Mkd pulls k low
