@@ -456,31 +456,31 @@ merged design unless a failure note names another run.
      - At ss_low_rc and -40 C the current source's output mirrors were in triode at the band tops,
        and the headroom row left them out.
      - Not fixed. The row over every device at each band's top, with vring set by the running ring,
-       is back as a row of its own (vco_ctrl_top_headroom) and is met at tt, ss and ff and at three
-       crossings. At ss_low_rc it reads -36.3 mV (Mos at -40 C). Wider mirrors cost the noise row,
-       wider ring pull-ups the drift or the gain, and a fixed copy of ib taken off the share's diode
-       moves 800 MHz at slow_cold into band 0 at every size.
-     - Current source bench row vco_ctrl_top_headroom at every corner and crossing; ss_low_rc is
-       listed (failure notes vco-ctrl-output-headroom and ring-pullup-headroom).
+       is back as a row of its own (vco_ctrl_top_headroom). On the present circuit it reads 34.0 mV
+       at ss and slow_cold and -59.5 mV at ss_low_rc. Wider mirrors cost the noise row, wider ring
+       pull-ups the drift or the gain, and a fixed copy of ib taken off the share's diode moves
+       800 MHz at slow_cold into band 0 at every size.
+     - Current source bench row vco_ctrl_top_headroom at every corner and crossing; ss and the
+       crossings are listed (failure notes vco-ctrl-output-headroom and ring-pullup-headroom).
    * - V3
      - blocking
      - At ss_low_rc and -40 C the searches for 400/450 and 450/500 MHz end in no_band, since band
        11's span of 1.439 is short of the 1.473 that g = 6.5% needs.
-     - The drift design's share (a triode NMOS beside its poly) with a V-I resistor of high_po only
-       widens the slow bands there, so the 6.5% guard holds them (15.0 MHz of margin at ss_low_rc).
-       The 4.5% guard needs a drift of 3.5%, which this design misses at ff (4.58%) and ss_low_rc
-       (3.64%), so the guard stays at 6.5%.
-     - Oscillator bench rows vco_search_margin_temp and band_low_guard at every corner and crossing
-       (failure notes vco-drift-mended-guard and rtl-guard-drift-row).
+     - Not fixed. The drift design's share with a V-I resistor of high_po only cleared it with the
+       6.5% guard (15.0 MHz at ss_low_rc), but took band 0 for 800 MHz at ss at 583.9 MHz/V in CI
+       and was taken back. The 4.5% guard needs a drift of 3.5%, which that design missed at ff
+       (4.58%) and ss_low_rc (3.64%).
+     - Listed (crossings:spec:vco_search_margin_temp); failure notes rtl-guard-drift-row and
+       vco-drift-mended-guard.
    * - V4
      - serious
      - At ff_high_rc the band bottoms drift up to 7.4% from -40 C to 125 C, because the CTAT share's
        swing scales as 1/R_poly while the ring's speed-up does not.
-     - A triode NMOS beside the share's poly, whose part of the swing does not scale with the poly.
-       The drift is at most 4.58% (ff) over tt, ss, ff and the crossings, 3.01% at ff_high_rc. K_vco
-       in the 800 MHz band still reads over 520 MHz/V at ff_high_rc and slow_cold.
-     - Oscillator bench row vco_drift_band at every corner and crossing; vco_gain_high at the
-       crossings is listed (failure notes vco-drift-resistor-corner and vco-drift-mended-guard).
+     - Not fixed. A triode NMOS beside the share's poly held the drift to 4.58% at most over tt,
+       ss, ff and the crossings (3.01% at ff_high_rc), but the same design missed vco_gain_high at
+       ss and was taken back.
+     - Listed (crossings:spec:vco_drift_band and vco_gain_high); failure notes
+       vco-drift-resistor-corner and vco-drift-mended-guard.
    * - V5
      - serious
      - The pump, ramp pump, OTA and filter benches took their bias from an ideal 10 uA source.
@@ -493,10 +493,9 @@ merged design unless a failure note names another run.
    * - V6
      - minor
      - vco_ctrl_noise at ss reads about -98.2 dBc/Hz against -100.
-     - Not fixed. The filter on the kick path from ib (long devices and 20 pF) is back with the drift
-       design and holds tt at -100.04 dBc/Hz. At ss the search now takes band 0 for 800 MHz, where
-       the ring's d f / d I is 9.9e11 Hz/A, and the row reads -97.2 dBc/Hz. Degeneration was not
-       tried, since V2 leaves no headroom for it.
+     - Not fixed. A filter on the kick path from ib held tt at -100.04 dBc/Hz on the drift design,
+       where ss took band 0 and read -97.2, and left with that design. Degeneration was not tried,
+       since V2 leaves no headroom for it.
      - Current source bench row vco_ctrl_noise at every corner; ss is listed (failure note
        vco-ctrl-noise).
    * - V7

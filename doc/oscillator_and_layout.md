@@ -96,17 +96,16 @@ bias does and reaches vring through the switch Mse, which opens while en is low.
 carries 5 pF on y, since Mc1 runs at about 100 uA, and a start circuit (Msn, Mkd, Mst) charges y while
 the bias runs and the share does not.
 
-The share's poly has a long NMOS in triode beside it (Mcg). The poly's part of the share's fall scales
-as 1/R over the resistor corners and the NMOS's part does not, so the share swings less with the poly
-sheet, and the NMOS adds swing at ff and 1.89 V, where the ring's slow points speed up most when hot.
-The kick from ib passes a long PMOS mirror with 20 pF on its gate, a pole below 1 MHz for the bias's
-noise. While en is low, Mve opens the V-I resistor's foot and two small PMOS switches tie the resistor
-(Mvt) and the mirror's gate (Mvh) to vdd, so that no node of the converter floats. An earlier form of
-this design put a quarter of the V-I resistor in xhigh_po, whose kit model turns negative beyond about
-4.9 V across the part, and the whole deck's operating point settled with tens of volts across it
-(failure notes vco-drift-share-state and vco-xhigh-po-string). The lock and agreement benches print the
-supply current and the worst node of the current source beyond a rail at each whole-deck operating
-point, with rows on both, and the crossings run the same check on the deck_op bench.
+While en is low, Mve opens the V-I resistor's foot and two small PMOS switches tie the resistor (Mvt)
+and the mirror's gate (Mvh) to vdd, so that no node of the converter floats. A floating string let the
+whole deck's operating point settle above vdd, and on a drift design with a quarter of the string in
+xhigh_po, whose kit model turns negative beyond about 4.9 V across the part, with tens of volts across
+it (failure notes vco-drift-share-state and vco-xhigh-po-string). That drift design's share, with a
+string of high_po only, met the drift rows at every corner and crossing with the 6.5% guard, but took
+band 0 for 800 MHz at ss at 583.9 MHz/V and was taken back (failure note vco-drift-mended-guard). The
+lock and agreement benches print the supply current and the worst node of the current source beyond a
+rail at each whole-deck operating point, with rows on both, and the crossings run the same check on
+the deck_op bench.
 
 This replaced a single mirror of standard PMOS at 10:1 whose diode needed 1.19 V of source-gate voltage
 at ss and -40 °C. That left 6 to 26 mV of Vds on Mc2 against 132 to 314 mV of Vdsat, and Mpy left

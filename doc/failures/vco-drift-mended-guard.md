@@ -47,3 +47,12 @@ at tt, ss, ff and every crossing at that guard, among them ss_low_rc (15.0 MHz) 
 (3.01%), which the design before the drift work missed. The 4.5% guard needs a V-I resistor that is
 flat over temperature from a part whose model holds at every operating point, and none of the kit's
 resistors other than xhigh_po falls when hot.
+
+## Taken back
+The clean-clone `.ci/run` of commit 17c41b1, with this design at g = 6.5%, failed. At ss the search
+took band 0 for 800 MHz, since band 1's top no longer reaches the 6.5% guard's reach there, and the
+oscillator bench read vco_gain_high at 583.9 MHz/V against 520, a row that was met before. The
+figures above at g = 6.5% were recomputed from points and did not include the gain at the 800 MHz
+point, so the move was not seen before CI. The share went back to its design before the drift work,
+with the V-I string's ties kept (commit 8862a1f), and the drift and search-margin rows at the
+crossings are listed again.

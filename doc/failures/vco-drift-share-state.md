@@ -32,7 +32,8 @@ in the failure note vco-xhigh-po-string.
 
 ## Fix
 The current source went back to its design before the drift work, and the search's guard back to 6.5%
-(commit b8dc046). The drift design's share then came back with a V-I resistor of high_po only and a
-PMOS that ties the string to vdd while en is low, and the lock and agreement benches check the
-current source's nodes at every whole-deck operating point (failure notes vco-xhigh-po-string and
-vco-drift-mended-guard).
+(commit b8dc046). The drift design's share later came back with a V-I resistor of high_po only and
+was taken back again, because its band plan at ss missed vco_gain_high (failure note
+vco-drift-mended-guard). The present current source keeps two PMOS switches that tie the string and
+the mirror's gate to vdd while en is low, and the lock and agreement benches check the current
+source's nodes at every whole-deck operating point (failure note vco-xhigh-po-string).

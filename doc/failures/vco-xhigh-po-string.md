@@ -32,7 +32,8 @@ voltage at all, so the operating point placed it where the solver left it.
 ## Fix
 The V-I resistor is high_po only, as before the drift work. Mvt ties the string and Mvh the mirror's
 gate to vdd while en is low, since with the string tied the leakage of Mv (lvt, 120 um wide) lifted v
-over vdd. The share keeps the drift design's triode NMOS and the kick filter. The xhigh_po part's slope is
-not replaced. The lock and agreement benches now print the supply current and the worst node of the
+over vdd. The xhigh_po part's slope is not replaced. The drift design's share with this
+string was then taken back as well (failure note vco-drift-mended-guard), and the ties stay on the
+design before the drift work. The lock and agreement benches now print the supply current and the worst node of the
 current source beyond a rail at every whole-deck operating point, with rows on both, and the crossings
 run the same check on a bench of their own (deck_op).
