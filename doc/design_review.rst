@@ -6,7 +6,8 @@ first review gave R1 to R11 and changed the architecture. The second review gave
 were then checked against the design by the shortest simulation that shows each, where the part
 exists. A third review, after the first loop closed on transistors, gave T1 to T11, and a fourth, of the drawn
 ring and the logic, gave U1 to U16. A fifth, of the whole IP at the crossings of the specification's
-ranges, gave V1 to V7 on the analog side, and V8 came from tracing one of its failures. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
+ranges, gave V1 to V7 on the analog side, V8 came from tracing one of its failures, and V9 is a load limit
+at the logic's inputs. The table keeps each finding, its severity, the fix and what covers it now. "Not built yet"
 names the row of the pending list that holds it.
 
 First review
@@ -517,3 +518,9 @@ merged design unless a failure note names another run.
      - Rows lock_op_rails, lock_op_supply, agreement_op_rails and agreement_op_supply at tt, ss and
        ff, and deck_op at the crossings (failure notes vco-drift-share-state and
        vco-xhigh-po-string).
+   * - V9
+     - minor
+     - pol comes unbuffered from the polarity latch, so a route much longer than 10 fF leaves it stuck low
+       and the gain trim does not converge.
+     - The datasheet names the load.
+     - PFD bench at that load only.

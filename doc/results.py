@@ -29,6 +29,14 @@ RUN = {"lock.drift_ps": SETTLING, "lock.start_phase_ps": SETTLING, "lock.phase_e
        "model.phase_margin_deg": "model", "model.ramp_phase_margin_deg": "model",
        "agreement.step_error_pct": "whole deck against the model",
        "jitter.rms_ps": "estimate from the ISF, .noise and the model at bw_lo"}
+# where a row's figure holds, for the rows whose source label alone would claim more
+ROW_NOTES = [
+    "static_phase_error comes from a settling run with a behavioural oscillator and divider, at the settled vint of "
+    "the lock bench's own band. The offset depends on where vc sits in its band, because the pumps' up/down match "
+    "moves with their output voltage, and it is largest near the bottom of the band.",
+    "reference_spur is the ripple on vc from the PFD and pump bench through K_vco. The output's sidebands at the "
+    "reference rate also carry the divider's periodic load on the ring, which that bench leaves out.",
+]
 # the flow's rows come from its own extraction of the routed logic
 BENCH_SOURCE = {"flow": "OpenROAD flow, its own extraction"}
 # benches that hold the drawn ring, which signoff simulates extracted beside the other blocks' schematics
@@ -205,7 +213,7 @@ def main():
     # the runs may have been made in another clone of the project, such as CI's
     project = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT
     blocks = [config_block(project, *config) for config in CONFIGS]
-    note = "Where a row's value is the worst of several runs at a corner, the worst is shown."
+    note = "\n\n".join(["Where a row's value is the worst of several runs at a corner, the worst is shown.", *ROW_NOTES])
     replace_block(ROOT / "README.md", BEGIN, END, f"{BEGIN}\n" + "\n\n".join(blocks) + f"\n\n{note}\n{END}")
 
     sheet = [*blocks, note, "### Power by block", power_table(project), "### Area", area_table(project),

@@ -42,7 +42,9 @@ bus, and takes the clock and the lock flag.
 
 The macro and the logic are joined inside the IP by the signals of the analog top (tap, pol, lwin, the
 enables, the presets, rup and rdn, the ramp pump code, the band and the divider modulus). They are listed
-in the note Logic and loop model (Ports).
+in the note Logic and loop model (Ports). pol and lwin each drive one standard-cell input over no more
+than the 10 fF of route (about 50 um) that the PFD netlist holds. The polarity flip-flop's latch drives
+pol without a buffer, and a much longer route leaves pol stuck low, so the gain trim does not converge.
 
 ## Registers
 

@@ -43,7 +43,7 @@ its current (failure note cp_ramp-reference-start).
 | clk | in | 1 | reference, 50 MHz |
 | rst_n | in | 1 | asynchronous reset, active low |
 | addr, wdata, we, re, rdata | | 4, 8, 1, 1, 8 | synchronous register bus; a read of status with re high clears its sticky bits |
-| tap, pol, lwin | in | 1 each | divider tap (f/4 at N = 16), PFD polarity and lock window |
+| tap, pol, lwin | in | 1 each | divider tap (f/4 at N = 16), PFD polarity and lock window; pol and lwin each drive one standard-cell input over no more than the 10 fF of route (about 50 um) that the PFD netlist holds. The polarity flip-flop's latch drives pol without a buffer, and a much longer route leaves pol stuck low, so the gain trim does not converge. |
 | bias_en, ring_en, pfd_en, bw_lo, pre_lo, pre_mid, pre_hi, rup, rdn, out_en | out | 1 each | to the analog top's pins of the same names |
 | code, band, n | out | 8, 4, 5 | ramp-pump code, band, divider modulus (launched on the falling reference edge) |
 | lock | out | 1 | lock flag |
